@@ -1,0 +1,69 @@
+# ======================================================================
+# Makefile               Build, test and sign-off of areprim
+# ======================================================================
+
+PYTHON_BASE ?= python3.11
+VENV        := .venv
+PY          := $(VENV)/bin/python
+BUILD       := build
+CONFIGS     := $(wildcard signoff/*.toml)
+CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: venv all cells models extracted test pytest signoff lock clean
+
+# ----------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+# ----------------------------------------------------------------------
+# Views from source
+# ----------------------------------------------------------------------
+
+all: cells models extracted
+
+cells: venv
+	$(PY) -m areprim.build --out $(BUILD)
+
+models: venv
+	$(PY) -m areprim.spiral_model --out $(BUILD)/models/inductor2.lib
+
+extracted: cells
+	$(PY) -m areprim.extract --out $(BUILD)/extracted spiral_test
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest: venv
+	$(PY) -m pytest -q
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+# Developers copy the locked tables by hand, never CI. The pending list
+# is taken once, because met rows are dropped from the project's copy.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+	cp -n ../shared/lock/signoff/pending signoff/pending
+	chmod u+w signoff/*
+
+clean:
+	rm -rf $(BUILD)

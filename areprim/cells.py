@@ -1,0 +1,33 @@
+# ======================================================================
+# cells.py               Registry of the cells areprim builds
+# ======================================================================
+
+from dataclasses import dataclass
+from typing import Any, Callable
+
+
+@dataclass(frozen=True)
+class CellView:
+    """Both views of one cell, drawn from one parameter record."""
+
+    name:      str
+    layout:    Any
+    cell:      Any
+    schematic: Any
+
+
+@dataclass(frozen=True)
+class CellEntry:
+    name:   str
+    record: Any
+    make:   Callable[[str, Any], CellView]
+
+
+# ----------------------------------------------------------------------
+# Test cells
+# ----------------------------------------------------------------------
+
+def registry():
+    """Every cell that `make all` builds, by name."""
+    entries = []
+    return {entry.name: entry for entry in entries}
