@@ -1,0 +1,34 @@
+# areprim
+
+areprim is a Python library of parameterised layout primitives for the IHP SG13G2 process and of Hdl21 generators that compose them into blocks. Every generator takes one parameter record and returns both views of a cell: a layout drawn with klayout.db (with the kit's SG13_dev device PCells) and a schematic as an Hdl21 module, netlisted to SPICE. The first block it is built for is a fully integrated 2.38 GHz cascode LNA on sg13_lv_nmos at 1.2 V, biased through a 4-bit trim DAC from a MOS-only sensor.
+
+## 1 Set-up
+
+The two commands below are run from the repository's root. The first builds every layout, netlist and model from source into build/ (it makes the Python 3.11 virtual environment .venv first). The second runs the tests and the sign-off.
+
+```
+make all
+make test
+```
+
+`make test` runs pytest and then `signoff run` on every configuration in signoff/. The CI job, `bash .ci/run`, installs what it needs, runs both commands and prints the open items of signoff/pending.
+
+## 2 Tools the project needs
+
+The machine must have the process kit ihp-sg13g2 under PDK_ROOT (default /opt/pdk), ngspice 45, Magic, KLayout and the `signoff` command. `signoff` is the project's sign-off: it judges DRC and LVS with the kit's decks, extracts parasitics, runs the project's benches over the corners and holds each figure against the specification tables in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. A last line SIGNOFF OPEN means that everything that failed stands on the pending list signoff/pending, and is not signed off.
+
+Python packages are installed from pyproject.toml: hdl21 and ihp-hdl21 7.0.0, klayout, numpy, scipy, scikit-rf, psutil and pytest. No package had to be replaced by another.
+
+## 3 Layout of the repository
+
+The folders hold the following.
+
+| Path | Content |
+|---|---|
+| areprim/ | Layer and rule tables, drawing helpers, primitives, models, extraction, measurements and checks |
+| benches/ | ngspice decks |
+| signoff/ | Sign-off configurations, the locked specification tables and the pending list |
+| tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere, tests/faults planted faults |
+| doc/ | Datasheets and the design review table |
+
+The specification tables signoff/*.limits.toml are copies of the locked tables and are never edited. `make lock` copies them again for developers; CI never runs it.
