@@ -1,0 +1,92 @@
+# ======================================================================
+# test_tech.py           Kit layers, rules and PCell loading
+# ======================================================================
+
+import pytest
+
+from areprim import tech
+from areprim.draw import pcells, shapes
+
+
+# ----------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("label, expected", [
+    ("Metal1.drawing",    (8, 0)),
+    ("TopMetal2.drawing", (134, 0)),
+    ("IND.drawing",       (27, 0)),
+    ("IND.pin",           (27, 2)),
+    ("IND.text",          (27, 25)),
+    ("TEXT.drawing",      (63, 0)),
+])
+def test_layers_from_kit(label, expected):
+    assert tech.layer(label) == expected
+
+
+def test_rules_from_kit_deck():
+    assert tech.rule("M1_b") == pytest.approx(0.18)
+    assert tech.rule("TM2_bR") == pytest.approx(5.0)
+    assert tech.rule("LU_b") == pytest.approx(20.0)
+    assert tech.grid() == pytest.approx(0.005)
+
+
+def test_unknown_layer_and_rule_fail():
+    with pytest.raises(KeyError):
+        tech.layer("Metal9.drawing")
+    with pytest.raises(KeyError):
+        tech.rule("M9_a")
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(tech.KitError, match="nokit"):
+        tech.layer_table("nokit")
+    with pytest.raises(tech.KitError, match="nokit"):
+        tech.rule_table("nokit")
+
+
+def test_missing_kit_root_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(tech.KitError):
+        tech.kit_root()
+
+
+@pytest.mark.parametrize("value, expected", [
+    (1.0024, 1.0), (1.0026, 1.005), (-0.0026, -0.005), (0.0, 0.0)])
+def test_on_grid(value, expected):
+    assert tech.on_grid(value) == pytest.approx(expected)
+
+
+# ----------------------------------------------------------------------
+# PCells and shapes
+# ----------------------------------------------------------------------
+
+def test_pcell_loads_and_draws():
+    layout = pcells.new_layout()
+    cell = pcells.device(layout, "nmos", w="2u", l="0.13u", ng="2")
+    assert not cell.bbox().empty()
+
+
+def test_unknown_pcell_fails():
+    layout = pcells.new_layout()
+    with pytest.raises(tech.KitError):
+        pcells.device(layout, "nokit_device", w="1u")
+
+
+def test_cut_array_that_fits_nothing_fails():
+    layout = pcells.new_layout()
+    cell = layout.create_cell("t")
+    with pytest.raises(ValueError):
+        shapes.cut_array(cell, "Cont.drawing", 0, 0, 0.2, 0.2, 0.16, 0.18, 0.07)
+
+
+def test_via_stack_draws_every_level():
+    layout = pcells.new_layout()
+    cell = layout.create_cell("t")
+    shapes.via_stack(cell, "Metal1", "TopMetal2", 0, 0, 4, 4)
+    for metal in shapes.METALS:
+        index = shapes.layer_index(layout, f"{metal}.drawing")
+        assert not cell.bbox_per_layer(index).empty()
+    for cut, *_ in shapes.VIAS:
+        index = shapes.layer_index(layout, f"{cut}.drawing")
+        assert not cell.bbox_per_layer(index).empty()
