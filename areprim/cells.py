@@ -29,5 +29,9 @@ class CellEntry:
 
 def registry():
     """Every cell that `make all` builds, by name."""
-    entries = []
+    from areprim.primitives import mirror
+
+    entries = [
+        CellEntry("mirror_test", mirror.TEST_RECORD, mirror.make_test),
+    ]
     return {entry.name: entry for entry in entries}

@@ -1,0 +1,142 @@
+# ======================================================================
+# ptap_ring.py           Closed p+ substrate ring tied to VSS
+# ======================================================================
+
+from dataclasses import dataclass
+from numbers import Real
+
+import klayout.db as db
+
+from areprim import tech
+from areprim.draw import shapes
+
+
+class RingError(ValueError):
+    """A ring record is unusable, or a drawn ring is open."""
+
+
+# ----------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class RingRecord:
+    width: float = 0.6
+
+    def __post_init__(self):
+        if isinstance(self.width, bool) or not isinstance(self.width, Real):
+            raise RingError(f"ring width must be a number, not {self.width!r}")
+        least = minimum_width()
+        if not self.width >= least:
+            raise RingError(f"ring width {self.width} um is under {least} um")
+        if abs(tech.on_grid(self.width) - self.width) > 1e-9:
+            raise RingError(f"ring width {self.width} um is off the grid")
+
+
+def minimum_width():
+    """One contact with its Activ enclosure on both sides."""
+    return tech.on_grid(tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"))
+
+
+def clearance():
+    """Space from the enclosed box to the ring's Activ and Metal1."""
+    implant = max(tech.rule("pSD_d"), tech.rule("pSD_j"))
+    return tech.on_grid(max(implant + tech.rule("pSD_c1"),
+                            tech.rule("Act_b"), tech.rule("M1_e")))
+
+
+# ----------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------
+
+def _grow(box, amount):
+    x1, y1, x2, y2 = box
+    return (x1 - amount, y1 - amount, x2 + amount, y2 + amount)
+
+
+def _frame(cell, label, outer, inner):
+    region = db.Region(_dbox(cell, outer)) - db.Region(_dbox(cell, inner))
+    cell.shapes(shapes.layer_index(cell.layout(), label)).insert(region)
+
+
+def _dbox(cell, box):
+    x1, y1, x2, y2 = box
+    return db.Box(shapes.dbu(x1), shapes.dbu(y1), shapes.dbu(x2), shapes.dbu(y2))
+
+
+def edges(inner, record):
+    """Inner and outer edges of the ring's Activ around an enclosed box."""
+    inner = tuple(tech.on_grid(value) for value in inner)
+    hole  = _grow(inner, clearance())
+    outer = _grow(hole, record.width)
+    return hole, outer
+
+
+def draw(cell, inner, record):
+    """Draw the ring around inner (x1, y1, x2, y2 in um); return its edges."""
+    hole, outer = edges(inner, record)
+    implant = tech.rule("pSD_c1")
+
+    # diffusion, implant and metal
+    _frame(cell, "Activ.drawing",  outer, hole)
+    _frame(cell, "Metal1.drawing", outer, hole)
+    _frame(cell, "pSD.drawing", _grow(outer, implant), _grow(hole, -implant))
+
+    # contacts, rows across the corners and columns between them
+    size   = tech.rule("Cnt_a")
+    space  = tech.rule("Cnt_b1")
+    margin = tech.rule("Cnt_c")
+    x1, y1, x2, y2 = outer
+    h1, k1, h2, k2 = hole
+    shapes.cut_array(cell, "Cont.drawing", x1, y1, x2, k1, size, space, margin)
+    shapes.cut_array(cell, "Cont.drawing", x1, k2, x2, y2, size, space, margin)
+    shapes.cut_array(cell, "Cont.drawing", x1, k1 + space, h1, k2 - space,
+                     size, space, margin)
+    shapes.cut_array(cell, "Cont.drawing", h2, k1 + space, x2, k2 - space,
+                     size, space, margin)
+    return hole, outer
+
+
+# ----------------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------------
+
+RING_LAYERS = ("Activ.drawing", "pSD.drawing", "Metal1.drawing")
+
+
+def check_closed(cell, inner):
+    """Raise RingError unless every ring layer closes around inner.
+
+    Each layer of the ring cell, merged, must hold a hole that covers the
+    enclosed box, and every side must carry contacts.
+    """
+    layout = cell.layout()
+    target = db.Region(_dbox(cell, inner))
+    for label in RING_LAYERS:
+        number, datatype = tech.layer(label)
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            raise RingError(f"ring has no {label}")
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        if region.is_empty():
+            raise RingError(f"ring has no {label}")
+        if not (target - region.holes()).is_empty():
+            raise RingError(f"{label} of the ring is open")
+
+    number, datatype = tech.layer("Cont.drawing")
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        raise RingError("ring has no contacts")
+    cuts = db.Region(cell.begin_shapes_rec(index))
+    box = _dbox(cell, inner)
+    x1, y1, x2, y2 = box.left, box.bottom, box.right, box.top
+    far = 10 ** 9
+    sides = {
+        "left":   db.Box(-far, y1, x1, y2),
+        "right":  db.Box(x2, y1, far, y2),
+        "bottom": db.Box(x1, -far, x2, y1),
+        "top":    db.Box(x1, y2, x2, far),
+    }
+    for side, area in sides.items():
+        if (cuts & db.Region(area)).is_empty():
+            raise RingError(f"ring has no contacts on its {side} side")
