@@ -1,0 +1,338 @@
+# ======================================================================
+# test_mirror.py         Unit mirror, p-tap ring and mirror bench
+# ======================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from areprim import cells, netlist, tech
+from areprim.primitives import mirror, ptap_ring
+from areprim.primitives.mirror import MirrorError, MirrorRecord, MirrorTestRecord
+from areprim.primitives.ptap_ring import RingError, RingRecord
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BENCH = ROOT / "benches" / "mirror.sp"
+
+UNIT = dict(w=10.0, l=3.0, fingers=4, ratio=1, dummies=1)
+
+
+# ----------------------------------------------------------------------
+# Device parameters from both views
+# ----------------------------------------------------------------------
+
+SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
+
+
+def metres(text):
+    match = re.fullmatch(r"'?([0-9.eE+-]+)([unm]?)'?", text.strip())
+    if not match:
+        raise ValueError(f"not a length: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def drawn_devices(cell):
+    """(w, l, ng) of every kit nmos instance, read back from the layout."""
+    found = []
+    for inst in cell.each_inst():
+        if inst.is_pcell():
+            assert inst.pcell_declaration().name() == "nmos"
+            params = inst.pcell_parameters_by_name()
+            key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
+                   int(params["ng"]))
+            found += [key] * inst.cell_inst.size()
+        else:
+            found += drawn_devices(inst.cell) * inst.cell_inst.size()
+    return found
+
+
+def measured_devices(cell):
+    """(w, l, ng) of every kit nmos instance, measured from its shapes."""
+    found = []
+    layout = cell.layout()
+    gate  = layout.find_layer(*tech.layer("GatPoly.drawing"))
+    activ = layout.find_layer(*tech.layer("Activ.drawing"))
+    for inst in cell.each_inst():
+        if not inst.is_pcell():
+            found += measured_devices(inst.cell)
+            continue
+        device = db.Region(inst.cell.begin_shapes_rec(activ)).merged()
+        fingers = db.Region(inst.cell.begin_shapes_rec(gate)).merged()
+        channels = fingers & device
+        widths = {round(box.bbox().height() * layout.dbu, 4) for box in channels.each()}
+        lengths = {round(box.bbox().width() * layout.dbu, 4) for box in channels.each()}
+        assert len(widths) == 1 and len(lengths) == 1
+        ng = channels.count()
+        found.append((round(widths.pop() * ng * 1e-6, 12),
+                      round(lengths.pop() * 1e-6, 12), ng))
+    return found
+
+
+def netlisted_devices(text):
+    """(w, l, ng) of every sg13_lv_nmos line, repeated m times."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = []
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        if "sg13_lv_nmos" not in words:
+            continue
+        params = dict(re.findall(r"(\w+)='?([^'\s]+)'?", line))
+        for name in ("w", "l", "ng", "m"):
+            if name not in params:
+                raise ValueError(f"device line without {name}: {line}")
+        key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
+               int(params["ng"]))
+        found += [key] * int(params["m"])
+    return found
+
+
+VIEWS = [
+    ("mirror_test", lambda: mirror.make_test("mirror_test", mirror.TEST_RECORD)),
+    ("ratio_3", lambda: mirror.make("ratio_3", MirrorRecord(
+        w=2.0, l=0.5, fingers=2, ratio=3, dummies=2))),
+    ("no_dummies", lambda: mirror.make("no_dummies", MirrorRecord(
+        w=0.3, l=0.13, fingers=6, ratio=2, dummies=0))),
+]
+
+
+@pytest.mark.parametrize("name, make", VIEWS, ids=[item[0] for item in VIEWS])
+def test_netlist_carries_drawn_devices(name, make):
+    view = make()
+    text = netlist.spice_text(view.schematic, "tests/test_mirror.py")
+    drawn = drawn_devices(view.cell)
+    assert drawn
+    assert Counter(netlisted_devices(text)) == Counter(drawn)
+    assert Counter(measured_devices(view.cell)) == Counter(drawn)
+
+
+def test_netlist_reader_refuses_line_without_m():
+    with pytest.raises(ValueError):
+        netlisted_devices("xm0 d g s b sg13_lv_nmos w='1u' l='1u' ng='1'\n")
+
+
+def test_netlist_mismatch_is_seen():
+    view = mirror.make("one_more", MirrorRecord(**UNIT))
+    text = netlist.spice_text(view.schematic, "tests/test_mirror.py")
+    text = text.replace("ng='4' m='1'", "ng='4' m='2'", 1)
+    assert Counter(netlisted_devices(text)) != Counter(drawn_devices(view.cell))
+
+
+def test_registry_holds_mirror_test():
+    entry = cells.registry()["mirror_test"]
+    view = entry.make(entry.name, entry.record)
+    assert view.cell.name == "mirror_test"
+    texts = set()
+    for label in ("Metal1.text", "Metal2.text"):
+        index = view.layout.find_layer(*tech.layer(label))
+        texts |= {shape.text.string for shape in view.cell.shapes(index).each()}
+    assert texts == {"IIN", "IOUT", "VSS"}
+
+
+# ----------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("field, good, bad", [
+    ("w",       0.30, 0.295),
+    ("l",       0.13, 0.125),
+    ("fingers", 2,    1),
+    ("fingers", 2,    3),
+    ("ratio",   1,    0),
+    ("dummies", 0,    -1),
+])
+def test_record_limits(field, good, bad):
+    MirrorRecord(**{**UNIT, field: good})
+    with pytest.raises(MirrorError):
+        MirrorRecord(**{**UNIT, field: bad})
+
+
+@pytest.mark.parametrize("field, bad", [
+    ("w", "10u"), ("w", None), ("w", True), ("w", float("nan")), ("w", 10.002),
+    ("l", "3"), ("fingers", 4.0), ("ratio", "1"), ("dummies", None),
+])
+def test_garbled_record_fails(field, bad):
+    with pytest.raises(MirrorError):
+        MirrorRecord(**{**UNIT, field: bad})
+
+
+def test_missing_field_fails():
+    partial = dict(UNIT)
+    del partial["dummies"]
+    with pytest.raises(TypeError):
+        MirrorRecord(**partial)
+
+
+def test_test_record_needs_mirror_record():
+    with pytest.raises(MirrorError):
+        MirrorTestRecord(mirror=dict(UNIT))
+    with pytest.raises(MirrorError):
+        MirrorTestRecord(mirror=MirrorRecord(**UNIT), ring=0.6)
+
+
+def test_ring_record_limits():
+    RingRecord(width=0.30)
+    for bad in (0.295, "0.6", None, True, 0.602):
+        with pytest.raises(RingError):
+            RingRecord(width=bad)
+
+
+# ----------------------------------------------------------------------
+# Ring
+# ----------------------------------------------------------------------
+
+INNER = (0.0, 0.0, 12.0, 7.0)
+
+
+def ring_cell(width=0.6):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("ring")
+    hole, outer = ptap_ring.draw(cell, INNER, RingRecord(width=width))
+    return layout, cell, hole, outer
+
+
+def cut(cell, label, box):
+    layout = cell.layout()
+    index = layout.find_layer(*tech.layer(label))
+    region = db.Region(cell.shapes(index)) - db.Region(db.DBox(*box).to_itype(layout.dbu))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(region)
+
+
+def test_ring_is_closed():
+    layout, cell, hole, outer = ring_cell()
+    ptap_ring.check_closed(cell, INNER)
+    assert hole[0] - INNER[0] == pytest.approx(-ptap_ring.clearance())
+    assert outer[2] - hole[2] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("label", ptap_ring.RING_LAYERS)
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_ring_with_gap_fails(label, side):
+    layout, cell, hole, outer = ring_cell()
+    middle_x = (hole[0] + hole[2]) / 2
+    middle_y = (hole[1] + hole[3]) / 2
+    gaps = {
+        "left":   (outer[0] - 1, middle_y - 0.2, hole[0] + 0.1, middle_y + 0.2),
+        "right":  (hole[2] - 0.1, middle_y - 0.2, outer[2] + 1, middle_y + 0.2),
+        "bottom": (middle_x - 0.2, outer[1] - 1, middle_x + 0.2, hole[1] + 0.1),
+        "top":    (middle_x - 0.2, hole[3] - 0.1, middle_x + 0.2, outer[3] + 1),
+    }
+    cut(cell, label, gaps[side])
+    with pytest.raises(RingError):
+        ptap_ring.check_closed(cell, INNER)
+
+
+def test_ring_without_contacts_on_one_side_fails():
+    layout, cell, hole, outer = ring_cell()
+    cut(cell, "Cont.drawing", (hole[2], hole[1], outer[2] + 1, hole[3]))
+    with pytest.raises(RingError):
+        ptap_ring.check_closed(cell, INNER)
+
+
+def test_ring_without_layer_fails():
+    layout, cell, hole, outer = ring_cell()
+    index = cell.layout().find_layer(*tech.layer("pSD.drawing"))
+    cell.shapes(index).clear()
+    with pytest.raises(RingError):
+        ptap_ring.check_closed(cell, INNER)
+
+
+def test_ring_too_small_for_box_fails():
+    layout, cell, hole, outer = ring_cell()
+    larger = (INNER[0] - 1, INNER[1], INNER[2], INNER[3])
+    with pytest.raises(RingError):
+        ptap_ring.check_closed(cell, larger)
+
+
+# ----------------------------------------------------------------------
+# Bench against hand figures
+# ----------------------------------------------------------------------
+
+def run_deck(folder, deck, cells_text):
+    """Run a bench with the kit's typical models at 27 C and 1.2 V."""
+    kit = tech.kit_root()
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    lines = deck.splitlines()
+    header = [
+        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+        ".temp 27",
+        ".param vdd=1.2",
+        cells_text,
+    ]
+    (folder / "run.sp").write_text("\n".join(lines[:1] + header + lines[1:]) + "\n")
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=tech.KIT_NAME)
+    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=env,
+                          capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert not re.search(r"^\s*error", output, re.I | re.M), output
+    figures = {}
+    for name, number in re.findall(r"^(\w+(?:\[\w+\])?)\s*=\s*([-+0-9.eE]+)\s*$",
+                                   output, re.M):
+        figures[name] = float(number)
+    return figures
+
+
+def cells_text(record, name="mirror_test"):
+    return netlist.spice_text(mirror.schematic(record, name), "tests/test_mirror.py")
+
+
+def offset_deck(step):
+    """The mirror bench with the output drain held step volts above the input."""
+    bench = BENCH.read_text()
+    bench, count = re.subn(r"^(ehold\s+hold\s+)0(\s+iin\s+0\s+1)\s*$",
+                           r"\1shift\2\nvshift  shift 0 {step}", bench, flags=re.M)
+    assert count == 1, "the bench no longer holds its output with ehold"
+    probes = ("let gds = @n.xdut.xoutput_0.nsg13_lv_nmos[gds]\n"
+              "let ids = @n.xdut.xoutput_0.nsg13_lv_nmos[ids]\n"
+              "print gds ids\n")
+    bench, count = re.subn(r"^\.endc", probes + ".endc", bench, flags=re.M)
+    assert count == 1
+    bench, count = re.subn(r"^\.end\s*$", f".param step = {step}\n.end", bench,
+                           flags=re.M)
+    assert count == 1
+    first, rest = bench.split("\n", 1)
+    return f"{first} (offset case written by tests/test_mirror.py)\n{rest}"
+
+
+def test_bench_ratio_is_one_at_equal_drains(tmp_path):
+    figures = run_deck(tmp_path, BENCH.read_text(), cells_text(mirror.TEST_RECORD.mirror))
+    assert figures["ratio"] == pytest.approx(1.0, abs=0.002)
+
+
+def test_bench_ratio_of_two_unit_outputs(tmp_path):
+    record = MirrorRecord(**{**UNIT, "ratio": 2})
+    text = cells_text(record)
+    CASES.mkdir(parents=True, exist_ok=True)
+    (CASES / "mirror_ratio_2.spice").write_text(text)
+    figures = run_deck(tmp_path, BENCH.read_text(), text)
+    assert figures["ratio"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_bench_ratio_follows_output_conductance(tmp_path):
+    """A drain step dV moves the ratio by dV gds/Id, with the sign of dV."""
+    record = mirror.TEST_RECORD.mirror
+    CASES.mkdir(parents=True, exist_ok=True)
+    results = {}
+    for step in (0.0, 0.1):
+        deck = offset_deck(step)
+        (CASES / f"mirror_offset_{int(step * 1000)}mV.sp").write_text(deck)
+        results[step] = run_deck(tmp_path / f"step_{step}", deck, cells_text(record))
+    slope = [results[step]["gds"] / results[step]["ids"] for step in results]
+    expected = 0.1 * sum(slope) / 2
+    moved = results[0.1]["ratio"] / results[0.0]["ratio"] - 1
+    assert expected > 0.005
+    assert moved == pytest.approx(expected, rel=0.1)
