@@ -182,6 +182,21 @@ def _finger_geometry(device):
     return strips, gates
 
 
+def _drain_half_width(record, placed):
+    """Half width of a drain strip: a Via1 column, and Metal1 area on short fingers."""
+    step = tech.grid()
+    via  = (tech.rule("V1_a") + 2 * tech.rule("V1_c")) / 2
+    area = tech.rule("M1_d") / record.w / 2
+    half = math.ceil(max(via, area) / step - 1e-9) * step
+    strips = placed[0][1]
+    room = (strips[1].center().x - strips[0].right) - tech.rule("M1_b")
+    if half > room + 1e-9:
+        raise MirrorError(f"a {record.w} um finger needs a drain strip of "
+                          f"{2 * half:.3f} um, more than the {2 * room:.3f} um "
+                          "between its sources")
+    return tech.on_grid(half)
+
+
 def draw(layout, record, name):
     """Draw the mirror row into a new cell; return the cell and its rails."""
     cell = layout.create_cell(name)
@@ -208,7 +223,7 @@ def draw(layout, record, name):
     vss_y1   = vss_y2 - RAIL
     out_y2   = vss_y1 - GAP
     out_y1   = out_y2 - RAIL
-    half     = tech.on_grid((tech.rule("V1_a") + 2 * tech.rule("V1_c")) / 2)
+    half     = _drain_half_width(record, placed)
 
     via  = (tech.rule("V1_a"), tech.rule("V1_b"))
     cont = (tech.rule("Cnt_a"), tech.rule("Cnt_b"))
