@@ -2,6 +2,7 @@
 # test_mirror.py         Unit mirror, p-tap ring and mirror bench
 # ======================================================================
 
+import math
 import os
 import re
 import shutil
@@ -258,15 +259,15 @@ def test_ring_too_small_for_box_fails():
 # Bench against hand figures
 # ----------------------------------------------------------------------
 
-def run_deck(folder, deck, cells_text):
-    """Run a bench with the kit's typical models at 27 C and 1.2 V."""
+def run_deck(folder, deck, cells_text, corner="tt", temp=27):
+    """Run a deck with the kit's models of one corner at 1.2 V."""
     kit = tech.kit_root()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     lines = deck.splitlines()
     header = [
-        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
-        ".temp 27",
+        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner}",
+        f".temp {temp}",
         ".param vdd=1.2",
         cells_text,
     ]
@@ -336,3 +337,89 @@ def test_bench_ratio_follows_output_conductance(tmp_path):
     moved = results[0.1]["ratio"] / results[0.0]["ratio"] - 1
     assert expected > 0.005
     assert moved == pytest.approx(expected, rel=0.1)
+
+
+# ----------------------------------------------------------------------
+# Mismatch estimate
+# ----------------------------------------------------------------------
+
+KIT_MISMATCH = {"delvto": 3.9e-3, "factuo": 5e-3, "dw": 4e-9, "dl": 2e-9}
+
+OPERATING_POINT = """\
+Mirror operating point case, written by tests/test_mirror.py
+iref    0    iin  200u
+xdut    iin  iout 0 mirror_test
+ehold   iout 0    iin 0 1
+.control
+op
+let gm_over_id = @n.xdut.xinput_0.nsg13_lv_nmos[gm] / @n.xdut.xinput_0.nsg13_lv_nmos[ids]
+let vin = v(iin)
+print gm_over_id vin
+.endc
+.end
+"""
+
+
+def test_kit_mismatch_parameters_are_read():
+    assert mirror.mismatch_parameters() == pytest.approx(KIT_MISMATCH)
+
+
+def test_spread_estimate_by_hand():
+    record = MirrorRecord(**UNIT)
+    threshold = 6.62 * 3.9e-3 / math.sqrt(40 * 3)
+    mobility  = 5e-3 / math.sqrt(40 * 3)
+    length    = 2e-9 / 3e-6
+    width     = 4e-9 / 40e-6
+    unit = math.sqrt(threshold ** 2 + mobility ** 2 + length ** 2 + width ** 2)
+    assert unit == pytest.approx(0.002493, abs=2e-6)
+    assert mirror.ratio_spread(record, 6.62, KIT_MISMATCH) == \
+        pytest.approx(math.sqrt(2) * unit, rel=1e-9)
+
+
+def test_spread_estimate_shrinks_with_more_output_units():
+    one  = mirror.ratio_spread(MirrorRecord(**UNIT), 6.62, KIT_MISMATCH)
+    four = mirror.ratio_spread(MirrorRecord(**{**UNIT, "ratio": 4}), 6.62, KIT_MISMATCH)
+    assert four / one == pytest.approx(math.sqrt(1.25 / 2), rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", [0, -6.6, float("nan"), float("inf"), "6.6", None, True])
+def test_spread_estimate_refuses_garbled_gm_over_id(bad):
+    with pytest.raises(MirrorError):
+        mirror.ratio_spread(MirrorRecord(**UNIT), bad, KIT_MISMATCH)
+
+
+def test_mismatch_file_missing_fails(tmp_path):
+    with pytest.raises(tech.KitError):
+        mirror.mismatch_parameters(tmp_path / "nokit_mismatch.lib")
+
+
+@pytest.mark.parametrize("case, text", [
+    ("mismatch_garbled.lib",
+     ".param sg13g2_lv_nmos_delvto_mm = 0.0039\n"
+     ".param sg13g2_lv_nmos_factuo_mm = five\n"
+     ".param sg13g2_lv_nmos_dw_mm = 4e-9\n"
+     ".param sg13g2_lv_nmos_dl_mm = 2e-9\n"),
+    ("mismatch_short.lib",
+     ".param sg13g2_lv_nmos_delvto_mm = 0.0039\n"
+     ".param sg13g2_lv_nmos_factuo_mm = 0.005\n"
+     ".param sg13g2_lv_nmos_dw_mm = 4e-9\n"),
+])
+def test_mismatch_file_garbled_fails(case, text):
+    CASES.mkdir(parents=True, exist_ok=True)
+    path = CASES / case
+    path.write_text(f"* Mismatch case written by tests/test_mirror.py\n{text}")
+    with pytest.raises(tech.KitError):
+        mirror.mismatch_parameters(path)
+
+
+@pytest.mark.parametrize("corner, temp", [("tt", 27), ("ss", 50), ("ff", 0)])
+def test_test_cell_spread_estimate_has_margin(tmp_path, corner, temp):
+    """At 200 uA the estimate stays under half of the 1 % row."""
+    record = mirror.TEST_RECORD.mirror
+    CASES.mkdir(parents=True, exist_ok=True)
+    (CASES / "mirror_operating_point.sp").write_text(OPERATING_POINT)
+    figures = run_deck(tmp_path, OPERATING_POINT, cells_text(record), corner, temp)
+    assert 0.3 < figures["vin"] < 0.75
+    spread = mirror.ratio_spread(record, figures["gm_over_id"],
+                                 mirror.mismatch_parameters())
+    assert spread < 0.005

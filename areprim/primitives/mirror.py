@@ -3,6 +3,7 @@
 # ======================================================================
 
 import math
+import re
 from dataclasses import dataclass, field
 from decimal import Decimal
 from numbers import Integral, Real
@@ -130,6 +131,57 @@ def schematic(record, name):
         setattr(module, f"{role}_{counts[role]}", instance)
         counts[role] += 1
     return module
+
+
+# ----------------------------------------------------------------------
+# Mismatch estimate
+# ----------------------------------------------------------------------
+
+MISMATCH_KEYS = ("delvto", "factuo", "dw", "dl")
+
+
+def mismatch_parameters(path=None):
+    """The kit's sg13_lv_nmos mismatch parameters, as the models read them."""
+    if path is None:
+        path = (tech.kit_root() / "libs.tech" / "ngspice" / "models"
+                / "sg13g2_moslv_mismatch.lib")
+    if not path.is_file():
+        raise tech.KitError(f"mismatch parameters missing: {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.param\s+sg13g2_lv_nmos_(\w+)_mm\s*=\s*(\S+)", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise tech.KitError(f"unreadable mismatch line in {path}: {line}")
+    missing = [key for key in MISMATCH_KEYS if key not in found]
+    if missing:
+        raise tech.KitError(f"no {', '.join(missing)} mismatch in {path}")
+    return {key: found[key] for key in MISMATCH_KEYS}
+
+
+def spread_terms(record, gm_over_id, parameters):
+    """Relative current spread of one unit device, by cause."""
+    if isinstance(gm_over_id, bool) or not isinstance(gm_over_id, Real):
+        raise MirrorError(f"gm/Id must be a number, not {gm_over_id!r}")
+    if not (gm_over_id > 0 and math.isfinite(gm_over_id)):
+        raise MirrorError(f"gm/Id = {gm_over_id} is not a positive number")
+    width = record.w * record.fingers
+    root  = math.sqrt(width * record.l)
+    return {
+        "threshold": gm_over_id * parameters["delvto"] / root,
+        "mobility":  parameters["factuo"] / root,
+        "length":    parameters["dl"] / (record.l * 1e-6),
+        "width":     parameters["dw"] / (width * 1e-6),
+    }
+
+
+def ratio_spread(record, gm_over_id, parameters):
+    """Hand estimate of sigma/mean of the ratio, every unit a device of its own."""
+    unit = math.sqrt(sum(term ** 2 for term in
+                         spread_terms(record, gm_over_id, parameters).values()))
+    return unit * math.sqrt(1 + 1 / record.ratio)
 
 
 # ----------------------------------------------------------------------
