@@ -78,14 +78,15 @@ Fingers per unit       4 (W = 40 um)
 Ratio                  1
 Dummies per side       1 (W = 10 um)
 Input current          200 uA
-Input voltage          0.44 V (ff, 0 C) to 0.53 V (ss, 50 C)
-gm/Id at tt, 27 C      6.6 /V
+Input voltage          0.485 V at tt, 27 C
+                       0.44 V (ff, 0 C) to 0.53 V (ss, 50 C)
+gm/Id of the input     6.6 /V at tt, 27 C
 Cell area              515.09 um2
 ====================== =====================
 
-The input voltages and gm/Id were taken from ngspice operating points of the
-schematic at 200 uA. The area is the figure of the sign-off run in section
-2.6.
+The input voltages and gm/Id are the ngspice operating points of the
+schematic at 200 uA that the mirror tests run at tt, 27 C, at ss, 50 C and at
+ff, 0 C. The area is the figure of the sign-off run in section 2.6.
 
 2.5 Sizing for mismatch
 -----------------------
@@ -107,22 +108,25 @@ Threshold, 0.356 mV x 6.6 /V  0.236 %
 Mobility factor               0.046 %
 Length, 2 nm / 3 um           0.067 %
 Width, 4 nm / 40 um           0.010 %
-One device, in quadrature     0.250 %
+One device, in quadrature     0.249 %
 Ratio, sqrt(2) x one device   0.353 %
 ============================= ==============
 
-The estimate is about a third of the 1 % limit. Forty schematic samples gave
-0.362 % (section 2.6), which agrees with it. After extraction every finger is
-a device of its own with its own length spread, so the length term shrinks by
-sqrt(4) and the extracted figure is a little lower.
+The same estimate at the operating points of ss, 50 C and ff, 0 C is 0.326 %
+and 0.388 %. It is made by the mirror generator from the kit's mismatch file
+and an operating point, and the mirror tests hold it under 0.5 % at these
+three points. The estimate is about a third of the 1 % limit. Forty schematic
+samples gave 0.362 % (section 2.6), which agrees with it. After extraction
+every finger is a device of its own with its own length spread, so the length
+term shrinks by sqrt(4) and the extracted figure is a little lower.
 
 2.6 Results
 -----------
 
 The figures below were made by the run
 ``taskset -c 2,3,4 signoff run signoff/primitives.toml -v`` on the mirror
-branch at commit f5adabb, on the netlist extracted by Magic. That run took
-12.9 s of wall time and 34 CPU-s. Its verdict was SIGNOFF FAIL only because
+branch at commit e50dd54, on the netlist extracted by Magic. That run took
+14.7 s of wall time and 40 CPU-s. Its verdict was SIGNOFF FAIL only because
 the spiral test cell is not in this branch. Every item of mirror_test and both
 mirror rows passed.
 

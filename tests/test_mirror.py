@@ -248,11 +248,28 @@ def test_ring_without_layer_fails():
         ptap_ring.check_closed(cell, INNER)
 
 
-def test_ring_too_small_for_box_fails():
+def test_ring_hole_just_covers_its_box():
+    """The pSD hole is the smallest, inside the Activ hole by its enclosure."""
     layout, cell, hole, outer = ring_cell()
-    larger = (INNER[0] - 1, INNER[1], INNER[2], INNER[3])
+    inset = tech.rule("pSD_c1")
+    hole = (hole[0] + inset, hole[1] + inset, hole[2] - inset, hole[3] - inset)
+    ptap_ring.check_closed(cell, hole)
+    step = tech.grid()
+    for grown in ((hole[0] - step, hole[1], hole[2], hole[3]),
+                  (hole[0], hole[1], hole[2] + step, hole[3]),
+                  (hole[0], hole[1] - step, hole[2], hole[3]),
+                  (hole[0], hole[1], hole[2], hole[3] + step)):
+        with pytest.raises(RingError):
+            ptap_ring.check_closed(cell, grown)
+
+
+@pytest.mark.parametrize("label", ptap_ring.RING_LAYERS)
+def test_ring_with_slit_of_one_grid_step_fails(label):
+    layout, cell, hole, outer = ring_cell()
+    middle_y = (hole[1] + hole[3]) / 2
+    cut(cell, label, (outer[0] - 1, middle_y, hole[0] + 0.1, middle_y + tech.grid()))
     with pytest.raises(RingError):
-        ptap_ring.check_closed(cell, larger)
+        ptap_ring.check_closed(cell, INNER)
 
 
 # ----------------------------------------------------------------------
