@@ -91,12 +91,11 @@ def _um(value):
 
 def devices(record):
     """Every device as (role, total w, l, ng), left to right in the row."""
-    unit   = ("unit",  record.w * record.fingers, record.l, record.fingers)
-    dummy  = ("dummy", record.w * record.dummies, record.l, record.dummies)
-    left   = record.ratio // 2
-    right  = record.ratio - left
-    row    = ([("output",) + unit[1:]] * left + [("input",) + unit[1:]]
-              + [("output",) + unit[1:]] * right)
+    unit  = (record.w * record.fingers, record.l, record.fingers)
+    dummy = ("dummy", record.w * record.dummies, record.l, record.dummies)
+    left  = record.ratio // 2
+    row   = ([("output", *unit)] * left + [("input", *unit)]
+             + [("output", *unit)] * (record.ratio - left))
     if record.dummies:
         row = [dummy] + row + [dummy]
     return row
@@ -226,8 +225,8 @@ def _boxes(cell, label):
 
 def _finger_geometry(device):
     """Source/drain strips and gates of a kit nmos cell, left to right."""
-    strips = [item for item in _boxes(device, "Metal1.drawing")]
-    gates  = [item for item in _boxes(device, "GatPoly.drawing")]
+    strips = _boxes(device, "Metal1.drawing")
+    gates  = _boxes(device, "GatPoly.drawing")
     if len(strips) != len(gates) + 1 or not gates:
         raise MirrorError(f"unexpected nmos geometry: {len(strips)} strips, "
                           f"{len(gates)} gates")
@@ -235,7 +234,7 @@ def _finger_geometry(device):
 
 
 def _drain_half_width(record, placed):
-    """Half width of a drain strip: a Via1 column, and Metal1 area on short fingers."""
+    """Half width of a drain strip that holds Via1 and the Metal1 area."""
     step = tech.grid()
     via  = (tech.rule("V1_a") + 2 * tech.rule("V1_c")) / 2
     area = tech.rule("M1_d") / record.w / 2
@@ -294,7 +293,6 @@ def draw(layout, record, name):
         main_x2 = units[-1][2][-1].right
 
     # sources down to the VSS rail
-    outputs = []
     for role, strips, gates in placed:
         for index, strip in enumerate(strips):
             if role == "dummy" or index % 2 == 0:
@@ -302,6 +300,7 @@ def draw(layout, record, name):
     shapes.box(cell, "Metal1.drawing", left_x, vss_y1, right_x, vss_y2)
 
     # drains to Metal2, the input's up to the gate bus
+    outputs = []
     for role, strips, gates in units:
         for strip in strips[1::2]:
             centre = strip.center().x
