@@ -87,13 +87,12 @@ def draw(cell, inner, record):
     space  = tech.rule("Cnt_b1")
     margin = tech.rule("Cnt_c")
     x1, y1, x2, y2 = outer
-    h1, k1, h2, k2 = hole
-    shapes.cut_array(cell, "Cont.drawing", x1, y1, x2, k1, size, space, margin)
-    shapes.cut_array(cell, "Cont.drawing", x1, k2, x2, y2, size, space, margin)
-    shapes.cut_array(cell, "Cont.drawing", x1, k1 + space, h1, k2 - space,
-                     size, space, margin)
-    shapes.cut_array(cell, "Cont.drawing", h2, k1 + space, x2, k2 - space,
-                     size, space, margin)
+    hole_x1, hole_y1, hole_x2, hole_y2 = hole
+    for box in ((x1, y1, x2, hole_y1),
+                (x1, hole_y2, x2, y2),
+                (x1, hole_y1 + space, hole_x1, hole_y2 - space),
+                (hole_x2, hole_y1 + space, x2, hole_y2 - space)):
+        shapes.cut_array(cell, "Cont.drawing", *box, size, space, margin)
     return hole, outer
 
 
