@@ -125,8 +125,8 @@ term shrinks by sqrt(4) and the extracted figure is a little lower.
 
 The figures below were made by the run
 ``taskset -c 2,3,4 signoff run signoff/primitives.toml -v`` on the mirror
-branch at commit e50dd54, on the netlist extracted by Magic. That run took
-14.7 s of wall time and 40 CPU-s. Its verdict was SIGNOFF FAIL only because
+branch at commit 792c5ad, on the netlist extracted by Magic. That run took
+15.1 s of wall time and 40 CPU-s. Its verdict was SIGNOFF FAIL only because
 the spiral test cell is not in this branch. Every item of mirror_test and both
 mirror rows passed.
 
