@@ -29,5 +29,9 @@ class CellEntry:
 
 def registry():
     """Every cell that `make all` builds, by name."""
-    entries = []
+    from areprim.primitives import spiral
+
+    entries = [
+        CellEntry("spiral_test", spiral.SPIRAL_TEST, spiral.make_test_cell),
+    ]
     return {entry.name: entry for entry in entries}
