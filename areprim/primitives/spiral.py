@@ -302,8 +302,8 @@ def deck_values(record):
     for inner, outer in zip(rings, rings[1:]):
         spaces.append(outer.inner - inner.outer)
         spaces.append(_diagonal_distance(outer.inner_diagonal - inner.outer_diagonal))
-    width = round(min(widths), 6)
-    space = round(min(spaces), 6)
+    width = round(float(min(widths)), 6)
+    space = round(float(min(spaces)), 6)
     turns = len(rings)
     extent = 2 * rings[-1].outer
     diameter = extent - 2 * (turns - 1) * space - 2 * turns * width

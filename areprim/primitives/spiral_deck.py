@@ -109,6 +109,38 @@ def measure_cell(layout, cell):
             "d": round(diameter * dbu, 6), "nr_r": turns}
 
 
+# ----------------------------------------------------------------------
+# Grid and edge angles
+# ----------------------------------------------------------------------
+
+def drawing_faults(layout, cell, grid=None):
+    """Every vertex off the grid and every edge not at 0, 45 or 90 degrees."""
+    step = int(round((grid or tech.grid()) / layout.dbu))
+    faults = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            where = f"{info.layer}/{info.datatype}"
+            if shape.is_text():
+                point = shapes.trans() * shape.text.trans.disp
+                if point.x % step or point.y % step:
+                    faults.append(f"text {shape.text.string!r} on {where} "
+                                  f"off grid at {point}")
+            elif shape.is_box() or shape.is_polygon() or shape.is_path():
+                polygon = shape.polygon.transformed(shapes.trans())
+                for edge in polygon.each_edge():
+                    if edge.p1.x % step or edge.p1.y % step:
+                        faults.append(f"vertex off grid on {where} at {edge.p1}")
+                    dx, dy = abs(edge.dx()), abs(edge.dy())
+                    if dx and dy and dx != dy:
+                        faults.append(f"edge {edge} on {where} is not at "
+                                      f"0, 45 or 90 degrees")
+            shapes.next()
+    return faults
+
+
 def measure_gds(path, cell_name=None):
     path = Path(path)
     if not path.is_file():

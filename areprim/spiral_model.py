@@ -1,0 +1,373 @@
+# ======================================================================
+# spiral_model.py        Lumped inductor2 model: L, R from Q, oxide C
+# ======================================================================
+
+import argparse
+import math
+import numbers
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from areprim.primitives import spiral
+
+# ----------------------------------------------------------------------
+# Process and model constants
+# ----------------------------------------------------------------------
+
+MU0        = 4e-7 * math.pi
+EPS0       = 8.8541878128e-12
+FREQUENCY  = 2.38e9                 # Hz, where R is set from Q
+
+# Modified Wheeler and current-sheet coefficients for an octagon
+WHEELER_K1 = 2.25
+WHEELER_K2 = 3.55
+SHEET_C1   = 1.07
+SHEET_C2   = 2.29
+SHEET_C3   = 0.00
+SHEET_C4   = 0.19
+
+# Typical values of the kit's interconnect stack (parasitics/itf/sg13g2_typ.itf)
+TM2_SHEET  = 0.011                  # ohm per square
+TM2_THICK  = 3.0e-6                 # m
+TM2_HEIGHT = 11.23e-6               # m, bottom of TopMetal2 above the substrate
+TM1_SHEET  = 0.018
+TM1_THICK  = 2.0e-6
+TM1_HEIGHT = 6.43e-6
+OXIDE_ER   = 4.1
+TV2_OHM    = 1.1                    # ohm per TopVia2 cut
+
+# Drawing rules that set the lead and via count, in m
+KEEPOUT    = spiral.KEEPOUT_MARGIN * 1e-6
+TV2_SIZE   = 0.9e-6
+TV2_SPACE  = 1.06e-6
+TV2_ENCL   = 0.5e-6
+
+TAN_EIGHTH = math.tan(math.pi / 8)
+
+
+# ----------------------------------------------------------------------
+# Geometry in SI units
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Geometry:
+    """Netlist parameters of one inductor2, lengths in m."""
+
+    w:    float
+    s:    float
+    d:    float
+    nr_r: int
+
+    def __post_init__(self):
+        for key in ("w", "s", "d"):
+            value = getattr(self, key)
+            if (isinstance(value, bool) or not isinstance(value, numbers.Real)
+                    or not math.isfinite(value) or value <= 0):
+                raise ValueError(f"inductor2 {key} must be a positive length in m, "
+                                 f"not {value!r}")
+            if value > 1e-2:
+                raise ValueError(f"inductor2 {key} = {value} m is not a length in m")
+        if (isinstance(self.nr_r, bool) or not isinstance(self.nr_r, numbers.Integral)
+                or self.nr_r < 1):
+            raise ValueError(f"inductor2 nr_r must be a whole number of at least 1, "
+                             f"not {self.nr_r!r}")
+
+
+def geometry(record):
+    """The netlist parameters that the record's schematic carries."""
+    values = spiral.deck_values(record)
+    return Geometry(w=values["w"] * 1e-6, s=values["s"] * 1e-6,
+                    d=values["d"] * 1e-6, nr_r=values["nr_r"])
+
+
+def outer_diameter(g):
+    return g.d + 2 * g.nr_r * g.w + 2 * (g.nr_r - 1) * g.s
+
+
+def fill_ratio(g):
+    outer = outer_diameter(g)
+    return (outer - g.d) / (outer + g.d)
+
+
+def mean_diameter(g):
+    return (outer_diameter(g) + g.d) / 2
+
+
+def track_length_tm2(g):
+    """Centre line of every turn on TopMetal2, plus the outer lead."""
+    pitch = g.w + g.s
+    apothems = g.nr_r * (g.d + g.w) / 2 + pitch * g.nr_r * (g.nr_r - 1) / 2
+    return 16 * TAN_EIGHTH * apothems + g.w + KEEPOUT
+
+
+def track_length_tm1(g):
+    """Underpass to the marker edge and the jumpers between turns."""
+    pitch = g.w + g.s
+    underpass = (g.nr_r - 1) * pitch + g.w / 2 + g.w + KEEPOUT
+    return underpass + (g.nr_r - 1) * pitch
+
+
+def via_cuts(g):
+    """TopVia2 cuts in one w by w pad."""
+    across = math.floor((g.w - 2 * TV2_ENCL + TV2_SPACE) / (TV2_SIZE + TV2_SPACE) + 1e-9)
+    return max(across, 1) ** 2
+
+
+def via_pads(g):
+    return 2 * (g.nr_r - 1) + 1
+
+
+# ----------------------------------------------------------------------
+# Inductance
+# ----------------------------------------------------------------------
+
+def inductance(g):
+    """Modified Wheeler expression for an octagon (Mohan et al.)."""
+    return (WHEELER_K1 * MU0 * g.nr_r ** 2 * mean_diameter(g)
+            / (1 + WHEELER_K2 * fill_ratio(g)))
+
+
+def inductance_current_sheet(g):
+    """Current-sheet expression for an octagon (Mohan et al.)."""
+    rho = fill_ratio(g)
+    return (MU0 * g.nr_r ** 2 * mean_diameter(g) * SHEET_C1 / 2
+            * (math.log(SHEET_C2 / rho) + SHEET_C3 * rho + SHEET_C4 * rho ** 2))
+
+
+# ----------------------------------------------------------------------
+# Loss and quality factor
+# ----------------------------------------------------------------------
+
+def skin_depth(sheet, thickness, frequency=FREQUENCY):
+    resistivity = sheet * thickness
+    return math.sqrt(resistivity / (math.pi * frequency * MU0))
+
+
+def skin_factor(sheet, thickness, frequency=FREQUENCY):
+    """AC over DC resistance of a strip with current in one skin layer."""
+    depth = skin_depth(sheet, thickness, frequency)
+    return thickness / (depth * (1 - math.exp(-thickness / depth)))
+
+
+def resistance_dc(g):
+    metal2 = TM2_SHEET * track_length_tm2(g) / g.w
+    metal1 = TM1_SHEET * track_length_tm1(g) / g.w
+    vias   = via_pads(g) * TV2_OHM / via_cuts(g)
+    return metal2 + metal1 + vias
+
+
+def resistance_ac(g, frequency=FREQUENCY):
+    metal2 = (TM2_SHEET * track_length_tm2(g) / g.w
+              * skin_factor(TM2_SHEET, TM2_THICK, frequency))
+    metal1 = (TM1_SHEET * track_length_tm1(g) / g.w
+              * skin_factor(TM1_SHEET, TM1_THICK, frequency))
+    vias   = via_pads(g) * TV2_OHM / via_cuts(g)
+    return metal2 + metal1 + vias
+
+
+def quality_estimate(g):
+    """Conductor-loss Q at 2.38 GHz."""
+    return 2 * math.pi * FREQUENCY * inductance(g) / resistance_ac(g)
+
+
+def quality(g):
+    """The Q the model states: the conductor-loss estimate, never above it."""
+    return quality_estimate(g)
+
+
+def series_resistance(g):
+    return 2 * math.pi * FREQUENCY * inductance(g) / quality(g)
+
+
+# ----------------------------------------------------------------------
+# Oxide capacitance
+# ----------------------------------------------------------------------
+
+def oxide_capacitance(g):
+    """Metal area over its height above the substrate, both top metals."""
+    metal2 = track_length_tm2(g) * g.w / TM2_HEIGHT
+    metal1 = track_length_tm1(g) * g.w / TM1_HEIGHT
+    return EPS0 * OXIDE_ER * (metal2 + metal1)
+
+
+def values(g):
+    """Every figure of the model for one inductor2, in SI units."""
+    return {
+        "L":      inductance(g),
+        "L_sheet": inductance_current_sheet(g),
+        "R":      series_resistance(g),
+        "R_dc":   resistance_dc(g),
+        "Q":      quality(g),
+        "C":      oxide_capacitance(g),
+        "outer":  outer_diameter(g),
+        "length_tm2": track_length_tm2(g),
+        "length_tm1": track_length_tm1(g),
+    }
+
+
+# ----------------------------------------------------------------------
+# Model file
+# ----------------------------------------------------------------------
+
+def _number(value):
+    return f"{value:.10g}"
+
+
+def model_text(default=None):
+    """The inductor2 subcircuit, its L, R and C as .param expressions."""
+    g = default or geometry(spiral.SPIRAL_TEST)
+    constants = [
+        ("piv",   math.pi),    ("mu0",   MU0),        ("eps0",  EPS0),
+        ("freq",  FREQUENCY),
+        ("k1",    WHEELER_K1), ("k2",    WHEELER_K2), ("tanq",  TAN_EIGHTH),
+        ("rsh2",  TM2_SHEET),  ("t2",    TM2_THICK),  ("h2",    TM2_HEIGHT),
+        ("rsh1",  TM1_SHEET),  ("t1",    TM1_THICK),  ("h1",    TM1_HEIGHT),
+        ("er",    OXIDE_ER),   ("rvia",  TV2_OHM),    ("keep",  KEEPOUT),
+        ("vsize", TV2_SIZE),   ("vspace", TV2_SPACE), ("vencl", TV2_ENCL),
+    ]
+    lines = [
+        "* Generated by areprim.spiral_model (python -m areprim.spiral_model); do not edit",
+        "* inductor2: octagonal spiral, series L and R, oxide C half at each port",
+        "",
+        f".subckt inductor2 p m sub w={_number(g.w)} s={_number(g.s)} "
+        f"d={_number(g.d)} nr_r={g.nr_r} cox=1",
+    ]
+    for name, value in constants:
+        lines.append(f".param {name:<6} = {_number(value)}")
+    lines += [
+        "",
+        "* inductance",
+        ".param dout   = {d + 2*nr_r*w + 2*(nr_r-1)*s}",
+        ".param davg   = {(dout + d)/2}",
+        ".param fill   = {(dout - d)/(dout + d)}",
+        ".param lval   = {k1*mu0*nr_r*nr_r*davg/(1 + k2*fill)}",
+        "",
+        "* track lengths",
+        ".param pitch  = {w + s}",
+        ".param len2   = {16*tanq*(nr_r*(d + w)/2 + pitch*nr_r*(nr_r-1)/2) + w + keep}",
+        ".param len1   = {(nr_r-1)*pitch + 1.5*w + keep + (nr_r-1)*pitch}",
+        "",
+        "* conductor loss at the design frequency",
+        ".param dep2   = {sqrt(rsh2*t2/(piv*freq*mu0))}",
+        ".param dep1   = {sqrt(rsh1*t1/(piv*freq*mu0))}",
+        ".param skin2  = {t2/(dep2*(1 - exp(-t2/dep2)))}",
+        ".param skin1  = {t1/(dep1*(1 - exp(-t1/dep1)))}",
+        ".param cuts   = {pow(max(floor((w - 2*vencl + vspace)/(vsize + vspace) + 1e-9), 1), 2)}",
+        ".param rac    = {rsh2*len2/w*skin2 + rsh1*len1/w*skin1 + (2*(nr_r-1) + 1)*rvia/cuts}",
+        ".param qval   = {2*piv*freq*lval/rac}",
+        ".param rval   = {2*piv*freq*lval/qval}",
+        "",
+        "* oxide capacitance",
+        ".param cval   = {cox*eps0*er*(len2*w/h2 + len1*w/h1)}",
+        "",
+        "l1 p  mid {lval}",
+        "r1 mid m  {rval}",
+        "c1 p  sub {cval/2}",
+        "c2 m  sub {cval/2}",
+        ".ends inductor2",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def write_model(path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(model_text())
+    return path
+
+
+# ----------------------------------------------------------------------
+# Second simulation of the model file
+# ----------------------------------------------------------------------
+
+class ModelCheckError(RuntimeError):
+    """The model file could not be simulated or gave no figures."""
+
+
+CHECK_DECK = """* inductor2 model check
+.include {library}
+i1 0 p ac 1
+x1 p 0 0 inductor2 w={w} s={s} d={d} nr_r={nr_r} cox=0
+i2 0 q ac 1
+x2 q open 0 inductor2 w={w} s={s} d={d} nr_r={nr_r} cox=1
+i3 0 r ac 1
+x3 r 0 0 inductor2 cox=0
+.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+let rval = real(v(p))
+echo "resistance = $&rval"
+let lval = imag(v(p))/(2*pi*{frequency})
+echo "inductance = $&lval"
+let ldefault = imag(v(r))/(2*pi*{frequency})
+echo "default_inductance = $&ldefault"
+ac lin 1 1e6 1e6
+let cval = imag(1/v(q))/(2*pi*1e6)
+echo "capacitance = $&cval"
+.endc
+.end
+"""
+
+CHECK_FIGURES = ("resistance", "inductance", "capacitance", "default_inductance")
+
+
+def simulate_model(library, g, folder, timeout=120):
+    """R and L at 2.38 GHz and C at 1 MHz, as ngspice reads the model file.
+
+    A third instance takes the defaults of w, s, d and nr_r from the
+    subcircuit line, so a garbled default fails here too.
+    """
+    library = Path(library)
+    if not library.is_file():
+        raise ModelCheckError(f"no model file {library}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "inductor2_check.sp"
+    deck.write_text(CHECK_DECK.format(library=library.resolve(), w=_number(g.w),
+                                      s=_number(g.s), d=_number(g.d), nr_r=g.nr_r,
+                                      frequency=_number(FREQUENCY)))
+    try:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                             capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise ModelCheckError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise ModelCheckError(f"ngspice ran over {timeout} s") from error
+    output = run.stdout + run.stderr
+    if run.returncode != 0 or "error" in output.lower():
+        raise ModelCheckError(f"ngspice failed on {library}:\n{output[-2000:]}")
+    figures = {}
+    for line in run.stdout.splitlines():
+        key, _, text = line.partition("=")
+        key = key.strip()
+        if key in CHECK_FIGURES:
+            try:
+                figures[key] = float(text.strip().split()[0])
+            except (ValueError, IndexError) as error:
+                raise ModelCheckError(f"unreadable line {line!r}") from error
+    missing = [key for key in CHECK_FIGURES if key not in figures]
+    if missing:
+        raise ModelCheckError(f"ngspice printed no {', '.join(missing)}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m areprim.spiral_model")
+    parser.add_argument("--out", default="build/models/inductor2.lib", type=Path)
+    parser.add_argument("--report", action="store_true",
+                        help="print the figures of the spiral_test spiral")
+    args = parser.parse_args(argv)
+    path = write_model(args.out)
+    print(f"wrote {path}")
+    if args.report:
+        g = geometry(spiral.SPIRAL_TEST)
+        for key, value in values(g).items():
+            print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,396 @@
+# ======================================================================
+# test_spiral.py         Spiral primitive, its deck values and its model
+# ======================================================================
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from areprim import netlist, spiral_model, tech
+from areprim.draw import pcells
+from areprim.primitives import spiral, spiral_deck
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+OTHER_RECORDS = [
+    spiral.SpiralRecord(w=8.0,  s=2.1, d=100.0, turns=3),
+    spiral.SpiralRecord(w=10.0, s=3.0, d=150.0, turns=2),
+    spiral.SpiralRecord(w=6.0,  s=2.0, d=80.0,  turns=1),
+]
+
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+
+SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def netlist_parameters(text):
+    """w, s, d (um) and nr_r of the one inductor2 call in a netlist."""
+    joined = re.sub(r"\n\+", " ", text)
+    calls = [line for line in joined.splitlines()
+             if re.search(r"\binductor2\b", line) and not line.startswith("*")]
+    if len(calls) != 1:
+        raise ValueError(f"{len(calls)} inductor2 calls in the netlist")
+    found = {}
+    for key, number, suffix in re.findall(
+            r"\b(w|s|d|nr_r)='?([-+0-9.eE]+)([a-zA-Z]*)'?", calls[0]):
+        if suffix.lower() not in SUFFIX:
+            raise ValueError(f"unknown suffix {suffix!r} on {key}")
+        found[key] = float(number) * SUFFIX[suffix.lower()]
+    missing = {"w", "s", "d", "nr_r"} - set(found)
+    if missing:
+        raise ValueError(f"inductor2 call lacks {', '.join(sorted(missing))}")
+    return {"w": round(found["w"] * 1e6, 6), "s": round(found["s"] * 1e6, 6),
+            "d": round(found["d"] * 1e6, 6), "nr_r": int(found["nr_r"])}
+
+
+def spiral_only(record):
+    layout = pcells.new_layout()
+    cell = spiral.layout_cell(layout, record)
+    return layout, cell
+
+
+def replace_metal2(layout, cell, region):
+    index = layout.layer(*tech.layer("TopMetal2.drawing"))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(region)
+
+
+def metal2(layout, cell):
+    index = layout.layer(*tech.layer("TopMetal2.drawing"))
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def strip(x1, y1, x2, y2):
+    step = 1 / tech.DBU
+    return db.Region(db.Box(round(x1 * step), round(y1 * step),
+                            round(x2 * step), round(y2 * step)))
+
+
+@pytest.fixture(scope="module")
+def test_cell(tmp_path_factory):
+    view = spiral.make_test_cell("spiral_test", spiral.SPIRAL_TEST)
+    folder = tmp_path_factory.mktemp("spiral_test")
+    gds = folder / "spiral_test.gds"
+    view.layout.write(str(gds))
+    text = netlist.spice_text(view.schematic, "tests/test_spiral.py")
+    return view, gds, text
+
+
+@pytest.fixture(scope="module")
+def model_file(tmp_path_factory):
+    return spiral_model.write_model(tmp_path_factory.mktemp("model") / "inductor2.lib")
+
+
+# ----------------------------------------------------------------------
+# Record limits and garbled records
+# ----------------------------------------------------------------------
+
+def test_width_just_under_the_rule_fails():
+    spiral.SpiralRecord(w=2.0, s=2.0, d=100.0, turns=1)
+    with pytest.raises(ValueError, match="w = 1.995"):
+        spiral.SpiralRecord(w=1.995, s=2.0, d=100.0, turns=1)
+
+
+def test_space_just_under_the_rule_fails():
+    spiral.SpiralRecord(w=9.0, s=2.0, d=200.0, turns=3)
+    with pytest.raises(ValueError, match="s = 1.995"):
+        spiral.SpiralRecord(w=9.0, s=1.995, d=200.0, turns=3)
+
+
+def test_inner_diameter_just_under_the_pad_limit_fails():
+    # w = 9, s = 2.5, five turns: the underpass pad starts at x = -33.25 um,
+    # so the inner side's half length c - d/2 must reach 33.25 um. With
+    # d = 160.54, c = 80.27 * sqrt(2) = 113.519 rounds to 113.52 (33.25);
+    # with d = 160.52, c = 113.505 (33.245), one grid step short.
+    spiral.SpiralRecord(w=9.0, s=2.5, d=160.54, turns=5)
+    with pytest.raises(ValueError, match="too small"):
+        spiral.SpiralRecord(w=9.0, s=2.5, d=160.52, turns=5)
+
+
+@pytest.mark.parametrize("fields", [
+    {"w": 9.001},
+    {"d": 200.005},
+    {"w": "9"},
+    {"s": -2.5},
+    {"d": math.nan},
+    {"turns": 0},
+    {"turns": 2.5},
+    {"turns": True},
+])
+def test_garbled_record_fails(fields):
+    values = {"w": 9.0, "s": 2.5, "d": 200.0, "turns": 5} | fields
+    with pytest.raises(ValueError):
+        spiral.SpiralRecord(**values)
+
+
+@pytest.mark.parametrize("fields", [
+    {"w": 9.0},
+    {"d": -2e-4},
+    {"nr_r": 0},
+    {"nr_r": "5"},
+])
+def test_garbled_model_geometry_fails(fields):
+    values = {"w": 9e-6, "s": 2.5e-6, "d": 200e-6, "nr_r": 5} | fields
+    with pytest.raises(ValueError):
+        spiral_model.Geometry(**values)
+
+
+# ----------------------------------------------------------------------
+# Inductance
+# ----------------------------------------------------------------------
+
+def test_inductance_against_hand_value():
+    # w = 9, s = 2.5, d = 200 um, 5 turns: dout = 200 + 90 + 20 = 310 um,
+    # davg = 255 um, rho = 110 / 510 = 0.215686.
+    # L = 2.25 * 4e-7 * pi * 25 * 255e-6 / (1 + 3.55 * 0.215686)
+    #   = 1.802489e-8 / 1.765686 = 10.208 nH
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    assert spiral_model.inductance(g) == pytest.approx(10.208e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("record", [spiral.SPIRAL_TEST] + OTHER_RECORDS[:2])
+def test_inductance_against_current_sheet_expression(record):
+    g = spiral_model.geometry(record)
+    wheeler = spiral_model.inductance(g)
+    sheet = spiral_model.inductance_current_sheet(g)
+    assert wheeler == pytest.approx(sheet, rel=0.05)
+
+
+def test_spiral_test_is_sized_like_the_gate_inductor():
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    assert 8e-9 <= spiral_model.inductance(g) <= 12e-9
+
+
+# ----------------------------------------------------------------------
+# Loss, Q and capacitance
+# ----------------------------------------------------------------------
+
+def test_quality_against_hand_calculation():
+    # TopMetal2 centre line: 16 tan(22.5) (5 * 209 / 2 + 11.5 * 5 * 4 / 2)
+    #   = 6.627417 * 637.5 = 4224.98 um, plus the lead of 9 + 20 um
+    #   = 4253.98 um, 472.665 squares of 0.011 ohm = 5.1993 ohm DC.
+    # Skin depth: sqrt(0.011 * 3e-6 / (pi * 2.38e9 * 4e-7 pi)) = 1.8741 um,
+    #   t / delta = 1.6008, factor 1.6008 / (1 - exp(-1.6008)) = 2.0053,
+    #   so 10.426 ohm at 2.38 GHz.
+    # TopMetal1: underpass 46 + 4.5 + 29 um, jumpers 4 * 11.5 um = 125.5 um,
+    #   13.944 squares of 0.018 ohm = 0.2510 ohm; delta = 1.9574 um,
+    #   factor 1.0218 / (1 - exp(-1.0218)) = 1.5964, so 0.4007 ohm.
+    # TopVia2: 9 pads of 4 x 4 cuts at 1.1 ohm = 0.6188 ohm.
+    # R = 11.445 ohm; Q = 2 pi 2.38e9 * 10.208e-9 / 11.445 = 13.34.
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    assert spiral_model.resistance_ac(g) == pytest.approx(11.445, rel=0.01)
+    assert spiral_model.quality_estimate(g) == pytest.approx(13.34, rel=0.01)
+    assert spiral_model.resistance_dc(g) == pytest.approx(5.1993 + 0.2510 + 0.6188,
+                                                          rel=0.01)
+
+
+@pytest.mark.parametrize("record", [spiral.SPIRAL_TEST] + OTHER_RECORDS)
+def test_stated_quality_is_not_above_the_estimate(record):
+    g = spiral_model.geometry(record)
+    assert spiral_model.quality(g) <= spiral_model.quality_estimate(g)
+    assert spiral_model.series_resistance(g) >= spiral_model.resistance_ac(g) * (1 - 1e-12)
+
+
+def test_capacitance_against_hand_calculation():
+    # TopMetal2: 4253.98 um * 9 um = 38285.8 um2 at 3.2326 aF/um2
+    #   (4.1 * 8.854e-12 / 11.23e-6), 123.76 fF. Magic's tech file gives
+    #   3.233 aF/um2 for TopMetal2 to substrate, the same to 0.1 %.
+    # TopMetal1: 125.5 um * 9 um = 1129.5 um2 at 5.6457 aF/um2, 6.38 fF.
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    assert spiral_model.oxide_capacitance(g) == pytest.approx(130.14e-15, rel=0.01)
+    assert 38285.8 * 3.233e-18 == pytest.approx(123.76e-15, rel=0.002)
+
+
+# ----------------------------------------------------------------------
+# Model file
+# ----------------------------------------------------------------------
+
+def test_model_file_first_line_names_its_maker(model_file):
+    first = model_file.read_text().splitlines()[0]
+    assert first.startswith("* Generated by areprim.spiral_model")
+
+
+def test_model_file_simulated_by_ngspice(model_file, tmp_path):
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    figures = spiral_model.simulate_model(model_file, g, tmp_path)
+    assert figures["inductance"] == pytest.approx(spiral_model.inductance(g), rel=1e-3)
+    assert figures["default_inductance"] == pytest.approx(spiral_model.inductance(g),
+                                                          rel=1e-3)
+    assert figures["resistance"] == pytest.approx(spiral_model.series_resistance(g),
+                                                  rel=1e-3)
+    assert figures["capacitance"] == pytest.approx(spiral_model.oxide_capacitance(g),
+                                                   rel=1e-3)
+
+
+def test_model_file_for_another_spiral(model_file, tmp_path):
+    g = spiral_model.geometry(OTHER_RECORDS[0])
+    figures = spiral_model.simulate_model(model_file, g, tmp_path)
+    assert figures["inductance"] == pytest.approx(spiral_model.inductance(g), rel=1e-3)
+    assert figures["resistance"] == pytest.approx(spiral_model.series_resistance(g),
+                                                  rel=1e-3)
+
+
+def test_damaged_cases_are_current():
+    sys.path.insert(0, str(CASES))
+    import write_spiral_cases
+    for name, text in write_spiral_cases.damaged_models().items():
+        assert (CASES / name).read_text() == text, f"rerun {CASES / 'write_spiral_cases.py'}"
+
+
+@pytest.mark.parametrize("name", ["inductor2_without_lval.lib",
+                                  "inductor2_garbled_turns.lib",
+                                  "inductor2_missing.lib"])
+def test_damaged_or_missing_model_file_fails(name, tmp_path):
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    with pytest.raises(spiral_model.ModelCheckError):
+        spiral_model.simulate_model(CASES / name, g, tmp_path)
+
+
+def test_model_command_writes_the_file(tmp_path):
+    out = tmp_path / "models" / "inductor2.lib"
+    run = subprocess.run([sys.executable, "-m", "areprim.spiral_model", "--out", str(out)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert out.read_text() == spiral_model.model_text()
+
+
+# ----------------------------------------------------------------------
+# Drawing: grid, angles and keep-out
+# ----------------------------------------------------------------------
+
+def test_drawing_on_grid_with_exact_angles(test_cell):
+    view, gds, _ = test_cell
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert spiral_deck.drawing_faults(layout, layout.top_cells()[0]) == []
+
+
+def test_grid_check_finds_off_grid_vertex_and_odd_angle():
+    layout = pcells.new_layout()
+    cell = layout.create_cell("faulty")
+    index = layout.layer(*tech.layer("TopMetal2.drawing"))
+    cell.shapes(index).insert(db.Polygon([db.Point(0, 0), db.Point(10000, 0),
+                                          db.Point(10000, 10002), db.Point(0, 10000)]))
+    cell.shapes(index).insert(db.Polygon([db.Point(20000, 0), db.Point(30000, 0),
+                                          db.Point(20000, 5775)]))
+    faults = spiral_deck.drawing_faults(layout, cell)
+    assert any("off grid" in fault for fault in faults)
+    assert any("not at 0, 45 or 90" in fault for fault in faults)
+
+
+def test_kit_pcell_shows_the_faults_seen_in_its_trial():
+    layout = pcells.new_layout()
+    pcells.library()
+    cell = layout.create_cell("inductor2", pcells.LIBRARY,
+                              {"w": "8u", "s": "2.1u", "d": "100u", "nr_r": 3})
+    faults = spiral_deck.drawing_faults(layout, cell)
+    assert any("off grid on 134/0" in fault for fault in faults)
+    assert any("134/0 is not at 0, 45 or 90" in fault for fault in faults)
+
+
+def test_nothing_of_the_test_cell_enters_the_keep_out(test_cell):
+    view, _, _ = test_cell
+    geometry = spiral.plan(spiral.SPIRAL_TEST)
+    keep_out = db.Region(db.Polygon([
+        db.Point(round(x / tech.DBU), round(y / tech.DBU))
+        for x, y in spiral.octagon(geometry.marker, geometry.marker_corner)]))
+    for index in view.layout.layer_indexes():
+        own = db.Region(view.cell.shapes(index))
+        assert (own & keep_out).is_empty(), view.layout.get_info(index)
+    outer = spiral.SPIRAL_TEST.outer_diameter / 2
+    assert geometry.marker - outer == pytest.approx(spiral.SPIRAL_TEST.w + 20.0)
+
+
+# ----------------------------------------------------------------------
+# Deck values against the drawing
+# ----------------------------------------------------------------------
+
+def test_measurement_reads_the_kit_trial_as_the_deck_did():
+    # The kit's deck read the trial's PCell (8, 2.1, 100 um, 3 turns) as
+    # d = 124.02 um.
+    layout = pcells.new_layout()
+    pcells.library()
+    kit = layout.create_cell("inductor2", pcells.LIBRARY,
+                             {"w": "8u", "s": "2.1u", "d": "100u", "nr_r": 3})
+    top = layout.create_cell("trial")
+    top.insert(db.CellInstArray(kit.cell_index(), db.Trans()))
+    values = spiral_deck.measure_cell(layout, top)
+    assert values["d"] == pytest.approx(124.02, abs=0.01)
+    assert values["w"] == pytest.approx(8.0)
+    assert values["nr_r"] == 3
+
+
+def test_schematic_d_equals_the_deck_reading(test_cell):
+    _, gds, _ = test_cell
+    measured = spiral_deck.measure_gds(gds)
+    assert measured == spiral.deck_values(spiral.SPIRAL_TEST)
+    assert measured == {"w": 9.0, "s": 2.5, "d": 200.0, "nr_r": 5}
+
+
+@pytest.mark.parametrize("record", OTHER_RECORDS)
+def test_deck_reading_of_other_spirals(record, tmp_path):
+    layout, cell = spiral_only(record)
+    gds = tmp_path / "spiral.gds"
+    layout.write(str(gds))
+    assert spiral_deck.measure_gds(gds) == spiral.deck_values(record)
+
+
+def test_netlist_carries_what_the_layout_draws(test_cell):
+    _, gds, text = test_cell
+    assert netlist_parameters(text) == spiral_deck.measure_gds(gds)
+
+
+def test_netlist_without_d_fails():
+    text = "xl1 LA LB VSS inductor2 w='9u' s='2.5u' nr_r='5'\n"
+    with pytest.raises(ValueError, match="lacks d"):
+        netlist_parameters(text)
+
+
+@pytest.mark.parametrize("ring", [0, 4])
+def test_measurement_takes_the_least_width_in_either_turn(ring):
+    layout, cell = spiral_only(spiral.SPIRAL_TEST)
+    outer = spiral.plan(spiral.SPIRAL_TEST).rings[ring].outer
+    narrowed = metal2(layout, cell) - strip(-20, outer - 0.5, 20, outer)
+    replace_metal2(layout, cell, narrowed)
+    values = spiral_deck.measure_cell(layout, cell)
+    assert values["w"] == pytest.approx(8.5)
+    assert values["d"] == pytest.approx(310 - 2 * 4 * 2.5 - 2 * 5 * 8.5)
+
+
+@pytest.mark.parametrize("ring", [0, 3])
+def test_measurement_takes_the_least_space_in_either_pair(ring):
+    layout, cell = spiral_only(spiral.SPIRAL_TEST)
+    outer = spiral.plan(spiral.SPIRAL_TEST).rings[ring].outer
+    widened = metal2(layout, cell) + strip(-20, outer, 20, outer + 0.5)
+    replace_metal2(layout, cell, widened.merged())
+    values = spiral_deck.measure_cell(layout, cell)
+    assert values["s"] == pytest.approx(2.0)
+    assert values["d"] == pytest.approx(310 - 2 * 4 * 2.0 - 2 * 5 * 9.0)
+
+
+def test_measurement_of_a_missing_layout_fails(tmp_path):
+    with pytest.raises(spiral_deck.MeasureError):
+        spiral_deck.measure_gds(tmp_path / "absent.gds")
+
+
+@pytest.mark.parametrize("label", ["TEXT.drawing", "IND.text"])
+def test_measurement_without_recognition_text_fails(label):
+    layout, cell = spiral_only(spiral.SPIRAL_TEST)
+    cell.shapes(layout.layer(*tech.layer(label))).clear()
+    with pytest.raises(spiral_deck.MeasureError):
+        spiral_deck.measure_cell(layout, cell)
+
+
+def test_turns_are_separate_topmetal2_polygons():
+    layout, cell = spiral_only(spiral.SPIRAL_TEST)
+    marker = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("IND.drawing"))))
+    inside = (metal2(layout, cell) & marker).merged()
+    assert inside.count() == spiral.SPIRAL_TEST.turns
