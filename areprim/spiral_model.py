@@ -192,19 +192,38 @@ def oxide_capacitance(g):
     return EPS0 * OXIDE_ER * (metal2 + metal1)
 
 
-def values(g):
-    """Every figure of the model for one inductor2, in SI units."""
-    return {
-        "L":      inductance(g),
-        "L_sheet": inductance_current_sheet(g),
-        "R":      series_resistance(g),
-        "R_dc":   resistance_dc(g),
-        "Q":      quality(g),
-        "C":      oxide_capacitance(g),
-        "outer":  outer_diameter(g),
-        "length_tm2": track_length_tm2(g),
-        "length_tm1": track_length_tm1(g),
-    }
+def report_lines(record):
+    """The datasheet figures of one spiral, one 'name = value unit' a line."""
+    g = geometry(record)
+    drawn = spiral.plan(record)
+    figures = [
+        ("w_drawn",          record.w,                         "um"),
+        ("s_drawn",          record.s,                         "um"),
+        ("d_drawn",          record.d,                         "um"),
+        ("turns",            record.turns,                     ""),
+        ("w_deck",           g.w * 1e6,                        "um"),
+        ("s_deck",           g.s * 1e6,                        "um"),
+        ("d_deck",           g.d * 1e6,                        "um"),
+        ("nr_r_deck",        g.nr_r,                           ""),
+        ("outer_diameter",   record.outer_diameter,            "um"),
+        ("keepout",          record.keepout,                   "um"),
+        ("marker_size",      2 * drawn.marker,                 "um"),
+        ("length_tm2",       track_length_tm2(g) * 1e6,        "um"),
+        ("length_tm1",       track_length_tm1(g) * 1e6,        "um"),
+        ("via_pads",         via_pads(g),                      ""),
+        ("via_cuts_per_pad", via_cuts(g),                      ""),
+        ("L_wheeler",        inductance(g) * 1e9,              "nH"),
+        ("L_current_sheet",  inductance_current_sheet(g) * 1e9, "nH"),
+        ("skin_depth_tm2",   skin_depth(TM2_SHEET, TM2_THICK) * 1e6, "um"),
+        ("skin_depth_tm1",   skin_depth(TM1_SHEET, TM1_THICK) * 1e6, "um"),
+        ("R_dc",             resistance_dc(g),                 "ohm"),
+        ("R_series",         series_resistance(g),             "ohm"),
+        ("Q_estimate",       quality_estimate(g),              ""),
+        ("Q_stated",         quality(g),                       ""),
+        ("C_oxide",          oxide_capacitance(g) * 1e15,      "fF"),
+        ("C_per_port",       oxide_capacitance(g) / 2 * 1e15,  "fF"),
+    ]
+    return [f"{name:<17} = {value:.5g} {unit}".rstrip() for name, value, unit in figures]
 
 
 # ----------------------------------------------------------------------
@@ -363,9 +382,8 @@ def main(argv=None):
     path = write_model(args.out)
     print(f"wrote {path}")
     if args.report:
-        g = geometry(spiral.SPIRAL_TEST)
-        for key, value in values(g).items():
-            print(f"{key} = {value:.6g}")
+        for line in report_lines(spiral.SPIRAL_TEST):
+            print(line)
     return 0
 
 

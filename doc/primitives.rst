@@ -1,0 +1,214 @@
+..
+   ======================================================================
+   primitives.rst         Datasheet of the layout primitives
+   ======================================================================
+
+==========================
+areprim layout primitives
+==========================
+
+1 Spiral inductor
+=================
+
+1.1 Design
+----------
+
+The spiral is an octagonal inductor with a hollow centre, drawn on TopMetal2
+with a TopMetal1 underpass. It is made by ``areprim.primitives.spiral`` from one
+record, which holds the track width w, the track space s, the inner diameter d
+(flat to flat, as drawn) and the number of turns. The same record gives the
+layout cell and the Hdl21 instance of ``inductor2``, so the two views can't
+differ.
+
+Each turn is an octagonal ring of its own on TopMetal2, open by one track space
+in its bottom side. A short TopMetal1 jumper with a TopVia2 pad at each end
+carries the current from the end of one turn to the start of the next turn
+inwards. The jumpers are staggered by one pitch per turn, so that no two of
+them share a track. The inner end drops through a TopVia2 pad onto the
+underpass, which runs straight down under the outer turns to the LB pin. The
+outer turn continues on TopMetal2 as the LA lead. The turns are separate
+TopMetal2 polygons because the kit's LVS deck counts the TopMetal2 polygons
+inside the marker as turns, and a continuous spiral would be read as one turn.
+
+Every vertex lies on the 5 nm grid, and every edge is at 0, 45 or 90 degrees.
+A 45 degree edge is placed by the sum of its coordinates, and a track of width
+w moves that sum by w times the square root of 2, which is never on the grid.
+Each such step is rounded up, so diagonal widths and spaces lie at most a few
+nanometres above w and s, and the orthogonal sides set the least width and
+space exactly.
+
+1.2 Recognition by the kit's deck
+---------------------------------
+
+The cell is recognised by the kit's KLayout LVS deck as an ``inductor2``. The
+spiral cell holds the shapes in the table below.
+
+=========================  ===============  ==========================================
+Shape                      Layer            Placement
+=========================  ===============  ==========================================
+Turns and LA lead          TopMetal2 134/0  Inside the marker
+Underpass and jumpers      TopMetal1 126/0  Inside the marker
+Via pads                   TopVia2 133/0    At both ends of each jumper, at the inner end
+Marker                     IND 27/0         Octagon one keep-out beyond the outer turn
+Ports                      IND pin 27/2     1 um on each side of the marker's bottom edge
+Port names LA and LB       IND text 27/25   On the inner half of each port
+Device name inductor2      TEXT 63/0        At the centre
+Fill blocks                PWell block and  The marker's octagon
+                           nofill layers
+Lead pads                  TopMetal1,       Just outside the marker, one w square each
+                           TopVia2 and
+                           TopMetal2
+=========================  ===============  ==========================================
+
+The deck connects an inductor2 port only to TopMetal2 outside the marker, so
+each lead ends in a pad on TopMetal2 (with TopMetal1 under it) just outside the
+marker. Inside the marker the underpass is TopMetal1 alone, because any
+TopMetal2 there would count as one more turn. The deck numbers its terminals
+from left to right, so LA (the outer lead, port p) lies on the left and LB (the
+underpass, port m) on the right.
+
+The deck takes w and s as the least TopMetal2 width and space in the marker,
+nr_r as the number of TopMetal2 polygons, and d as the top edge of the core's
+bounding box less 2 (nr_r - 1) s and 2 nr_r w. The generator computes these
+values from its own vertex coordinates and writes them into the schematic.
+For this drawing the top edge is the outer octagon's width, so the deck's d
+equals the drawn inner diameter.
+
+1.3 Ports and parameters
+------------------------
+
+The schematic is an ``inductor2`` instance with the ports below.
+
+====  =========  ===================================================
+Port  Layout     Use
+====  =========  ===================================================
+p     LA         Outer turn, left lead
+m     LB         Inner turn through the underpass, right lead
+sub   (marker)   Substrate under the marker, tied to VSS by the cell
+====  =========  ===================================================
+
+The instance carries the parameters below, netlisted with the suffix u, as
+ngspice and the deck read them.
+
+=====  ===================================================
+Name   Meaning
+=====  ===================================================
+w      Track width, as the deck measures it
+s      Track space, as the deck measures it
+d      Inner diameter, as the deck measures it
+nr_r   Number of turns
+cox    Scale of the oxide capacitance (model only, default 1)
+=====  ===================================================
+
+The keep-out is one track width plus 20 um around the outer octagon. It is a
+clear area on every layer but the substrate, and the IND marker and the fill
+blocks cover exactly this area.
+
+1.4 Lumped model
+----------------
+
+The model is the subcircuit ``inductor2`` written by
+``python -m areprim.spiral_model --out build/models/inductor2.lib``. It holds a
+series inductance and resistance from p to m, and half of the oxide
+capacitance from each port to sub. Its .param expressions compute every value
+from w, s, d and nr_r, and they follow the Python functions of the module,
+which the tests and this datasheet use.
+
+The inductance is the modified Wheeler expression for an octagon of Mohan et
+al., with K1 = 2.25 and K2 = 3.55, taken over the mean diameter and the fill
+ratio of the drawn turns. The current-sheet expression of the same paper
+(c1 = 1.07, c2 = 2.29, c3 = 0, c4 = 0.19) is used as a second estimate in the
+tests.
+
+The series resistance is ω0 L / Q at 2.38 GHz, and Q is the conductor-loss
+estimate. The track lengths are taken along the centre lines of the turns, the
+leads to the marker edge, the underpass and the jumpers. Each metal's
+resistance is its sheet resistance times its squares, multiplied by
+t / (δ (1 - exp(-t / δ))) for its thickness t and its skin depth δ at
+2.38 GHz. This one-sided skin expression gives more loss than a strip carrying
+current on both faces, so the estimate errs low. Each TopVia2 pad adds 1.1 ohm
+divided by its number of cuts. The stated Q equals this estimate and is never
+above it.
+
+The oxide capacitance is the permittivity of the oxide times the TopMetal2
+area over its height above the substrate, plus the TopMetal1 area over its
+height. The project's extraction sets cox = 0, so that the substrate
+capacitance that Magic finds is counted once.
+
+The process data come from the kit, as listed in the table below.
+
+=============================  =================  ==============================================
+Quantity                       Value              Source in the kit
+=============================  =================  ==============================================
+TopMetal2 sheet resistance     0.011 ohm/sq       Interconnect stack for parasitic extraction,
+                                                  typical corner, and Magic's extraction rules
+TopMetal2 thickness            3.0 um             Interconnect stack, typical corner
+TopMetal1 sheet resistance     0.018 ohm/sq       Interconnect stack and Magic's extraction rules
+TopMetal1 thickness            2.0 um             Interconnect stack, typical corner
+TopMetal2 height               11.23 um           Sum of the dielectrics under TopMetal2 in the
+                                                  interconnect stack
+TopMetal1 height               6.43 um            Sum of the dielectrics under TopMetal1
+Oxide permittivity             4.1                Interconnect stack
+TopVia2 resistance             1.1 ohm per cut    Interconnect stack and Magic's extraction rules
+=============================  =================  ==============================================
+
+Magic's extraction rules give 3.233 aF/um2 from TopMetal2 to the substrate,
+which equals the permittivity over the 11.23 um height to within 0.1 %.
+
+1.5 The spiral_test spiral
+--------------------------
+
+The test cell ``spiral_test`` holds one spiral sized like the LNA's gate
+inductor, a p+ tap outside the keep-out tied to VSS on Metal1, and the port
+labels LA and LB on TopMetal2 and TopMetal1 at the lead pads. Its schematic is
+one inductor2 between LA and LB with sub on VSS. The figures below were printed
+by ``python -m areprim.spiral_model --out build/models/inductor2.lib --report``
+unless another run is named.
+
+==================================  ===========  ==============================================
+Figure                              Value        Made by
+==================================  ===========  ==============================================
+w, as drawn                         9 um         Record
+s, as drawn                         2.5 um       Record
+d, as drawn                         200 um       Record
+Turns                               5            Record
+Deck reading of w, s, d and nr_r    9 um, 2.5    ``signoff run signoff/primitives.toml --only
+                                    um, 200 um,  drc,lvs -v`` (kit deck extraction of
+                                    5            spiral_test)
+Outer diameter                      310 um       --report
+Keep-out                            29 um        --report
+Marker, flat to flat                368 um       --report
+Cell area                           140,630 um2  signoff figure spiral_test.area_um2
+TopMetal2 track length              4254 um      --report
+TopMetal1 track length              125.5 um     --report
+TopVia2 pads, cuts each             9, 16        --report
+L, modified Wheeler                 10.21 nH     --report, and ngspice on the model file
+L, current sheet                    10.16 nH     --report
+Skin depth in TopMetal2             1.87 um      --report
+Skin depth in TopMetal1             1.96 um      --report
+R at DC (conductor estimate)        6.07 ohm     --report
+R at 2.38 GHz, in the model         11.45 ohm    --report, and ngspice on the model file
+Q at 2.38 GHz, estimate and stated  13.3         --report
+C oxide, total                      130.1 fF     --report, and ngspice on the model file
+C oxide, each port                  65.1 fF      --report
+==================================  ===========  ==============================================
+
+The ngspice figures come from ``spiral_model.simulate_model``, which the tests
+run on the written model file. It gave 11.4458 ohm and 10.2084 nH at
+2.38 GHz with cox = 0, and 130.14 fF at 1 MHz.
+
+The cell was clean in the kit's DRC and matched in LVS through the kit's deck
+in the run named above, with DRC density and antenna rules left out by
+signoff.
+
+1.6 Limits of the model
+-----------------------
+
+The model holds typical values only, and its R does not follow the cornerRES
+corners. Magic's rules give 7.5 to 14.5 mohm/sq for TopMetal2 at the low and
+high corners, so R can move by about a third either way. The R is fixed at its
+2.38 GHz value, so the model overstates the loss at low frequency. Substrate
+loss, proximity effect, the capacitance between turns and the overlap of the
+underpass under the turns are left out, so the real Q can be lower than the
+stated one. The self-resonance that the model shows comes from its oxide
+capacitance alone.
