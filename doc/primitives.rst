@@ -100,6 +100,13 @@ nr_r   Number of turns
 cox    Scale of the oxide capacitance (model only, default 1)
 =====  ===================================================
 
+The record is refused when w is under 2.0 um (TopMetal2 width, and room for
+one TopVia2 with its enclosures), when s is under 2.0 um, when w, s or d / 2
+is off the grid, or when the turns are not a whole number of at least 1. It is
+also refused when the lead and jumper pads, which span n (w + s) + w across the
+bottom side, do not fit on the straight part of the inner turn. That part is
+about 0.41 d long, so d must be at least about 2.4 (n (w + s) + w).
+
 The keep-out is one track width plus 20 um around the outer octagon. It is a
 clear area on every layer but the substrate, and the IND marker and the fill
 blocks cover exactly this area.

@@ -394,3 +394,40 @@ def test_turns_are_separate_topmetal2_polygons():
     marker = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("IND.drawing"))))
     inside = (metal2(layout, cell) & marker).merged()
     assert inside.count() == spiral.SPIRAL_TEST.turns
+
+
+def test_turns_form_one_series_path_from_outer_to_inner():
+    layout, cell = spiral_only(spiral.SPIRAL_TEST)
+
+    def pieces(label):
+        index = layout.layer(*tech.layer(label))
+        return list(db.Region(cell.begin_shapes_rec(index)).merged().each())
+
+    upper = pieces("TopMetal2.drawing")
+    lower = pieces("TopMetal1.drawing")
+    links = set()
+    for cut in pieces("TopVia2.drawing"):
+        centre = cut.bbox().center()
+        above = [i for i, piece in enumerate(upper) if piece.inside(centre)]
+        below = [i for i, piece in enumerate(lower) if piece.inside(centre)]
+        assert len(above) == 1 and len(below) == 1
+        links.add((("upper", above[0]), ("lower", below[0])))
+
+    neighbours = {}
+    for a, b in links:
+        neighbours.setdefault(a, set()).add(b)
+        neighbours.setdefault(b, set()).add(a)
+    ends = [node for node, near in neighbours.items() if len(near) == 1]
+    assert len(neighbours) == 2 * spiral.SPIRAL_TEST.turns + 2
+    assert all(len(near) <= 2 for near in neighbours.values())
+    assert len(ends) == 2
+
+    start = min(ends, key=lambda node: (lower if node[0] == "lower" else upper)[node[1]]
+                .bbox().center().x)
+    path, previous = [start], None
+    while len(path) < len(neighbours):
+        step = [node for node in neighbours[path[-1]] if node != previous]
+        previous = path[-1]
+        path.append(step[0])
+    turn_sizes = [upper[index].bbox().width() for kind, index in path if kind == "upper"]
+    assert turn_sizes[:-1] == sorted(turn_sizes[:-1], reverse=True)
