@@ -10,6 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from areprim import tech
 from areprim.primitives import spiral
 
 # ----------------------------------------------------------------------
@@ -28,7 +29,7 @@ SHEET_C2   = 2.29
 SHEET_C3   = 0.00
 SHEET_C4   = 0.19
 
-# Typical values of the kit's interconnect stack (parasitics/itf/sg13g2_typ.itf)
+# Typical interconnect stack of the kit's parasitic extraction data
 TM2_SHEET  = 0.011                  # ohm per square
 TM2_THICK  = 3.0e-6                 # m
 TM2_HEIGHT = 11.23e-6               # m, bottom of TopMetal2 above the substrate
@@ -40,9 +41,9 @@ TV2_OHM    = 1.1                    # ohm per TopVia2 cut
 
 # Drawing rules that set the lead and via count, in m
 KEEPOUT    = spiral.KEEPOUT_MARGIN * 1e-6
-TV2_SIZE   = 0.9e-6
-TV2_SPACE  = 1.06e-6
-TV2_ENCL   = 0.5e-6
+TV2_SIZE   = tech.rule("TV2_a") * 1e-6
+TV2_SPACE  = tech.rule("TV2_b") * 1e-6
+TV2_ENCL   = max(tech.rule("TV2_c"), tech.rule("TV2_d")) * 1e-6
 
 TAN_EIGHTH = math.tan(math.pi / 8)
 

@@ -131,6 +131,12 @@ def test_garbled_record_fails(fields):
         spiral.SpiralRecord(**values)
 
 
+def test_model_geometry_just_over_a_centimetre_fails():
+    spiral_model.Geometry(w=9e-6, s=2.5e-6, d=0.99e-2, nr_r=5)
+    with pytest.raises(ValueError, match="not a length in m"):
+        spiral_model.Geometry(w=9e-6, s=2.5e-6, d=1.01e-2, nr_r=5)
+
+
 @pytest.mark.parametrize("fields", [
     {"w": 9.0},
     {"d": -2e-4},

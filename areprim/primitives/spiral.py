@@ -185,7 +185,7 @@ def ring_outline(ring, gap_width):
     inner = octagon(ring.inner, ring.inner_diagonal)
     right = ring.gap + gap_width
     left  = ring.gap
-    points  = [(right, -ring.outer)] + outer[:] + [(left, -ring.outer)]
+    points  = [(right, -ring.outer)] + outer + [(left, -ring.outer)]
     points += [(left, -ring.inner)] + inner[::-1] + [(right, -ring.inner)]
     return points
 
@@ -209,6 +209,11 @@ def _via_pad(cell, x1, y1, x2, y2):
 
 def _box(cell, label, x1, y1, x2, y2):
     shapes.box(cell, label, -x1, y1, -x2, y2)
+
+
+def _pad_length(record):
+    """Length of the lead pads outside the marker, at least one via long."""
+    return max(record.w, tech.rule("TV2_a") + 2 * tech.rule("TV2_d"))
 
 
 def layout_cell(layout, record):
@@ -249,7 +254,7 @@ def layout_cell(layout, record):
     _box(cell, "TopMetal2.drawing", x1, bottom, x2, -rings[-1].outer)
 
     # pads outside the marker
-    stub = max(w, tech.rule("TV2_a") + 2 * tech.rule("TV2_d"))
+    stub = _pad_length(record)
     for x1, x2 in (geometry.outer_lead, geometry.underpass):
         _box(cell, "TopMetal1.drawing", x1, bottom - stub, x2, bottom)
         _box(cell, "TopMetal2.drawing", x1, bottom - stub, x2, bottom)
@@ -270,7 +275,7 @@ def port_pads(record):
     """Boxes (x1, y1, x2, y2) of the LA and LB pads outside the marker."""
     geometry = plan(record)
     bottom = -geometry.marker
-    stub = max(record.w, tech.rule("TV2_a") + 2 * tech.rule("TV2_d"))
+    stub = _pad_length(record)
     pads = {}
     for name, (x1, x2) in (("LA", geometry.outer_lead), ("LB", geometry.underpass)):
         pads[name] = (min(-x1, -x2), bottom - stub, max(-x1, -x2), bottom)
