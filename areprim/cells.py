@@ -29,9 +29,10 @@ class CellEntry:
 
 def registry():
     """Every cell that `make all` builds, by name."""
-    from areprim.primitives import mirror
+    from areprim.primitives import mirror, spiral
 
     entries = [
         CellEntry("mirror_test", mirror.TEST_RECORD, mirror.make_test),
+        CellEntry("spiral_test", spiral.SPIRAL_TEST, spiral.make_test_cell),
     ]
     return {entry.name: entry for entry in entries}

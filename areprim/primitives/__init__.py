@@ -1,3 +1,3 @@
 # ======================================================================
-# __init__.py            Layout primitives with their schematics
+# __init__.py            Layout primitives, each with both views
 # ======================================================================
