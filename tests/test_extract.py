@@ -1,0 +1,345 @@
+# ======================================================================
+# test_extract.py        Extraction of cells that hold spirals
+# ======================================================================
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from areprim import extract, tech
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import standin  # noqa: E402
+
+ROOT = Path(__file__).parent / "cases" / "generated"
+OUT  = ROOT / "extracted"
+
+# ----------------------------------------------------------------------
+# Fixtures
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def cases():
+    if ROOT.exists():
+        shutil.rmtree(ROOT)
+    standin.write_all(ROOT)
+    return ROOT
+
+
+@pytest.fixture(scope="module")
+def extracted(cases):
+    names = ["standin_one", "standin_two", "standin_plain", "standin_kit"]
+    assert extract.main(["--build", str(cases), "--out", str(OUT)] + names) == 0
+    return {name: read(name) for name in names}
+
+
+def read(name):
+    path = OUT / f"{name}.spice"
+    return extract.read_spice(path.read_text(), str(path))[name]
+
+
+def by_name(subckt):
+    return {element.name: element for element in subckt.elements}
+
+
+def inductors(subckt):
+    return [element for element in subckt.elements if element.model == "inductor2"]
+
+
+def farad(element):
+    return extract.spice_number(element.value)
+
+
+def whole_layout(name, cases):
+    """Magic on the layout as drawn, spirals in."""
+    layout = extract.read_layout(cases / "gds" / f"{name}.gds")
+    return extract.run_magic(layout, name, ROOT / "whole" / name)
+
+
+# ----------------------------------------------------------------------
+# Netlists of the stand-ins
+# ----------------------------------------------------------------------
+
+def test_one_spiral_between_its_ports(extracted):
+    subckt = extracted["standin_one"]
+    assert subckt.ports == ["LA", "LB", "VSS"]
+    [coil] = inductors(subckt)
+    assert coil.name == "xxl"
+    assert coil.nodes == ["LA", "LB", "VSS"]
+    params = dict(coil.params)
+    assert params["cox"] == "0"
+    assert extract.spice_number(params["w"]) == pytest.approx(10e-6)
+    assert extract.spice_number(params["s"]) == pytest.approx(3e-6)
+    assert extract.spice_number(params["d"]) == pytest.approx(54e-6)
+    assert extract.spice_number(params["nr_r"]) == 2
+
+
+def test_spiral_capacitance_split_at_its_ports(extracted, cases):
+    elements = by_name(extracted["standin_one"])
+    p, m = elements["Cxxl_p"], elements["Cxxl_m"]
+    assert p.nodes == ["LA", "VSS"]
+    assert m.nodes == ["LB", "VSS"]
+    whole = extract.spiral_capacitance(cases / "gds" / "standin_one.gds", "spiral_x",
+                                       ROOT / "spiral_alone")
+    assert farad(p) == pytest.approx(whole / 2, rel=1e-5)
+    assert farad(m) == pytest.approx(whole / 2, rel=1e-5)
+
+
+def test_two_spirals_in_series(extracted):
+    subckt = extracted["standin_two"]
+    coils = {coil.name: coil.nodes for coil in inductors(subckt)}
+    assert coils == {"xxl1": ["LA", "MID", "VSS"], "xxl2": ["LB", "MID", "VSS"]}
+    assert all(dict(coil.params)["cox"] == "0" for coil in inductors(subckt))
+    elements = by_name(subckt)
+    assert elements["Cxxl2_p"].nodes == ["LB", "VSS"]
+    assert elements["Cxxl2_m"].nodes == ["MID", "VSS"]
+
+
+def test_two_spirals_listed_in_either_order(cases):
+    path = cases / "netlist" / "standin_two.spice"
+    text = path.read_text()
+    first, second = text.index("xxl1"), text.index("xxl2")
+    swapped = (text[:first] + text[second:text.index(".ENDS")]
+               + text[first:second] + text[text.index(".ENDS"):])
+    build = ROOT / "swapped"
+    (build / "gds").mkdir(parents=True, exist_ok=True)
+    (build / "netlist").mkdir(exist_ok=True)
+    shutil.copy(cases / "gds" / "standin_two.gds", build / "gds")
+    (build / "netlist" / "standin_two.spice").write_text(swapped)
+    assert swapped.index("xxl2") < swapped.index("xxl1")
+    assert extract.main(["--build", str(build), "--out", str(build / "extracted"),
+                         "standin_two"]) == 0
+    path = build / "extracted" / "standin_two.spice"
+    subckt = extract.read_spice(path.read_text(), str(path))["standin_two"]
+    coils = {coil.name: coil.nodes for coil in inductors(subckt)}
+    assert coils == {"xxl1": ["LA", "MID", "VSS"], "xxl2": ["LB", "MID", "VSS"]}
+
+
+def test_kit_pcell_as_spiral(extracted):
+    [coil] = inductors(extracted["standin_kit"])
+    assert coil.nodes == ["LA", "LB", "VSS"]
+    assert dict(coil.params)["cox"] == "0"
+
+
+def test_cell_without_spiral_is_plain_magic(extracted, cases):
+    subckt = extracted["standin_plain"]
+    assert subckt.ports == ["D", "G", "S", "VSS"]
+    assert not inductors(subckt)
+    [device] = [element for element in subckt.elements if element.model != "C"]
+    assert device.model == "sg13_lv_nmos"
+    assert device.nodes == ["D", "G", "S", "VSS"]
+    params = dict(device.params)
+    assert extract.spice_number(params["w"]) == pytest.approx(2e-6)
+    assert extract.spice_number(params["l"]) == pytest.approx(0.13e-6)
+    magic = whole_layout("standin_plain", cases)
+    assert extract.capacitance(subckt.elements) == pytest.approx(
+        extract.capacitance(magic.elements), rel=1e-6)
+
+
+# ----------------------------------------------------------------------
+# Capacitance against Magic and against a hand estimate
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["standin_one", "standin_two", "standin_kit"])
+def test_at_least_half_of_magic_on_whole_layout(extracted, cases, name):
+    ours = extract.capacitance(extracted[name].elements)
+    magic = extract.capacitance(whole_layout(name, cases).elements)
+    assert magic > 0
+    assert ours >= 0.5 * magic
+
+
+def tech_value(keyword, layer):
+    """A capacitance in aF/um2 or aF/um from the Magic tech file's nominal style."""
+    path = tech.kit_root() / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+    pattern = re.compile(rf"^\s*{keyword}\s+{layer}\s+metal\d\s+([\d.]+)\s*$")
+    for line in path.read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            return float(match.group(1)) * 1e-18
+    raise AssertionError(f"{keyword} of {layer} not in {path}")
+
+
+def hand_estimate(cases):
+    """Area terms, and fringe on the edges that face no other turn."""
+    layout = extract.read_layout(cases / "gds" / "standin_one.gds")
+    cell = layout.cell("spiral_x")
+    top2 = extract.region_of(layout, cell, [tech.layer("TopMetal2.drawing")])
+    top1 = extract.region_of(layout, cell, [tech.layer("TopMetal1.drawing")])
+    um2, um = layout.dbu ** 2, layout.dbu
+    closing = int(round(standin.SPACE / layout.dbu))
+    outline = top2.sized(closing).sized(-closing)
+    area = ((top2.area() - (top1 & top2).area()) * um2 * tech_value("defaultareacap", "allm7")
+            + top1.area() * um2 * tech_value("defaultareacap", "allm6"))
+    fringe = (outline.perimeter() * um * tech_value("defaultperimeter", "allm7")
+              + top1.perimeter() * um * tech_value("defaultperimeter", "allm6"))
+    return area, area + fringe
+
+
+def test_spiral_capacitance_against_hand_estimate(cases):
+    magic = extract.spiral_capacitance(cases / "gds" / "standin_one.gds", "spiral_x",
+                                       ROOT / "spiral_hand")
+    area, estimate = hand_estimate(cases)
+    assert 15e-15 < area < 25e-15
+    assert magic > area
+    assert 0.8 < magic / estimate < 1.35
+
+
+# ----------------------------------------------------------------------
+# A second simulation: the spirals carry current between the right nets
+# ----------------------------------------------------------------------
+
+DECK = """\
+* spiral placement check
+.include {model}
+.include {netlist}
+xdut LA LB VSS {cell}
+vla LA 0 dc 1
+vlb LB 0 dc 0
+vss VSS 0 dc 0
+.control
+set num_threads=1
+op
+print i(vla) {probe}
+.endc
+.end
+"""
+
+
+def operating_point(cell, probe):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    run = ROOT / "sim"
+    run.mkdir(exist_ok=True)
+    deck = run / f"{cell}.sp"
+    deck.write_text(DECK.format(model=ROOT / "models" / "inductor2.lib",
+                                netlist=OUT / f"{cell}.spice", cell=cell, probe=probe))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            timeout=60, cwd=run)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = dict(re.findall(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M))
+    return {key.lower(): float(value) for key, value in values.items()}
+
+
+def test_one_spiral_conducts_from_la_to_lb(extracted):
+    values = operating_point("standin_one", "")
+    assert values["i(vla)"] == pytest.approx(-0.5, rel=1e-6)
+
+
+def test_two_spirals_meet_at_mid(extracted):
+    values = operating_point("standin_two", "v(xdut.mid)")
+    assert values["i(vla)"] == pytest.approx(-0.25, rel=1e-6)
+    assert values["v(xdut.mid)"] == pytest.approx(0.5, rel=1e-6)
+
+
+# ----------------------------------------------------------------------
+# Inputs that must fail, leaving no netlist behind
+# ----------------------------------------------------------------------
+
+def fails(cases, name, capsys, **env):
+    target = OUT / f"{name}.spice"
+    OUT.mkdir(parents=True, exist_ok=True)
+    target.write_text("* stale netlist from an earlier run\n")
+    status = extract.main(["--build", str(cases), "--out", str(OUT), name])
+    assert status != 0
+    assert not target.exists()
+    assert not list(OUT.glob(f"{name}.spice*"))
+    return capsys.readouterr().err
+
+
+def test_missing_layout_fails(cases, capsys):
+    assert "layout missing" in fails(cases, "standin_absent", capsys)
+
+
+def test_missing_schematic_fails(cases, capsys):
+    (cases / "netlist" / "standin_noschematic.spice").unlink(missing_ok=True)
+    shutil.copy(cases / "gds" / "standin_one.gds", cases / "gds" / "standin_noschematic.gds")
+    assert "schematic missing" in fails(cases, "standin_noschematic", capsys)
+
+
+def test_garbled_schematic_line_fails(cases, capsys):
+    assert "unparsed line" in fails(cases, "standin_garbled", capsys)
+
+
+def test_inductor_without_drawn_spiral_fails(cases, capsys):
+    assert "no drawn spiral for xxl" in fails(cases, "standin_missing", capsys)
+
+
+def test_unlabelled_spiral_pin_fails(cases, capsys):
+    message = fails(cases, "standin_open", capsys)
+    assert "pin LB" in message and "not found" in message
+
+
+def test_spiral_without_schematic_inductor_fails(cases, capsys):
+    text = (cases / "netlist" / "standin_plain.spice").read_text()
+    (cases / "netlist" / "standin_extra.spice").write_text(
+        text.replace("standin_plain", "standin_extra").replace("+ D G S VSS", "+ LA LB VSS"))
+    layout = extract.read_layout(cases / "gds" / "standin_one.gds")
+    layout.cell("standin_one").name = "standin_extra"
+    layout.write(str(cases / "gds" / "standin_extra.gds"))
+    assert "has no inductor2 in the schematic" in fails(cases, "standin_extra", capsys)
+
+
+def test_missing_magic_fails(cases, capsys, monkeypatch):
+    monkeypatch.setenv("AREPRIM_MAGIC", str(cases / "no_such_magic"))
+    assert "Magic not found" in fails(cases, "standin_one", capsys)
+
+
+def test_missing_kit_fails(cases, capsys, monkeypatch):
+    empty = ROOT / "empty_kit_root"
+    empty.mkdir(exist_ok=True)
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    assert "no process kit" in fails(cases, "standin_one", capsys)
+
+
+# ----------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------
+
+def test_spice_numbers():
+    assert extract.spice_number("5.84378f") == pytest.approx(5.84378e-15)
+    assert extract.spice_number("'0.00001'") == pytest.approx(1e-5)
+    assert extract.spice_number("2meg") == pytest.approx(2e6)
+    assert extract.spice_number("0.13u") == pytest.approx(0.13e-6)
+    with pytest.raises(extract.ExtractError):
+        extract.spice_number("f5")
+
+
+def test_magic_line_of_unknown_kind_fails():
+    text = "* NGSPICE file created from x.ext\n.subckt x a b\nQ0 a b c npn\n.ends\n"
+    with pytest.raises(extract.ExtractError, match="unparsed line"):
+        extract.read_spice(text, "x.spice")
+
+
+def test_capacitor_without_value_fails():
+    text = ".subckt x a b\nC0 a b\n.ends\n"
+    with pytest.raises(extract.ExtractError, match="two nodes and a value"):
+        extract.read_spice(text, "x.spice")
+
+
+def test_subcircuit_without_ends_fails():
+    with pytest.raises(extract.ExtractError, match="no .ends"):
+        extract.read_spice(".subckt x a b\nC0 a b 1f\n", "x.spice")
+
+
+def test_continuation_first_fails():
+    with pytest.raises(extract.ExtractError, match="continuation"):
+        extract.read_spice("+ a b\n", "x.spice")
+
+
+def test_nested_inductor_gets_flat_names():
+    text = """\
+.subckt tank a b sub
+xl a b sub inductor2 w=8u s=2u d=60u nr_r=3
+.ends
+.subckt top in out vss
+xt in n1 vss tank
+xu n1 out vss tank
+.ends
+"""
+    found = extract.schematic_inductors(extract.read_spice(text, "x.spice"), "top")
+    assert [(coil.name, coil.p, coil.m, coil.sub) for coil in found] == [
+        ("xt_xl", "in", "n1", "vss"), ("xu_xl", "n1", "out", "vss")]
