@@ -55,15 +55,11 @@ FILL_EXCLUSIONS = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3",
                    "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 
-def layer_key(label):
-    return tech.layer(label)
-
-
 def conductor_layers(metal):
     """Drawing and pin layers that Magic reads as one conductor."""
-    keys = [layer_key(f"{metal}.drawing")]
+    keys = [tech.layer(f"{metal}.drawing")]
     try:
-        keys.append(layer_key(f"{metal}.pin"))
+        keys.append(tech.layer(f"{metal}.pin"))
     except KeyError:
         pass
     return keys
@@ -74,7 +70,7 @@ def text_layers(metal):
     keys = []
     for purpose in ("drawing", "pin", "text"):
         try:
-            keys.append(layer_key(f"{metal}.{purpose}"))
+            keys.append(tech.layer(f"{metal}.{purpose}"))
         except KeyError:
             pass
     return keys
@@ -274,8 +270,8 @@ def texts_of(cell, index):
 
 def is_spiral(layout, cell):
     """A cell with the IND marker and the text inductor2 among its shapes."""
-    marker = find_layer(layout, layer_key(SPIRAL_MARKER))
-    label = find_layer(layout, layer_key(SPIRAL_TEXT))
+    marker = find_layer(layout, tech.layer(SPIRAL_MARKER))
+    label = find_layer(layout, tech.layer(SPIRAL_TEXT))
     if marker < 0 or label < 0 or cell.shapes(marker).is_empty():
         return False
     return any(text.string == SPIRAL_MODEL for text in texts_of(cell, label))
@@ -289,17 +285,20 @@ def spiral_places(layout, top, spirals):
     """Each placed spiral with its transformation into the top cell."""
     places = []
 
-    def walk(cell, trans, depth):
+    def walk(cell, trans):
         for inst in cell.each_inst():
             child = layout.cell(inst.cell_index)
             for each in inst.cell_inst.each_cplx_trans():
                 total = trans * each
                 if child.cell_index() in spirals:
+                    if abs(total.mag - 1) > 1e-9:
+                        raise ExtractError(f"spiral {child.name} is placed magnified "
+                                           f"by {total.mag:g}")
                     places.append(SpiralPlace(child.name, total))
                 else:
-                    walk(child, total, depth + 1)
+                    walk(child, total)
 
-    walk(top, db.ICplxTrans(), 0)
+    walk(top, db.ICplxTrans())
     return places
 
 
@@ -315,28 +314,32 @@ def region_of(layout, cell, keys):
 def pin_regions(layout, cell):
     """LA and LB of a spiral: metal under each pin text, cut to its pin box."""
     pin_boxes = db.Region()
-    for label in ["IND.pin"] + [f"{metal}.pin" for metal in METALS if metal != "MIM"]:
+    for label in ["IND.pin"] + [f"{metal}.pin" for metal in METALS]:
         try:
-            index = find_layer(layout, layer_key(label))
+            index = find_layer(layout, tech.layer(label))
         except KeyError:
             continue
         if index >= 0:
             pin_boxes.insert(db.Region(cell.begin_shapes_rec(index)))
     pin_boxes.merge()
 
+    # pin texts on IND.text first, as the kit's deck reads them
+    preferred = find_layer(layout, tech.layer("IND.text"))
     points = {}
-    for index in layout.layer_indexes():
-        for shape in cell.shapes(index).each(db.Shapes.STexts):
-            if shape.text.string in SPIRAL_PINS:
-                points.setdefault(shape.text.string, []).append(shape.text.trans.disp)
+    for index in [preferred] + [i for i in layout.layer_indexes() if i != preferred]:
+        for text in texts_of(cell, index):
+            if text.string in SPIRAL_PINS:
+                points.setdefault(text.string, []).append(text.trans.disp)
+        if len(points) == len(SPIRAL_PINS):
+            break
 
     pins = {}
     for name in SPIRAL_PINS:
         if name not in points:
             raise ExtractError(f"spiral {cell.name} has no pin text {name}")
-        if len(points[name]) > 1:
+        if len(set(points[name])) > 1:
             raise ExtractError(f"spiral {cell.name} has pin text {name} "
-                               f"{len(points[name])} times")
+                               f"at {len(set(points[name]))} places")
         point = points[name][0]
         probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
         box = pin_boxes.interacting(probe)
@@ -347,9 +350,9 @@ def pin_regions(layout, cell):
         for metal in ("TopMetal1", "TopMetal2", "Metal5", "Metal4", "Metal3",
                       "Metal2", "Metal1"):
             metal_region = region_of(layout, cell, conductor_layers(metal))
-            under = metal_region.interacting(probe)
+            under = metal_region.interacting(probe) & box
             if not under.is_empty():
-                pins[name] = (metal, (under & box).merged())
+                pins[name] = (metal, under.merged())
                 break
         else:
             raise ExtractError(f"pin {name} of spiral {cell.name} is on no metal")
@@ -368,13 +371,13 @@ def label_nets(layout, top):
     conductors = {}
     for metal in METALS:
         region = region_of(layout, top, conductor_layers(metal))
-        key = layer_key(f"{metal}.drawing")
+        key = tech.layer(f"{metal}.drawing")
         index = flat.layer(*key)
         flat_top.shapes(index).insert(region)
         conductors[metal] = index
     cuts = {}
     for cut, _, _ in CUTS:
-        key = layer_key(f"{cut}.drawing")
+        key = tech.layer(f"{cut}.drawing")
         region = region_of(layout, top, [key])
         index = flat.layer(*key)
         flat_top.shapes(index).insert(region)
@@ -406,16 +409,18 @@ def label_nets(layout, top):
     return l2n, regions, names
 
 
+def inside(region):
+    """A point inside a region's first polygon."""
+    for polygon in region.each_merged():
+        return polygon.decompose_convex()[0].bbox().center()
+    raise ExtractError("empty pin region")
+
+
 def name_pin_nets(layout, top, places):
     l2n, regions, names = label_nets(layout, top)
     for place in places:
         for pin in place.pins.values():
-            centre = pin.region.bbox().center()
-            polygons = list(pin.region.each())
-            point = centre
-            if polygons and not pin.region.interacting(
-                    db.Region(db.Box(centre.x - 1, centre.y - 1, centre.x + 1, centre.y + 1))).count():
-                point = polygons[0].bbox().center()
+            point = inside(pin.region)
             net = l2n.probe_net(regions[pin.metal], point)
             found = set(names.get(net.cluster_id, ())) if net is not None else set()
             where = f"{place.cell} pin {pin.name} at {point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f} um"
@@ -471,32 +476,32 @@ def without_spirals(path, name):
 
     for place in places:
         for pin in place.pins.values():
-            key = layer_key(f"{pin.metal}.drawing")
+            key = tech.layer(f"{pin.metal}.drawing")
             top.shapes(layout.layer(*key)).insert(pin.region)
     name_pin_nets(layout, top, places)
     for place in places:
         for pin in place.pins.values():
-            key = layer_key(f"{pin.metal}.text")
-            centre = pin.region.bbox().center()
-            top.shapes(layout.layer(*key)).insert(db.Text(place.nets[pin.name], db.Trans(centre)))
+            key = tech.layer(f"{pin.metal}.text")
+            text = db.Text(place.nets[pin.name], db.Trans(inside(pin.region)))
+            top.shapes(layout.layer(*key)).insert(text)
     return layout, places
 
 
-def spiral_alone(path, name):
-    """One spiral cell as a top cell, fill exclusions dropped, pins labelled."""
+def spiral_alone(path, name, drop_fill=True):
+    """One spiral cell as a top cell, its pins labelled."""
     source = read_layout(path)
     cell = top_cell(source, name, path)
     layout = db.Layout()
     layout.dbu = source.dbu
     copy = layout.create_cell(name)
     copy.copy_tree(cell)
-    for metal in FILL_EXCLUSIONS:
-        index = find_layer(layout, layer_key(f"{metal}.nofill"))
+    for metal in FILL_EXCLUSIONS if drop_fill else []:
+        index = find_layer(layout, tech.layer(f"{metal}.nofill"))
         if index >= 0:
             layout.clear_layer(index)
     for pin, (metal, region) in pin_regions(layout, copy).items():
-        key = layer_key(f"{metal}.text")
-        copy.shapes(layout.layer(*key)).insert(db.Text(pin, db.Trans(region.bbox().center())))
+        key = tech.layer(f"{metal}.text")
+        copy.shapes(layout.layer(*key)).insert(db.Text(pin, db.Trans(inside(region))))
     return layout
 
 
@@ -505,18 +510,24 @@ def spiral_alone(path, name):
 # ----------------------------------------------------------------------
 
 MAGIC_SCRIPT = """\
-gds readonly true
-gds read {gds}
-load {cell}
-select top cell
-extract path {work}
-extract style ngspice()
-extract all
-ext2spice hierarchy off
-ext2spice format ngspice
-ext2spice cthresh 0
-ext2spice subcircuit top on
-ext2spice -p {work} -o {netlist}
+crashbackups stop
+if {{[catch {{
+    drc off
+    gds readonly true
+    gds read {gds}
+    if {{[cellname list exists {cell}] eq 0}} {{ error "no cell {cell} in the GDS" }}
+    load {cell}
+    select top cell
+    extract path {work}
+    extract style ngspice()
+    extract no resistance
+    extract all
+    ext2spice hierarchy off
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice subcircuit top on
+    ext2spice -p {work} -o {netlist}
+}} problem]}} {{ puts "EXTRACT FAILED: $problem" }} else {{ puts "EXTRACT FINISHED" }}
 quit -noprompt
 """
 
@@ -562,6 +573,11 @@ def run_magic(layout, cell, work):
         raise ExtractError(f"Magic timed out after {MAGIC_TIMEOUT} s on {cell} (log {log})")
     if result.returncode != 0:
         raise ExtractError(f"Magic exited {result.returncode} on {cell} (log {log})")
+    finished = log.read_text(errors="replace")
+    if "EXTRACT FINISHED" not in finished:
+        failed = re.search(r"EXTRACT FAILED: (.*)", finished)
+        reason = failed.group(1) if failed else "it stopped before the end of its script"
+        raise ExtractError(f"Magic failed on {cell}: {reason} (log {log})")
     if not netlist.is_file():
         raise ExtractError(f"Magic wrote no netlist for {cell} (log {log})")
     text = netlist.read_text()

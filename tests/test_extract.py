@@ -188,6 +188,16 @@ def test_spiral_capacitance_against_hand_estimate(cases):
     assert 0.8 < magic / estimate < 1.35
 
 
+def test_fill_exclusions_hide_the_fringe(cases):
+    path = cases / "gds" / "standin_one.gds"
+    kept = extract.run_magic(extract.spiral_alone(path, "spiral_x", drop_fill=False),
+                             "spiral_x", ROOT / "spiral_fill_kept")
+    dropped = extract.spiral_capacitance(path, "spiral_x", ROOT / "spiral_fill_dropped")
+    area, _ = hand_estimate(cases)
+    assert extract.capacitance(kept.elements) == pytest.approx(area, rel=0.1)
+    assert dropped > 2 * extract.capacitance(kept.elements)
+
+
 # ----------------------------------------------------------------------
 # A second simulation: the spirals carry current between the right nets
 # ----------------------------------------------------------------------
@@ -239,14 +249,15 @@ def test_two_spirals_meet_at_mid(extracted):
 # Inputs that must fail, leaving no netlist behind
 # ----------------------------------------------------------------------
 
-def fails(cases, name, capsys, **env):
-    target = OUT / f"{name}.spice"
-    OUT.mkdir(parents=True, exist_ok=True)
+def fails(cases, name, capsys):
+    out = ROOT / "failed"
+    target = out / f"{name}.spice"
+    out.mkdir(parents=True, exist_ok=True)
     target.write_text("* stale netlist from an earlier run\n")
-    status = extract.main(["--build", str(cases), "--out", str(OUT), name])
+    status = extract.main(["--build", str(cases), "--out", str(out), name])
     assert status != 0
     assert not target.exists()
-    assert not list(OUT.glob(f"{name}.spice*"))
+    assert not list(out.glob(f"{name}.spice*"))
     return capsys.readouterr().err
 
 
@@ -286,6 +297,38 @@ def test_spiral_without_schematic_inductor_fails(cases, capsys):
 def test_missing_magic_fails(cases, capsys, monkeypatch):
     monkeypatch.setenv("AREPRIM_MAGIC", str(cases / "no_such_magic"))
     assert "Magic not found" in fails(cases, "standin_one", capsys)
+
+
+FAKE_MAGIC = {
+    "exits":     "exit 3",
+    "stops":     "exit 0",
+    "silent":    "echo EXTRACT FINISHED",
+    "garbage":   'for last; do :; done\n'
+                 'target=$(sed -n "s/.* -o \\(.*\\)$/\\1/p" "$last")\n'
+                 'echo "no netlist here" > "$target"\necho EXTRACT FINISHED',
+    "hangs":     "exec sleep 20",
+}
+
+
+def fake_magic(kind):
+    path = ROOT / "fake_magic" / kind
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("#!/bin/sh\n" + FAKE_MAGIC[kind] + "\n")
+    path.chmod(0o755)
+    return path
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("exits",   "Magic exited 3"),
+    ("stops",   "stopped before the end of its script"),
+    ("silent",  "Magic wrote no netlist"),
+    ("garbage", "is not a netlist from Magic"),
+    ("hangs",   "Magic timed out"),
+])
+def test_broken_magic_fails(cases, capsys, monkeypatch, kind, message):
+    monkeypatch.setenv("AREPRIM_MAGIC", str(fake_magic(kind)))
+    monkeypatch.setattr(extract, "MAGIC_TIMEOUT", 2)
+    assert message in fails(cases, "standin_one", capsys)
 
 
 def test_missing_kit_fails(cases, capsys, monkeypatch):
