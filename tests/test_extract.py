@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from areprim import extract, tech
@@ -17,6 +18,7 @@ import standin  # noqa: E402
 
 ROOT = Path(__file__).parent / "cases" / "generated"
 OUT  = ROOT / "extracted"
+
 
 # ----------------------------------------------------------------------
 # Fixtures
@@ -50,6 +52,10 @@ def inductors(subckt):
     return [element for element in subckt.elements if element.model == "inductor2"]
 
 
+def nodes_of(subckt):
+    return {node for element in subckt.elements for node in element.nodes}
+
+
 def farad(element):
     return extract.spice_number(element.value)
 
@@ -67,6 +73,8 @@ def whole_layout(name, cases):
 def test_one_spiral_between_its_ports(extracted):
     subckt = extracted["standin_one"]
     assert subckt.ports == ["LA", "LB", "VSS"]
+    assert nodes_of(subckt) == {"LA", "LB", "VSS"}
+    assert {element.model for element in subckt.elements} == {"C", "inductor2"}
     [coil] = inductors(subckt)
     assert coil.name == "xxl"
     assert coil.nodes == ["LA", "LB", "VSS"]
@@ -91,6 +99,7 @@ def test_spiral_capacitance_split_at_its_ports(extracted, cases):
 
 def test_two_spirals_in_series(extracted):
     subckt = extracted["standin_two"]
+    assert nodes_of(subckt) == {"LA", "LB", "MID", "VSS"}
     coils = {coil.name: coil.nodes for coil in inductors(subckt)}
     assert coils == {"xxl1": ["LA", "MID", "VSS"], "xxl2": ["LB", "MID", "VSS"]}
     assert all(dict(coil.params)["cox"] == "0" for coil in inductors(subckt))
@@ -386,3 +395,32 @@ xu n1 out vss tank
     found = extract.schematic_inductors(extract.read_spice(text, "x.spice"), "top")
     assert [(coil.name, coil.p, coil.m, coil.sub) for coil in found] == [
         ("xt_xl", "in", "n1", "vss"), ("xu_xl", "n1", "out", "vss")]
+
+
+def chain(levels):
+    """A schematic whose inductor sits a given number of levels down."""
+    blocks = [".subckt b0 a b sub\nxl a b sub inductor2 w=8u s=2u d=60u nr_r=3\n.ends"]
+    for level in range(1, levels):
+        blocks.append(f".subckt b{level} a b sub\nxi a b sub b{level - 1}\n.ends")
+    blocks.append(f".subckt top a b sub\nxi a b sub b{levels - 1}\n.ends")
+    return extract.read_spice("\n".join(blocks) + "\n", "chain.spice")
+
+
+def test_deep_schematic_at_the_limit_is_read():
+    [coil] = extract.schematic_inductors(chain(64), "top")
+    assert (coil.p, coil.m, coil.sub) == ("a", "b", "sub")
+    assert coil.name == "_".join(["xi"] * 64 + ["xl"])
+
+
+def test_schematic_one_level_past_the_limit_fails():
+    with pytest.raises(extract.ExtractError, match="does not end"):
+        extract.schematic_inductors(chain(65), "top")
+
+
+def test_magnified_spiral_fails(cases):
+    layout = extract.read_layout(cases / "gds" / "standin_one.gds")
+    top = layout.cell("standin_one")
+    spiral = layout.cell("spiral_x").cell_index()
+    top.insert(db.CellInstArray(spiral, db.ICplxTrans(2.0, 0, False, 400000, 0)))
+    with pytest.raises(extract.ExtractError, match="magnified"):
+        extract.spiral_places(layout, top, {spiral})
