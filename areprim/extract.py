@@ -423,9 +423,11 @@ def name_pin_nets(layout, top, places):
             point = inside(pin.region)
             net = l2n.probe_net(regions[pin.metal], point)
             found = set(names.get(net.cluster_id, ())) if net is not None else set()
-            where = f"{place.cell} pin {pin.name} at {point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f} um"
+            where = (f"{place.cell} pin {pin.name} at "
+                     f"{point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f} um")
             if not found:
-                raise ExtractError(f"net of spiral {where} not found: it carries no label in the top cell")
+                raise ExtractError(f"net of spiral {where} not found: "
+                                   f"it carries no label in the top cell")
             if len(found) > 1:
                 raise ExtractError(f"net of spiral {where} carries several labels: "
                                    f"{', '.join(sorted(found))}")

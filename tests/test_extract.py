@@ -274,6 +274,16 @@ def test_missing_layout_fails(cases, capsys):
     assert "layout missing" in fails(cases, "standin_absent", capsys)
 
 
+def test_garbled_layout_fails(cases, capsys):
+    text = (cases / "netlist" / "standin_one.spice").read_text()
+    (cases / "netlist" / "standin_broken.spice").write_text(
+        text.replace("standin_one", "standin_broken"))
+    data = (cases / "gds" / "standin_one.gds").read_bytes()
+    (cases / "gds" / "standin_broken.gds").write_bytes(data[: len(data) // 2])
+    message = fails(cases, "standin_broken", capsys)
+    assert "standin_broken.gds" in message and "subcircuit" not in message
+
+
 def test_missing_schematic_fails(cases, capsys):
     (cases / "netlist" / "standin_noschematic.spice").unlink(missing_ok=True)
     shutil.copy(cases / "gds" / "standin_one.gds", cases / "gds" / "standin_noschematic.gds")
