@@ -34,7 +34,7 @@ def cases():
 
 @pytest.fixture(scope="module")
 def extracted(cases):
-    names = ["standin_one", "standin_two", "standin_plain", "standin_kit"]
+    names = ["standin_one", "standin_two", "standin_plain", "standin_kit", "standin_nested"]
     assert extract.main(["--build", str(cases), "--out", str(OUT)] + names) == 0
     return {name: read(name) for name in names}
 
@@ -126,6 +126,10 @@ def test_two_spirals_listed_in_either_order(cases):
     subckt = extract.read_spice(path.read_text(), str(path))["standin_two"]
     coils = {coil.name: coil.nodes for coil in inductors(subckt)}
     assert coils == {"xxl1": ["LA", "MID", "VSS"], "xxl2": ["LB", "MID", "VSS"]}
+
+
+def test_spiral_placed_inside_a_block(extracted):
+    assert extracted["standin_nested"].elements == extracted["standin_one"].elements
 
 
 def test_kit_pcell_as_spiral(extracted):

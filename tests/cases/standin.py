@@ -117,11 +117,17 @@ def ground_tap(layout, top, x, y):
     shapes.pin(top, "Metal1", "VSS", x + 0.2, y + 0.2, x + 1.8, y + 1.8)
 
 
-def spiral_one(layout, name, wire_lb=True, spiral=True):
+def spiral_one(layout, name, wire_lb=True, spiral=True, nested=False):
     """One spiral between ports LA and LB, substrate tied to VSS."""
     top = layout.create_cell(name)
     trans = db.Trans()
-    if spiral:
+    if spiral and nested:
+        cell = draw_spiral(layout)
+        block = layout.create_cell("block")
+        inward = db.Trans(shapes.dbu(-200), shapes.dbu(-100))
+        block.insert(db.CellInstArray(cell.cell_index(), inward))
+        top.insert(db.CellInstArray(block.cell_index(), inward.inverted()))
+    elif spiral:
         cell = draw_spiral(layout)
         top.insert(db.CellInstArray(cell.cell_index(), trans))
 
@@ -273,6 +279,8 @@ CELLS = {
     "standin_missing":  (lambda layout, name: spiral_one(layout, name, spiral=False),
                          one_schematic),
     "standin_kit":      (kit_spiral, kit_schematic),
+    "standin_nested":   (lambda layout, name: spiral_one(layout, name, nested=True),
+                         one_schematic),
 }
 
 
