@@ -24,7 +24,7 @@ The table below keeps each finding of the plan's design review with its failing 
      - The padded gate of the first plan gives 16.8 dB at tt and 15.99 dB at tt_rbcs_cwcs, 50 C, 1.08 V; at Q = 8 S21 is 14.4 dB.
      - high
      - No added gate-source capacitor, a least-gain point that must show 16.5 dB before layout, and each spiral's Q stated from its geometry.
-     - The spiral model's Q test against a conductor-loss hand calculation (tests/test_spiral.py). The least-gain point is not covered yet (unbuilt:study:hand_sizing).
+     - The spiral model's Q test against a conductor-loss hand calculation (tests/test_spiral.py); spiral_test's Q is stated at 13.3 in the primitives datasheet. The least-gain point is not covered yet (unbuilt:study:hand_sizing).
    * - R3
      - 66 points at 15, 15, 40 and 40 s per run is about 110 minutes of CI on 2 cores.
      - high
@@ -38,8 +38,8 @@ The table below keeps each finding of the plan's design review with its failing 
    * - R5
      - A spiral drawn by the kit's inductor2 PCell is matched by the kit's LVS deck but fails on d (124.02 um measured against 100 um given) and fails DRC on the grid and on 45 degree edges.
      - high
-     - The spiral generator draws every vertex on the 5 nm grid with exact 45 degree edges and writes into the schematic the d that the deck measures.
-     - The lvs item of spiral_test in signoff/primitives.toml, and the spiral geometry tests (tests/test_spiral.py).
+     - The spiral generator draws every vertex on the 5 nm grid with exact 45 degree edges, draws each turn as its own TopMetal2 polygon because the deck counts those polygons as turns, and writes into the schematic the w, s, d and nr_r that the deck measures.
+     - The drc and lvs items of spiral_test in signoff/primitives.toml (both pass, the deck reads w = 9 um, s = 2.5 um, d = 200 um, nr_r = 5), and the spiral geometry tests (tests/test_spiral.py).
    * - R6
      - With 70 % of the output tank in cmim, S22 is near -9.7 dB and S21 0.35 to 0.6 dB lower at the cap corners.
      - medium

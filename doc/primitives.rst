@@ -220,6 +220,13 @@ underpass under the turns are left out, so the real Q can be lower than the
 stated one. The self-resonance that the model shows comes from its oxide
 capacitance alone.
 
+The oxide capacitance counts the metal area alone. Magic, run by the project's
+extraction (``python -m areprim.extract --out build/extracted spiral_test``),
+found 158.2 fF at each port of the spiral_test spiral, 316.5 fF in all, which
+is 2.4 times the model's 130.1 fF because it also counts the fringe of every
+track edge. Schematic simulations therefore see less substrate capacitance
+than extracted ones, which carry Magic's figure with cox = 0.
+
 2 Unit mirror
 =============
 
