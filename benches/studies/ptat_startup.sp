@@ -105,12 +105,13 @@ foreach bleed 1e15 10meg
     echo "ss_{$case}_first_state_ng_mv = $&result"
 
     * ramps from zero, every node discharged
+    * Figures are read short of the stop time, whose last current point is off.
     alterparam rforce=1e15
     reset
     option temp=$celsius
     tran 10n 200u uic
-    meas tran final_i find i(vcore) at=200u
-    meas tran final_v find v(ns) at=200u
+    meas tran final_i find i(vcore) at=190u
+    meas tran final_v find v(ns) at=190u
     let result = final_i*1e9
     echo "ss_{$case}_fast_icore_na = $&result"
     let result = final_v*1e3
@@ -125,8 +126,8 @@ foreach bleed 1e15 10meg
     reset
     option temp=$celsius
     tran 1u 2m uic
-    meas tran final_i find i(vcore) at=2m
-    meas tran final_v find v(ns) at=2m
+    meas tran final_i find i(vcore) at=1.9m
+    meas tran final_v find v(ns) at=1.9m
     let result = final_i*1e9
     echo "ss_{$case}_slow_icore_na = $&result"
     let result = final_v*1e3
@@ -154,10 +155,10 @@ foreach pass 1 2
     reset
     option temp=$celsius
     tran 10n 200u uic
-    meas tran final_i find i(vcore) at=200u
-    meas tran final_b find i(vsu) at=200u
-    meas tran final_x find v(x) at=200u
-    meas tran final_v find v(ns) at=200u
+    meas tran final_i find i(vcore) at=190u
+    meas tran final_b find i(vsu) at=190u
+    meas tran final_x find v(x) at=190u
+    meas tran final_v find v(ns) at=190u
     meas tran start when i(vcore)=300n cross=1
     let result = final_i*1e9
     echo "{$corner}_startup_fast_icore_na = $&result"
@@ -174,8 +175,8 @@ foreach pass 1 2
     reset
     option temp=$celsius
     tran 1u 2m uic
-    meas tran final_i find i(vcore) at=2m
-    meas tran final_b find i(vsu) at=2m
+    meas tran final_i find i(vcore) at=1.9m
+    meas tran final_b find i(vsu) at=1.9m
     meas tran start_vdd find v(vdd) when i(vcore)=300n cross=1
     let result = final_i*1e9
     echo "{$corner}_startup_slow_icore_na = $&result"
