@@ -83,8 +83,8 @@ The second review found the cases below by reading the plan. Each is kept with t
    * - C1
      - An operating-point bench can't show that the PTAT generator starts, because Newton iteration may find the wanted state where the real circuit stays at zero current.
      - high
-     - The sensor bench must also ramp VDD from 0 V with every node discharged, fast and slow, at every corner, temperature and supply, and fail unless the settled outputs agree with the op values. The sensor is not built yet, so the rule stands in its pending row.
-     - Not covered yet (unbuilt:block:sensor).
+     - Holds where the generator has a stable zero-current state. The study benches/studies/ptat_startup.sp (ngspice 45, mos_ss, 0 C, 1.08 V) shows that a plain generator with no such state starts by itself, but once a 10 Mohm bleed on the gate line makes one, op from a zero-current nodeset still reports 62.21 mV while a VDD ramp from 0 V with every node discharged stays at 1.44 nA after a 1 us and a 1 ms ramp. With a start-up branch the same transients reach 62.21 mV (ss, 0 C, 1.08 V) and 80.49 mV (ff, 50 C, 1.32 V). The sensor bench must therefore also ramp VDD from 0 V with every node discharged, fast and slow, at every corner, temperature and supply, and fail unless the settled outputs agree with the op values. The sensor is not built yet, so the rule stands in its pending row.
+     - Not covered yet (unbuilt:block:sensor). The study deck is kept for the sensor's design.
    * - C2
      - The replica of M1 fed from IBIAS can't copy M1's drain voltage: its gate line is the top of the replica stack, near 0.49 V, while M1's drain is at 0.54 to 0.75 V.
      - high
@@ -93,5 +93,5 @@ The second review found the cases below by reading the plan. Each is kept with t
    * - C3
      - A sensor trimmed at 27 C and the bench's own supply shows no supply error at 27 C by construction.
      - medium
-     - Calibrate once per corner and sample at 27 C and 1.2 V, and keep that calibration at every temperature and supply in the sensor and trimmed benches. The sensor is not built yet.
-     - Not covered yet (unbuilt:study:trim_code, unbuilt:block:sensor).
+     - Holds, and the error is larger than the case assumed. The study benches/studies/ptat_supply.sp (ngspice 45, mos_tt, 27 C) gives VPTAT of 74.32, 76.83 and 79.09 mV at 1.08, 1.2 and 1.32 V against 259.6 uV/C, so a part calibrated at 1.2 V reads 9.68 C low at 1.08 V and 8.71 C high at 1.32 V. The larger cause is the drain of the 8x device following VDD, not the PMOS loop: a cascoded pair brings the error to 1.33 C, and a cascoded pair with longer PMOS to 0.96 C. The sensor must be calibrated once per corner and sample at 27 C and 1.2 V, that calibration kept at every temperature and supply in the sensor and trimmed benches, and its pair cascoded. The sensor is not built yet.
+     - Not covered yet (unbuilt:study:trim_code, unbuilt:block:sensor). The study deck is kept for the sensor's design.
