@@ -95,3 +95,78 @@ The second review found the cases below by reading the plan. Each is kept with t
      - medium
      - Holds, and the error is larger than the case assumed. The study benches/studies/ptat_supply.sp (ngspice 45, mos_tt, 27 C) gives VPTAT of 74.32, 76.83 and 79.09 mV at 1.08, 1.2 and 1.32 V against 259.6 uV/C, so a part calibrated at 1.2 V reads 9.68 C low at 1.08 V and 8.71 C high at 1.32 V. The larger cause is the drain of the 8x device following VDD, not the PMOS loop: a cascoded pair brings the error to 1.33 C, and a cascoded pair with longer PMOS to 0.96 C. The sensor must be calibrated once per corner and sample at 27 C and 1.2 V, that calibration kept at every temperature and supply in the sensor and trimmed benches, and its pair cascoded. The sensor is not built yet.
      - Not covered yet (unbuilt:study:trim_code, unbuilt:block:sensor). The study deck is kept for the sensor's design.
+
+3 Review of the built primitives
+--------------------------------
+
+The spiral, its model, the project's extraction and the unit mirror were reviewed as built, because the spiral departs from the plan (each turn is its own TopMetal2 ring, joined to the next by a TopMetal1 jumper). The review ran a study LNA at schematic level (ngspice 45, the kit's MOS corners, 300 um M1 and M2, the three spirals from the project's model) and an independent partial-inductance sum of the drawn turns. Its findings are kept below. A finding that is fixed names the test that covers it. The others stand for the LNA's issues, and the study figures are those of the review's runs, not of a signed-off block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - No mutual inductance between spirals in the model or the extraction. A filament sum gives k of -0.023 between Lg and Ld with keep-outs abutting and -0.013 at 50 um. In the study LNA k = -0.013 gave mu_min 0.988 and S11 -7.7 dB, which sign-off could not see.
+     - high
+     - Not fixed yet: the LNA layout is not built. The extraction must write the coupling of every pair of spirals, and the layout check must hold the spirals far enough apart that the coupling stays near 0.003.
+     - Not covered yet (lna:spec:mu, lna:spec:s11, unbuilt:check:layout).
+   * - B2
+     - The spiral's substrate capacitance goes to an ideal VSS, with no substrate resistance. In the study LNA a series resistance of 50 to 500 ohm per port moved NF from 1.72 dB to 2.14 to 3.36 dB.
+     - high (risk)
+     - Not fixed yet. The model and the extraction need a substrate branch per port, with its resistance estimated from the substrate's resistivity under the marker, and Q stated with that loss.
+     - Not covered yet (lna:spec:nf).
+   * - B3
+     - The model's capacitance counted the metal area alone (65 fF per port on spiral_test) while the extraction carries Magic's 158 fF, so a match centred on the schematic moved from S11 -18.0 to -11.2 dB after extraction in the study LNA.
+     - high
+     - The model's capacitance takes the fringe as well as the area from Magic's extraction rules.
+     - See the entry when the fix lands.
+   * - B4
+     - The model's resistance has no corners. Magic's rules give TopMetal2 from 7.5 to 14.5 mohm/sq, which moved S21 by 2.5 dB in the study LNA, more than the 2 dB trimmed-spread goal.
+     - high
+     - Not fixed yet. The kit's cornerRES holds no metal corner, so the model needs its own resistance scale tied to the resistance corners, and the trim budget must carry the term.
+     - Not covered yet (lna:spec:s21, trim:goals:s21_spread_trimmed_db).
+   * - B5
+     - The model's resistance has no temperature coefficient. An assumed 0.35 %/K lowers S21 by 0.32 dB at 50 C in the study LNA.
+     - medium
+     - Not fixed yet: no coefficient for TopMetal2 was found in the kit. It must be found or bounded before the LNA is sized.
+     - Not covered yet (unbuilt:study:hand_sizing).
+   * - B6
+     - The modified Wheeler expression is 5 to 6 % above a partial-inductance sum of the drawn turns (10.21 against 9.68 nH on spiral_test). A 4 % change of Lg moved S11 by 2.4 dB in the study LNA.
+     - medium
+     - The model keeps Wheeler, which the specification names. A partial-inductance estimate is added beside it, so that the LNA's sizing can allow for the difference.
+     - See the entry when the estimate lands.
+   * - B7
+     - The capacitance is lumped half at each port, so the model self-resonates near 4.0 GHz with one port grounded. A four-section ladder changed k_min from 2.07 to 1.80 in the study LNA.
+     - low
+     - Not fixed yet; the stability rows keep their margin in the study.
+     - Not covered yet (lna:spec:k).
+   * - B8
+     - The resistance is fixed at its 2.38 GHz value, which overstates the loss at low frequency. mu_min at 0.1 GHz stayed above 1 with the resistance at DC in the study LNA, so no verdict flips.
+     - low
+     - None needed now. The sp bench must print mu_min to six significant digits.
+     - Not covered yet (unbuilt:bench:sp).
+   * - B9
+     - The extraction counted the lead pads twice, once with the spiral and once with the top cell's pins: 322.5 fF against 316.48 fF for Magic on the whole cell.
+     - low
+     - The pads are counted once.
+     - See the entry when the fix lands.
+   * - B10
+     - The unit mirror's ratio depends on its output voltage (0.987 to 1.002 at 0.45 V, 1.05 to 1.07 at 0.9 V). Feeding the replica bias, whose top must follow M1's drain (case C2), it would add 3 to 5 % to IBIAS.
+     - medium
+     - Not fixed yet: the mirror that feeds the LNA must be cascoded or see a node held at its input's voltage.
+     - Not covered yet (lna:spec:idd).
+   * - B11
+     - The mirror record refuses odd finger counts, so M1's replica for N = 20 (3 fingers of 5 um) can't be drawn by it, and the L = 3 um unit of mirror_test can't serve as M1's replica.
+     - medium
+     - Not fixed yet: the LNA generator must draw the replica as a unit of M1, or N must be 15 or 30.
+     - Not covered yet (unbuilt:study:hand_sizing).
+   * - B12
+     - The jumpers and their eight extra via pads add 0.58 ohm, so Q is 13.3 against about 14.05 for a continuous spiral.
+     - low
+     - None: the kit's deck counts TopMetal2 polygons as turns, so the turns must be separate. Longer via pads could halve the via term.
+     - The spiral model's report (``python -m areprim.spiral_model --report``).
