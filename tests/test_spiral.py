@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from areprim import netlist, spiral_model, tech
@@ -437,3 +438,191 @@ def test_turns_form_one_series_path_from_outer_to_inner():
         path.append(step[0])
     turn_sizes = [upper[index].bbox().width() for kind, index in path if kind == "upper"]
     assert turn_sizes[:-1] == sorted(turn_sizes[:-1], reverse=True)
+
+
+# ----------------------------------------------------------------------
+# Partial inductance of the drawn path
+# ----------------------------------------------------------------------
+
+REVIEW_RECORDS = [
+    spiral.SPIRAL_TEST,
+    spiral.SpiralRecord(w=9.0,  s=2.5, d=150.0, turns=4),
+    spiral.SpiralRecord(w=8.0,  s=2.1, d=200.0, turns=6),
+    spiral.SpiralRecord(w=20.0, s=2.5, d=150.0, turns=1),
+]
+
+UM = 1e-6
+
+
+def neumann_by_quadrature(start1, end1, start2, end2, points=400):
+    """Mutual inductance of two filaments by a plain Gauss-Legendre sum."""
+    start1, end1, start2, end2 = (np.asarray(p, dtype=float) * UM
+                                  for p in (start1, end1, start2, end2))
+    nodes, weights = np.polynomial.legendre.leggauss(points)
+    nodes, weights = (nodes + 1) / 2, weights / 2
+    first = start1 + np.outer(nodes, end1 - start1)
+    second = start2 + np.outer(nodes, end2 - start2)
+    distance = np.linalg.norm(first[:, None, :] - second[None, :, :], axis=2)
+    return 1e-7 * np.dot(end1 - start1, end2 - start2) * (weights @ (1 / distance) @ weights)
+
+
+def loop_track(points, width, thickness):
+    return spiral_model.Track(points=np.asarray(points) * UM,
+                              widths=np.full(len(points), width * UM),
+                              thicknesses=np.full(len(points), thickness * UM),
+                              heights=np.zeros(len(points)), closed=True)
+
+
+def test_gmd_of_a_square_and_of_two_rectangles():
+    # Rosa and Grover: a square of side a has GMD 0.44705 a
+    assert spiral_model.rectangle_gmd(2e-6, 2e-6) == pytest.approx(0.89410e-6, rel=1e-4)
+    assert spiral_model.pair_gmd(1.3e-6, 3e-6, 0.0) == pytest.approx(
+        spiral_model.rectangle_gmd(1.3e-6, 3e-6), rel=1e-4)
+    assert spiral_model.pair_gmd(1.3e-6, 3e-6, 100e-6) == pytest.approx(100e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("pair", [
+    ((0, 0, 0), (100, 0, 0), (20, 5, 0), (150, 5, 0)),
+    ((0, 0, 0), (100, 0, 0), (150, 5, 0), (20, 5, 0)),
+    ((0, 0, 0), (100, 0, 0), (130, 0, 0), (200, 0, 0)),
+    ((0, 0, 0), (100, 0, 0), (110, 5, 0), (160, 55, 0)),
+    ((0, 0, 12.73), (50, 50, 12.73), (-10, -80, 7.43), (-10, 40, 7.43)),
+])
+def test_filament_formulas_against_a_numerical_neumann_integral(pair):
+    closed = spiral_model.filament_mutual(*(np.asarray(p) * UM for p in pair))[0]
+    assert closed == pytest.approx(neumann_by_quadrature(*pair), rel=1e-6)
+
+
+def test_square_loop_against_grover():
+    # L = (2 mu0 l / pi) (ln(l / g) - 0.77401) for a square of side l and
+    # section GMD g. With l = 200 um and 10 by 3 um, g = 0.2235 (10 + 3)
+    # = 2.906 um and L = 1.6e-10 (ln(68.82) - 0.77401) = 0.5530 nH.
+    side, width, thickness = 200.0, 10.0, 3.0
+    corners = [(0, 0), (side, 0), (side, side), (0, side)]
+    partial = spiral_model.path_inductance(loop_track(corners, width, thickness))
+    gmd = spiral_model.rectangle_gmd(width * UM, thickness * UM)
+    grover = 2 * spiral_model.MU0 * side * UM / math.pi * (math.log(side * UM / gmd) - 0.77401)
+    assert gmd == pytest.approx(2.906e-6, rel=2e-3)
+    assert grover == pytest.approx(0.5530e-9, rel=2e-3)
+    assert partial == pytest.approx(grover, rel=0.01)
+
+
+def test_circular_loop_against_its_closed_form():
+    # A 64-gon of 100 um radius, 4 by 2 um: g = 0.2235 (4 + 2) = 1.341 um,
+    # L = mu0 R (ln(8 R / g) - 2) = 1.2566e-10 (ln(596.6) - 2) = 0.5518 nH
+    radius, width, thickness = 100.0, 4.0, 2.0
+    angles = np.arange(64) * 2 * math.pi / 64
+    corners = np.column_stack([radius * np.cos(angles), radius * np.sin(angles)])
+    partial = spiral_model.path_inductance(loop_track(corners, width, thickness))
+    gmd = spiral_model.rectangle_gmd(width * UM, thickness * UM)
+    ring = spiral_model.MU0 * radius * UM * (math.log(8 * radius * UM / gmd) - 2)
+    assert ring == pytest.approx(0.5518e-9, rel=2e-3)
+    assert partial == pytest.approx(ring, rel=0.01)
+
+
+@pytest.mark.parametrize("record", REVIEW_RECORDS, ids=lambda r: r.cell_name)
+def test_partial_sum_against_wheeler_and_current_sheet(record):
+    g = spiral_model.geometry(record)
+    partial = spiral_model.inductance_partial(record)
+    assert partial == pytest.approx(spiral_model.inductance(g), rel=0.08)
+    assert partial == pytest.approx(spiral_model.inductance_current_sheet(g), rel=0.08)
+
+
+@pytest.mark.parametrize("record", REVIEW_RECORDS[:3], ids=lambda r: r.cell_name)
+def test_wheeler_stands_some_five_percent_above_the_partial_sum(record):
+    g = spiral_model.geometry(record)
+    excess = spiral_model.inductance(g) / spiral_model.inductance_partial(record) - 1
+    assert 0.04 < excess < 0.07
+
+
+@pytest.mark.parametrize("record", REVIEW_RECORDS, ids=lambda r: r.cell_name)
+def test_partial_sum_converges_with_the_filaments(record):
+    five = spiral_model.inductance_partial(record, filaments=5)
+    nine = spiral_model.inductance_partial(record, filaments=9)
+    assert nine == pytest.approx(five, rel=0.01)
+
+
+def test_partial_sum_is_repeatable_and_reads_a_geometry_as_its_record():
+    first = spiral_model.inductance_partial(spiral.SPIRAL_TEST)
+    assert spiral_model.inductance_partial(spiral.SPIRAL_TEST) == first
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    assert spiral_model.inductance_partial(g) == first
+
+
+def test_track_runs_inside_the_drawn_metal_between_the_port_pads():
+    layout, cell = spiral_only(spiral.SPIRAL_TEST)
+    track = spiral_model.spiral_track(spiral.SPIRAL_TEST)
+    regions = {height: db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(label))))
+               for height, label in ((spiral_model.TM2_CENTRE, "TopMetal2.drawing"),
+                                     (spiral_model.TM1_CENTRE, "TopMetal1.drawing"))}
+    for start, end, height in zip(track.starts, track.ends, track.heights):
+        for fraction in np.linspace(0, 1, 11):
+            x, y = (start + fraction * (end - start)) / UM
+            point = db.Point(round(-x / tech.DBU), round(y / tech.DBU))
+            assert regions[height].interacting(db.Region(db.Box(point, point).enlarged(1))
+                                               ).count() == 1, (x, y, height)
+
+    pads = spiral.port_pads(spiral.SPIRAL_TEST)
+    for name, point in (("LA", track.points[0]), ("LB", track.points[-1])):
+        x1, y1, x2, y2 = pads[name]
+        assert -point[0] / UM == pytest.approx((x1 + x2) / 2)
+        assert point[1] / UM == pytest.approx(y2)
+
+
+def test_filament_count_just_under_one_fails():
+    spiral_model.inductance_partial(spiral.SPIRAL_TEST, filaments=1)
+    with pytest.raises(ValueError, match="filaments"):
+        spiral_model.inductance_partial(spiral.SPIRAL_TEST, filaments=0)
+
+
+@pytest.mark.parametrize("filaments", [2.5, True, "7", None])
+def test_garbled_filament_count_fails(filaments):
+    with pytest.raises(ValueError, match="filaments"):
+        spiral_model.inductance_partial(spiral.SPIRAL_TEST, filaments=filaments)
+
+
+@pytest.mark.parametrize("item", [None, "spiral_test", (9.0, 2.5, 200.0, 5)])
+def test_partial_sum_of_no_spiral_fails(item):
+    with pytest.raises(TypeError):
+        spiral_model.inductance_partial(item)
+
+
+def test_geometry_that_no_record_draws_fails():
+    with pytest.raises(ValueError, match="off the"):
+        spiral_model.inductance_partial(
+            spiral_model.Geometry(w=9.001e-6, s=2.5e-6, d=200e-6, nr_r=5))
+
+
+@pytest.mark.parametrize("change", [
+    {"points": [(0, 0), (math.nan, 0), (1e-4, 1e-4)]},
+    {"points": [(0, 0), (0, 0), (1e-4, 1e-4)]},
+    {"points": [(0, 0)], "widths": [], "thicknesses": [], "heights": []},
+    {"widths": [9e-6]},
+    {"thicknesses": [3e-6, -3e-6]},
+    {"heights": [0.0, "high"]},
+    {"widths": [3e-4, 3e-4]},
+])
+def test_garbled_track_fails(change):
+    fields = {"points": [(0, 0), (1e-4, 0), (1e-4, 1e-4)], "widths": [9e-6, 9e-6],
+              "thicknesses": [3e-6, 3e-6], "heights": [0.0, 0.0]} | change
+    with pytest.raises(ValueError):
+        spiral_model.path_inductance(spiral_model.Track(**fields))
+
+
+def test_partial_sum_of_a_bare_list_fails():
+    with pytest.raises(TypeError, match="Track"):
+        spiral_model.path_inductance([(0, 0), (1e-4, 0)])
+
+
+def test_report_prints_the_partial_sum_beside_the_expressions(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "areprim.spiral_model",
+                          "--out", str(tmp_path / "inductor2.lib"), "--report"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    figures = {}
+    for line in run.stdout.splitlines()[1:]:
+        name, _, value = line.partition("=")
+        figures[name.strip()] = float(value.split()[0])
+    partial = spiral_model.inductance_partial(spiral.SPIRAL_TEST)
+    assert figures["L_partial"] == pytest.approx(partial * 1e9, rel=1e-4)
+    assert {"L_wheeler", "L_current_sheet", "wheeler_excess"} <= set(figures)
