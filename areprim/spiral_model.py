@@ -760,11 +760,20 @@ def main(argv=None):
     parser.add_argument("--out", default="build/models/inductor2.lib", type=Path)
     parser.add_argument("--report", action="store_true",
                         help="print the figures of the spiral_test spiral")
+    parser.add_argument("--record", nargs=4, metavar=("W", "S", "D", "TURNS"),
+                        help="report this spiral (um, um, um, turns) instead")
     args = parser.parse_args(argv)
+    record = spiral.SPIRAL_TEST
+    if args.record:
+        w, s, d, turns = args.record
+        try:
+            record = spiral.SpiralRecord(w=float(w), s=float(s), d=float(d), turns=int(turns))
+        except ValueError as error:
+            parser.error(f"--record: {error}")
     path = write_model(args.out)
     print(f"wrote {path}")
     if args.report:
-        for line in report_lines(spiral.SPIRAL_TEST):
+        for line in report_lines(record):
             print(line)
     return 0
 

@@ -127,6 +127,24 @@ ratio of the drawn turns. The current-sheet expression of the same paper
 (c1 = 1.07, c2 = 2.29, c3 = 0, c4 = 0.19) is used as a second estimate in the
 tests.
 
+A third estimate is taken from the drawn geometry by a partial-inductance sum
+(``spiral_model.inductance_partial``). The current path follows the centre
+lines of the generator's own coordinates. It runs from the LA lead at the
+marker edge around every turn on TopMetal2, through each TopMetal1 jumper
+between the centres of its via pads, and down the underpass to the LB lead at
+the marker edge. Each segment is split across its width into seven filaments,
+which carry equal shares of the current as at DC and follow the mitred
+corners of the drawn metal. The mutual inductance of every pair of filaments
+is taken from Grover's closed forms for parallel filaments and for inclined or
+skew filaments, which cover the 45 degree sides and the TopMetal1 segments
+below them. The self term of a filament, and the term of two close filaments
+side by side, use the geometric mean distance of their rectangular sections,
+so the metal thickness is included. The vias are vertical and couple to no
+other segment, so they are left out, and the return path outside the marker is
+not counted. The tests check the sum against Grover's square loop and the
+closed form of a circular loop (0.3 % and 0.4 % apart in their cases), and
+each pair formula against a numerical Neumann integral.
+
 The series resistance is ω0 L / Q at 2.38 GHz, and Q is the conductor-loss
 estimate. The track lengths are taken along the centre lines of the turns, the
 leads to the marker edge, the underpass and the jumpers. Each metal's
@@ -191,6 +209,8 @@ TopMetal1 track length              125.5 um     --report
 TopVia2 pads, cuts each             9, 16        --report
 L, modified Wheeler                 10.21 nH     --report, and ngspice on the model file
 L, current sheet                    10.16 nH     --report
+L, partial-inductance sum           9.66 nH      --report (7 filaments)
+Wheeler L above the partial sum     5.6 %        --report
 Skin depth in TopMetal2             1.87 um      --report
 Skin depth in TopMetal1             1.96 um      --report
 R at DC (conductor estimate)        6.07 ohm     --report
@@ -199,6 +219,11 @@ Q at 2.38 GHz, estimate and stated  13.3         --report
 C oxide, total                      130.1 fF     --report, and ngspice on the model file
 C oxide, each port                  65.1 fF      --report
 ==================================  ===========  ==============================================
+
+The modified Wheeler value stands 0.55 nH (5.6 %) and the current-sheet value
+0.50 nH (5.2 %) above the partial-inductance sum. Called directly with 5 and
+9 filaments (``spiral_model.inductance_partial``, as in the convergence test),
+the sum gives 9.6623 nH and 9.6626 nH.
 
 The ngspice figures come from ``spiral_model.simulate_model``, which the tests
 run on the written model file. It gave 11.4458 ohm and 10.2084 nH at
@@ -210,6 +235,29 @@ signoff.
 
 1.6 Limits of the model
 -----------------------
+
+The model's L is the modified Wheeler expression, because the specification
+names it for the model, and the model keeps it. That expression stands 5 to
+6 % above the partial-inductance sum for spirals of several turns, as the table
+below shows. Each row was printed by ``python -m areprim.spiral_model --out
+build/models/inductor2.lib --report --record W S D TURNS`` with the row's
+values.
+
+====================  ============  ==============  =============  ============
+w, s, d, turns        L, Wheeler    L, current      L, partial     Wheeler
+                                    sheet           sum            above sum
+====================  ============  ==============  =============  ============
+9, 2.5, 200 um, 5     10.208 nH     10.163 nH       9.662 nH       5.6 %
+9, 2.5, 150 um, 4     4.868 nH      4.851 nH        4.580 nH       6.3 %
+8, 2.1, 200 um, 6     14.590 nH     14.541 nH       13.869 nH      5.2 %
+20, 2.5, 150 um, 1    0.339 nH      0.340 nH        0.328 nH       3.4 %
+====================  ============  ==============  =============  ============
+
+Schematic and extracted simulations use the same model L, so sign-off can't
+see this difference. The LNA's sizing must therefore allow for a model L some
+5 % above the partial-inductance estimate. The partial sum is itself a DC
+figure with uniform current across each track. It leaves out the skin and
+proximity effects at 2.38 GHz, and no figure was made for them.
 
 The model holds typical values only, and its R does not follow the cornerRES
 corners. Magic's rules give 7.5 to 14.5 mohm/sq for TopMetal2 at the low and

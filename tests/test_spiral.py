@@ -626,3 +626,25 @@ def test_report_prints_the_partial_sum_beside_the_expressions(tmp_path):
     partial = spiral_model.inductance_partial(spiral.SPIRAL_TEST)
     assert figures["L_partial"] == pytest.approx(partial * 1e9, rel=1e-4)
     assert {"L_wheeler", "L_current_sheet", "wheeler_excess"} <= set(figures)
+
+
+def test_report_of_another_record(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "areprim.spiral_model",
+                          "--out", str(tmp_path / "inductor2.lib"), "--report",
+                          "--record", "9", "2.5", "150", "4"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    line = next(line for line in run.stdout.splitlines() if line.startswith("L_partial"))
+    partial = spiral_model.inductance_partial(REVIEW_RECORDS[1])
+    assert float(line.split("=")[1].split()[0]) == pytest.approx(partial * 1e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("record", [["9", "2.5", "150"], ["9", "2.5", "150", "four"],
+                                    ["9.001", "2.5", "150", "4"]])
+def test_report_of_a_garbled_record_fails(record, tmp_path):
+    run = subprocess.run([sys.executable, "-m", "areprim.spiral_model",
+                          "--out", str(tmp_path / "inductor2.lib"), "--report",
+                          "--record", *record],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "L_partial" not in run.stdout
