@@ -55,6 +55,10 @@ FILL_EXCLUSIONS = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3",
                    "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 
+def cut_layers():
+    return [tech.layer(f"{cut}.drawing") for cut, _, _ in CUTS]
+
+
 def conductor_layers(metal):
     """Drawing and pin layers that Magic reads as one conductor."""
     keys = [tech.layer(f"{metal}.drawing")]
@@ -451,8 +455,55 @@ def top_cell(layout, name, source):
     return cell
 
 
+def marker_region(layout, cell):
+    return region_of(layout, cell, [tech.layer(SPIRAL_MARKER)])
+
+
+def wired_layers():
+    """Conductor and cut layers, each a list of the keys Magic reads as one."""
+    return [conductor_layers(metal) for metal in METALS] + [[key] for key in cut_layers()]
+
+
+def clip_to_marker(layout, cell):
+    """Keep a spiral's conductors and cuts inside its IND marker, flat in cell.
+
+    The extraction splits the metal at the marker edge: the spiral-alone
+    run takes what lies inside, the wiring run takes everything outside,
+    the spiral's own lead pads among it, so no shape is counted twice.
+    """
+    marker = marker_region(layout, cell)
+    if marker.is_empty():
+        raise ExtractError(f"spiral {cell.name} has no {SPIRAL_MARKER} shape")
+    for keys in wired_layers():
+        for key in keys:
+            index = find_layer(layout, key)
+            if index < 0:
+                continue
+            inside_marker = db.Region(cell.begin_shapes_rec(index)) & marker
+            for each in [cell] + [layout.cell(i) for i in cell.called_cells()]:
+                shapes_here = each.shapes(index)
+                doomed = [shape for shape in shapes_here.each() if not shape.is_text()]
+                for shape in doomed:
+                    shapes_here.erase(shape)
+            cell.shapes(index).insert(inside_marker)
+
+
+def outside_marker(layout, cell):
+    """A spiral's conductors and cuts beyond its marker, by layer key."""
+    marker = marker_region(layout, cell)
+    found = {}
+    for keys in wired_layers():
+        for key in keys:
+            index = find_layer(layout, key)
+            if index >= 0:
+                region = db.Region(cell.begin_shapes_rec(index)) - marker
+                if not region.is_empty():
+                    found[key] = region
+    return found
+
+
 def without_spirals(path, name):
-    """The layout with spirals cut out, a labelled stub left at each pin."""
+    """The layout with spirals cut out at their markers, a labelled stub at each pin."""
     layout = read_layout(path)
     top = top_cell(layout, name, path)
     spirals = spiral_cells(layout)
@@ -460,10 +511,17 @@ def without_spirals(path, name):
         raise ExtractError(f"{name} is itself a spiral; extract a cell that places it")
     places = spiral_places(layout, top, spirals)
 
-    pins_of = {}
+    pins_of, beyond_of = {}, {}
     for place in places:
         if place.cell not in pins_of:
-            pins_of[place.cell] = pin_regions(layout, layout.cell(place.cell))
+            cell = layout.cell(place.cell)
+            marker = marker_region(layout, cell)
+            pins = {}
+            for pin, (metal, region) in pin_regions(layout, cell).items():
+                stub = region - marker
+                pins[pin] = (metal, stub if not stub.is_empty() else region)
+            pins_of[place.cell] = pins
+            beyond_of[place.cell] = outside_marker(layout, cell)
         for pin, (metal, region) in pins_of[place.cell].items():
             place.pins[pin] = SpiralPin(pin, metal, region.transformed(place.trans))
 
@@ -477,6 +535,8 @@ def without_spirals(path, name):
             layout.prune_cell(index, -1)
 
     for place in places:
+        for key, region in beyond_of[place.cell].items():
+            top.shapes(layout.layer(*key)).insert(region.transformed(place.trans))
         for pin in place.pins.values():
             key = tech.layer(f"{pin.metal}.drawing")
             top.shapes(layout.layer(*key)).insert(pin.region)
@@ -490,13 +550,14 @@ def without_spirals(path, name):
 
 
 def spiral_alone(path, name, drop_fill=True):
-    """One spiral cell as a top cell, its pins labelled."""
+    """One spiral cell as a top cell, cut at its marker, its pins labelled."""
     source = read_layout(path)
     cell = top_cell(source, name, path)
     layout = db.Layout()
     layout.dbu = source.dbu
     copy = layout.create_cell(name)
     copy.copy_tree(cell)
+    clip_to_marker(layout, copy)
     for metal in FILL_EXCLUSIONS if drop_fill else []:
         index = find_layer(layout, tech.layer(f"{metal}.nofill"))
         if index >= 0:

@@ -1,10 +1,11 @@
 # ======================================================================
-# spiral_model.py        Lumped inductor2 model: L, R from Q, oxide C
+# spiral_model.py        Lumped inductor2 model: L, R, substrate C
 # ======================================================================
 
 import argparse
 import math
 import numbers
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -18,7 +19,6 @@ from areprim.primitives import spiral
 # ----------------------------------------------------------------------
 
 MU0        = 4e-7 * math.pi
-EPS0       = 8.8541878128e-12
 FREQUENCY  = 2.38e9                 # Hz, where R is set from Q
 
 # Modified Wheeler and current-sheet coefficients for an octagon
@@ -32,11 +32,8 @@ SHEET_C4   = 0.19
 # Typical interconnect stack of the kit's parasitic extraction data
 TM2_SHEET  = 0.011                  # ohm per square
 TM2_THICK  = 3.0e-6                 # m
-TM2_HEIGHT = 11.23e-6               # m, bottom of TopMetal2 above the substrate
 TM1_SHEET  = 0.018
 TM1_THICK  = 2.0e-6
-TM1_HEIGHT = 6.43e-6
-OXIDE_ER   = 4.1
 TV2_OHM    = 1.1                    # ohm per TopVia2 cut
 
 # Drawing rules that set the lead and via count, in m
@@ -46,6 +43,94 @@ TV2_SPACE  = tech.rule("TV2_b") * 1e-6
 TV2_ENCL   = max(tech.rule("TV2_c"), tech.rule("TV2_d")) * 1e-6
 
 TAN_EIGHTH = math.tan(math.pi / 8)
+
+
+# ----------------------------------------------------------------------
+# Magic's substrate capacitance rules
+# ----------------------------------------------------------------------
+
+MAGIC_TECH = Path("libs.tech") / "magic" / "ihp-sg13g2-extract.tech"
+
+# Magic shields the fringe of an edge that faces a conductor of its own
+# plane s away to the fraction (2/pi) atan(0.02 Ca s), Ca in aF/um2 and s
+# in um. The factor 0.02 is fixed in Magic's code, not in the tech file.
+SHIELD_FACTOR = 0.02
+
+
+class RulesError(RuntimeError):
+    """Magic's capacitance rules could not be read."""
+
+
+@dataclass(frozen=True)
+class SubstrateRules:
+    """Area (F/m2) and fringe (F/m) capacitance to substrate, halo in m."""
+
+    area2:   float
+    fringe2: float
+    area1:   float
+    fringe1: float
+    halo:    float
+
+
+RULE_LINE = re.compile(r"^\s*(defaultareacap|defaultperimeter)\s+(allm6|allm7)\s+"
+                       r"metal[67]\s+(\S+)\s*$")
+
+
+def read_substrate_rules(path):
+    """TopMetal1 and TopMetal2 rules of the nominal style of a Magic tech file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RulesError(f"Magic extraction rules missing: {path}")
+    values, halos = {}, []
+    nominal = True
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "variants":
+            choices = "".join(words[1:]).split(",")
+            nominal = "()" in choices or "*" in choices
+        elif words[0] == "sidehalo":
+            halos.append((number, words[1:]))
+        elif nominal and words[0] in ("defaultareacap", "defaultperimeter") \
+                and len(words) > 1 and words[1] in ("allm6", "allm7"):
+            match = RULE_LINE.match(line)
+            try:
+                value = float(match.group(3)) if match else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value) or value <= 0:
+                raise RulesError(f"{path}:{number}: unreadable rule {line.strip()!r}")
+            key = (words[0], words[1])
+            if key in values:
+                raise RulesError(f"{path}:{number}: {' '.join(key)} given twice")
+            values[key] = value
+    missing = [" ".join(key) for key in (("defaultareacap", "allm7"),
+                                         ("defaultperimeter", "allm7"),
+                                         ("defaultareacap", "allm6"),
+                                         ("defaultperimeter", "allm6"))
+               if key not in values]
+    if missing:
+        raise RulesError(f"{path}: no {', '.join(missing)} in the nominal style")
+    if len(halos) != 1:
+        raise RulesError(f"{path}: {len(halos)} sidehalo lines, not one")
+    number, words = halos[0]
+    try:
+        halo = float(words[0])
+    except (ValueError, IndexError):
+        raise RulesError(f"{path}:{number}: unreadable sidehalo") from None
+    if not math.isfinite(halo) or halo <= 0:
+        raise RulesError(f"{path}:{number}: unreadable sidehalo")
+
+    # aF/um2 and aF/um to SI
+    return SubstrateRules(area2=values[("defaultareacap", "allm7")] * 1e-6,
+                          fringe2=values[("defaultperimeter", "allm7")] * 1e-12,
+                          area1=values[("defaultareacap", "allm6")] * 1e-6,
+                          fringe1=values[("defaultperimeter", "allm6")] * 1e-12,
+                          halo=halo * 1e-6)
+
+
+SUBSTRATE = read_substrate_rules(tech.kit_root() / MAGIC_TECH)
 
 
 # ----------------------------------------------------------------------
@@ -120,6 +205,15 @@ def via_pads(g):
     return 2 * (g.nr_r - 1) + 1
 
 
+def underpass_drawn(g):
+    """Underpass from the inner turn's via pad to the marker edge."""
+    return (g.nr_r - 1) * (g.w + g.s) + 2 * g.w + KEEPOUT
+
+
+def jumper_drawn(g):
+    return g.w + g.s + g.w
+
+
 # ----------------------------------------------------------------------
 # Inductance
 # ----------------------------------------------------------------------
@@ -183,14 +277,81 @@ def series_resistance(g):
 
 
 # ----------------------------------------------------------------------
-# Oxide capacitance
+# Capacitance to substrate
 # ----------------------------------------------------------------------
 
-def oxide_capacitance(g):
-    """Metal area over its height above the substrate, both top metals."""
-    metal2 = track_length_tm2(g) * g.w / TM2_HEIGHT
-    metal1 = track_length_tm1(g) * g.w / TM1_HEIGHT
-    return EPS0 * OXIDE_ER * (metal2 + metal1)
+def shield_fraction(area_cap, space, rules=SUBSTRATE):
+    """Share of an edge's fringe that Magic keeps when a conductor faces it."""
+    if space >= rules.halo:
+        return 1.0
+    return 2 / math.pi * math.atan(SHIELD_FACTOR * (area_cap * 1e6) * (space * 1e6))
+
+
+def octagon_perimeter(apothem):
+    return 16 * TAN_EIGHTH * apothem
+
+
+def overlap_area(g):
+    """TopMetal2 over TopMetal1: underpass crossings and the via pads."""
+    return (3 * g.nr_r - 2) * g.w ** 2
+
+
+def area_tm2(g):
+    """Turns and lead, less the gap in every turn."""
+    return g.w * track_length_tm2(g) - g.nr_r * g.s * g.w
+
+
+def area_tm1(g):
+    return g.w * (underpass_drawn(g) + (g.nr_r - 1) * jumper_drawn(g))
+
+
+def edges_tm2(g):
+    """TopMetal2 edge lengths: free, and facing another turn on 45 or 0/90 degree sides."""
+    n, w, s = g.nr_r, g.w, g.s
+    lead = w + KEEPOUT
+    free = (octagon_perimeter(g.d / 2) - s
+            + octagon_perimeter(outer_diameter(g) / 2) - s - w
+            + 2 * lead)
+    facing = 16 * TAN_EIGHTH * (n - 1) * (g.d + w + (n - 1) * (w + s))
+    diagonal = facing / 2
+    orthogonal = facing / 2 - 2 * (n - 1) * s + 2 * n * w
+    return free, diagonal, orthogonal
+
+
+def edges_tm1(g):
+    """TopMetal1 edge lengths: all, and those facing another strip s away."""
+    n, w, s = g.nr_r, g.w, g.s
+    every = 2 * (underpass_drawn(g) + w) + (n - 1) * 2 * (jumper_drawn(g) + w)
+    facing = 2 * jumper_drawn(g) + 2 * w * (n - 2) if n >= 2 else 0.0
+    return every, facing
+
+
+def area_capacitance(g, rules=SUBSTRATE):
+    return (rules.area2 * (area_tm2(g) - overlap_area(g))
+            + rules.area1 * area_tm1(g))
+
+
+def fringe_capacitance(g, rules=SUBSTRATE):
+    """Edge fringe as Magic counts it, 45 degree edges unshielded."""
+    free, diagonal, orthogonal = edges_tm2(g)
+    every, facing = edges_tm1(g)
+    metal2 = free + diagonal + shield_fraction(rules.area2, g.s, rules) * orthogonal
+    metal1 = every - (1 - shield_fraction(rules.area1, g.s, rules)) * facing
+    return rules.fringe2 * metal2 + rules.fringe1 * metal1
+
+
+def fringe_capacitance_shielded(g, rules=SUBSTRATE):
+    """The same fringe with the 45 degree facing edges shielded too."""
+    free, diagonal, orthogonal = edges_tm2(g)
+    every, facing = edges_tm1(g)
+    metal2 = free + shield_fraction(rules.area2, g.s, rules) * (diagonal + orthogonal)
+    metal1 = every - (1 - shield_fraction(rules.area1, g.s, rules)) * facing
+    return rules.fringe2 * metal2 + rules.fringe1 * metal1
+
+
+def substrate_capacitance(g, rules=SUBSTRATE):
+    """Area plus fringe capacitance of the spiral inside its marker."""
+    return area_capacitance(g, rules) + fringe_capacitance(g, rules)
 
 
 def report_lines(record):
@@ -221,8 +382,12 @@ def report_lines(record):
         ("R_series",         series_resistance(g),             "ohm"),
         ("Q_estimate",       quality_estimate(g),              ""),
         ("Q_stated",         quality(g),                       ""),
-        ("C_oxide",          oxide_capacitance(g) * 1e15,      "fF"),
-        ("C_per_port",       oxide_capacitance(g) / 2 * 1e15,  "fF"),
+        ("C_area",           area_capacitance(g) * 1e15,       "fF"),
+        ("C_fringe",         fringe_capacitance(g) * 1e15,     "fF"),
+        ("C_substrate",      substrate_capacitance(g) * 1e15,  "fF"),
+        ("C_per_port",       substrate_capacitance(g) / 2 * 1e15, "fF"),
+        ("C_all_shielded",   (area_capacitance(g) + fringe_capacitance_shielded(g)) * 1e15,
+                                                               "fF"),
     ]
     return [f"{name:<17} = {value:.5g} {unit}".rstrip() for name, value, unit in figures]
 
@@ -238,18 +403,22 @@ def _number(value):
 def model_text(default=None):
     """The inductor2 subcircuit, its L, R and C as .param expressions."""
     g = default or geometry(spiral.SPIRAL_TEST)
+    rules = SUBSTRATE
     constants = [
-        ("piv",   math.pi),    ("mu0",   MU0),        ("eps0",  EPS0),
-        ("freq",  FREQUENCY),
-        ("k1",    WHEELER_K1), ("k2",    WHEELER_K2), ("tanq",  TAN_EIGHTH),
-        ("rsh2",  TM2_SHEET),  ("t2",    TM2_THICK),  ("h2",    TM2_HEIGHT),
-        ("rsh1",  TM1_SHEET),  ("t1",    TM1_THICK),  ("h1",    TM1_HEIGHT),
-        ("er",    OXIDE_ER),   ("rvia",  TV2_OHM),    ("keep",  KEEPOUT),
-        ("vsize", TV2_SIZE),   ("vspace", TV2_SPACE), ("vencl", TV2_ENCL),
+        ("piv",   math.pi),       ("mu0",   MU0),           ("freq",  FREQUENCY),
+        ("k1",    WHEELER_K1),    ("k2",    WHEELER_K2),    ("tanq",  TAN_EIGHTH),
+        ("rsh2",  TM2_SHEET),     ("t2",    TM2_THICK),
+        ("rsh1",  TM1_SHEET),     ("t1",    TM1_THICK),
+        ("rvia",  TV2_OHM),       ("keep",  KEEPOUT),
+        ("vsize", TV2_SIZE),      ("vspace", TV2_SPACE),    ("vencl", TV2_ENCL),
+        ("ca2",   rules.area2),   ("cf2",   rules.fringe2),
+        ("ca1",   rules.area1),   ("cf1",   rules.fringe1),
+        ("halo",  rules.halo),    ("shf",   SHIELD_FACTOR * 1e12),
     ]
     lines = [
         "* Generated by areprim.spiral_model (python -m areprim.spiral_model); do not edit",
-        "* inductor2: octagonal spiral, series L and R, oxide C half at each port",
+        "* inductor2: octagonal spiral, series L and R, substrate C half at each port",
+        "* Substrate C: area and fringe rules of the kit's Magic tech file, nominal style",
         "",
         f".subckt inductor2 p m sub w={_number(g.w)} s={_number(g.s)} "
         f"d={_number(g.d)} nr_r={g.nr_r} cox=1",
@@ -279,8 +448,20 @@ def model_text(default=None):
         ".param qval   = {2*piv*freq*lval/rac}",
         ".param rval   = {2*piv*freq*lval/qval}",
         "",
-        "* oxide capacitance",
-        ".param cval   = {cox*eps0*er*(len2*w/h2 + len1*w/h1)}",
+        "* capacitance to substrate, area plus fringe",
+        ".param area2  = {w*len2 - nr_r*s*w - (3*nr_r - 2)*w*w}",
+        ".param up     = {(nr_r-1)*pitch + 2*w + keep}",
+        ".param jump   = {pitch + w}",
+        ".param area1  = {w*(up + (nr_r-1)*jump)}",
+        ".param free2  = {16*tanq*(d/2 + dout/2) - 2*s - w + 2*(w + keep)}",
+        ".param face2  = {16*tanq*(nr_r-1)*(d + w + (nr_r-1)*pitch)}",
+        ".param orth2  = {face2/2 - 2*(nr_r-1)*s + 2*nr_r*w}",
+        ".param shd2   = {s < halo ? 2/piv*atan(shf*ca2*s) : 1}",
+        ".param shd1   = {s < halo ? 2/piv*atan(shf*ca1*s) : 1}",
+        ".param edge1  = {2*(up + w) + (nr_r-1)*2*(jump + w)}",
+        ".param face1  = {nr_r > 1 ? 2*jump + 2*w*(nr_r-2) : 0}",
+        ".param cval   = {cox*(ca2*area2 + ca1*area1"
+        " + cf2*(free2 + face2/2 + shd2*orth2) + cf1*(edge1 - (1 - shd1)*face1))}",
         "",
         "l1 p  mid {lval}",
         "r1 mid m  {rval}",

@@ -11,7 +11,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from areprim import extract, tech
+from areprim import extract, netlist, tech
+from areprim.primitives import spiral
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import standin  # noqa: E402
@@ -93,8 +94,8 @@ def test_spiral_capacitance_split_at_its_ports(extracted, cases):
     assert m.nodes == ["LB", "VSS"]
     whole = extract.spiral_capacitance(cases / "gds" / "standin_one.gds", "spiral_x",
                                        ROOT / "spiral_alone")
-    assert farad(p) == pytest.approx(whole / 2, rel=1e-5)
-    assert farad(m) == pytest.approx(whole / 2, rel=1e-5)
+    assert farad(p) == pytest.approx(whole / 2, rel=1e-5, abs=0)
+    assert farad(m) == pytest.approx(whole / 2, rel=1e-5, abs=0)
 
 
 def test_two_spirals_in_series(extracted):
@@ -150,7 +151,7 @@ def test_cell_without_spiral_is_plain_magic(extracted, cases):
     assert extract.spice_number(params["l"]) == pytest.approx(0.13e-6)
     magic = whole_layout("standin_plain", cases)
     assert extract.capacitance(subckt.elements) == pytest.approx(
-        extract.capacitance(magic.elements), rel=1e-6)
+        extract.capacitance(magic.elements), rel=1e-6, abs=0)
 
 
 # ----------------------------------------------------------------------
@@ -207,8 +208,68 @@ def test_fill_exclusions_hide_the_fringe(cases):
                              "spiral_x", ROOT / "spiral_fill_kept")
     dropped = extract.spiral_capacitance(path, "spiral_x", ROOT / "spiral_fill_dropped")
     area, _ = hand_estimate(cases)
-    assert extract.capacitance(kept.elements) == pytest.approx(area, rel=0.1)
+    assert extract.capacitance(kept.elements) == pytest.approx(area, rel=0.1, abs=0)
     assert dropped > 2 * extract.capacitance(kept.elements)
+
+
+# ----------------------------------------------------------------------
+# The spiral test cell: every shape counted once
+# ----------------------------------------------------------------------
+
+SPIRAL_BUILD = ROOT / "spiral_test"
+
+
+@pytest.fixture(scope="module")
+def spiral_test_build(cases):
+    view = spiral.make_test_cell("spiral_test", spiral.SPIRAL_TEST)
+    gds = SPIRAL_BUILD / "gds" / "spiral_test.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    view.layout.write(str(gds))
+    netlist.write_spice(view.schematic, SPIRAL_BUILD / "netlist" / "spiral_test.spice",
+                        origin="tests/test_extract.py")
+    out = SPIRAL_BUILD / "extracted"
+    assert extract.main(["--build", str(SPIRAL_BUILD), "--out", str(out), "spiral_test"]) == 0
+    path = out / "spiral_test.spice"
+    return gds, extract.read_spice(path.read_text(), str(path))["spiral_test"]
+
+
+def without_fill_exclusions(gds):
+    layout = extract.read_layout(gds)
+    for metal in extract.FILL_EXCLUSIONS:
+        index = extract.find_layer(layout, tech.layer(f"{metal}.nofill"))
+        if index >= 0:
+            layout.clear_layer(index)
+    return layout
+
+
+def test_composed_total_equals_magic_on_the_whole_cell(spiral_test_build):
+    gds, subckt = spiral_test_build
+    whole = extract.run_magic(without_fill_exclusions(gds), "spiral_test",
+                              SPIRAL_BUILD / "whole")
+    assert extract.capacitance(subckt.elements) == pytest.approx(
+        extract.capacitance(whole.elements), rel=0.01, abs=0)
+
+
+def test_lead_pads_go_to_the_wiring_alone(spiral_test_build):
+    gds, _ = spiral_test_build
+    name = spiral.SPIRAL_TEST.cell_name
+    pad = spiral.SPIRAL_TEST.w * spiral._pad_length(spiral.SPIRAL_TEST) / tech.DBU ** 2
+
+    alone = extract.spiral_alone(gds, name)
+    marker = extract.marker_region(alone, alone.cell(name))
+    for keys in extract.wired_layers():
+        assert (extract.region_of(alone, alone.cell(name), keys) - marker).is_empty()
+
+    wiring, _ = extract.without_spirals(gds, "spiral_test")
+    top = wiring.cell("spiral_test")
+    metal2 = extract.region_of(wiring, top, extract.conductor_layers("TopMetal2"))
+    assert (metal2 & marker).is_empty()
+    assert metal2.area() == pytest.approx(2 * pad, rel=1e-9, abs=0)
+
+
+def test_cell_without_marker_is_no_spiral_alone(cases):
+    with pytest.raises(extract.ExtractError, match="no IND.drawing shape"):
+        extract.spiral_alone(cases / "gds" / "standin_plain.gds", "standin_plain")
 
 
 # ----------------------------------------------------------------------
@@ -366,7 +427,7 @@ def test_missing_kit_fails(cases, capsys, monkeypatch):
 # ----------------------------------------------------------------------
 
 def test_spice_numbers():
-    assert extract.spice_number("5.84378f") == pytest.approx(5.84378e-15)
+    assert extract.spice_number("5.84378f") == pytest.approx(5.84378e-15, rel=1e-9, abs=0)
     assert extract.spice_number("'0.00001'") == pytest.approx(1e-5)
     assert extract.spice_number("2meg") == pytest.approx(2e6)
     assert extract.spice_number("0.13u") == pytest.approx(0.13e-6)

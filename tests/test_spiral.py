@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from areprim import netlist, spiral_model, tech
+from areprim import extract, netlist, spiral_model, tech
 from areprim.draw import pcells
 from areprim.primitives import spiral, spiral_deck
 
@@ -206,13 +206,179 @@ def test_stated_quality_is_not_above_the_estimate(record):
 
 
 def test_capacitance_against_hand_calculation():
-    # TopMetal2: 4253.98 um * 9 um = 38285.8 um2 at 3.2326 aF/um2
-    #   (4.1 * 8.854e-12 / 11.23e-6), 123.76 fF. Magic's tech file gives
-    #   3.233 aF/um2 for TopMetal2 to substrate, the same to 0.1 %.
-    # TopMetal1: 125.5 um * 9 um = 1129.5 um2 at 5.6457 aF/um2, 6.38 fF.
+    # Area, with Magic's 3.233 aF/um2 (TopMetal2) and 5.649 aF/um2 (TopMetal1):
+    #   TopMetal2 9 * 4253.98 um less the five gaps (5 * 2.5 * 9) and the
+    #   13 squares of 9 * 9 over TopMetal1 (3 n - 2) = 37120.3 um2, 120.01 fF.
+    #   TopMetal1 underpass 4 * 11.5 + 18 + 20 = 84 um, jumpers 4 * 20.5 um,
+    #   9 * 166 = 1494 um2, 8.44 fF.
+    # Fringe, with 31.175 aF/um (TopMetal2) and 37.383 aF/um (TopMetal1):
+    #   16 tan(22.5) = 6.627417. Free TopMetal2 edges: inner octagon
+    #   6.627417 * 100 - 2.5, outer octagon 6.627417 * 155 - 2.5 - 9, lead
+    #   2 * 29, in all 1733.99 um. Facing edges: 6.627417 * 4 * (200 + 9 +
+    #   4 * 11.5) = 6759.97 um, half on 45 degree sides (3379.98 um, kept
+    #   whole as Magic does) and half on 0/90 degree sides, less the gaps
+    #   (20 um) and with the gap ends (90 um), 3449.98 um. The shield keeps
+    #   2/pi atan(0.02 * 3.233 * 2.5) = 2/pi atan(0.16165) = 0.10203.
+    #   1733.99 + 3379.98 + 0.10203 * 3449.98 = 5465.97 um, 170.40 fF.
+    #   TopMetal1 edges 2 (84 + 9) + 4 * 2 (20.5 + 9) = 422 um, of which
+    #   2 * 20.5 + 2 * 9 * 3 = 95 um face a strip 2.5 um away and keep
+    #   2/pi atan(0.28245) = 0.17525: 422 - 0.82475 * 95 = 343.65 um, 12.85 fF.
+    # Total 120.01 + 8.44 + 170.40 + 12.85 = 311.70 fF.
     g = spiral_model.geometry(spiral.SPIRAL_TEST)
-    assert spiral_model.oxide_capacitance(g) == pytest.approx(130.14e-15, rel=0.01)
-    assert 38285.8 * 3.233e-18 == pytest.approx(123.76e-15, rel=0.002)
+    assert spiral_model.area_capacitance(g) == pytest.approx(128.45e-15, rel=1e-3, abs=0)
+    assert spiral_model.fringe_capacitance(g) == pytest.approx(183.25e-15, rel=1e-3, abs=0)
+    assert spiral_model.substrate_capacitance(g) == pytest.approx(311.70e-15, rel=1e-3,
+                                                                  abs=0)
+
+
+def test_rules_are_the_kit_nominal_values():
+    rules = spiral_model.SUBSTRATE
+    assert (rules.area2, rules.fringe2) == pytest.approx((3.233e-6, 31.175e-12), rel=1e-9,
+                                                         abs=0)
+    assert (rules.area1, rules.fringe1) == pytest.approx((5.649e-6, 37.383e-12), rel=1e-9,
+                                                         abs=0)
+    assert rules.halo == pytest.approx(8e-6, rel=1e-9, abs=0)
+
+
+def test_shield_keeps_the_whole_fringe_from_the_halo_on():
+    rules = spiral_model.SUBSTRATE
+    just_inside = spiral_model.shield_fraction(rules.area2, rules.halo - 5e-9)
+    assert 0.25 < just_inside < 0.35
+    assert spiral_model.shield_fraction(rules.area2, rules.halo) == 1.0
+
+
+# ----------------------------------------------------------------------
+# Magic's rules file, read at model-writing time
+# ----------------------------------------------------------------------
+
+RULES = """\
+extract
+ style ngspice variants (),(hrhc)
+ sidehalo 8
+
+variants (hrhc)
+ defaultareacap     allm7 metal7 9.999
+ defaultperimeter   allm7 metal7 99.99
+
+variants ()
+ defaultareacap     allm6 metal6 5.649
+ defaultperimeter   allm6 metal6 37.383
+ defaultareacap     allm7 metal7 3.233
+ defaultperimeter   allm7 metal7 31.175
+end
+"""
+
+RULE_CASES = CASES / "generated" / "rules"
+
+
+def rules_file(name, text):
+    RULE_CASES.mkdir(parents=True, exist_ok=True)
+    path = RULE_CASES / name
+    path.write_text(text)
+    return path
+
+
+def test_rules_read_from_the_nominal_style_only():
+    rules = spiral_model.read_substrate_rules(rules_file("nominal.tech", RULES))
+    assert rules.area2 == pytest.approx(3.233e-6, rel=1e-9, abs=0)
+    assert rules.fringe2 == pytest.approx(31.175e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("garbled.tech", RULES.replace("metal7 3.233", "metal7 3.2x3"), "unreadable rule"),
+    ("negative.tech", RULES.replace("metal7 31.175", "metal7 -31.175"), "unreadable rule"),
+    ("short.tech", RULES.replace(" defaultperimeter   allm6 metal6 37.383\n", ""),
+     "defaultperimeter allm6"),
+    ("twice.tech", RULES.replace("end\n", " defaultareacap allm7 metal7 3.3\nend\n"),
+     "given twice"),
+    ("nohalo.tech", RULES.replace(" sidehalo 8\n", ""), "sidehalo"),
+    ("badhalo.tech", RULES.replace("sidehalo 8", "sidehalo eight"), "sidehalo"),
+])
+def test_garbled_rules_fail(name, text, message):
+    with pytest.raises(spiral_model.RulesError, match=message):
+        spiral_model.read_substrate_rules(rules_file(name, text))
+
+
+def test_missing_rules_fail():
+    with pytest.raises(spiral_model.RulesError, match="missing"):
+        spiral_model.read_substrate_rules(RULE_CASES / "nokit.tech")
+
+
+# ----------------------------------------------------------------------
+# Capacitance against Magic
+# ----------------------------------------------------------------------
+
+MAGIC_RECORDS = [
+    spiral.SPIRAL_TEST,
+    spiral.SpiralRecord(w=20.0, s=2.5, d=150.0, turns=1),
+    spiral.SpiralRecord(w=9.0,  s=2.5, d=150.0, turns=4),
+    spiral.SpiralRecord(w=8.0,  s=2.1, d=200.0, turns=6),
+]
+MAGIC_TOLERANCE = 0.02
+MAGIC_WORK = CASES / "generated" / "magic_spiral"
+
+
+def magic_spiral_capacitance(record):
+    view = spiral.make_test_cell("spiral_case", record)
+    gds = MAGIC_WORK / f"{record.cell_name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    view.layout.write(str(gds))
+    return extract.spiral_capacitance(gds, record.cell_name, MAGIC_WORK / record.cell_name)
+
+
+@pytest.mark.parametrize("record", MAGIC_RECORDS, ids=lambda record: record.cell_name)
+def test_capacitance_against_magic_on_the_spiral_alone(record):
+    magic = magic_spiral_capacitance(record)
+    model = spiral_model.substrate_capacitance(spiral_model.geometry(record))
+    assert model == pytest.approx(magic, rel=MAGIC_TOLERANCE, abs=0)
+
+
+def parallel_strips(metal, space, angle, length=1000.0, width=9.0):
+    """Two strips of one net joined at one end, turned by an angle."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("strips")
+    step = 1 / tech.DBU
+    region = db.Region()
+    for x in (0.0, width + space):
+        region.insert(db.Box(round(x * step), 0, round((x + width) * step),
+                             round(length * step)))
+    region.insert(db.Box(0, round(length * step), round((2 * width + space) * step),
+                         round((length + width) * step)))
+    turn = db.ICplxTrans(1.0, angle, False, 0, 0)
+    cell.shapes(layout.layer(*tech.layer(f"{metal}.drawing"))).insert(
+        region.merged().transformed(turn))
+    label = turn * db.Point(round(width / 2 * step), round(length / 2 * step))
+    cell.shapes(layout.layer(*tech.layer(f"{metal}.text"))).insert(
+        db.Text("LA", db.Trans(label)))
+    return layout
+
+
+def facing_share(metal, space, angle, area_cap, fringe_cap):
+    """Share of the facing edges' fringe that Magic counts, from two lengths."""
+    values = []
+    for length in (1000.0, 2000.0):
+        layout = parallel_strips(metal, space, angle, length)
+        work = MAGIC_WORK / f"strips_{metal}_{space}_{angle}_{length:.0f}"
+        values.append(extract.capacitance(extract.run_magic(layout, "strips", work).elements))
+    per_length = (values[1] - values[0]) / 1000e-6
+    return (per_length - 2 * 9e-6 * area_cap - 2 * fringe_cap) / (2 * fringe_cap)
+
+
+@pytest.mark.parametrize("metal", ["TopMetal2", "TopMetal1"])
+def test_shield_fraction_against_magic(metal):
+    rules = spiral_model.SUBSTRATE
+    area_cap, fringe_cap = ((rules.area2, rules.fringe2) if metal == "TopMetal2"
+                            else (rules.area1, rules.fringe1))
+    share = facing_share(metal, 2.5, 0, area_cap, fringe_cap)
+    assert share == pytest.approx(spiral_model.shield_fraction(area_cap, 2.5e-6), rel=0.01,
+                                  abs=0)
+
+
+def test_magic_keeps_the_whole_fringe_of_45_degree_edges():
+    rules = spiral_model.SUBSTRATE
+    share = facing_share("TopMetal2", 2.5, 45, rules.area2, rules.fringe2)
+    assert share == pytest.approx(1.0, rel=0.01, abs=0)
 
 
 # ----------------------------------------------------------------------
@@ -232,8 +398,8 @@ def test_model_file_simulated_by_ngspice(model_file, tmp_path):
                                                           rel=1e-3)
     assert figures["resistance"] == pytest.approx(spiral_model.series_resistance(g),
                                                   rel=1e-3)
-    assert figures["capacitance"] == pytest.approx(spiral_model.oxide_capacitance(g),
-                                                   rel=1e-3)
+    assert figures["capacitance"] == pytest.approx(spiral_model.substrate_capacitance(g),
+                                                   rel=1e-3, abs=0)
 
 
 def test_model_file_for_another_spiral(model_file, tmp_path):
