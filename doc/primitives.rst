@@ -97,7 +97,7 @@ w      Track width, as the deck measures it
 s      Track space, as the deck measures it
 d      Inner diameter, as the deck measures it
 nr_r   Number of turns
-cox    Scale of the oxide capacitance (model only, default 1)
+cox    Scale of the substrate capacitance (model only, default 1)
 =====  ===================================================
 
 The record is refused when w is under 2.0 um (TopMetal2 width, and room for
@@ -116,8 +116,8 @@ blocks cover exactly this area.
 
 The model is the subcircuit ``inductor2`` written by
 ``python -m areprim.spiral_model --out build/models/inductor2.lib``. It holds a
-series inductance and resistance from p to m, and half of the oxide
-capacitance from each port to sub. Its .param expressions compute every value
+series inductance and resistance from p to m, and half of the capacitance
+to substrate from each port to sub. Its .param expressions compute every value
 from w, s, d and nr_r, and they follow the Python functions of the module,
 which the tests and this datasheet use.
 
@@ -137,30 +137,39 @@ current on both faces, so the estimate errs low. Each TopVia2 pad adds 1.1 ohm
 divided by its number of cuts. The stated Q equals this estimate and is never
 above it.
 
-The oxide capacitance is the permittivity of the oxide times the TopMetal2
-area over its height above the substrate, plus the TopMetal1 area over its
-height. The project's extraction sets cox = 0, so that the substrate
-capacitance that Magic finds is counted once.
+The capacitance to substrate is an area term plus a fringe term, both taken
+from the nominal style of the kit's Magic extraction rules, which the model
+writer reads when it writes the model file. It covers the metal inside the
+IND marker. The area term counts TopMetal2 at its own rate where no TopMetal1
+lies under it, and the TopMetal1 underpass and jumpers at theirs. The fringe
+term counts every edge of both metals at the rules' perimeter rate. Where an
+edge faces another strip of the same metal less than Magic's side halo away,
+Magic keeps only the share (2/π) atan(0.02 Ca s) of its fringe, with the area
+rate Ca in aF/um2 and the space s in um. The factor 0.02 is fixed in Magic's
+code, and the model applies the same share to the facing sides of the turns
+and to the underpass and jumpers. Magic 8.3.629 keeps the whole fringe of a
+45 degree edge even where another turn faces it, and the model follows it,
+so that the schematic carries the same capacitance as the extracted netlist.
+The project's extraction sets cox = 0, so that the substrate capacitance that
+Magic finds is counted once.
 
 The process data come from the kit, as listed in the table below.
 
-=============================  =================  ==============================================
-Quantity                       Value              Source in the kit
-=============================  =================  ==============================================
-TopMetal2 sheet resistance     0.011 ohm/sq       Interconnect stack for parasitic extraction,
-                                                  typical corner, and Magic's extraction rules
-TopMetal2 thickness            3.0 um             Interconnect stack, typical corner
-TopMetal1 sheet resistance     0.018 ohm/sq       Interconnect stack and Magic's extraction rules
-TopMetal1 thickness            2.0 um             Interconnect stack, typical corner
-TopMetal2 height               11.23 um           Sum of the dielectrics under TopMetal2 in the
-                                                  interconnect stack
-TopMetal1 height               6.43 um            Sum of the dielectrics under TopMetal1
-Oxide permittivity             4.1                Interconnect stack
-TopVia2 resistance             1.1 ohm per cut    Interconnect stack and Magic's extraction rules
-=============================  =================  ==============================================
-
-Magic's extraction rules give 3.233 aF/um2 from TopMetal2 to the substrate,
-which equals the permittivity over the 11.23 um height to within 0.1 %.
+=============================  ==================  =============================================
+Quantity                       Value               Source in the kit
+=============================  ==================  =============================================
+TopMetal2 sheet resistance     0.011 ohm/sq        Interconnect stack for parasitic extraction,
+                                                   typical corner, and Magic's extraction rules
+TopMetal2 thickness            3.0 um              Interconnect stack, typical corner
+TopMetal1 sheet resistance     0.018 ohm/sq        Interconnect stack and Magic's extraction rules
+TopMetal1 thickness            2.0 um              Interconnect stack, typical corner
+TopVia2 resistance             1.1 ohm per cut     Interconnect stack and Magic's extraction rules
+TopMetal2 area capacitance     3.233 aF/um2        Magic's extraction rules, nominal style
+TopMetal2 fringe capacitance   31.175 aF/um        Magic's extraction rules, nominal style
+TopMetal1 area capacitance     5.649 aF/um2        Magic's extraction rules, nominal style
+TopMetal1 fringe capacitance   37.383 aF/um        Magic's extraction rules, nominal style
+Side halo                      8 um                Magic's extraction rules
+=============================  ==================  =============================================
 
 1.5 The spiral_test spiral
 --------------------------
@@ -196,17 +205,24 @@ Skin depth in TopMetal1             1.96 um      --report
 R at DC (conductor estimate)        6.07 ohm     --report
 R at 2.38 GHz, in the model         11.45 ohm    --report, and ngspice on the model file
 Q at 2.38 GHz, estimate and stated  13.3         --report
-C oxide, total                      130.1 fF     --report, and ngspice on the model file
-C oxide, each port                  65.1 fF      --report
+C to substrate, area term           128.45 fF    --report
+C to substrate, fringe term         183.25 fF    --report
+C to substrate, total               311.70 fF    --report, and ngspice on the model file
+C to substrate, each port           155.85 fF    --report
+C by Magic, spiral alone            311.94 fF    ``python -m areprim.extract --out
+                                                 build/extracted spiral_test`` (155.97 fF
+                                                 at each port)
+Wiring C of the extracted netlist   317.79 fF    signoff figure spiral_test.wiring_fF
 ==================================  ===========  ==============================================
 
 The ngspice figures come from ``spiral_model.simulate_model``, which the tests
 run on the written model file. It gave 11.4458 ohm and 10.2084 nH at
-2.38 GHz with cox = 0, and 130.14 fF at 1 MHz.
+2.38 GHz with cox = 0, and 311.698 fF at 1 MHz.
 
 The cell was clean in the kit's DRC and matched in LVS through the kit's deck
-in the run named above, with DRC density and antenna rules left out by
-signoff.
+in the run ``taskset -c 0,1,2 signoff run signoff/primitives.toml -v``, which
+ended SIGNOFF PASS on the model branch at commit 46f6a27. DRC density and
+antenna rules were left out by signoff.
 
 1.6 Limits of the model
 -----------------------
@@ -217,15 +233,37 @@ high corners, so R can move by about a third either way. The R is fixed at its
 2.38 GHz value, so the model overstates the loss at low frequency. Substrate
 loss, proximity effect, the capacitance between turns and the overlap of the
 underpass under the turns are left out, so the real Q can be lower than the
-stated one. The self-resonance that the model shows comes from its oxide
-capacitance alone.
+stated one. The self-resonance that the model shows comes from its capacitance
+to substrate alone.
 
-The oxide capacitance counts the metal area alone. Magic, run by the project's
-extraction (``python -m areprim.extract --out build/extracted spiral_test``),
-found 158.2 fF at each port of the spiral_test spiral, 316.5 fF in all, which
-is 2.4 times the model's 130.1 fF because it also counts the fringe of every
-track edge. Schematic simulations therefore see less substrate capacitance
-than extracted ones, which carry Magic's figure with cox = 0.
+The model's capacitance follows Magic within 0.3 % on four spirals, as the
+table below shows. Each Magic figure was made by ``extract.spiral_capacitance``
+on a test cell of that spiral, which is the call that the spiral tests make
+to hold the model within 2 % of Magic. The model figures come from
+``spiral_model.substrate_capacitance``.
+
+==========================  ===========  ===========  ===========
+Spiral (w, s, d, turns)     Model        Magic        Difference
+==========================  ===========  ===========  ===========
+9, 2.5, 200 um, 5           311.70 fF    311.94 fF    -0.08 %
+20, 2.5, 150 um, 1          87.28 fF     87.46 fF     -0.20 %
+9, 2.5, 150 um, 4           197.33 fF    197.58 fF    -0.13 %
+8, 2.1, 200 um, 6           351.62 fF    351.90 fF    -0.08 %
+==========================  ===========  ===========  ===========
+
+Both figures are likely above the capacitance of the real spiral. A 45 degree
+edge that faces another turn 2.5 um away is shielded as well as a
+0 or 90 degree one, but Magic keeps its whole fringe. With every facing edge
+shielded, the spiral_test spiral would have 217.1 fF (``--report``,
+C_all_shielded), which is 95 fF or 30 % less. No field solver is used, so
+this question remains open.
+
+The extracted netlist splits the metal at the IND marker. The spiral-alone
+run holds the metal inside the marker, and the wiring run holds everything
+outside it, including the spiral's own lead pads. Each edge cut at the marker
+is counted once in each run, so the composed total of spiral_test (317.79 fF)
+lies 0.73 % above Magic on the whole flat cell with the fill exclusions
+dropped (315.50 fF).
 
 2 Unit mirror
 =============
