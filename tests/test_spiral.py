@@ -224,11 +224,16 @@ def test_capacitance_against_hand_calculation():
     #   2 * 20.5 + 2 * 9 * 3 = 95 um face a strip 2.5 um away and keep
     #   2/pi atan(0.28245) = 0.17525: 422 - 0.82475 * 95 = 343.65 um, 12.85 fF.
     # Total 120.01 + 8.44 + 170.40 + 12.85 = 311.70 fF.
+    # With the 45 degree facing edges shielded too, TopMetal2 keeps
+    #   1733.99 + 0.10203 * (3379.98 + 3449.98) = 2430.85 um, 75.78 fF, and
+    #   the fringe is 75.78 + 12.85 = 88.63 fF.
     g = spiral_model.geometry(spiral.SPIRAL_TEST)
     assert spiral_model.area_capacitance(g) == pytest.approx(128.45e-15, rel=1e-3, abs=0)
     assert spiral_model.fringe_capacitance(g) == pytest.approx(183.25e-15, rel=1e-3, abs=0)
     assert spiral_model.substrate_capacitance(g) == pytest.approx(311.70e-15, rel=1e-3,
                                                                   abs=0)
+    assert spiral_model.fringe_capacitance_shielded(g) == pytest.approx(88.63e-15, rel=1e-3,
+                                                                        abs=0)
 
 
 def test_rules_are_the_kit_nominal_values():
