@@ -37,6 +37,8 @@ TM2_SHEET  = 0.011                  # ohm per square
 TM2_THICK  = 3.0e-6                 # m
 TM1_SHEET  = 0.018
 TM1_THICK  = 2.0e-6
+TM2_HEIGHT = 11.23e-6               # m, bottom of TopMetal2 above the substrate
+TM1_HEIGHT = 6.43e-6
 TV2_OHM    = 1.1                    # ohm per TopVia2 cut
 
 # Drawing rules that set the lead and via count, in m

@@ -123,8 +123,8 @@ The spiral, its model, the project's extraction and the unit mirror were reviewe
    * - B3
      - The model's capacitance counted the metal area alone (65 fF per port on spiral_test) while the extraction carries Magic's 158 fF, so a match centred on the schematic moved from S11 -18.0 to -11.2 dB after extraction in the study LNA.
      - high
-     - The model's capacitance takes the fringe as well as the area from Magic's extraction rules.
-     - See the entry when the fix lands.
+     - Fixed. The model's capacitance to substrate is the area and the fringe of every edge, from the nominal values of the kit's Magic extraction rules, with the shielding of facing 0 and 90 degree edges that Magic applies. On spiral_test it is 311.70 fF against 311.94 fF from Magic on the spiral alone. Magic counts the whole fringe of 45 degree edges that face another turn, and the model follows it, so both may be about 30 % above the real spiral (217.1 fF with every facing edge shielded). No field solver is used to settle this.
+     - tests/test_spiral.py compares the model with Magic on four spirals within 2 % and holds a hand calculation of spiral_test's terms.
    * - B4
      - The model's resistance has no corners. Magic's rules give TopMetal2 from 7.5 to 14.5 mohm/sq, which moved S21 by 2.5 dB in the study LNA, more than the 2 dB trimmed-spread goal.
      - high
@@ -138,8 +138,8 @@ The spiral, its model, the project's extraction and the unit mirror were reviewe
    * - B6
      - The modified Wheeler expression is 5 to 6 % above a partial-inductance sum of the drawn turns (10.21 against 9.68 nH on spiral_test). A 4 % change of Lg moved S11 by 2.4 dB in the study LNA.
      - medium
-     - The model keeps Wheeler, which the specification names. A partial-inductance estimate is added beside it, so that the LNA's sizing can allow for the difference.
-     - See the entry when the estimate lands.
+     - The model keeps Wheeler, which the specification names. A partial-inductance sum of the drawn path (spiral_model.inductance_partial) stands beside it and gives 9.66 nH for spiral_test, 5.6 % below Wheeler, so the LNA's sizing must allow for a model L about 5 % high.
+     - tests/test_spiral.py holds the sum against Grover's square loop and a circular loop, against Wheeler and the current-sheet expression on four spirals within 8 %, and its convergence with the filament count.
    * - B7
      - The capacitance is lumped half at each port, so the model self-resonates near 4.0 GHz with one port grounded. A four-section ladder changed k_min from 2.07 to 1.80 in the study LNA.
      - low
@@ -153,8 +153,8 @@ The spiral, its model, the project's extraction and the unit mirror were reviewe
    * - B9
      - The extraction counted the lead pads twice, once with the spiral and once with the top cell's pins: 322.5 fF against 316.48 fF for Magic on the whole cell.
      - low
-     - The pads are counted once.
-     - See the entry when the fix lands.
+     - Fixed. The spiral-alone run keeps only the metal inside the marker, and the lead pads go to the wiring run. The composed total of spiral_test is 317.79 fF against 315.50 fF from Magic on the whole cell (0.73 %).
+     - tests/test_extract.py holds the composed total within 1 % of Magic on the whole cell.
    * - B10
      - The unit mirror's ratio depends on its output voltage (0.987 to 1.002 at 0.45 V, 1.05 to 1.07 at 0.9 V). Feeding the replica bias, whose top must follow M1's drain (case C2), it would add 3 to 5 % to IBIAS.
      - medium

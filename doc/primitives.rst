@@ -139,7 +139,9 @@ is taken from Grover's closed forms for parallel filaments and for inclined or
 skew filaments, which cover the 45 degree sides and the TopMetal1 segments
 below them. The self term of a filament, and the term of two close filaments
 side by side, use the geometric mean distance of their rectangular sections,
-so the metal thickness is included. The vias are vertical and couple to no
+so the metal thickness is included. The TopMetal1 segments lie at their
+height in the kit's typical interconnect stack (bottom of TopMetal2 11.23 um
+and of TopMetal1 6.43 um above the substrate). The vias are vertical and couple to no
 other segment, so they are left out, and the return path outside the marker is
 not counted. The tests check the sum against Grover's square loop and the
 closed form of a circular loop (0.3 % and 0.4 % apart in their cases), and
