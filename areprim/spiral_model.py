@@ -152,18 +152,11 @@ class Geometry:
     nr_r: int
 
     def __post_init__(self):
+        spiral.check_shape("inductor2", "m", self, ("w", "s", "d"), "nr_r")
         for key in ("w", "s", "d"):
             value = getattr(self, key)
-            if (isinstance(value, bool) or not isinstance(value, numbers.Real)
-                    or not math.isfinite(value) or value <= 0):
-                raise ValueError(f"inductor2 {key} must be a positive length in m, "
-                                 f"not {value!r}")
             if value > 1e-2:
                 raise ValueError(f"inductor2 {key} = {value} m is not a length in m")
-        if (isinstance(self.nr_r, bool) or not isinstance(self.nr_r, numbers.Integral)
-                or self.nr_r < 1):
-            raise ValueError(f"inductor2 nr_r must be a whole number of at least 1, "
-                             f"not {self.nr_r!r}")
 
 
 def geometry(record):

@@ -105,7 +105,12 @@ def via_stack(cell, bottom, top, x1, y1, x2, y2):
     for level in range(low, high + 1):
         box(cell, f"{METALS[level]}.drawing", x1, y1, x2, y2)
     for level in range(low, high):
-        cut, size, space, below, above = VIAS[level]
-        margin = max(tech.rule(below), tech.rule(above))
-        cut_array(cell, f"{cut}.drawing", x1, y1, x2, y2,
-                  tech.rule(size), tech.rule(space), margin)
+        via_cuts(cell, METALS[level], x1, y1, x2, y2)
+
+
+def via_cuts(cell, bottom, x1, y1, x2, y2):
+    """The cuts from a metal to the one above over a box, enclosed by both."""
+    cut, size, space, below, above = VIAS[METALS.index(bottom)]
+    margin = max(tech.rule(below), tech.rule(above))
+    return cut_array(cell, f"{cut}.drawing", x1, y1, x2, y2,
+                     tech.rule(size), tech.rule(space), margin)

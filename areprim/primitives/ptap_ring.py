@@ -96,6 +96,17 @@ def draw(cell, inner, record):
     return hole, outer
 
 
+def tap(cell, x1, y1, x2, y2):
+    """A solid p+ tap over a box: Activ, pSD, contacts and Metal1."""
+    implant = tech.rule("pSD_c1")
+    shapes.box(cell, "Activ.drawing", x1, y1, x2, y2)
+    shapes.box(cell, "pSD.drawing", x1 - implant, y1 - implant,
+               x2 + implant, y2 + implant)
+    shapes.cut_array(cell, "Cont.drawing", x1, y1, x2, y2, tech.rule("Cnt_a"),
+                     tech.rule("Cnt_b1"), tech.rule("Cnt_c"))
+    shapes.box(cell, "Metal1.drawing", x1, y1, x2, y2)
+
+
 # ----------------------------------------------------------------------
 # Check
 # ----------------------------------------------------------------------

@@ -14,6 +14,7 @@ from hdl21.prefix import Prefix
 from areprim import tech
 from areprim.cells import CellView
 from areprim.draw import pcells, shapes
+from areprim.primitives import ptap_ring
 
 # ----------------------------------------------------------------------
 # Constants
@@ -51,6 +52,20 @@ def _is_on_grid(value):
     return abs(steps - round(steps)) < 1e-6
 
 
+def check_shape(owner, unit, record, lengths, count):
+    """Positive finite lengths and a whole count of at least 1, or raise."""
+    for key in lengths:
+        value = getattr(record, key)
+        if (isinstance(value, bool) or not isinstance(value, numbers.Real)
+                or not math.isfinite(value) or value <= 0):
+            raise ValueError(f"{owner} {key} must be a positive length in {unit}, "
+                             f"not {value!r}")
+    value = getattr(record, count)
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise ValueError(f"{owner} {count} must be a whole number of at least 1, "
+                         f"not {value!r}")
+
+
 @dataclass(frozen=True)
 class SpiralRecord:
     """Track width w, space s and inner diameter d in um, and the turns."""
@@ -61,16 +76,7 @@ class SpiralRecord:
     turns: int
 
     def __post_init__(self):
-        for key in ("w", "s", "d"):
-            value = getattr(self, key)
-            if (isinstance(value, bool) or not isinstance(value, numbers.Real)
-                    or not math.isfinite(value) or value <= 0):
-                raise ValueError(f"spiral {key} must be a positive length in um, "
-                                 f"not {value!r}")
-        if (isinstance(self.turns, bool) or not isinstance(self.turns, numbers.Integral)
-                or self.turns < 1):
-            raise ValueError(f"spiral turns must be a whole number of at least 1, "
-                             f"not {self.turns!r}")
+        check_shape("spiral", "um", self, ("w", "s", "d"), "turns")
         for key, value in (("w", self.w), ("s", self.s), ("d / 2", self.d / 2)):
             if not _is_on_grid(value):
                 raise ValueError(f"spiral {key} = {value} um is off the "
@@ -201,10 +207,7 @@ def _mirror(points):
 def _via_pad(cell, x1, y1, x2, y2):
     """TopVia2 cuts joining TopMetal1 and TopMetal2 over a box."""
     x1, x2 = sorted((-x1, -x2))
-    cut, size, space, below, above = shapes.VIAS[shapes.METALS.index("TopMetal1")]
-    margin = max(tech.rule(below), tech.rule(above))
-    shapes.cut_array(cell, f"{cut}.drawing", x1, y1, x2, y2,
-                     tech.rule(size), tech.rule(space), margin)
+    shapes.via_cuts(cell, "TopMetal1", x1, y1, x2, y2)
 
 
 def _box(cell, label, x1, y1, x2, y2):
@@ -364,19 +367,6 @@ TAP_SIZE = 3.0            # um square p+ tap
 TAP_GAP  = 2.0            # um from the marker to the tap
 
 
-def _substrate_tap(cell, x1, y1):
-    """A p+ Activ tap with contacts and Metal1, tied to VSS."""
-    x2, y2 = x1 + TAP_SIZE, y1 + TAP_SIZE
-    enclosure = tech.rule("pSD_c1")
-    shapes.box(cell, "Activ.drawing", x1, y1, x2, y2)
-    shapes.box(cell, "pSD.drawing", x1 - enclosure, y1 - enclosure,
-               x2 + enclosure, y2 + enclosure)
-    shapes.cut_array(cell, "Cont.drawing", x1, y1, x2, y2, tech.rule("Cnt_a"),
-                     tech.rule("Cnt_b1"), tech.rule("Cnt_c"))
-    shapes.box(cell, "Metal1.drawing", x1, y1, x2, y2)
-    shapes.pin(cell, "Metal1", "VSS", x1, y1, x2, y2)
-
-
 def make_test_cell(name, record):
     """One spiral between LA and LB, its substrate tied to VSS."""
     layout = pcells.new_layout()
@@ -389,7 +379,9 @@ def make_test_cell(name, record):
         shapes.pin(top, "TopMetal1", port, x1, y1, x2, y2)
 
     marker = plan(record).marker
-    _substrate_tap(top, marker + TAP_GAP, -TAP_SIZE / 2)
+    x1, y1 = marker + TAP_GAP, -TAP_SIZE / 2
+    ptap_ring.tap(top, x1, y1, x1 + TAP_SIZE, y1 + TAP_SIZE)
+    shapes.pin(top, "Metal1", "VSS", x1, y1, x1 + TAP_SIZE, y1 + TAP_SIZE)
 
     module = h.Module(name=name)
     module.LA  = h.Inout()
