@@ -691,7 +691,8 @@ def match_spirals(places, inductors, cell):
     free = list(inductors)
     for place in places:
         nets = {place.nets["LA"], place.nets["LB"]}
-        candidates = [inductor for inductor in free if {inductor.p, inductor.m} == nets]
+        candidates = [inductor for inductor in free
+                      if (inductor.p, inductor.m) == (place.nets["LA"], place.nets["LB"])]
         if not candidates:
             raise ExtractError(f"{cell}: spiral {place.cell} between "
                                f"{place.nets['LA']} and {place.nets['LB']} "

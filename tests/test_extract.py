@@ -499,3 +499,18 @@ def test_magnified_spiral_fails(cases):
     top.insert(db.CellInstArray(spiral, db.ICplxTrans(2.0, 0, False, 400000, 0)))
     with pytest.raises(extract.ExtractError, match="magnified"):
         extract.spiral_places(layout, top, {spiral})
+
+
+def test_spiral_reversed_against_the_schematic_fails(cases, capsys):
+    build = ROOT / "reversed"
+    (build / "gds").mkdir(parents=True, exist_ok=True)
+    (build / "netlist").mkdir(exist_ok=True)
+    shutil.copy(cases / "gds" / "standin_one.gds", build / "gds")
+    text = (cases / "netlist" / "standin_one.spice").read_text()
+    reversed_text = text.replace("+ LA LB VSS \n+ inductor2", "+ LB LA VSS \n+ inductor2")
+    assert reversed_text != text
+    (build / "netlist" / "standin_one.spice").write_text(reversed_text)
+    assert extract.main(["--build", str(build), "--out", str(build / "extracted"),
+                         "standin_one"]) != 0
+    assert "has no inductor2" in capsys.readouterr().err
+    assert not (build / "extracted" / "standin_one.spice").exists()
