@@ -90,3 +90,41 @@ def test_via_stack_draws_every_level():
     for cut, *_ in shapes.VIAS:
         index = shapes.layer_index(layout, f"{cut}.drawing")
         assert not cell.bbox_per_layer(index).empty()
+
+
+def _cut_grid(cell, label):
+    """Columns and rows of a drawn cut array, and its least centre pitch."""
+    layout = cell.layout()
+    index = layout.find_layer(*tech.layer(label))
+    boxes = [shape.box for shape in cell.shapes(index).each()]
+    xs = sorted({box.left for box in boxes})
+    ys = sorted({box.bottom for box in boxes})
+    steps = [b - a for a, b in zip(xs, xs[1:])] + [b - a for a, b in zip(ys, ys[1:])]
+    return len(xs), len(ys), min(steps) * layout.dbu
+
+
+@pytest.mark.parametrize("side, wide", [
+    (1.51, False),     # three cuts each way at the plain space
+    (1.52, True),      # a 4 x 4 array at the plain space would break V2.b1
+])
+def test_via_array_takes_the_wide_space_past_three_rows(side, wide):
+    layout = pcells.new_layout()
+    cell = layout.create_cell("vias")
+    shapes.via_stack(cell, "Metal2", "Metal3", 0, 0, side, side)
+    columns, rows, pitch = _cut_grid(cell, "Via2.drawing")
+    space = pitch - tech.rule("Vn_a")
+    if wide:
+        assert space == pytest.approx(tech.rule("Vn_b1"), abs=1e-6)
+        assert min(columns, rows) >= 2
+    else:
+        assert (columns, rows) == (3, 3)
+        assert space == pytest.approx(tech.rule("Vn_b"), abs=1e-6)
+
+
+def test_via_array_one_row_keeps_the_plain_space():
+    layout = pcells.new_layout()
+    cell = layout.create_cell("vias")
+    shapes.via_stack(cell, "Metal1", "Metal2", 0, 0, 0.29, 5.0)
+    columns, rows, pitch = _cut_grid(cell, "Via1.drawing")
+    assert columns == 1 and rows > 3
+    assert pitch - tech.rule("V1_a") == pytest.approx(tech.rule("V1_b"), abs=1e-6)

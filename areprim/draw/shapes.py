@@ -59,10 +59,7 @@ def pin(cell, metal, name, x1, y1, x2, y2):
 
 def cut_array(cell, label, x1, y1, x2, y2, size, space, margin):
     """As many square cuts as fit in a box, centred, keeping a margin."""
-    width  = (x2 - x1) - 2 * margin
-    height = (y2 - y1) - 2 * margin
-    columns = max(0, int(math.floor((width + space) / (size + space) + 1e-9)))
-    rows    = max(0, int(math.floor((height + space) / (size + space) + 1e-9)))
+    columns, rows = cut_count(x1, y1, x2, y2, size, space, margin)
     if columns == 0 or rows == 0:
         raise ValueError(f"no {label} cut fits in {x2 - x1:.3f} x {y2 - y1:.3f} um")
     used_x = columns * size + (columns - 1) * space
@@ -84,15 +81,16 @@ def cut_array(cell, label, x1, y1, x2, y2, size, space, margin):
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
           "TopMetal1", "TopMetal2"]
 
-# Cut layer between METALS[i] and METALS[i + 1]: its size and space, and
-# its enclosure by the metal below and the metal above, as rule keys.
+# Cut layer between METALS[i] and METALS[i + 1]: its size and space, its
+# enclosure by the metal below and the metal above, and the wider space of
+# a large array with the row count beyond which it applies, as rule keys.
 VIAS = [
-    ("Via1",    "V1_a",  "V1_b",  "V1_c1",  "Vn_c1"),
-    ("Via2",    "Vn_a",  "Vn_b",  "Vn_c1",  "Vn_c1"),
-    ("Via3",    "Vn_a",  "Vn_b",  "Vn_c1",  "Vn_c1"),
-    ("Via4",    "Vn_a",  "Vn_b",  "Vn_c1",  "Vn_c1"),
-    ("TopVia1", "TV1_a", "TV1_b", "TV1_c",  "TV1_d"),
-    ("TopVia2", "TV2_a", "TV2_b", "TV2_c",  "TV2_d"),
+    ("Via1",    "V1_a",  "V1_b",  "V1_c1",  "Vn_c1", "V1_b1", "V1_b1_nr"),
+    ("Via2",    "Vn_a",  "Vn_b",  "Vn_c1",  "Vn_c1", "Vn_b1", "Vn_b1_nr"),
+    ("Via3",    "Vn_a",  "Vn_b",  "Vn_c1",  "Vn_c1", "Vn_b1", "Vn_b1_nr"),
+    ("Via4",    "Vn_a",  "Vn_b",  "Vn_c1",  "Vn_c1", "Vn_b1", "Vn_b1_nr"),
+    ("TopVia1", "TV1_a", "TV1_b", "TV1_c",  "TV1_d", None,    None),
+    ("TopVia2", "TV2_a", "TV2_b", "TV2_c",  "TV2_d", None,    None),
 ]
 
 
@@ -108,9 +106,26 @@ def via_stack(cell, bottom, top, x1, y1, x2, y2):
         via_cuts(cell, METALS[level], x1, y1, x2, y2)
 
 
+def cut_count(x1, y1, x2, y2, size, space, margin):
+    """Columns and rows of square cuts that fit in a box, keeping a margin."""
+    width  = (x2 - x1) - 2 * margin
+    height = (y2 - y1) - 2 * margin
+    columns = max(0, int(math.floor((width + space) / (size + space) + 1e-9)))
+    rows    = max(0, int(math.floor((height + space) / (size + space) + 1e-9)))
+    return columns, rows
+
+
 def via_cuts(cell, bottom, x1, y1, x2, y2):
-    """The cuts from a metal to the one above over a box, enclosed by both."""
-    cut, size, space, below, above = VIAS[METALS.index(bottom)]
+    """The cuts from a metal to the one above over a box, enclosed by both.
+
+    An array of more than a few rows in both directions needs the wider
+    array space, so the count is taken first at the plain space.
+    """
+    cut, size, space, below, above, wide, rows = VIAS[METALS.index(bottom)]
     margin = max(tech.rule(below), tech.rule(above))
-    return cut_array(cell, f"{cut}.drawing", x1, y1, x2, y2,
-                     tech.rule(size), tech.rule(space), margin)
+    size, space = tech.rule(size), tech.rule(space)
+    if wide is not None:
+        limit = tech.rule(rows)
+        if min(cut_count(x1, y1, x2, y2, size, space, margin)) > limit:
+            space = tech.rule(wide)
+    return cut_array(cell, f"{cut}.drawing", x1, y1, x2, y2, size, space, margin)
