@@ -50,6 +50,11 @@ test: pytest signoff
 pytest: venv
 	$(PY) -m pytest -q
 
+.PHONY: rules
+rules: venv
+	@test -n "$(wildcard $(BUILD)/gds/*.gds)" || { echo "no GDS in $(BUILD)/gds"; exit 1; }
+	$(PY) -m areprim.checks.rules $(wildcard $(BUILD)/gds/*.gds)
+
 signoff:
 	@status=0; \
 	for config in $(CONFIGS); do \
