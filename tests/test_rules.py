@@ -43,6 +43,7 @@ EXPECTED = {
     "lu_b_past_right":          ("LU.b", 1),
     "m1_e_step_low":            ("M1.e", 1),
     "m1_e_step_high":           ("M1.e", 1),
+    "m1_e_jogged":              ("M1.e", 1),
     "m1_f_through_narrow":      ("M1.f", 1),
     "tm2_lines_marked":         ("TM2.bR", 0),
     "tm2_lines_unmarked":       ("TM2.bR", 2),
@@ -87,6 +88,12 @@ KIT_DIFFERS = {
 KIT_DIFFERS |= {(f"{prefix}_both_wide", rule) for prefix, rule in FAMILY_RULES.items()
                 if f"{prefix}_both_wide" in EXPECTED}
 
+# Cases the script gets wrong, kept as listed misses.
+MISSES = {
+    "m1_e_jogged": "miss: the run is measured edge by edge, as in the kit's deck, "
+                   "so a neighbour closer than the space over 3 um in 1 um jogs passes",
+}
+
 INPUT_CASES = {
     "garbled":   "not a GDS file",
     "truncated": "unreadable GDS",
@@ -130,7 +137,12 @@ def test_every_written_case_has_a_verdict():
     assert writer_cases() == set(EXPECTED)
 
 
-@pytest.mark.parametrize("name", sorted(EXPECTED))
+def with_misses(names):
+    return [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name]))
+            if name in MISSES else name for name in names]
+
+
+@pytest.mark.parametrize("name", with_misses(sorted(EXPECTED)))
 def test_case_verdict_and_count(generated, name):
     rule, count = EXPECTED[name]
     found = outcomes_by_rule(generated / f"{name}.gds")

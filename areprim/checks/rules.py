@@ -22,7 +22,7 @@ CIRCLE_SIDES = 720
 
 @dataclass(frozen=True)
 class SpacingRule:
-    """Least space beside a line wider than a width over a longer run."""
+    """The metal and the kit's keys of a wide-line spacing rule."""
 
     name:    str
     metal:   str
@@ -216,9 +216,9 @@ def wide_lines(shapes, rule, metal):
 def spacing_pairs(shapes, rule, metal, wide):
     """Edge pairs closer than the space over a run longer than the limit.
 
-    The check runs without shielding. With shielding, KLayout drops a
-    pair when the line on the metal side is itself wide, because that
-    line's own wide edge lies on its metal edge and counts as a shield.
+    The check runs without shielding. With shielding, KLayout was seen
+    to drop a pair when the line on the metal side is itself wide, whose
+    own wide edge lies on its metal edge, so two wide lines passed.
     """
     space = shapes.dbu(tech.rule(rule.space))
     least_run = shapes.dbu(tech.rule(rule.run)) + 1

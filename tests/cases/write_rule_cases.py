@@ -125,6 +125,18 @@ def stepped_line(closer_low):
     return draw
 
 
+def jogged_line(cell):
+    """A narrow line closer than M1.e over 3 um, in three 1 um jogs."""
+    metal = "Metal1.drawing"
+    wide  = 2 * tech.rule("M1_e_w")
+    run   = tech.rule("M1_e_cr")
+    close = tech.rule("M1_e") - step()
+    shapes.box(cell, metal, 0, 0, wide, 5 * run)
+    for k, space in enumerate((close, close - step(), close)):
+        x = wide + space
+        shapes.box(cell, metal, x, (k + 1) * run, x + 0.2, (k + 2) * run)
+
+
 # ----------------------------------------------------------------------
 # TopMetal2 lines and spirals with and without the IND marker
 # ----------------------------------------------------------------------
@@ -237,6 +249,7 @@ def cases():
     found.update({
         "m1_e_step_low":        stepped_line(True),
         "m1_e_step_high":       stepped_line(False),
+        "m1_e_jogged":          jogged_line,
         "m1_f_through_narrow":  through_narrow_line,
         "tm2_lines_marked":     lambda c: spiral_lines(c, True),
         "tm2_lines_unmarked":   lambda c: spiral_lines(c, False),

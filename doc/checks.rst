@@ -1,0 +1,162 @@
+..
+   ======================================================================
+   checks.rst             Datasheet of the project's own checks
+   ======================================================================
+
+========================
+areprim's own checks
+========================
+
+1 Rule script
+=============
+
+1.1 Design
+----------
+
+The rule script ``areprim.checks.rules`` measures the latch-up rule LU.b and
+the wide-metal spacing rules of SG13G2 on a GDS file. It is a standalone
+klayout.db program and is run beside the kit's DRC deck, not in its place. It
+reads every rule value from the kit's rule table (sg13g2_tech_default.json,
+the file that the kit's deck reads) and every layer from the kit's layer
+properties, so a change in the kit reaches the script without an edit.
+
+Each file must hold exactly one top cell. The script flattens that cell, merges
+each layer and reports every violation with its rule, the top cell's name and
+its place as a box in um. A rule whose layers are absent from the file is not
+failed, and the report says that it had nothing to measure.
+
+1.2 Rules
+---------
+
+The rules and the values that the script reads from the kit are listed below.
+A spacing rule applies where at least one of the two lines is wider than the
+width and their parallel run is longer than the run. The Mn rules are measured
+on Metal2, Metal3, Metal4 and Metal5 in turn and are reported as M2.e to M5.f.
+
+=======  =================  ===========  ===========  ==========  ========================
+Rule     Layer              Least space  Width above  Run above   Kit keys
+=======  =================  ===========  ===========  ==========  ========================
+LU.b     Activ                 20 um                              LU_b
+M1.e     Metal1              0.22 um      0.3 um       1 um       M1_e, M1_e_w, M1_e_cr
+M1.f     Metal1              0.6 um       10 um        10 um      M1_f, M1_f_w, M1_f_cr
+Mn.e     Metal2 to Metal5    0.24 um      0.39 um      1 um       Mn_e, Mn_e_w, Mn_e_cr
+Mn.f     Metal2 to Metal5    0.6 um       10 um        10 um      Mn_f, Mn_f_w, Mn_f_cr
+TM2.bR   TopMetal2           5 um         5 um         50 um      TM2_bR, TM2_bR_w, TM2_bR_cr
+=======  =================  ===========  ===========  ==========  ========================
+
+For LU.b the value is the greatest distance from any part of an N+ area to a
+substrate tie.
+
+1.3 Latch-up rule LU.b
+----------------------
+
+The p-substrate, the N+ areas and the ties are derived as in the kit's deck.
+The p-substrate is the cell's extent less NWell, PWell block and a 1 nm band
+inside each DigiSub edge. N+ Activ is Activ without pSD and without nSD block,
+and a tie is Activ with pSD. Only N+ areas and ties in the p-substrate count,
+so p+ Activ in NWell or under PWell block is not a tie.
+
+Every tie is grown by 20 um with a circle, and any part of an N+ area left
+outside the grown ties is a violation. The circle is a polygon of 720 sides
+drawn round it, whose sides touch it on the axes. The reach is therefore
+exactly 20 um along x and y and never less in any direction, and it can exceed
+20 um by less than 2 nm between the sides' touching points.
+
+Note that the kit's deck measures LU.b in a weaker form. It grows the ties by
+20 um in 0.5 um octagonal steps and flags an N+ polygon only when no part of it
+touches the grown ties. A long N+ strip with one end near a tie therefore passes
+the kit's deck, while the script reports the part of the strip beyond 20 um.
+The octagonal steps also reach beyond 20 um between the axes and the
+diagonals, up to 20 um / cos 22.5 degrees (21.65 um). The cases below show both
+differences, and the kit's deck passes each of them.
+
+=================  ===============================================  ===========  ======
+Case               Drawing                                          Kit's deck   Script
+=================  ===============================================  ===========  ======
+lu_b_part_past     N+ from 18 um to 20.03 um away from a tie         pass         fail
+lu_b_strip         40 um N+ strip starting 1 um from a tie           pass         fail
+lu_b_off_axis      N+ corner 21 um from a tie corner at 22.5 deg     pass         fail
+=================  ===============================================  ===========  ======
+
+1.4 Wide-metal spacing
+----------------------
+
+The lines wider than a rule's width are found by shrinking the metal by half
+the width and growing it back, so a line exactly as wide as the width drops out
+and one a grid step wider stays. The metal is then checked against these wide
+lines for a Euclidean space under the rule's value, and a pair of facing edges
+counts only where one edge's projection on the other is longer than the run.
+Both steps are those of the kit's deck, and each gap between two lines is
+reported once.
+
+TM2.bR takes its wide lines from TopMetal2 outside the IND marker, as the
+kit's deck does, and checks them against all TopMetal2. The turns of a spiral
+are wide lines at close spacing by design, and inside the marker they are not
+measured. Outside a marker the same turns fail the script's check (case
+tm2_spiral_unmarked).
+
+Note that the kit's deck checks with shielding. KLayout 0.30 was seen to drop
+a pair of edges in that check when the line on the metal side is itself wide,
+whose wide edge lies on its metal edge. Two wide lines facing each other closer
+than the space therefore pass the kit's deck. The script checks without
+shielding and reports them. A short narrow line between a wide line and a
+third line did not shield in the kit's deck, and both the deck and the script
+measure across it (case m1_f_through_narrow). A wide line between two others
+could shield, but the two others are then farther apart than the rule's space,
+so checking without shielding adds no violation across it.
+
+The run is measured edge by edge, as in the kit's deck. A neighbour that comes
+closer than the space over a long run, in jogs each no longer than the run
+limit, passes both the deck and the script. This is a listed miss (case
+m1_e_jogged).
+
+1.5 Running the script
+----------------------
+
+The script is run on one or more GDS files, and ``make rules`` runs it on every
+GDS in build/gds::
+
+    python -m areprim.checks.rules build/gds/mirror_test.gds build/gds/spiral_test.gds
+    make rules
+
+For each file it prints one line per rule with the count of violations, or
+with the reason why the rule had nothing to measure, followed by one line for
+each violation. The last line is ``RULES PASS`` or ``RULES FAIL`` with the
+number of files read and the number of violations. The exit status is 0 only
+when every file was read and every rule ran without a violation. A missing
+file, a file that is not a readable GDS, a file with no top cell or more than
+one, and a crash in any rule give status 1 with a message.
+
+1.6 Test results
+----------------
+
+The script is tested by tests/test_rules.py on GDS cases that
+tests/cases/write_rule_cases.py writes into tests/cases/generated/rules. For
+every rule there is a case at the limit and one a grid step (5 nm) past it, or
+30 nm past it for LU.b. For the width and the run there is a line exactly at
+the threshold beside one a grid step above it, in both orders for the width.
+Each case must give its verdict and its count, and every other rule must report
+no violation.
+
+All cases are also placed in one file, and the kit's deck (run_drc.py with the
+tables latchup, metal1, metaln and topmetal2, flat, one thread) is run on it
+once. For every case and every rule the kit's verdict must equal the script's,
+except in the cases of sections 1.3 and 1.4 where the kit's deck passes by
+design. The results of the run below are given in the table.
+
+=====================================================  ==============================
+Item                                                   Result
+=====================================================  ==============================
+GDS cases with a verdict and a count                   75 (one listed miss)
+Cases and rules where the kit's deck agrees            every pair but 10
+Cases where the kit's deck passes and the script       lu_b_part_past, lu_b_strip,
+fails, by design                                       lu_b_off_axis, the 5 both_wide
+                                                       cases, tm2_lines_unmarked,
+                                                       tm2_spiral_unmarked
+One run of the kit's deck on all cases                 3.2 s
+All of tests/test_rules.py                             9.4 s
+mirror_test and spiral_test (``make rules``)           RULES PASS, 0 violations
+=====================================================  ==============================
+
+The figures are from ``pytest tests/test_rules.py --durations=5`` and
+``make cells rules``, 2026-12-23.
