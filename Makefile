@@ -50,6 +50,10 @@ test: pytest signoff
 pytest: venv
 	$(PY) -m pytest -q
 
+.PHONY: layoutcheck
+layoutcheck: venv
+	$(PY) -m areprim.checks.layout --table areprim/checks/layout_expected.toml $(BUILD)/gds
+
 signoff:
 	@status=0; \
 	for config in $(CONFIGS); do \
