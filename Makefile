@@ -12,7 +12,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: venv all cells models extracted test pytest signoff lock clean
+.PHONY: venv all cells models extracted test pytest rules layoutcheck signoff lock clean
 
 # ----------------------------------------------------------------------
 # Environment
@@ -45,15 +45,17 @@ extracted: cells
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: pytest signoff
+test: pytest rules layoutcheck signoff
 
 pytest: venv
 	$(PY) -m pytest -q
 
-.PHONY: rules
 rules: venv
 	@test -n "$(wildcard $(BUILD)/gds/*.gds)" || { echo "no GDS in $(BUILD)/gds"; exit 1; }
 	$(PY) -m areprim.checks.rules $(wildcard $(BUILD)/gds/*.gds)
+
+layoutcheck: venv
+	$(PY) -m areprim.checks.layout --table areprim/checks/layout_expected.toml $(BUILD)/gds
 
 signoff:
 	@status=0; \
