@@ -49,17 +49,17 @@ def clearance():
 # Drawing
 # ----------------------------------------------------------------------
 
-def _grow(box, amount):
+def grow(box, amount):
     x1, y1, x2, y2 = box
     return (x1 - amount, y1 - amount, x2 + amount, y2 + amount)
 
 
-def _frame(cell, label, outer, inner):
-    region = db.Region(_dbox(cell, outer)) - db.Region(_dbox(cell, inner))
+def frame(cell, label, outer, inner):
+    region = db.Region(dbox(cell, outer)) - db.Region(dbox(cell, inner))
     cell.shapes(shapes.layer_index(cell.layout(), label)).insert(region)
 
 
-def _dbox(cell, box):
+def dbox(cell, box):
     x1, y1, x2, y2 = box
     return db.Box(shapes.dbu(x1), shapes.dbu(y1), shapes.dbu(x2), shapes.dbu(y2))
 
@@ -67,8 +67,8 @@ def _dbox(cell, box):
 def edges(inner, record):
     """Inner and outer edges of the ring's Activ around an enclosed box."""
     inner = tuple(tech.on_grid(value) for value in inner)
-    hole  = _grow(inner, clearance())
-    outer = _grow(hole, record.width)
+    hole  = grow(inner, clearance())
+    outer = grow(hole, record.width)
     return hole, outer
 
 
@@ -78,11 +78,16 @@ def draw(cell, inner, record):
     implant = tech.rule("pSD_c1")
 
     # diffusion, implant and metal
-    _frame(cell, "Activ.drawing",  outer, hole)
-    _frame(cell, "Metal1.drawing", outer, hole)
-    _frame(cell, "pSD.drawing", _grow(outer, implant), _grow(hole, -implant))
+    frame(cell, "Activ.drawing",  outer, hole)
+    frame(cell, "Metal1.drawing", outer, hole)
+    frame(cell, "pSD.drawing", grow(outer, implant), grow(hole, -implant))
 
-    # contacts, rows across the corners and columns between them
+    contacts(cell, outer, hole)
+    return hole, outer
+
+
+def contacts(cell, outer, hole):
+    """Contacts of a ring, rows across the corners and columns between them."""
     size   = tech.rule("Cnt_a")
     space  = tech.rule("Cnt_b1")
     margin = tech.rule("Cnt_c")
@@ -93,7 +98,6 @@ def draw(cell, inner, record):
                 (x1, hole_y1 + space, hole_x1, hole_y2 - space),
                 (hole_x2, hole_y1 + space, x2, hole_y2 - space)):
         shapes.cut_array(cell, "Cont.drawing", *box, size, space, margin)
-    return hole, outer
 
 
 def tap(cell, x1, y1, x2, y2):
@@ -114,15 +118,15 @@ def tap(cell, x1, y1, x2, y2):
 RING_LAYERS = ("Activ.drawing", "pSD.drawing", "Metal1.drawing")
 
 
-def check_closed(cell, inner):
+def check_closed(cell, inner, layers=RING_LAYERS):
     """Raise RingError unless every ring layer closes around inner.
 
     Each layer of the ring cell, merged, must hold a hole that covers the
     enclosed box, and every side must carry contacts.
     """
     layout = cell.layout()
-    target = db.Region(_dbox(cell, inner))
-    for label in RING_LAYERS:
+    target = db.Region(dbox(cell, inner))
+    for label in layers:
         number, datatype = tech.layer(label)
         index = layout.find_layer(number, datatype)
         if index is None:
@@ -138,7 +142,7 @@ def check_closed(cell, inner):
     if index is None:
         raise RingError("ring has no contacts")
     cuts = db.Region(cell.begin_shapes_rec(index))
-    box = _dbox(cell, inner)
+    box = dbox(cell, inner)
     x1, y1, x2, y2 = box.left, box.bottom, box.right, box.top
     far = 10 ** 9
     sides = {
