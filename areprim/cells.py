@@ -30,9 +30,13 @@ class CellEntry:
 def registry():
     """Every cell that `make all` builds, by name."""
     from areprim.primitives import mirror, spiral
+    from areprim.primitives import cmim_array, nwell_ring, rppd
 
     entries = [
         CellEntry("mirror_test", mirror.TEST_RECORD, mirror.make_test),
         CellEntry("spiral_test", spiral.SPIRAL_TEST, spiral.make_test_cell),
+        CellEntry("nwell_ring_test", nwell_ring.TEST_RECORD, nwell_ring.make_test),
+        CellEntry("cmim_array_test", cmim_array.TEST_RECORD, cmim_array.make_test),
+        CellEntry("rppd_test", rppd.TEST_RECORD, rppd.make_test),
     ]
     return {entry.name: entry for entry in entries}
