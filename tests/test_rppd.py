@@ -77,6 +77,8 @@ def drawn_devices(cell):
             assert inst.pcell_declaration().name() == "rppd"
             params = inst.pcell_parameters_by_name()
             assert int(params["NumberOfSegments"]) == 1
+            # an even b (0 too) with ps of 0.4 um or more draws a broken body
+            assert metres(params["ps"]) < 0.4e-6
             key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
                    int(params["b"]))
             found += [key] * inst.cell_inst.size()
