@@ -507,3 +507,335 @@ must each hold a hole that covers the enclosed box, and each side must carry
 contacts. A ring with a gap in any of these layers on any side, or with one
 side's contacts missing, is refused. The ring of mirror_test passed DRC with
 the kit's deck in the run of section 2.6.
+
+4 N-well guard ring
+===================
+
+4.1 Design
+----------
+
+The n-well ring is a closed frame of n+ Activ, Cont and Metal1 in NWell around
+a given box, and ties the well to VDD. It is made by
+``areprim.primitives.nwell_ring`` with the same calls as the p-tap ring of
+section 3. The n+ diffusion is Activ without pSD, as in the kit's ntap1 cell.
+Activ and Metal1 are each drawn as one polygon with a hole, and the contacts
+are placed as in the p-tap ring.
+
+The record selects one of two wells. As a band, the NWell lies under the ring
+only, so the ring can guard NMOS devices that sit inside a p-tap ring, as RF
+blocks use. When filled, the NWell covers the ring and the whole enclosed box,
+and PMOS devices inside share the well that the ring ties.
+
+No nBuLay is drawn. The kit's ntap1 cell draws nBuLay under its tie, but the
+kit's DRC deck derives nBuLay under every NWell wider than 3 um by itself. A
+drawn nBuLay band would have to be 1 um wide (NBL.a) and keep 0.5 um from
+unrelated p+ ties (NBL.f), such as the p-tap ring inside a band.
+
+In the schematic the ring is a wire on VDD and adds no device, because LVS
+treats a well tie as a wire.
+
+4.2 Dimensions
+--------------
+
+The ring's dimensions are set from the kit's rules as listed below.
+
+================================ ======== =====================================
+Dimension                        Value    Source
+================================ ======== =====================================
+Activ and Metal1 width           0.60 um  record, at least 0.30 (one contact)
+NWell enclosure of the ring      0.24 um  NW.e
+Space from the box, band         0.55 um  NWell space to N+ Activ (NW.d, 0.31)
+                                          plus NW.e
+Space from the box, filled       0.22 um  Metal1 space beside a wide line
+                                          (M1.e), above Act.b (0.21)
+Contact size and space           0.16 um  Cnt.a, at 0.20 um space (Cnt.b1)
+Contact enclosure by Activ       0.07 um  Cnt.c
+================================ ======== =====================================
+
+A band's NWell therefore stays 0.31 um clear of the enclosed box, which also
+covers its space to p+ ties (NW.f, 0.24 um).
+
+4.3 Check
+---------
+
+The generator checks every ring it draws. Activ and Metal1 must each hold a
+hole that covers the enclosed box, and each side must carry contacts. The
+NWell must enclose the whole Activ ring by 0.24 um, and no pSD may lie on the
+ring. A ring with a gap or a one-step slit in Activ, Metal1 or NWell on any
+side, with the contacts of one side missing, or with a well one grid step
+short of its enclosure is refused.
+
+4.4 Parameters and ports
+------------------------
+
+The ring's record holds the parameters below.
+
+========= ====== ==============================================================
+Parameter Unit   Range
+========= ====== ==============================================================
+width     um     Activ and Metal1 width, at least 0.30 (default 0.60)
+filled           False for a band under the ring, True for a well over the
+                 whole enclosed box (default False)
+========= ====== ==============================================================
+
+The width must lie on the 5 nm grid. The ring has the single port below, and
+the caller wires to the ring's Metal1.
+
+====== ====== ===========================================================
+Port   Layer  Function
+====== ====== ===========================================================
+VDD    Metal1 Well tie
+====== ====== ===========================================================
+
+4.5 Test cell
+-------------
+
+The test cell nwell_ring_test holds one sg13_lv_pmos of one finger, drawn by the
+kit's pmos cell, in a filled ring. The PMOS source is joined to the ring's
+Metal1 by a strip, because LVS counts a source fed only through a well as
+open. The gate is contacted on a poly pad above the device. The schematic is
+the PMOS with its bulk on VDD. The test record's width must be at least
+0.15 um (Act.a) and, under 0.3 um, a multiple of 10 nm, because the kit's cell
+draws no contacts on a narrower finger off that step. The length must be at
+least 0.13 um.
+
+The test cell has the ports below.
+
+====== ====== ===========================================================
+Port   Layer  Function
+====== ====== ===========================================================
+VDD    Metal1 Ring, PMOS source and bulk
+G      Metal1 Gate pad
+D      Metal1 Drain strip
+====== ====== ===========================================================
+
+Its sizes and results are listed below. The results come from the run
+``signoff run signoff/primitives.toml -v`` on the passives branch at commit
+ab3fa0f, which ended SIGNOFF PASS.
+
+=========================== =====================================
+Quantity                    Value
+=========================== =====================================
+PMOS width and length       2 um, 0.5 um
+Ring                        0.6 um wide, filled well
+Cell size                   3.92 um x 4.95 um
+Cell area                   19.40 um2
+DRC, kit deck and maximal   no violation
+LVS                         1 device and 3 ports match
+Wiring capacitance          1.22 fF, no resistors (c only)
+=========================== =====================================
+
+5 MIM capacitor array
+=====================
+
+5.1 Design
+----------
+
+The array holds rows and columns of cap_cmim units, each drawn by the kit's
+cmim cell with its MIM plate, its Vmim cuts and its TopMetal1 top plate. It is
+made by ``areprim.primitives.cmim_array``. The units are placed at one pitch in
+each direction. The gap between MIM plates keeps the TopMetal1 space (TM1.b,
+1.64 um) between the top plates, which the kit's cell draws 0.04 um beyond the
+MIM for a 10 um unit, and is never under the MIM space (MIM.b, 0.60 um).
+
+All bottom plates lie on one Metal5 sheet that encloses every MIM by 0.60 um
+(MIM.c) and is widened by 2 um on the left as the MINUS rail. The top plates of
+each row are joined by a TopMetal1 strap 2 um wide across the row's centre. The
+straps run on to a TopMetal1 rail 2 um wide, which lies 1.64 um beyond the last
+column's plates and is the PLUS rail. The straps cross the gaps over the Metal5
+sheet, so they add some capacitance between the ports (section 5.5).
+
+The schematic holds one cap_cmim instance for each unit, with the unit's w and
+l and m = 1. Each instance lists its top plate (PLUS) first.
+
+5.2 Parameters
+--------------
+
+The record holds the parameters below.
+
+========= ====== ========================================================
+Parameter Unit   Range
+========= ====== ========================================================
+w         um     MIM width of one unit, at least 2.4
+l         um     MIM length of one unit, at least 2.4
+columns   count  units in each row, at least 1
+rows      count  rows of units, at least 1
+========= ====== ========================================================
+
+Lengths must lie on the 5 nm grid. A side must hold two Vmim cuts at the kit's
+cell spacing of 0.84 um with their enclosure (MIM.d, 0.36 um), so that the
+TopMetal1 plate reaches the TopMetal1 width (TM1.a, 1.64 um). The area of a
+unit must not exceed 5625 um2 (MIM.g), and the array must not exceed the
+174,800 um2 that the kit recommends for a whole chip (MIM.gR).
+
+5.3 Ports
+---------
+
+The array has the ports below.
+
+====== ========= ===========================================================
+Port   Layer     Function
+====== ========= ===========================================================
+PLUS   TopMetal1 Top plates, rail on the right
+MINUS  Metal5    Bottom plates, rail on the left
+====== ========= ===========================================================
+
+5.4 Capacitance
+---------------
+
+The kit's cap_cmim model is a capacitor of 1.5 fF/um2 of MIM area (cap_carea
+at cap_typ) and 40 aF/um of MIM perimeter (CJSW of cmim_core), in series with
+55 mohm. The generator reads both values from the kit's model files. The MIM
+array tests (tests/test_cmim_array.py) hold the capacitance that ngspice gives
+at 1 MHz on the written netlist within 1 % of this hand value. A netlist with
+one unit missing falls outside that tolerance, and a model library without
+cap_cmim fails.
+
+The figures below were made by ``cmim_array.model_capacitance`` and
+``cmim_array.hand_capacitance``, the calls that the tests make.
+
+============================== =========== ===========
+Array                          Hand value  ngspice
+============================== =========== ===========
+2 x 2 units of 10 um x 10 um   606.40 fF   606.40 fF
+3 x 2 units of 2.4 um x 7.3 um 162.34 fF   162.34 fF
+============================== =========== ===========
+
+5.5 Test cell
+-------------
+
+The test cell cmim_array_test is the array of the record below, as the
+generator draws it. It has no substrate tie, so signoff ties Magic's substrate
+node to ground in the extracted netlist. The results come from the run of
+section 4.5.
+
+=========================== =====================================
+Quantity                    Value
+=========================== =====================================
+Units                       2 columns x 2 rows
+Unit size                   10 um x 10 um
+MIM area                    400 um2
+Capacitance, model          606.4 fF at cap_typ
+Gap between MIM plates      1.72 um
+Cell size                   28.00 um x 22.92 um
+Cell area                   641.76 um2
+DRC, kit deck and maximal   no violation
+LVS                         4 devices and 2 ports match
+Wiring capacitance          17.07 fF, no resistors (c only)
+=========================== =====================================
+
+Of the wiring capacitance, 6.56 fF lies between PLUS and MINUS, 6.71 fF
+between MINUS and the substrate, and 3.79 fF between PLUS and the substrate.
+
+6 Rppd resistor
+===============
+
+6.1 Design
+----------
+
+The resistor is a row of straight rppd segments, each drawn by the kit's rppd
+cell with b = 0 and one segment per cell. It is made by
+``areprim.primitives.rppd``. The segments are placed side by side, and their
+Metal1 contact heads are joined at alternate ends, bottom first, so that the
+segments are in series. Port A is the top head of the first segment and port B
+the free head of the last. No segment is bent, so the extracted length of each
+equals the l of its cell.
+
+The outlines of neighbouring cells are 0.42 um apart, which is the largest of
+the SalBlock (Sal.b, 0.42 um), EXTBlock (EXTB.b, 0.31 um) and pSD (pSD.b,
+0.31 um) spaces, because these layers reach 0.18 to 0.20 um beyond each body.
+The space between bodies is therefore 0.82 um.
+
+The kit's rppd model has a substrate terminal, so the schematic has a third
+port VSS. The primitive draws no tie. VSS is the substrate under the resistor
+and is tied by the caller's p-tap.
+
+The schematic has one rppd instance for each segment, in series from A to B,
+each with the segment's w and l, b = 0, m = 1 and its bulk on VSS. The resistor
+parameters of ihp_hdl21 have no b, so the generator declares rppd with w, l, b
+and m.
+
+6.2 Parameters
+--------------
+
+The record holds the parameters below.
+
+========= ====== ========================================================
+Parameter Unit   Range
+========= ====== ========================================================
+w         um     body width, at least 0.5 (Rppd.a)
+l         um     body length of one segment, at least 0.5 (Rppd.e)
+segments  count  segments in series, at least 1 (default 1)
+========= ====== ========================================================
+
+Lengths must lie on the 5 nm grid. The poly space ps of the kit's cell keeps
+its default of 0.18 um, because the cell draws a broken body for an even b
+with ps of 0.4 um or more.
+
+6.3 Ports
+---------
+
+The resistor has the ports below.
+
+====== ========= ===========================================================
+Port   Layer     Function
+====== ========= ===========================================================
+A      Metal1    Top head of the first segment
+B      Metal1    Free head of the last segment
+VSS    substrate Bulk terminal of the model, tied by the caller's p-tap
+====== ========= ===========================================================
+
+6.4 Resistance
+--------------
+
+The kit's model is an r3_cmc resistor with a sheet resistance of 260 ohm/sq at
+res_typ and an end resistance of rzspec / w (35 ohm um / w) at each end. The
+subcircuit widens w by 0.006 um, and r3_cmc adds its own width offset xw of
+0.006 um again. One segment therefore has
+R = 260 ohm x l / (w + 0.012 um) + 2 x 35 ohm um / w. The generator reads these
+values from the kit's files. The form with l / w and no offsets gives 1370 ohm
+for one segment of 1 um x 5 um, which is 1.1 % above. The rppd tests
+(tests/test_rppd.py) hold the resistance of an ngspice operating point at tt
+(res_typ) and 27 C on the written netlist within 0.5 % of the hand value. A
+netlist with one segment missing falls outside that tolerance, and a model
+library without rppd fails.
+
+The figures below were made by ``rppd.model_resistance`` and
+``rppd.hand_resistance``, the calls that the tests make.
+
+================================= ============ ============
+Resistor                          Hand value   ngspice
+================================= ============ ============
+3 segments of 1 um x 5 um         4063.75 ohm  4063.76 ohm
+2 segments of 0.5 um x 0.5 um     787.81 ohm   787.81 ohm
+1 segment of 2 um x 10.35 um      1372.48 ohm  1372.48 ohm
+================================= ============ ============
+
+The kit's cell labels a segment of 1 um x 5 um with 1362.247 ohm, which leaves
+out the offset of r3_cmc.
+
+6.5 Test cell
+-------------
+
+The test cell rppd_test holds three segments inside a p-tap ring (section 3)
+on VSS. The enclosed box is widened by 0.01 um, so that the ring's pSD keeps
+0.31 um from the resistor's EXTBlock (EXTB.c) and pSD (pSD.b). The results
+come from the run of section 4.5.
+
+=========================== =====================================
+Quantity                    Value
+=========================== =====================================
+Segments                    3 of w 1 um, l 5 um, b 0
+Resistance, model           4063.8 ohm at tt, 27 C
+Cell size                   6.98 um x 8.16 um
+Cell area                   56.96 um2
+DRC, kit deck and maximal   no violation
+LVS                         3 devices and 3 ports match
+Wiring capacitance          4.38 fF, no resistors (c only)
+=========================== =====================================
+
+Netgen merges the three segments in series into one rppd of 15 um. A
+schematic with one segment 0.2 um longer was refused by the same LVS check
+(l of 15.2 um against 15 um), in the run
+``signoff run signoff/primitives.toml --only lvs -v`` on a netlist edited for
+that purpose.
