@@ -171,8 +171,12 @@ def plan(record):
                              f"{n} turns of w = {w} um: the lead and jumper "
                              f"pads leave the straight side of turn {k + 1}")
 
+    # The diagonal steps are rounded up, so the outer turn's 45 degree sides
+    # lie a little beyond the octagon of its straight sides, and the
+    # marker's corner is taken from whichever keeps the whole keep-out.
     marker = tech.on_grid(rings[-1].outer + record.keepout)
-    marker_corner = tech.on_grid(marker * ROOT2)
+    marker_corner = max(tech.on_grid(marker * ROOT2),
+                        _round_up(rings[-1].outer_diagonal + record.keepout * ROOT2))
     underpass = (first_gap - w, first_gap)
     last_gap = rings[-1].gap
     outer_lead = (tech.on_grid(last_gap + s), tech.on_grid(last_gap + pitch))
