@@ -5,19 +5,15 @@
 import math
 import re
 from dataclasses import dataclass, field
-from decimal import Decimal
 from numbers import Integral, Real
 
 import hdl21 as h
-import ihp_hdl21
 import klayout.db as db
-from hdl21.prefix import µ
-from ihp_hdl21.primitives import primitives as kit
 
 from areprim import tech
 from areprim.cells import CellView
 from areprim.draw import pcells, shapes
-from areprim.primitives import ptap_ring
+from areprim.primitives import mos_row, ptap_ring
 
 
 class MirrorError(ValueError):
@@ -28,9 +24,7 @@ class MirrorError(ValueError):
 # Record
 # ----------------------------------------------------------------------
 
-# Each drain strip carries a column of Via1, so a finger must be wider
-# than one via with its Metal1 end caps.
-LEAST_FINGER_WIDTH = 0.30
+LEAST_FINGER_WIDTH = mos_row.LEAST_FINGER_WIDTH
 
 
 @dataclass(frozen=True)
@@ -85,10 +79,6 @@ class MirrorTestRecord:
 # Device sizes
 # ----------------------------------------------------------------------
 
-def _um(value):
-    return f"{round(value, 4):g}u"
-
-
 def devices(record):
     """Every device as (role, total w, l, ng), left to right in the row."""
     unit  = (record.w * record.fingers, record.l, record.fingers)
@@ -105,13 +95,6 @@ def devices(record):
 # Schematic
 # ----------------------------------------------------------------------
 
-def _mos(w, l, ng):
-    params = ihp_hdl21.IhpMosParams(w=Decimal(f"{round(w, 4):g}") * µ,
-                                    l=Decimal(f"{round(l, 4):g}") * µ,
-                                    ng=ng, m=1)
-    return kit.LV_NMOS(params)
-
-
 def schematic(record, name):
     module = h.Module(name=name)
     module.IIN  = h.Port()
@@ -120,7 +103,7 @@ def schematic(record, name):
 
     counts = {"input": 0, "output": 0, "dummy": 0}
     for role, w, l, ng in devices(record):
-        device = _mos(w, l, ng)
+        device = mos_row.kit_nmos(w, l, ng)
         if role == "input":
             instance = device(d=module.IIN, g=module.IIN, s=module.VSS, b=module.VSS)
         elif role == "output":
@@ -187,174 +170,27 @@ def ratio_spread(record, gm_over_id, parameters):
 # Layout
 # ----------------------------------------------------------------------
 
-STRAP = 0.40
-BAR   = 0.28
-RAIL  = 0.60
-GAP   = 0.30
-
-# A bar end stays this far from the centre of the shared source strip, so
-# that the gate bar and the dummies' bar keep Metal1 space between them.
-BAR_SETBACK = 0.11
-
-
-def _cuts(cell, label, x1, y1, x2, y2, size, space, margin_x, margin_y):
-    """Cuts centred in a box, with their own margin along each axis."""
-    columns = int(math.floor((x2 - x1 - 2 * margin_x + space) / (size + space) + 1e-9))
-    rows    = int(math.floor((y2 - y1 - 2 * margin_y + space) / (size + space) + 1e-9))
-    if columns < 1 or rows < 1:
-        raise MirrorError(f"no {label} cut fits in {x2 - x1:.3f} x {y2 - y1:.3f} um")
-    start_x = tech.on_grid(x1 + (x2 - x1 - columns * size - (columns - 1) * space) / 2)
-    start_y = tech.on_grid(y1 + (y2 - y1 - rows * size - (rows - 1) * space) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x = start_x + i * (size + space)
-            y = start_y + j * (size + space)
-            shapes.box(cell, label, x, y, x + size, y + size)
-
-
-def _boxes(cell, label):
-    layout = cell.layout()
-    number, datatype = tech.layer(label)
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return []
-    found = [shape.box.to_dtype(layout.dbu) for shape in cell.shapes(index).each()
-             if shape.is_box()]
-    return sorted(found, key=lambda item: item.left)
-
-
-def _finger_geometry(device):
-    """Source/drain strips and gates of a kit nmos cell, left to right."""
-    strips = _boxes(device, "Metal1.drawing")
-    gates  = _boxes(device, "GatPoly.drawing")
-    if len(strips) != len(gates) + 1 or not gates:
-        raise MirrorError(f"unexpected nmos geometry: {len(strips)} strips, "
-                          f"{len(gates)} gates")
-    return strips, gates
-
-
-def _drain_half_width(record, placed):
-    """Half width of a drain strip that holds Via1 and the Metal1 area."""
-    step = tech.grid()
-    via  = (tech.rule("V1_a") + 2 * tech.rule("V1_c")) / 2
-    area = tech.rule("M1_d") / record.w / 2
-    half = math.ceil(max(via, area) / step - 1e-9) * step
-    strips = placed[0][1]
-    room = (strips[1].center().x - strips[0].right) - tech.rule("M1_b")
-    if half > room + 1e-9:
-        raise MirrorError(f"a {record.w} um finger needs a drain strip of "
-                          f"{2 * half:.3f} um, more than the {2 * room:.3f} um "
-                          "between its sources")
-    return tech.on_grid(half)
-
-
 def draw(layout, record, name):
     """Draw the mirror row into a new cell; return the cell and its rails."""
-    cell = layout.create_cell(name)
-    w    = record.w
+    cell   = layout.create_cell(name)
+    placed = mos_row.place_row(layout, cell, devices(record))
+    half   = mos_row.drain_half_width(record.w, placed, MirrorError)
+    row    = mos_row.draw_mirror_row(cell, placed, record.w, half)
 
-    # device row, abutted so that neighbours share their end strip
-    placed = []
-    x = 0.0
-    for role, width, length, ng in devices(record):
-        device = pcells.device(layout, "nmos", w=_um(width), l=_um(length), ng=str(ng))
-        strips, gates = _finger_geometry(device)
-        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, 0.0)))
-        shift = db.DVector(x, 0.0)
-        placed.append((role, [item.moved(shift) for item in strips],
-                       [item.moved(shift) for item in gates]))
-        x = tech.on_grid(x + strips[-1].left - strips[0].left)
-
-    # vertical levels
-    strap_y1 = w + tech.rule("Gat_c")
-    strap_y2 = strap_y1 + STRAP
-    bar_y1   = tech.on_grid((strap_y1 + strap_y2 - BAR) / 2)
-    bar_y2   = bar_y1 + BAR
-    vss_y2   = -GAP
-    vss_y1   = vss_y2 - RAIL
-    out_y2   = vss_y1 - GAP
-    out_y1   = out_y2 - RAIL
-    half     = _drain_half_width(record, placed)
-
-    via  = (tech.rule("V1_a"), tech.rule("V1_b"))
-    cont = (tech.rule("Cnt_a"), tech.rule("Cnt_b"))
-    endcap = max(tech.rule("V1_c1"), tech.rule("Vn_c1"))
-
-    units   = [item for item in placed if item[0] != "dummy"]
-    left_x  = placed[0][1][0].left
-    right_x = placed[-1][1][-1].right
-    main_x1 = units[0][1][0].center().x
-    main_x2 = units[-1][1][-1].center().x
-    if record.dummies:
-        main_x1 += BAR_SETBACK
-        main_x2 -= BAR_SETBACK
-    else:
-        main_x1 = units[0][2][0].left
-        main_x2 = units[-1][2][-1].right
-
-    # sources down to the VSS rail
-    for role, strips, gates in placed:
-        for index, strip in enumerate(strips):
-            if role == "dummy" or index % 2 == 0:
-                shapes.box(cell, "Metal1.drawing", strip.left, vss_y1, strip.right, 0)
-    shapes.box(cell, "Metal1.drawing", left_x, vss_y1, right_x, vss_y2)
-
-    # drains to Metal2, the input's up to the gate bus
-    outputs = []
-    for role, strips, gates in units:
-        for strip in strips[1::2]:
-            centre = strip.center().x
-            x1, x2 = centre - half, centre + half
-            shapes.box(cell, "Metal1.drawing", x1, 0, x2, w)
-            _cuts(cell, "Via1.drawing", x1, 0, x2, w, *via,
-                  tech.rule("V1_c"), endcap)
-            if role == "input":
-                shapes.box(cell, "Metal2.drawing", x1, 0, x2, bar_y2)
-            else:
-                shapes.box(cell, "Metal2.drawing", x1, out_y1, x2, w)
-                outputs.append((x1, x2))
-
-    # gate strap, bar and bus over every unit
-    gate_x1 = units[0][2][0].left
-    gate_x2 = units[-1][2][-1].right
-    shapes.box(cell, "GatPoly.drawing", gate_x1, strap_y1, gate_x2, strap_y2)
-    _cuts(cell, "Cont.drawing", max(gate_x1, main_x1), strap_y1,
-          min(gate_x2, main_x2), strap_y2, *cont,
-          tech.rule("Cnt_d"), tech.rule("Cnt_d"))
-    shapes.box(cell, "Metal1.drawing", main_x1, bar_y1, main_x2, bar_y2)
-    _cuts(cell, "Via1.drawing", main_x1, bar_y1, main_x2, bar_y2, *via,
-          endcap, tech.rule("V1_c"))
-    shapes.box(cell, "Metal2.drawing", main_x1, bar_y1, main_x2, bar_y2)
-
-    # dummy gates tied to their own strips, which run to the VSS rail
-    for side, (role, strips, gates) in (("left", placed[0]), ("right", placed[-1])):
-        if role != "dummy":
-            continue
-        own = strips[:-1] if side == "left" else strips[1:]
-        shared = strips[-1] if side == "left" else strips[0]
-        if side == "left":
-            bar_x1, bar_x2 = own[0].left, shared.center().x - BAR_SETBACK
-            poly_x1, poly_x2 = own[0].left, gates[-1].right
-        else:
-            bar_x1, bar_x2 = shared.center().x + BAR_SETBACK, own[-1].right
-            poly_x1, poly_x2 = gates[0].left, own[-1].right
-        shapes.box(cell, "GatPoly.drawing", poly_x1, strap_y1, poly_x2, strap_y2)
-        _cuts(cell, "Cont.drawing", max(poly_x1, bar_x1), strap_y1,
-              min(poly_x2, bar_x2), strap_y2, *cont,
-              tech.rule("Cnt_d"), tech.rule("Cnt_d"))
-        shapes.box(cell, "Metal1.drawing", bar_x1, bar_y1, bar_x2, bar_y2)
-        for strip in own:
-            shapes.box(cell, "Metal1.drawing", strip.left, w, strip.right, bar_y2)
-
-    # output rail under the VSS rail
-    out_x1 = min(x1 for x1, x2 in outputs)
-    out_x2 = max(x2 for x1, x2 in outputs)
+    # output drains down to the IOUT rail under the VSS rail
+    x1, vss_y1, x2, vss_y2 = row.vss
+    out_y2 = vss_y1 - mos_row.GAP
+    out_y1 = out_y2 - mos_row.RAIL
+    for role, drain_x1, drain_x2 in row.outputs:
+        shapes.box(cell, "Metal2.drawing", drain_x1, out_y1, drain_x2, record.w)
+    out_x1 = min(item[1] for item in row.outputs)
+    out_x2 = max(item[2] for item in row.outputs)
     shapes.box(cell, "Metal2.drawing", out_x1, out_y1, out_x2, out_y2)
 
     rails = {
-        "IIN":  ("Metal2", (main_x1, bar_y1, main_x2, bar_y2)),
+        "IIN":  ("Metal2", row.gate),
         "IOUT": ("Metal2", (out_x1, out_y1, out_x2, out_y2)),
-        "VSS":  ("Metal1", (left_x, vss_y1, right_x, vss_y2)),
+        "VSS":  ("Metal1", row.vss),
     }
     return cell, rails
 
