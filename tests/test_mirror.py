@@ -3,10 +3,7 @@
 # ======================================================================
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from collections import Counter
 from pathlib import Path
 
@@ -17,83 +14,13 @@ from areprim import cells, netlist, tech
 from areprim.primitives import mirror, ptap_ring
 from areprim.primitives.mirror import MirrorError, MirrorRecord, MirrorTestRecord
 from areprim.primitives.ptap_ring import RingError, RingRecord
+from views import drawn_devices, measured_devices, netlisted_devices, run_deck
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "mirror.sp"
 
 UNIT = dict(w=10.0, l=3.0, fingers=4, ratio=1, dummies=1)
-
-
-# ----------------------------------------------------------------------
-# Device parameters from both views
-# ----------------------------------------------------------------------
-
-SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
-
-
-def metres(text):
-    match = re.fullmatch(r"'?([0-9.eE+-]+)([unm]?)'?", text.strip())
-    if not match:
-        raise ValueError(f"not a length: {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
-def drawn_devices(cell):
-    """(w, l, ng) of every kit nmos instance, read back from the layout."""
-    found = []
-    for inst in cell.each_inst():
-        if inst.is_pcell():
-            assert inst.pcell_declaration().name() == "nmos"
-            params = inst.pcell_parameters_by_name()
-            key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
-                   int(params["ng"]))
-            found += [key] * inst.cell_inst.size()
-        else:
-            found += drawn_devices(inst.cell) * inst.cell_inst.size()
-    return found
-
-
-def measured_devices(cell):
-    """(w, l, ng) of every kit nmos instance, measured from its shapes."""
-    found = []
-    layout = cell.layout()
-    gate  = layout.find_layer(*tech.layer("GatPoly.drawing"))
-    activ = layout.find_layer(*tech.layer("Activ.drawing"))
-    for inst in cell.each_inst():
-        if not inst.is_pcell():
-            found += measured_devices(inst.cell)
-            continue
-        device = db.Region(inst.cell.begin_shapes_rec(activ)).merged()
-        fingers = db.Region(inst.cell.begin_shapes_rec(gate)).merged()
-        channels = fingers & device
-        widths = {round(box.bbox().height() * layout.dbu, 4) for box in channels.each()}
-        lengths = {round(box.bbox().width() * layout.dbu, 4) for box in channels.each()}
-        assert len(widths) == 1 and len(lengths) == 1
-        ng = channels.count()
-        found.append((round(widths.pop() * ng * 1e-6, 12),
-                      round(lengths.pop() * 1e-6, 12), ng))
-    return found
-
-
-def netlisted_devices(text):
-    """(w, l, ng) of every sg13_lv_nmos line, repeated m times."""
-    joined = re.sub(r"\n\+", " ", text)
-    found = []
-    for line in joined.splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        if "sg13_lv_nmos" not in words:
-            continue
-        params = dict(re.findall(r"(\w+)='?([^'\s]+)'?", line))
-        for name in ("w", "l", "ng", "m"):
-            if name not in params:
-                raise ValueError(f"device line without {name}: {line}")
-        key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
-               int(params["ng"]))
-        found += [key] * int(params["m"])
-    return found
 
 
 VIEWS = [
@@ -275,34 +202,6 @@ def test_ring_with_slit_of_one_grid_step_fails(label):
 # ----------------------------------------------------------------------
 # Bench against hand figures
 # ----------------------------------------------------------------------
-
-def run_deck(folder, deck, cells_text, corner="tt", temp=27):
-    """Run a deck with the kit's models of one corner at 1.2 V."""
-    kit = tech.kit_root()
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    lines = deck.splitlines()
-    header = [
-        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner}",
-        f".temp {temp}",
-        ".param vdd=1.2",
-        cells_text,
-    ]
-    (folder / "run.sp").write_text("\n".join(lines[:1] + header + lines[1:]) + "\n")
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=tech.KIT_NAME)
-    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output
-    assert not re.search(r"^\s*error", output, re.I | re.M), output
-    figures = {}
-    for name, number in re.findall(r"^(\w+(?:\[\w+\])?)\s*=\s*([-+0-9.eE]+)\s*$",
-                                   output, re.M):
-        figures[name] = float(number)
-    return figures
-
 
 def cells_text(record, name="mirror_test"):
     return netlist.spice_text(mirror.schematic(record, name), "tests/test_mirror.py")
