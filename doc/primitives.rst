@@ -507,3 +507,297 @@ must each hold a hole that covers the enclosed box, and each side must carry
 contacts. A ring with a gap in any of these layers on any side, or with one
 side's contacts missing, is refused. The ring of mirror_test passed DRC with
 the kit's deck in the run of section 2.6.
+
+4 Common-centroid pair
+======================
+
+4.1 Design
+----------
+
+The common-centroid pair holds two matched sg13_lv_nmos devices A and B with
+one shared source, built from the kit's nmos cell. Each device is drawn as two
+equal units, and the units are placed in one row in the order A B B A. The
+centroids of A and B then both lie on the centre of the row. A dummy is placed
+at each end. Every unit has an even finger count, so both of its end strips are
+sources, and neighbouring units are abutted on a shared source strip. The
+dummies are abutted on the end units in the same way, and the diffusion and
+the poly pitch run unbroken from one end of the row to the other.
+
+Every source strip, and every strip of the dummies, runs down on Metal1 to the
+S rail below the row. The dummies' gates are tied to VSS. Each dummy is
+therefore off, with its drain and source both on S, and draws no current from
+S. The schematic
+carries each dummy as drawn, as a device with gate and bulk on VSS and both
+other terminals on S, and LVS compares it like any other device.
+
+The drains carry a column of Via1 each and drop on Metal2 past the S rail to
+two drain buses on Metal3, DB next to the row and DA below it. Every drop runs
+past both buses and meets its own bus through a Via2. The gates of each unit
+are joined by a poly strap of their own above the row, which is contacted to a
+Metal1 bar with a Metal2 bar over it. A Metal2 riser at the centre of each
+unit runs up past both gate buses on Metal3 (GB, then GA) and meets its own
+bus through a Via2. The dummies' risers run further up to the VSS rail on
+Metal1 at the top of the cell. The layout is therefore a mirror image of
+itself about the centre of the row, and the nets of A and B carry the same
+metal on every layer and the same number of cuts (section 4.5).
+
+The schematic has one sg13_lv_nmos instance for each unit and each dummy.
+Each instance carries the total width, the length and the gate count of the
+kit cell that is drawn for it, with m = 1.
+
+4.2 Parameters
+--------------
+
+The record holds the parameters below.
+
+========= ====== ========================================================
+Parameter Unit   Range
+========= ====== ========================================================
+w         um     finger width, at least 0.30 (a Via1 column per drain)
+l         um     gate length, at least 0.13
+fingers   count  fingers of each unit, even and at least 2
+dummies   count  dummy gates at each end of the row, at least 1
+========= ====== ========================================================
+
+Each of A and B has a total width of 2 x fingers x w. Lengths must lie on the
+5 nm grid. A record outside these ranges is refused when it is made.
+
+4.3 Ports
+---------
+
+The pair has the ports below. Each port is a bus or rail across the whole row,
+which a caller can wire to at any point.
+
+====== ====== ===========================================================
+Port   Layer  Function
+====== ====== ===========================================================
+DA     Metal3 Drains of A
+DB     Metal3 Drains of B
+GA     Metal3 Gates of A
+GB     Metal3 Gates of B
+S      Metal1 Shared source of A and B, and every strip of the dummies
+VSS    Metal1 Bulk and dummy gates, joined to the p-tap ring in the test
+              cell
+====== ====== ===========================================================
+
+4.4 Test cell
+-------------
+
+The test cell cc_pair_test is the pair inside a p-tap guard ring (section 3),
+with the VSS rail joined to the ring on both sides. It is sized as a matched
+input pair, and its sizes are listed below.
+
+========================== ==========================================
+Quantity                   Value
+========================== ==========================================
+Finger width               2 um
+Gate length                0.5 um
+Fingers per unit           2 (W = 4 um)
+Width of A and of B        8 um, two units each
+Dummies per side           1 (W = 2 um, on S)
+Unit pitch                 1.76 um
+Cell size                  11.02 um x 8.64 um
+Cell area                  95.21 um2
+Farthest N+ from a tie     3.7 um (LU.b allows 20 um)
+========================== ==========================================
+
+The cell size and area are the figures of the sign-off run in section 4.5. The
+distance to a tie is measured by the pair's tests on the drawn layout.
+
+4.5 Results
+-----------
+
+The figures below were made by the run
+``signoff run signoff/primitives.toml -j 3 -v`` on the mos branch at commit
+5e28e19 (2026-12-23), which ended SIGNOFF PASS, and by the pair's tests in
+tests/test_cc_pair.py.
+
+========================== ================================================
+Item                       Result
+========================== ================================================
+DRC, kit deck              no violation
+LVS                        6 devices and 6 ports match
+Wiring capacitance         11.90 fF, no resistors (c only)
+Centroids of A and B       on the centre of the row, within 1e-6 um
+Mirror symmetry            Activ, poly, contacts, Metal1 to Metal3 and
+                           their vias equal their mirror image
+Wiring of A and of B       equal area on poly and on each metal, and
+                           equal cut counts
+========================== ================================================
+
+The tests read the centroids from the drawn layout and not from the record.
+Each unit is assigned to A or B by the net that its drain strips reach, and
+the centroid of a device is the area-weighted centre of its channels (GatPoly
+over Activ). An interleaved row (A B A B, or B A B A) is held to a tolerance
+of one grid step and must fail, and the tests find A and B half a unit pitch
+to either side of the centre. The same checks pass for a pair of 0.3 um
+fingers at 0.13 um with four fingers per unit and two dummies, and for one of
+5 um fingers at 2 um with six fingers per unit and three dummies.
+
+5 Binary-weighted mirror array
+==============================
+
+5.1 Design
+----------
+
+The binary-weighted mirror array is the core of the later 4-bit trim DAC, and
+the plan names it binary_mirror_array. It holds NMOS mirror units of one size
+in one row, a diode-connected reference of one or more units, and bits 0 to 3
+of 1, 2, 4 and 8 units. A switch in series with each bit joins the drains of
+its units to the common output IOUT when the bit's select (B0 to B3) is high.
+The output is therefore the code times the unit current, which is the input
+current divided by the number of reference units.
+
+The mirror row is drawn as the row of the unit mirror (section 2.1). The units
+abut on shared source strips, all sources run down on Metal1 to the VSS rail
+under the row, one poly strap joins the gates of every unit, and the drains of
+the reference units rise on Metal2 into the gate bus (IIN). A dummy at each
+end has gate, drain and source on VSS.
+
+The units are placed in a pattern that is symmetric about the centre of the
+row, with bit 0 in the middle. With two reference units, as in the test cell,
+the row holds the 17 slots below between its dummies, left to right.
+
+====  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==
+Slot  0   1   2   3   4   5   6   7   8   9   10  11  12  13  14  15  16
+Unit  3   2   3   1   3   2   3   R   0   R   3   2   3   1   3   2   3
+====  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==
+
+Bit 3 lies on slots 0, 2, 4, 6, 10, 12, 14 and 16, bit 2 on slots 1, 5, 11 and
+15, bit 1 on slots 3 and 13, bit 0 on slot 8, and the reference (R) on slots 7
+and 9. The centroid of every bit and of the reference is therefore slot 8, the
+centre of the row. Further reference units are placed in pairs next to the
+ones shown. An odd reference count puts bit 0 and one reference unit side by
+side at the centre. The centroid of bit 0 then lies half a unit pitch left of
+the centre, and that of r reference units 1 / (2 r) of a pitch right of it.
+The unit pitch is the finger count times l + 0.38 um, the finger pitch of the
+kit's cell.
+
+Four bit buses run on Metal3 under the VSS rail (bit 0 on top), and the IOUT
+bus runs under them. The drains of each output unit drop on Metal2 to the bus
+of their bit and meet it through a Via2. The switches sit in a second row
+under the buses, one switch unit under each bit unit with its centre on the
+unit's centre. A bit of 2^k units thus has 2^k switch units in parallel, and
+each switch unit carries the current of one mirror unit. Every unit therefore
+sees the same drain drop at any code. A switch unit has an even finger count,
+and its end strips rise on Metal2 to the IOUT bus while its inner strips rise
+to the bus of its bit. When the mirror unit and the switch unit both have two
+fingers, the drain drop and the inner strip of the switch meet on one Metal2
+line. The gates of each switch unit are joined by a poly strap under the
+switch row and a Metal1 bar, and a Metal2 stub takes them down to the select
+bus of their bit on Metal3 (B0 on top, B3 at the bottom). No switch is drawn
+under a reference unit.
+
+The schematic has one sg13_lv_nmos instance for each mirror unit, each switch
+unit and each dummy, in the order of the rows, with m = 1. The bit nets are
+named bit0 to bit3.
+
+The generator refuses a record whose switch cell is wider than the unit pitch
+less the Activ space, because the switches would not fit under their units.
+It also refuses a record whose switch strips and mirror drains would run
+closer than the Metal2 space between the bus rows.
+
+5.2 Parameters
+--------------
+
+The record holds the parameters below.
+
+============== ====== =======================================================
+Parameter      Unit   Range
+============== ====== =======================================================
+w              um     finger width of a mirror unit, at least 0.30
+l              um     gate length of a mirror unit, at least 0.13
+fingers        count  fingers of each mirror unit, even and at least 2
+reference      count  mirror units of the diode-connected reference, at
+                      least 1
+dummies        count  dummy gates at each end of the row, at least 1
+switch_w       um     finger width of a switch unit, at least 0.30
+switch_l       um     gate length of a switch unit, at least 0.13
+switch_fingers count  fingers of each switch unit, even and at least 2
+============== ====== =======================================================
+
+Lengths must lie on the 5 nm grid. A record outside these ranges is refused
+when it is made.
+
+5.3 Ports
+---------
+
+The array has the ports below. Each port is a bus or rail across the whole
+row.
+
+====== ====== ===========================================================
+Port   Layer  Function
+====== ====== ===========================================================
+IIN    Metal2 Input current, gates of all units and drains of the
+              reference
+IOUT   Metal3 Output current, drains of the switches
+B0     Metal3 Gates of the switch of bit 0 (1 unit)
+B1     Metal3 Gates of the switches of bit 1 (2 units)
+B2     Metal3 Gates of the switches of bit 2 (4 units)
+B3     Metal3 Gates of the switches of bit 3 (8 units)
+VSS    Metal1 Sources, dummies and the substrate ring
+====== ====== ===========================================================
+
+5.4 Test cell
+-------------
+
+The test cell binary_array_test is the array inside a p-tap guard ring, with
+the VSS rail joined to the ring on both sides. Its units are sized for the DAC
+core and its switches for a small drop. Its sizes are listed below.
+
+========================== ==============================================
+Quantity                   Value
+========================== ==============================================
+Mirror unit                2 fingers of 1 um at L = 1 um (W = 2 um)
+Reference                  2 units
+Dummies per side           1 finger of 1 um at L = 1 um
+Switch unit                2 fingers of 1 um at L = 0.13 um (W = 2 um)
+Unit pitch                 2.76 um
+Centre of the row          x = 24.99 um, on slot 8
+Cell size                  51.90 um x 11.62 um
+Cell area                  603.08 um2
+Farthest N+ from a tie     4.25 um (LU.b allows 20 um)
+========================== ==============================================
+
+The cell size and area are the figures of the sign-off run in section 5.5. The
+centre and the distance to a tie are measured by the array's tests on the
+drawn layout.
+
+5.5 Results
+-----------
+
+The figures below were made by the run
+``signoff run signoff/primitives.toml -j 3 -v`` on the mos branch at commit
+5e28e19 (2026-12-23), which ended SIGNOFF PASS, and by the array's tests in
+tests/test_binary_array.py. The last two rows are ngspice operating points of
+the schematic at tt and 27 C, with 20 uA into IIN, IOUT held at the voltage of
+IIN, and the selected gates at 1.2 V.
+
+========================== ================================================
+Item                       Result
+========================== ================================================
+DRC, kit deck              no violation
+LVS                        34 devices and 7 ports match
+Wiring capacitance         113.67 fF, no resistors (c only)
+Units per bit              1, 2, 4 and 8, with as many switch units, in
+                           the layout and in the netlist
+Centroids                  every bit and the reference on the centre of
+                           the row, within 1e-6 um
+Drop across a switch unit  11.85 mV on each of the four bits at code 15
+Output per unit of code    0.4978 of IIN at codes 1, 2, 4, 8 and 15,
+                           equal within 3.3e-5 of its value
+========================== ================================================
+
+The output per unit of the code lies 0.44 % under half of IIN because the
+drain of each output unit sits one switch drop below that of the reference,
+and its output conductance turns the drop into current. Because the drop is
+the same in every unit, the error is the same fraction at every code. It shows
+as a gain error and not as a step error.
+
+The tests count the units of each bit in the layout by the net that their
+drains reach and by the select port that gates the switches on that net, and
+compare the counts with the netlist. They find the centroids from the drawn
+channels. A row with bit 0 swapped with the bit 3 unit at either end is held
+to a tolerance of one grid step and must fail. A schematic in which bit 3
+keeps a single switch unit must show a larger drop on bit 3 and a different
+output per unit of code.
