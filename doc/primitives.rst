@@ -634,6 +634,27 @@ to either side of the centre. The same checks pass for a pair of 0.3 um
 fingers at 0.13 um with four fingers per unit and two dummies, and for one of
 5 um fingers at 2 um with six fingers per unit and three dummies.
 
+The metal of A and B is the same, but the buses of A lie outside those of B,
+and their neighbours differ. The bus DA faces the ring and DB the S rail, and
+GA faces the VSS rail and GB the gate bars. Magic's extraction in the same run
+(build/signoff/primitives/netlists/cc_pair_test.spice) gives the wiring
+capacitance below.
+
+========================== ============
+Net or pair of nets        Capacitance
+========================== ============
+DA, total                  3.37 fF
+DB, total                  3.10 fF
+GA, total                  4.31 fF
+GB, total                  3.94 fF
+DA to GA                   0.375 fF
+DB to GB                   0.513 fF
+========================== ============
+
+The drain-gate wiring of A and B therefore differs by 0.14 fF. A circuit that
+needs the wiring capacitance matched as well as the devices would need
+interleaved or shielded buses, which this generator does not draw.
+
 5 Binary-weighted mirror array
 ==============================
 

@@ -63,8 +63,8 @@ class ArrayTestRecord:
 
 PORTS = ("IIN", "IOUT", "B0", "B1", "B2", "B3", "VSS")
 
-# Left half of the row, mirrored about the centre; the reference units
-# sit next to the centre and bit 0 on it.
+# Left half of the row, mirrored about the centre. The reference units
+# sit next to the centre, and bit 0 on it.
 HALF = (3, 2, 3, 1, 3, 2, 3)
 
 
@@ -121,7 +121,7 @@ def schematic(record, name):
         setattr(module, f"{key}_{counts[key]}", instance)
         counts[key] += 1
 
-    # one switch unit per mirror unit of a bit, in row order
+    # one switch per bit unit
     switch = mos_row.kit_nmos(*switch_device(record))
     for slot in pattern(record):
         if slot == "R":
@@ -186,7 +186,7 @@ def draw(layout, record, name):
     cont   = (tech.rule("Cnt_a"), tech.rule("Cnt_b"))
     endcap = max(tech.rule("V1_c1"), tech.rule("Vn_c1"))
 
-    # bit buses under the VSS rail, bit 0 on top, then the IOUT bus
+    # bit and output buses
     left_x, vss_y1, right_x, vss_y2 = row.vss
     buses = {}
     top = vss_y1 - gap
@@ -195,7 +195,7 @@ def draw(layout, record, name):
         top -= BUS + gap
     iout_y1, iout_y2 = top - BUS, top
 
-    # switch row under the buses, its gate bars and B buses below it
+    # switch row and select buses
     switch_w, switch_l, switch_ng = switch_device(record)
     switch_y   = tech.on_grid(iout_y1 - gap - record.switch_w)
     strap_y2   = switch_y - tech.rule("Gat_c")
@@ -208,7 +208,7 @@ def draw(layout, record, name):
         selects[f"B{bit}"] = (top - BUS, top)
         top -= BUS + gap
 
-    # one switch under each output unit, its centre on the unit's centre
+    # one switch under each unit
     probe = pcells.device(layout, "nmos", w=mos_row.um(switch_w),
                           l=mos_row.um(switch_l), ng=str(switch_ng))
     strips, gates = mos_row.finger_geometry(probe)
@@ -227,7 +227,7 @@ def draw(layout, record, name):
                                       switch_ng, x, switch_y))
     switch_half = _switch_half_width(record, switches[0])
 
-    # mirror drains down to their bit bus
+    # mirror drains to bit buses
     risers = []
     for role, x1, x2 in row.outputs:
         bus_y1, bus_y2 = buses[role]
@@ -236,7 +236,7 @@ def draw(layout, record, name):
                      tech.rule("Vn_c"), tech.rule("Vn_c1"))
         risers.append((role, x1, bus_y1, x2, w))
 
-    # switch strips up to IOUT at the ends and to the bit bus between
+    # switch strips to their buses
     top_y = switch_y + record.switch_w
     for item in switches:
         for index, strip in enumerate(item.strips):
@@ -253,7 +253,7 @@ def draw(layout, record, name):
             risers.append((net, x1, switch_y, x2, bus_y2))
     _check_risers(risers)
 
-    # switch gates down to their B bus
+    # switch gates to select buses
     for item in switches:
         x1, x2 = item.gates[0].left, item.gates[-1].right
         shapes.box(cell, "GatPoly.drawing", x1, strap_y1, x2, strap_y2)

@@ -111,7 +111,7 @@ def draw(layout, record, name):
     half   = mos_row.drain_half_width(w, units, PairError)
     gap, rail = mos_row.GAP, mos_row.RAIL
 
-    # levels above the row: gate strap and bar, gate buses, VSS rail
+    # levels above the row
     strap_y1 = w + tech.rule("Gat_c")
     strap_y2 = strap_y1 + mos_row.STRAP
     bar_y1   = tech.on_grid((strap_y1 + strap_y2 - mos_row.BAR) / 2)
@@ -123,7 +123,7 @@ def draw(layout, record, name):
     vss_y1   = ga_y2 + gap
     vss_y2   = vss_y1 + rail
 
-    # levels below the row: source rail, drain buses
+    # levels below the row
     s_y2  = -gap
     s_y1  = s_y2 - rail
     db_y2 = s_y1 - gap
@@ -141,7 +141,7 @@ def draw(layout, record, name):
     cont   = (tech.rule("Cnt_a"), tech.rule("Cnt_b"))
     endcap = max(tech.rule("V1_c1"), tech.rule("Vn_c1"))
 
-    # every source and dummy strip down to the S rail
+    # sources and dummies to S
     sources = set()
     for item in placed:
         for index, strip in enumerate(item.strips):
@@ -151,7 +151,7 @@ def draw(layout, record, name):
         shapes.box(cell, "Metal1.drawing", x1, s_y1, x2, 0)
     shapes.box(cell, "Metal1.drawing", left_x, s_y1, right_x, s_y2)
 
-    # drains down on Metal2 past both drain buses, a Via2 at their own
+    # drains to their bus
     for item in units:
         bus_y1, bus_y2 = buses[f"D{item.role}"]
         for strip in item.strips[1::2]:
@@ -164,7 +164,7 @@ def draw(layout, record, name):
             mos_row.cuts(cell, "Via2.drawing", x1, bus_y1, x2, bus_y2, *via2,
                          tech.rule("Vn_c"), tech.rule("Vn_c1"))
 
-    # gate strap and bar of each device, risers past both gate buses
+    # gates to their bus
     for index, item in enumerate(placed):
         side = {0: "left", len(placed) - 1: "right"}.get(index)
         x1, x2 = _strap_span(item, side)
@@ -188,7 +188,7 @@ def draw(layout, record, name):
             mos_row.cuts(cell, "Via2.drawing", riser_x1, bus_y1, riser_x2, bus_y2,
                          *via2, tech.rule("Vn_c1"), tech.rule("Vn_c1"))
 
-    # buses and the VSS rail over the whole row
+    # buses and VSS rail
     for port, (y1, y2) in buses.items():
         shapes.box(cell, "Metal3.drawing", left_x, y1, right_x, y2)
     shapes.box(cell, "Metal1.drawing", left_x, vss_y1, right_x, vss_y2)
