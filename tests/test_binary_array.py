@@ -44,7 +44,7 @@ def test_netlist_carries_drawn_devices(name, make):
     view = make()
     text = spice(view)
     drawn = drawn_devices(view.cell)
-    assert Counter(netlisted_devices(text)) == Counter(drawn)
+    assert netlisted_devices(text) == drawn
     assert Counter(measured_devices(view.cell)) == Counter(drawn)
     lines, subcircuits = instance_lines(text)
     assert len(lines) == len(drawn)
@@ -114,6 +114,13 @@ def test_reference_units_are_drawn():
     view = binary_array.make_test("binary_array_test", binary_array.TEST_RECORD)
     units, switches, devices, bits = layout_counts(view)
     assert units["IIN"] == binary_array.TEST_RECORD.array.reference
+
+
+def test_dummies_are_tied_to_vss():
+    view = binary_array.make_test("binary_array_test", binary_array.TEST_RECORD)
+    dummies = [device for device in kit_devices(view.cell) if device.gate == "VSS"]
+    assert len(dummies) == 2
+    assert all(set(device.strips) == {"VSS"} for device in dummies)
 
 
 def test_switch_units_match_each_other():
