@@ -609,7 +609,7 @@ distance to a tie is measured by the pair's tests on the drawn layout.
 
 The figures below were made by the run
 ``signoff run signoff/primitives.toml -j 3 -v`` on the mos branch at commit
-5e28e19 (2026-12-23), which ended SIGNOFF PASS, and by the pair's tests in
+dafbf32 (2026-12-23), which ended SIGNOFF PASS, and by the pair's tests in
 tests/test_cc_pair.py.
 
 ========================== ================================================
@@ -789,7 +789,7 @@ drawn layout.
 
 The figures below were made by the run
 ``signoff run signoff/primitives.toml -j 3 -v`` on the mos branch at commit
-5e28e19 (2026-12-23), which ended SIGNOFF PASS, and by the array's tests in
+dafbf32 (2026-12-23), which ended SIGNOFF PASS, and by the array's tests in
 tests/test_binary_array.py. The last two rows are ngspice operating points of
 the schematic at tt and 27 C, with 20 uA into IIN, IOUT held at the voltage of
 IIN, and the selected gates at 1.2 V.
