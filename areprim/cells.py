@@ -29,8 +29,8 @@ class CellEntry:
 
 def registry():
     """Every cell that `make all` builds, by name."""
-    from areprim.primitives import mirror, spiral
-    from areprim.primitives import cmim_array, nwell_ring, rppd
+    from areprim.primitives import (binary_array, cc_pair, cmim_array, mirror,
+                                    nwell_ring, rppd, spiral)
 
     entries = [
         CellEntry("mirror_test", mirror.TEST_RECORD, mirror.make_test),
@@ -38,5 +38,7 @@ def registry():
         CellEntry("nwell_ring_test", nwell_ring.TEST_RECORD, nwell_ring.make_test),
         CellEntry("cmim_array_test", cmim_array.TEST_RECORD, cmim_array.make_test),
         CellEntry("rppd_test", rppd.TEST_RECORD, rppd.make_test),
+        CellEntry("cc_pair_test", cc_pair.TEST_RECORD, cc_pair.make_test),
+        CellEntry("binary_array_test", binary_array.TEST_RECORD, binary_array.make_test),
     ]
     return {entry.name: entry for entry in entries}
