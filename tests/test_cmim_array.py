@@ -14,7 +14,7 @@ from areprim.primitives import cmim_array
 from areprim.primitives.cmim_array import ArrayRecord, CmimError, MeasureError
 
 ROOT      = Path(__file__).resolve().parents[1]
-GENERATED = ROOT / "tests" / "cases" / "generated"
+GENERATED = ROOT / "tests" / "cases" / "generated" / "cmim_array"
 ORIGIN    = "tests/test_cmim_array.py"
 
 UNIT = dict(w=10.0, l=10.0, columns=2, rows=2)

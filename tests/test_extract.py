@@ -17,7 +17,7 @@ from areprim.primitives import spiral
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import standin  # noqa: E402
 
-ROOT = Path(__file__).parent / "cases" / "generated"
+ROOT = Path(__file__).parent / "cases" / "generated" / "extract"
 OUT  = ROOT / "extracted"
 
 

@@ -68,7 +68,7 @@ def test_built_cells_pass(generated):
 def test_command_passes_on_built_cells(generated):
     done = command("--table", TABLE, generated / "build" / "gds")
     assert done.returncode == 0, done.stdout + done.stderr
-    assert done.stdout.splitlines()[-1] == "layout check: 4 items, 0 failed"
+    assert done.stdout.splitlines()[-1] == "layout check: 14 items, 0 failed"
 
 
 def test_command_fails_on_a_damaged_cell(generated):
@@ -223,7 +223,7 @@ def test_shape_inside_the_keepout_fails(generated):
 
 def test_keepout_limit(generated):
     failure = only_failure(run(generated, "spiral_intruder_past.gds"))
-    assert "shape 28.960 um" in failure.reason
+    assert "shape 28.995 um" in failure.reason
     assert all(result.passed for result in run(generated, "spiral_intruder_limit.gds"))
 
 
@@ -245,8 +245,9 @@ def test_shape_on_a_layer_the_kit_does_not_name_fails(generated):
 
 
 @pytest.mark.parametrize("name, reason", [
-    ("spiral_marker_small.gds", "marker 28.480 to 28.500 um beyond the outer turn"),
-    ("spiral_marker_large.gds", "marker 29.481 to 29.500 um beyond the outer turn"),
+    ("spiral_marker_small.gds", "marker 28.500 to 28.501 um beyond the outer turn"),
+    ("spiral_marker_large.gds", "marker 29.500 to 29.503 um beyond the outer turn"),
+    ("spiral_marker_past_out.gds", "marker 29.005 to 29.008 um beyond the outer turn"),
 ])
 def test_keepout_drawn_other_than_the_row_fails(generated, name, reason):
     failure = only_failure(run(generated, name))
@@ -256,9 +257,9 @@ def test_keepout_drawn_other_than_the_row_fails(generated, name, reason):
 def test_keepout_drawn_limit(generated):
     results = run(generated, "spiral_marker_limit.gds")
     assert all(result.passed for result in results), [r.line() for r in results]
-    assert "keep-out 28.965 to 28.985" in item(results, "spiral_test", "spiral 1").reason
+    assert "keep-out 29.000 to 29.002" in item(results, "spiral_test", "spiral 1").reason
     failure = only_failure(run(generated, "spiral_marker_past.gds"))
-    assert "marker 28.961 to 28.980 um" in failure.reason
+    assert "marker 28.995 to 28.996 um" in failure.reason
 
 
 def test_keepout_without_a_fill_block_fails(generated):
@@ -326,13 +327,19 @@ def test_empty_folder_fails(generated):
 
 def test_built_cell_without_a_row_fails(generated):
     results = run(generated, "build/gds", table=generated / "tables" / "spiral_only.toml")
-    assert only_failure(results).line().startswith("mirror_test: FAIL, no row in")
+    failed = {result.cell for result in results if not result.passed}
+    assert failed == set(cells.registry()) - {"spiral_test"}
+    assert all(result.reason.startswith("no row in")
+               for result in results if not result.passed)
     assert only_failure(run(generated, "orphan_test.gds")).cell == "orphan_test"
 
 
 def test_row_without_a_layout_in_the_folder_fails(generated):
-    failure = only_failure(run(generated, "spiral_folder"))
-    assert failure.line() == "mirror_test: FAIL, row has no GDS among those given"
+    results = run(generated, "spiral_folder")
+    failed = [result for result in results if not result.passed]
+    assert {result.cell for result in failed} == set(layout.read_table(TABLE)) - {"spiral_test"}
+    assert {result.line().split(": ", 1)[1] for result in failed} == {
+        "FAIL, row has no GDS among those given"}
 
 
 def test_files_given_alone_do_not_need_every_row(generated):

@@ -14,7 +14,7 @@ from areprim.primitives import rppd
 from areprim.primitives.rppd import MeasureError, RppdError, RppdRecord, RppdTestRecord
 
 ROOT      = Path(__file__).resolve().parents[1]
-GENERATED = ROOT / "tests" / "cases" / "generated"
+GENERATED = ROOT / "tests" / "cases" / "generated" / "rppd"
 ORIGIN    = "tests/test_rppd.py"
 
 UNIT = dict(w=1.0, l=5.0, segments=3)

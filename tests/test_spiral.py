@@ -274,7 +274,7 @@ variants ()
 end
 """
 
-RULE_CASES = CASES / "generated" / "rules"
+RULE_CASES = CASES / "generated" / "magic_rules"
 
 
 def rules_file(name, text):
