@@ -223,19 +223,8 @@ def make_test(name, record):
     top = layout.create_cell(name)
 
     core, rails = draw(layout, record.pair, f"{name}_pair")
-    top.insert(db.DCellInstArray(core.cell_index(), db.DTrans()))
-    inner = core.dbbox()
-    inner = (inner.left, inner.bottom, inner.right, inner.top)
-
-    ring = layout.create_cell(f"{name}_ring")
-    hole, outer = ptap_ring.draw(ring, inner, record.ring)
-    ptap_ring.check_closed(ring, inner)
-    top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
-
-    # VSS rail out to the ring on both sides
-    metal, (x1, y1, x2, y2) = rails["VSS"]
-    shapes.box(top, "Metal1.drawing", hole[0], y1, x1, y2)
-    shapes.box(top, "Metal1.drawing", x2, y1, hole[2], y2)
+    hole, outer = ptap_ring.enclose(top, core, record.ring, f"{name}_ring")
+    ptap_ring.join_rail(top, hole, rails["VSS"][1])
 
     label(top, rails)
     return CellView(name, layout, top, schematic(record.pair, name))

@@ -100,6 +100,30 @@ def contacts(cell, outer, hole):
         shapes.cut_array(cell, "Cont.drawing", *box, size, space, margin)
 
 
+def enclose(top, core, record, name, inner=None):
+    """Place a core cell in top inside a ring cell of its own; return the ring's edges.
+
+    The enclosed box is the core's extent unless inner is given.
+    """
+    layout = top.layout()
+    top.insert(db.DCellInstArray(core.cell_index(), db.DTrans()))
+    if inner is None:
+        extent = core.dbbox()
+        inner = (extent.left, extent.bottom, extent.right, extent.top)
+    ring = layout.create_cell(name)
+    hole, outer = draw(ring, inner, record)
+    check_closed(ring, inner)
+    top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
+    return hole, outer
+
+
+def join_rail(top, hole, rail):
+    """A Metal1 rail of the core carried out to the ring on both sides."""
+    x1, y1, x2, y2 = rail
+    shapes.box(top, "Metal1.drawing", hole[0], y1, x1, y2)
+    shapes.box(top, "Metal1.drawing", x2, y1, hole[2], y2)
+
+
 def tap(cell, x1, y1, x2, y2):
     """A solid p+ tap over a box: Activ, pSD, contacts and Metal1."""
     implant = tech.rule("pSD_c1")

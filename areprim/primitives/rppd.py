@@ -195,7 +195,6 @@ def make_test(name, record):
     top = layout.create_cell(name)
 
     core, rails = draw(layout, record.resistor, f"{name}_rppd")
-    top.insert(db.DCellInstArray(core.cell_index(), db.DTrans()))
 
     # the ring's pSD keeps EXTB.c from the EXTBlock and pSD.b from the pSD
     # at the edge of the enclosed box
@@ -204,11 +203,7 @@ def make_test(name, record):
     extra = max(tech.rule("EXTB_c"), tech.rule("pSD_b")) - inset
     inner = ptap_ring.grow((box.left, box.bottom, box.right, box.top), max(0.0, extra))
 
-    ring = layout.create_cell(f"{name}_ring")
-    hole, outer = ptap_ring.draw(ring, inner, record.ring)
-    ptap_ring.check_closed(ring, inner)
-    top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
-
+    hole, outer = ptap_ring.enclose(top, core, record.ring, f"{name}_ring", inner)
     rails["VSS"] = ("Metal1", (outer[0], outer[1], outer[2], hole[1]))
     label(top, rails)
     return CellView(name, layout, top, schematic(record.resistor, name))
