@@ -7,7 +7,6 @@ from collections import Counter
 from dataclasses import dataclass, field
 
 import hdl21 as h
-import klayout.db as db
 
 from areprim import tech
 from areprim.cells import CellView

@@ -8,7 +8,6 @@ from dataclasses import dataclass, field
 from numbers import Integral, Real
 
 import hdl21 as h
-import klayout.db as db
 
 from areprim import tech
 from areprim.cells import CellView
