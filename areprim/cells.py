@@ -29,8 +29,8 @@ class CellEntry:
 
 def registry():
     """Every cell that `make all` builds, by name."""
-    from areprim.primitives import (binary_array, cc_pair, cmim_array, mirror,
-                                    nwell_ring, rppd, spiral)
+    from areprim.primitives import (binary_array, cc_pair, cmim_array, composed,
+                                    mirror, nwell_ring, rppd, spiral)
 
     entries = [
         CellEntry("mirror_test", mirror.TEST_RECORD, mirror.make_test),
@@ -40,5 +40,6 @@ def registry():
         CellEntry("rppd_test", rppd.TEST_RECORD, rppd.make_test),
         CellEntry("cc_pair_test", cc_pair.TEST_RECORD, cc_pair.make_test),
         CellEntry("binary_array_test", binary_array.TEST_RECORD, binary_array.make_test),
+        CellEntry("prim_composed", composed.TEST_RECORD, composed.make),
     ]
     return {entry.name: entry for entry in entries}
