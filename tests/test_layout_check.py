@@ -68,7 +68,9 @@ def test_built_cells_pass(generated):
 def test_command_passes_on_built_cells(generated):
     done = command("--table", TABLE, generated / "build" / "gds")
     assert done.returncode == 0, done.stdout + done.stderr
-    assert done.stdout.splitlines()[-1] == "layout check: 14 items, 0 failed"
+    rows = layout.read_table(TABLE).values()
+    items = sum(max(len(row.rings), 1) + max(len(row.spirals), 1) for row in rows)
+    assert done.stdout.splitlines()[-1] == f"layout check: {items} items, 0 failed"
 
 
 def test_command_fails_on_a_damaged_cell(generated):
