@@ -109,7 +109,10 @@ about 0.41 d long, so d must be at least about 2.4 (n (w + s) + w).
 
 The keep-out is one track width plus 20 um around the outer octagon. It is a
 clear area on every layer but the substrate, and the IND marker and the fill
-blocks cover exactly this area.
+blocks cover this area. The marker's 45 degree sides are placed from the outer
+turn's own diagonal sides, whose steps are rounded up to the grid, so the
+keep-out is never short of its value there and lies at most a few nanometres
+beyond it.
 
 1.4 Lumped model
 ----------------
