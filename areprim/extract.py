@@ -682,6 +682,60 @@ def spiral_capacitance(path, name, work):
 
 
 # ----------------------------------------------------------------------
+# Floating nodes
+# ----------------------------------------------------------------------
+
+def floating_nodes(elements, keep):
+    """Nodes that only capacitors touch, other than those in keep."""
+    touched, conducting = set(), set()
+    for element in elements:
+        touched.update(element.nodes)
+        if element.model != "C":
+            conducting.update(element.nodes)
+    return sorted(touched - conducting - set(keep))
+
+
+def eliminate_floating(elements, keep):
+    """Remove nodes that only capacitors touch, by the star-mesh transform.
+
+    Magic gives the body of an rppd a node of its own with capacitance but
+    no device terminal. Such a node has no DC path, and ngspice's operating
+    point was seen to move by 3 % on the nets around it. A node joined only
+    by capacitors C1 ... Cn is replaced exactly by Ci Cj / (C1 + ... + Cn)
+    between each pair of its neighbours.
+    """
+    kept = [element for element in elements if element.model != "C"]
+    pairs = {}
+    for element in elements:
+        if element.model != "C":
+            continue
+        if len(element.nodes) != 2:
+            raise ExtractError(f"capacitor {element.name} has {len(element.nodes)} nodes")
+        a, b = element.nodes
+        if a == b:
+            continue
+        key = tuple(sorted((a, b)))
+        pairs[key] = pairs.get(key, 0.0) + spice_number(element.value)
+
+    for node in floating_nodes(elements, keep):
+        star = {}
+        for key in [key for key in pairs if node in key]:
+            other = key[0] if key[1] == node else key[1]
+            star[other] = star.get(other, 0.0) + pairs.pop(key)
+        total = sum(star.values())
+        neighbours = sorted(star)
+        for i, first in enumerate(neighbours):
+            for second in neighbours[i + 1:]:
+                key = (first, second)
+                pairs[key] = pairs.get(key, 0.0) + star[first] * star[second] / total
+
+    capacitors = [Element(f"C{index}", list(key), "C", value=format_farad(value))
+                  for index, (key, value) in enumerate(sorted(pairs.items()))
+                  if value > 0]
+    return kept + capacitors
+
+
+# ----------------------------------------------------------------------
 # Composition
 # ----------------------------------------------------------------------
 
@@ -769,6 +823,8 @@ def extract_cell(cell, build, out):
             spiral_values[place.cell] = spiral_capacitance(gds, place.cell,
                                                            work / f"spiral_{place.cell}")
 
+    keep = set(ports) | {net for place, _ in pairs for net in place.nets.values()}
+    wiring.elements = eliminate_floating(wiring.elements, keep)
     names = {node_name(element.name) for element in wiring.elements}
     body = [element_line(element, rename) for element in wiring.elements]
     spiral_lines = []

@@ -7,8 +7,8 @@ from collections import Counter
 
 import pytest
 
-from areprim import build, cells, extract, netlist
-from areprim.primitives import composed, nwell_ring
+from areprim import build, cells, extract, netlist, spiral_model, tech
+from areprim.primitives import composed, nwell_ring, rppd
 from areprim.primitives.composed import ComposedError
 
 import views
@@ -124,9 +124,16 @@ def test_spiral_sits_between_the_supply_and_the_filtered_supply(text):
 # Extraction
 # ----------------------------------------------------------------------
 
-def test_extraction_puts_the_spiral_back_in_sense(tmp_path):
-    build.build_cell(cells.registry()["prim_composed"], tmp_path)
-    target = extract.extract_cell("prim_composed", tmp_path, tmp_path / "extracted")
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("composed")
+    build.build_cell(cells.registry()["prim_composed"], folder)
+    spiral_model.write_model(folder / "inductor2.lib")
+    return folder
+
+
+def test_extraction_puts_the_spiral_back_in_sense(built):
+    target = extract.extract_cell("prim_composed", built, built / "extracted")
     subckt = extract.read_spice(target.read_text(), str(target))["prim_composed"]
     spirals = [element for element in subckt.elements if element.model == "inductor2"]
     assert len(spirals) == 1
@@ -134,3 +141,71 @@ def test_extraction_puts_the_spiral_back_in_sense(tmp_path):
     models = Counter(element.model for element in subckt.elements)
     assert models["rppd"] == 3 and models["cap_cmim"] == 4
     assert models["sg13_lv_nmos"] > 0
+
+
+# ----------------------------------------------------------------------
+# Extracted against schematic at one operating point
+# ----------------------------------------------------------------------
+
+BENCH = """composed operating point
+vsupply vdd   0     1.2
+vinp    inp   0     0.8
+vinn    inn   0     0.8
+voutp   outp  0     1.2
+voutn   outn  0     1.2
+vsource source 0    1.2
+vfeed   source feed 0
+idref   feed  idref 20u
+vdac    idac  0     0.6
+vcode   code  0     1.2
+xdut    vdd 0 inp inn outp outn idref idac code code code code prim_composed
+.control
+op
+let supply_ua = -i(vsupply) * 1e6
+let tail_ua   = -(i(voutp) + i(voutn)) * 1e6
+print supply_ua tail_ua
+.endc
+.end
+"""
+
+
+def operating_point(folder, netlist_path, model):
+    kit = tech.kit_root() / "libs.tech" / "ngspice" / "models"
+    cells_text = "\n".join([
+        f".lib {kit}/cornerRES.lib res_typ",
+        f".lib {kit}/cornerCAP.lib cap_typ",
+        f".include {model}",
+        f".include {netlist_path}",
+    ])
+    return views.run_deck(folder, BENCH, cells_text)
+
+
+def test_reference_current_by_hand(built):
+    model = built / "inductor2.lib"
+    deck = BENCH.replace("print supply_ua tail_ua", "print supply_ua tail_ua\nlet iref_v = v(xdut.iref)\nprint iref_v")
+    kit = tech.kit_root() / "libs.tech" / "ngspice" / "models"
+    cells_text = "\n".join([f".lib {kit}/cornerRES.lib res_typ", f".lib {kit}/cornerCAP.lib cap_typ",
+                            f".include {model}",
+                            f".include {built / 'netlist' / 'prim_composed.spice'}"])
+    figures = views.run_deck(built / "op_hand", deck, cells_text)
+    resistance = rppd.hand_resistance(RECORD.resistor, rppd.model_parameters())
+    hand = (1.2 - figures["iref_v"]) / resistance * 1e6
+    assert figures["supply_ua"] == pytest.approx(hand, rel=5e-3, abs=0)
+
+
+def test_extracted_operating_point_matches_the_schematic(built):
+    target = extract.extract_cell("prim_composed", built, built / "extracted")
+    model = built / "inductor2.lib"
+    schematic = operating_point(built / "op_schematic", built / "netlist" / "prim_composed.spice", model)
+    extracted = operating_point(built / "op_extracted", target, model)
+    for name in ("supply_ua", "tail_ua"):
+        assert extracted[name] == pytest.approx(schematic[name], rel=1e-3, abs=0)
+
+
+def test_floating_resistor_bodies_left_in_move_the_operating_point(built, monkeypatch):
+    monkeypatch.setattr(extract, "eliminate_floating", lambda elements, keep: elements)
+    target = extract.extract_cell("prim_composed", built, built / "floating")
+    model = built / "inductor2.lib"
+    schematic = operating_point(built / "op_schematic_2", built / "netlist" / "prim_composed.spice", model)
+    floating = operating_point(built / "op_floating", target, model)
+    assert abs(floating["supply_ua"] / schematic["supply_ua"] - 1) > 0.01

@@ -514,3 +514,69 @@ def test_spiral_reversed_against_the_schematic_fails(cases, capsys):
                          "standin_one"]) != 0
     assert "has no inductor2" in capsys.readouterr().err
     assert not (build / "extracted" / "standin_one.spice").exists()
+
+
+# ----------------------------------------------------------------------
+# Floating nodes
+# ----------------------------------------------------------------------
+
+def capacitor(name, a, b, femto):
+    return extract.Element(name, [a, b], "C", value=f"{femto}f")
+
+
+def pair_values(elements):
+    found = {}
+    for element in elements:
+        if element.model == "C":
+            key = tuple(sorted(element.nodes))
+            found[key] = found.get(key, 0.0) + extract.spice_number(element.value)
+    return found
+
+
+def test_floating_node_is_replaced_by_its_star_mesh_equivalent():
+    elements = [
+        extract.Element("X1", ["A", "B", "VSS"], "rppd"),
+        capacitor("C1", "F", "A", 2.0),
+        capacitor("C2", "F", "B", 3.0),
+        capacitor("C3", "F", "VSS", 5.0),
+        capacitor("C4", "A", "B", 1.0),
+    ]
+    values = pair_values(extract.eliminate_floating(elements, keep=set()))
+    assert set(values) == {("A", "B"), ("A", "VSS"), ("B", "VSS")}
+    assert values[("A", "B")] == pytest.approx((1.0 + 2.0 * 3.0 / 10.0) * 1e-15, rel=1e-6, abs=0)
+    assert values[("A", "VSS")] == pytest.approx(2.0 * 5.0 / 10.0 * 1e-15, rel=1e-6, abs=0)
+    assert values[("B", "VSS")] == pytest.approx(3.0 * 5.0 / 10.0 * 1e-15, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("first, second", [("F1", "F2"), ("F2", "F1")])
+def test_chain_of_floating_nodes_gives_the_series_value(first, second):
+    elements = [
+        extract.Element("X1", ["A", "B", "VSS"], "rppd"),
+        capacitor("C1", "A", first, 2.0),
+        capacitor("C2", first, second, 4.0),
+        capacitor("C3", second, "B", 4.0),
+    ]
+    values = pair_values(extract.eliminate_floating(elements, keep=set()))
+    assert set(values) == {("A", "B")}
+    assert values[("A", "B")] == pytest.approx(1.0e-15, rel=1e-6, abs=0)
+
+
+def test_kept_node_stays_though_only_capacitors_touch_it():
+    elements = [extract.Element("X1", ["A", "B", "VSS"], "rppd"),
+                capacitor("C1", "PORT", "A", 2.0)]
+    assert extract.floating_nodes(elements, keep={"PORT"}) == []
+    values = pair_values(extract.eliminate_floating(elements, keep={"PORT"}))
+    assert values == {("A", "PORT"): pytest.approx(2.0e-15, rel=1e-6, abs=0)}
+
+
+def test_capacitor_with_three_nodes_fails():
+    elements = [extract.Element("C1", ["A", "B", "C"], "C", value="1f")]
+    with pytest.raises(extract.ExtractError):
+        extract.eliminate_floating(elements, keep=set())
+
+
+def test_garbled_capacitance_fails():
+    elements = [extract.Element("X1", ["A", "B", "VSS"], "rppd"),
+                capacitor("C1", "A", "F", "two")]
+    with pytest.raises(extract.ExtractError):
+        extract.eliminate_floating(elements, keep=set())
