@@ -1157,3 +1157,140 @@ channels. A row with bit 0 swapped with the bit 3 unit at either end is held
 to a tolerance of one grid step and must fail. A schematic in which bit 3
 keeps a single switch unit must show a larger drop on bit 3 and a different
 output per unit of code.
+
+9 Composed test cell
+====================
+
+9.1 Design
+----------
+
+The cell prim_composed holds every primitive in one small bias and decoupling
+block. It is made by ``areprim.primitives.composed`` from one record, which
+holds a record of each primitive, so that both views come from the same sizes.
+The supply VDD enters through a three-turn spiral, which acts as a choke, onto
+the filtered supply VDDF. The MIM array decouples VDDF to VSS. The rppd
+resistor feeds a reference current from VDDF into the unit mirror's diode
+(node IREF), and the mirror's output is the tail current of the
+common-centroid pair (node TAIL). The binary-weighted array is placed with its
+reference input, its output and its select lines brought out as ports.
+
+Every NMOS device and the resistor lie in rows inside one p-tap ring on VSS.
+The array forms the bottom row, the mirror the middle row, and the pair and the
+resistor share the top row. The inner height of the ring is kept under 40 um,
+so that every part of every N+ area lies within 20 um of the ring (rule LU.b).
+An n-well ring, drawn as a band, encloses the p-tap ring and is tied to VDDF,
+as RF blocks use a double guard ring. The capacitor sits above the guard ring,
+with its top plate taken down to VDDF and its bottom plate taken down to the
+p-tap ring through via stacks. The spiral sits above the capacitor, with its
+LB pad on the top plate's rail and its keep-out clear of every other shape.
+
+The routes inside the ring run on Metal2. The tail leaves the mirror's output
+rail to the left, rises in a lane beside the rows and enters the pair's source
+rail from its left end. The reference current drops straight from the
+resistor's lower end onto the mirror's input rail. VDDF leaves the resistor's
+upper end on Metal2, ties the n-well ring through Via1 where it crosses it,
+and reaches a via stack under the capacitor's top-plate rail. The filtered
+supply carries a text VDDF on TopMetal1, which is no port, because the
+project's extraction names a spiral's nets by their labels.
+
+9.2 Ports
+---------
+
+The ports are labelled in the top cell on the rails listed below.
+
+======  ============  =====================================================
+Port    Layer         Function
+======  ============  =====================================================
+VDD     TopMetal2     Supply, on the spiral's LA pad
+VSS     Metal1        Ground and substrate, on the p-tap ring
+INP     Metal3        Gate of pair device A
+INN     Metal3        Gate of pair device B
+OUTP    Metal3        Drain of pair device A
+OUTN    Metal3        Drain of pair device B
+IDREF   Metal2        Reference input of the binary array (diode)
+IDAC    Metal3        Output of the binary array
+B0..B3  Metal3        Select lines of the array's switches
+======  ============  =====================================================
+
+9.3 Parts
+---------
+
+The test record uses the test records of the primitives and a smaller spiral,
+as listed below.
+
+==========  ====================================================================
+Part        Record
+==========  ====================================================================
+Mirror      1:1, 4 fingers of 10 um at L = 3 um, 1 dummy finger at each end
+Pair        2 units of 2 fingers of 2 um per device at L = 0.5 um
+Array       units of 2 fingers of 1 um at L = 1 um, 2 reference units,
+            switches of 2 fingers of 1 um at L = 0.13 um
+Resistor    3 segments of 1 um x 5 um, 4063.75 ohm at res_typ (section 6.4)
+Capacitor   2 x 2 units of 10 um x 10 um, 606.40 fF (section 5.4)
+Spiral      3 turns, w 4 um, s 2 um, d 60 um, keep-out 24 um, 1.11 nH
+==========  ====================================================================
+
+9.4 Results
+-----------
+
+The layout figures were made by ``signoff run signoff/primitives.toml --only
+drc,lvs,pex -v``, ``make rules`` and ``make layoutcheck`` (2026-12-24). LVS
+compares the cell with the kit's KLayout deck, because it holds an inductor2,
+and the extracted netlist is the project's own.
+
+=========================  ==================================================
+Item                       Result
+=========================  ==================================================
+DRC, kit deck              no violation
+LVS                        52 devices and 12 ports match
+Area                       30537 um2, most of it the spiral's keep-out
+Wiring capacitance         254.93 fF in the project's extracted netlist
+Own rule script            no violation
+Layout check               p-tap and n-well rings each hold all 86 NMOS
+                           gates, spiral of 3 turns with a clear keep-out
+=========================  ==================================================
+
+The bench benches/composed.sp takes an operating point of the block with the
+pair's drains and gates held by sources (1.2 V and 0.8 V), 20 uA into IDREF,
+IDAC held at 0.6 V and every select line at 1.2 V. It prints the supply current
+(iref_ua, which is the reference resistor's current), the pair's tail current
+(tail_ua), the array's output (idac_ua) and that output over 7.5 times the
+array's reference current (dac_full, 1 for an exact 15-step full scale with a
+two-unit reference). The figures below come from ``signoff sim
+signoff/primitives.toml composed`` on the extracted netlist at 27 C and 1.2 V
+(2026-12-24). No specification row reads them.
+
+==============  ========  =======  ========  ========
+Corner          iref_ua   tail_ua  idac_ua   dac_full
+==============  ========  =======  ========  ========
+tt              179.45    173.34   156.84    1.0456
+ss              171.33    162.31   152.79    1.0186
+ff              187.30    183.92   160.54    1.0702
+sf              175.38    167.86   154.86    1.0324
+fs              183.36    178.61   158.72    1.0581
+ss_rwcs_cwcs    158.84    151.07   152.79    1.0186
+ss_rbcs_cbcs    186.07    175.35   152.79    1.0186
+ff_rbcs_cbcs    203.64    199.21   160.54    1.0702
+ff_rwcs_cwcs    173.47    170.93   160.54    1.0702
+tt_rwcs_cbcs    166.28    161.16   156.84    1.0456
+tt_rbcs_cwcs    195.00    187.63   156.84    1.0456
+==============  ========  =======  ========  ========
+
+The tail current lies 3 to 5 % under the reference at most corners, because
+the mirror's output sits at the pair's source (about 0.31 V at tt) while its
+input sits at one Vgs (about 0.47 V). The array's full scale lies 2 to 7 %
+above its ideal value, because its output at 0.6 V sits above the reference
+diode's drain and the L = 1 um units have a finite output resistance. Both are
+errors of gain, not of step, and the trim DAC's bench will have to hold its
+output near the reference's drain voltage.
+
+At tt the supply current agrees with the resistor's hand value, (1.2 V less
+the IREF voltage) over the resistance of section 6.4, within 0.5 %, and the
+extracted netlist gives the schematic's supply and tail currents within 0.1 %
+(tests/test_composed.py). Magic gives each rppd body a node of its own, joined
+to the rest only by capacitors. Left in, such nodes moved ngspice's operating
+point by about 3 % (184.51 uA against 179.45 uA), so the project's extraction
+removes every node that only capacitors touch by the star-mesh transform,
+which keeps the capacitance between the remaining nodes exact. The resistor
+body's own capacitance to the substrate (about 0.9 fF a segment) is lost with
+it, which is why the wiring capacitance fell from 257.60 fF to 254.93 fF.
