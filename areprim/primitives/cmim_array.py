@@ -3,10 +3,7 @@
 # ======================================================================
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from decimal import Decimal
 from numbers import Integral, Real
@@ -21,14 +18,12 @@ from ihp_hdl21.primitives import primitives as kit
 from areprim import netlist, tech
 from areprim.cells import CellView
 from areprim.draw import pcells, shapes
+# MeasureError stays importable from here, where callers catch it
+from areprim.ngspice import MeasureError, measure, models_dir, number
 
 
 class CmimError(ValueError):
     """An array record that can't be drawn."""
-
-
-class MeasureError(RuntimeError):
-    """The model's capacitance could not be taken."""
 
 
 # ----------------------------------------------------------------------
@@ -193,24 +188,10 @@ TEST_RECORD = ArrayRecord(w=10.0, l=10.0, columns=2, rows=2)
 # Capacitance from the kit's model
 # ----------------------------------------------------------------------
 
-def _models_dir():
-    return tech.kit_root() / "libs.tech" / "ngspice" / "models"
-
-
-def _number(text, path):
-    match = re.fullmatch(r"([-+0-9.eE]+)", text.strip())
-    if not match:
-        raise tech.KitError(f"unreadable number {text!r} in {path}")
-    try:
-        return float(match.group(1))
-    except ValueError:
-        raise tech.KitError(f"unreadable number {text!r} in {path}") from None
-
-
 def model_parameters(corners=None, models=None):
     """Area and perimeter capacitance of cap_cmim at cap_typ, in F/um2 and F/um."""
-    corners = Path(corners) if corners else _models_dir() / "cornerCAP.lib"
-    models  = Path(models) if models else _models_dir() / "capacitors_mod.lib"
+    corners = Path(corners) if corners else models_dir() / "cornerCAP.lib"
+    models  = Path(models) if models else models_dir() / "capacitors_mod.lib"
     for path in (corners, models):
         if not path.is_file():
             raise tech.KitError(f"capacitor model file missing: {path}")
@@ -231,8 +212,8 @@ def model_parameters(corners=None, models=None):
     side = re.search(r"\bCJSW\s*=\s*(\S+)", card.group(1), re.I)
     if not side:
         raise tech.KitError(f"no CJSW on the cmim_core model in {models}")
-    return {"area": _number(area.group(1), corners),
-            "perimeter": _number(side.group(1), models)}
+    return {"area": number(area.group(1), corners),
+            "perimeter": number(side.group(1), models)}
 
 
 def hand_capacitance(record, parameters):
@@ -263,41 +244,12 @@ echo "capacitance = $&cvalue"
 
 def simulated_capacitance(text, name, folder, library=None, timeout=120):
     """Capacitance from PLUS to MINUS of a written netlist, at cap_typ and 1 MHz."""
-    library = Path(library) if library else _models_dir() / "cornerCAP.lib"
+    library = Path(library) if library else models_dir() / "cornerCAP.lib"
     if not library.is_file():
         raise tech.KitError(f"capacitor corner file missing: {library}")
-    init = tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise tech.KitError(f"ngspice start-up file missing: {init}")
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(init, folder / ".spiceinit")
     deck = CAPACITANCE_DECK.format(name=name, library=library.resolve(), cells=text,
                                    frequency=f"{FREQUENCY:g}")
-    (folder / "capacitance.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(tech.kit_root().parent), PDK=tech.KIT_NAME,
-               OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(["ngspice", "-b", "capacitance.sp"], cwd=folder, env=env,
-                             capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError as error:
-        raise MeasureError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise MeasureError(f"ngspice ran over {timeout} s") from error
-    output = run.stdout + run.stderr
-    if run.returncode != 0 or re.search(r"error|could not find|unknown", output, re.I):
-        raise MeasureError(f"ngspice failed on {name}:\n{output[-2000:]}")
-    found = re.findall(r"^capacitance\s*=\s*(\S+)\s*$", run.stdout, re.M)
-    if len(found) != 1:
-        raise MeasureError(f"ngspice printed {len(found)} capacitance lines")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"unreadable capacitance {found[0]!r}") from None
-    if not (math.isfinite(value) and value > 0):
-        raise MeasureError(f"capacitance {value} is not a positive number")
-    return value
+    return measure(deck, "capacitance", name, folder, timeout)
 
 
 def model_capacitance(record, name, folder):

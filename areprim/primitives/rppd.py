@@ -3,10 +3,7 @@
 # ======================================================================
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 from decimal import Decimal
 from numbers import Integral, Real
@@ -20,15 +17,13 @@ from ihp_hdl21 import pdk_data
 from areprim import netlist, tech
 from areprim.cells import CellView
 from areprim.draw import pcells, shapes
+# MeasureError stays importable from here, where callers catch it
+from areprim.ngspice import MeasureError, measure, models_dir, number
 from areprim.primitives import ptap_ring
 
 
 class RppdError(ValueError):
     """A resistor record that can't be drawn."""
-
-
-class MeasureError(RuntimeError):
-    """The model's resistance could not be taken."""
 
 
 # ----------------------------------------------------------------------
@@ -221,22 +216,11 @@ TEST_RECORD = RppdTestRecord(resistor=RppdRecord(w=1.0, l=5.0, segments=3))
 # Resistance from the kit's model
 # ----------------------------------------------------------------------
 
-def _models_dir():
-    return tech.kit_root() / "libs.tech" / "ngspice" / "models"
-
-
-def _number(text, path):
-    try:
-        return float(text)
-    except ValueError:
-        raise tech.KitError(f"unreadable number {text!r} in {path}") from None
-
-
 def _parameter(text, key, path):
     match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)(?=\s|$)", text, re.I | re.M)
     if not match:
         raise tech.KitError(f"no {key} for rppd in {path}")
-    return _number(match.group(1), path)
+    return number(match.group(1), path)
 
 
 def model_parameters(corners=None, models=None):
@@ -245,8 +229,8 @@ def model_parameters(corners=None, models=None):
     Returns rsh in ohm/sq, rzspec in ohm m, and the two width offsets in
     um: dw, which the subcircuit adds to w, and xw, which r3_cmc adds again.
     """
-    corners = Path(corners) if corners else _models_dir() / "cornerRES.lib"
-    models  = Path(models) if models else _models_dir() / "resistors_mod.lib"
+    corners = Path(corners) if corners else models_dir() / "cornerRES.lib"
+    models  = Path(models) if models else models_dir() / "resistors_mod.lib"
     for path in (corners, models):
         if not path.is_file():
             raise tech.KitError(f"resistor model file missing: {path}")
@@ -272,7 +256,7 @@ def model_parameters(corners=None, models=None):
     return {
         "rsh":    rsh,
         "rzspec": _parameter(body, "rzspec", models),
-        "dw":     _number(offset.group(1), models) * 1e6,
+        "dw":     number(offset.group(1), models) * 1e6,
         "xw":     _parameter(card.group(1), "xw", models),
     }
 
@@ -306,41 +290,12 @@ echo "resistance = $&rvalue"
 
 def simulated_resistance(text, name, folder, library=None, timeout=120):
     """Resistance from A to B of a written netlist at res_typ and 27 C."""
-    library = Path(library) if library else _models_dir() / "cornerRES.lib"
+    library = Path(library) if library else models_dir() / "cornerRES.lib"
     if not library.is_file():
         raise tech.KitError(f"resistor corner file missing: {library}")
-    init = tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise tech.KitError(f"ngspice start-up file missing: {init}")
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(init, folder / ".spiceinit")
     deck = RESISTANCE_DECK.format(name=name, library=library.resolve(), cells=text,
                                   voltage=VOLTAGE)
-    (folder / "resistance.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(tech.kit_root().parent), PDK=tech.KIT_NAME,
-               OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(["ngspice", "-b", "resistance.sp"], cwd=folder, env=env,
-                             capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError as error:
-        raise MeasureError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise MeasureError(f"ngspice ran over {timeout} s") from error
-    output = run.stdout + run.stderr
-    if run.returncode != 0 or re.search(r"error|could not find|unknown", output, re.I):
-        raise MeasureError(f"ngspice failed on {name}:\n{output[-2000:]}")
-    found = re.findall(r"^resistance\s*=\s*(\S+)\s*$", run.stdout, re.M)
-    if len(found) != 1:
-        raise MeasureError(f"ngspice printed {len(found)} resistance lines")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"unreadable resistance {found[0]!r}") from None
-    if not (math.isfinite(value) and value > 0):
-        raise MeasureError(f"resistance {value} is not a positive number")
-    return value
+    return measure(deck, "resistance", name, folder, timeout)
 
 
 def model_resistance(record, name, folder):
