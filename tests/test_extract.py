@@ -81,9 +81,9 @@ def test_one_spiral_between_its_ports(extracted):
     assert coil.nodes == ["LA", "LB", "VSS"]
     params = dict(coil.params)
     assert params["cox"] == "0"
-    assert extract.spice_number(params["w"]) == pytest.approx(10e-6)
-    assert extract.spice_number(params["s"]) == pytest.approx(3e-6)
-    assert extract.spice_number(params["d"]) == pytest.approx(54e-6)
+    assert extract.spice_number(params["w"]) == pytest.approx(10e-6, abs=0)
+    assert extract.spice_number(params["s"]) == pytest.approx(3e-6, abs=0)
+    assert extract.spice_number(params["d"]) == pytest.approx(54e-6, abs=0)
     assert extract.spice_number(params["nr_r"]) == 2
 
 
@@ -147,8 +147,8 @@ def test_cell_without_spiral_is_plain_magic(extracted, cases):
     assert device.model == "sg13_lv_nmos"
     assert device.nodes == ["D", "G", "S", "VSS"]
     params = dict(device.params)
-    assert extract.spice_number(params["w"]) == pytest.approx(2e-6)
-    assert extract.spice_number(params["l"]) == pytest.approx(0.13e-6)
+    assert extract.spice_number(params["w"]) == pytest.approx(2e-6, abs=0)
+    assert extract.spice_number(params["l"]) == pytest.approx(0.13e-6, abs=0)
     magic = whole_layout("standin_plain", cases)
     assert extract.capacitance(subckt.elements) == pytest.approx(
         extract.capacitance(magic.elements), rel=1e-6, abs=0)
@@ -428,9 +428,9 @@ def test_missing_kit_fails(cases, capsys, monkeypatch):
 
 def test_spice_numbers():
     assert extract.spice_number("5.84378f") == pytest.approx(5.84378e-15, rel=1e-9, abs=0)
-    assert extract.spice_number("'0.00001'") == pytest.approx(1e-5)
+    assert extract.spice_number("'0.00001'") == pytest.approx(1e-5, abs=0)
     assert extract.spice_number("2meg") == pytest.approx(2e6)
-    assert extract.spice_number("0.13u") == pytest.approx(0.13e-6)
+    assert extract.spice_number("0.13u") == pytest.approx(0.13e-6, abs=0)
     with pytest.raises(extract.ExtractError):
         extract.spice_number("f5")
 

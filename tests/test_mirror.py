@@ -277,7 +277,7 @@ print gm_over_id vin
 
 
 def test_kit_mismatch_parameters_are_read():
-    assert mirror.mismatch_parameters() == pytest.approx(KIT_MISMATCH)
+    assert mirror.mismatch_parameters() == pytest.approx(KIT_MISMATCH, abs=0)
 
 
 def test_spread_estimate_by_hand():

@@ -160,7 +160,7 @@ def test_inductance_against_hand_value():
     # L = 2.25 * 4e-7 * pi * 25 * 255e-6 / (1 + 3.55 * 0.215686)
     #   = 1.802489e-8 / 1.765686 = 10.208 nH
     g = spiral_model.geometry(spiral.SPIRAL_TEST)
-    assert spiral_model.inductance(g) == pytest.approx(10.208e-9, rel=0.01)
+    assert spiral_model.inductance(g) == pytest.approx(10.208e-9, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("record", [spiral.SPIRAL_TEST] + OTHER_RECORDS[:2])
@@ -168,7 +168,7 @@ def test_inductance_against_current_sheet_expression(record):
     g = spiral_model.geometry(record)
     wheeler = spiral_model.inductance(g)
     sheet = spiral_model.inductance_current_sheet(g)
-    assert wheeler == pytest.approx(sheet, rel=0.05)
+    assert wheeler == pytest.approx(sheet, rel=0.05, abs=0)
 
 
 def test_spiral_test_is_sized_like_the_gate_inductor():
@@ -399,9 +399,9 @@ def test_model_file_first_line_names_its_maker(model_file):
 def test_model_file_simulated_by_ngspice(model_file, tmp_path):
     g = spiral_model.geometry(spiral.SPIRAL_TEST)
     figures = spiral_model.simulate_model(model_file, g, tmp_path)
-    assert figures["inductance"] == pytest.approx(spiral_model.inductance(g), rel=1e-3)
+    assert figures["inductance"] == pytest.approx(spiral_model.inductance(g), rel=1e-3, abs=0)
     assert figures["default_inductance"] == pytest.approx(spiral_model.inductance(g),
-                                                          rel=1e-3)
+                                                          rel=1e-3, abs=0)
     assert figures["resistance"] == pytest.approx(spiral_model.series_resistance(g),
                                                   rel=1e-3)
     assert figures["capacitance"] == pytest.approx(spiral_model.substrate_capacitance(g),
@@ -411,7 +411,7 @@ def test_model_file_simulated_by_ngspice(model_file, tmp_path):
 def test_model_file_for_another_spiral(model_file, tmp_path):
     g = spiral_model.geometry(OTHER_RECORDS[0])
     figures = spiral_model.simulate_model(model_file, g, tmp_path)
-    assert figures["inductance"] == pytest.approx(spiral_model.inductance(g), rel=1e-3)
+    assert figures["inductance"] == pytest.approx(spiral_model.inductance(g), rel=1e-3, abs=0)
     assert figures["resistance"] == pytest.approx(spiral_model.series_resistance(g),
                                                   rel=1e-3)
 
@@ -646,9 +646,9 @@ def loop_track(points, width, thickness):
 
 def test_gmd_of_a_square_and_of_two_rectangles():
     # Rosa and Grover: a square of side a has GMD 0.44705 a
-    assert spiral_model.rectangle_gmd(2e-6, 2e-6) == pytest.approx(0.89410e-6, rel=1e-4)
+    assert spiral_model.rectangle_gmd(2e-6, 2e-6) == pytest.approx(0.89410e-6, rel=1e-4, abs=0)
     assert spiral_model.pair_gmd(1.3e-6, 3e-6, 0.0) == pytest.approx(
-        spiral_model.rectangle_gmd(1.3e-6, 3e-6), rel=1e-4)
+        spiral_model.rectangle_gmd(1.3e-6, 3e-6), rel=1e-4, abs=0)
     assert spiral_model.pair_gmd(1.3e-6, 3e-6, 100e-6) == pytest.approx(100e-6, rel=1e-3)
 
 
@@ -661,7 +661,7 @@ def test_gmd_of_a_square_and_of_two_rectangles():
 ])
 def test_filament_formulas_against_a_numerical_neumann_integral(pair):
     closed = spiral_model.filament_mutual(*(np.asarray(p) * UM for p in pair))[0]
-    assert closed == pytest.approx(neumann_by_quadrature(*pair), rel=1e-6)
+    assert closed == pytest.approx(neumann_by_quadrature(*pair), rel=1e-6, abs=0)
 
 
 def test_square_loop_against_grover():
@@ -673,9 +673,9 @@ def test_square_loop_against_grover():
     partial = spiral_model.path_inductance(loop_track(corners, width, thickness))
     gmd = spiral_model.rectangle_gmd(width * UM, thickness * UM)
     grover = 2 * spiral_model.MU0 * side * UM / math.pi * (math.log(side * UM / gmd) - 0.77401)
-    assert gmd == pytest.approx(2.906e-6, rel=2e-3)
-    assert grover == pytest.approx(0.5530e-9, rel=2e-3)
-    assert partial == pytest.approx(grover, rel=0.01)
+    assert gmd == pytest.approx(2.906e-6, rel=2e-3, abs=0)
+    assert grover == pytest.approx(0.5530e-9, rel=2e-3, abs=0)
+    assert partial == pytest.approx(grover, rel=0.01, abs=0)
 
 
 def test_circular_loop_against_its_closed_form():
@@ -687,16 +687,16 @@ def test_circular_loop_against_its_closed_form():
     partial = spiral_model.path_inductance(loop_track(corners, width, thickness))
     gmd = spiral_model.rectangle_gmd(width * UM, thickness * UM)
     ring = spiral_model.MU0 * radius * UM * (math.log(8 * radius * UM / gmd) - 2)
-    assert ring == pytest.approx(0.5518e-9, rel=2e-3)
-    assert partial == pytest.approx(ring, rel=0.01)
+    assert ring == pytest.approx(0.5518e-9, rel=2e-3, abs=0)
+    assert partial == pytest.approx(ring, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("record", REVIEW_RECORDS, ids=lambda r: r.cell_name)
 def test_partial_sum_against_wheeler_and_current_sheet(record):
     g = spiral_model.geometry(record)
     partial = spiral_model.inductance_partial(record)
-    assert partial == pytest.approx(spiral_model.inductance(g), rel=0.08)
-    assert partial == pytest.approx(spiral_model.inductance_current_sheet(g), rel=0.08)
+    assert partial == pytest.approx(spiral_model.inductance(g), rel=0.08, abs=0)
+    assert partial == pytest.approx(spiral_model.inductance_current_sheet(g), rel=0.08, abs=0)
 
 
 @pytest.mark.parametrize("record", REVIEW_RECORDS[:3], ids=lambda r: r.cell_name)
@@ -710,7 +710,7 @@ def test_wheeler_stands_some_five_percent_above_the_partial_sum(record):
 def test_partial_sum_converges_with_the_filaments(record):
     five = spiral_model.inductance_partial(record, filaments=5)
     nine = spiral_model.inductance_partial(record, filaments=9)
-    assert nine == pytest.approx(five, rel=0.01)
+    assert nine == pytest.approx(five, rel=0.01, abs=0)
 
 
 def test_partial_sum_is_repeatable_and_reads_a_geometry_as_its_record():
