@@ -59,12 +59,12 @@ The table below keeps each finding of the plan's design review with its failing 
      - A layout check that compares each GDS with a record from its own generator passes when the generator stops drawing a ring.
      - medium
      - A table written apart from the generators, and a fault patch that changes drawing code only.
-     - Not covered yet: the layout check is not built (unbuilt:check:layout, unbuilt:fault:guard_ring_removed).
+     - The layout check (areprim/checks/layout.py) holds every built GDS to areprim/checks/layout_expected.toml and imports no generator. tests/test_layout_check.py fails a mirror_test with its ring cell deleted and its row unchanged, and the planted fault guard_ring_removed (tests/faults, a [[fault]] in signoff/primitives.toml, and tests/faults/test_guard_ring_removed.py) stops the ring being drawn and must fail ``make layoutcheck``.
    * - R10
      - The own TopMetal2 wide-spacing script fails every spiral while the kit's deck, which measures outside IND, is clean.
      - medium
      - Measure the rule outside the IND marker, as the kit's deck does.
-     - Not covered yet: the own rule script is not built (unbuilt:check:own_rules).
+     - The own rule script (areprim/checks/rules.py) measures TM2.bR on TopMetal2 outside IND. tests/test_rules.py passes a spiral of 10 um turns 2 um apart inside its marker and fails the same turns with no marker, and ``make rules`` passes spiral_test and prim_composed.
 
 2 Cases of the second plan review
 ---------------------------------

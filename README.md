@@ -11,7 +11,7 @@ make all
 make test
 ```
 
-`make test` runs pytest and then `signoff run` on every configuration in signoff/. The CI job, `bash .ci/run`, installs what it needs, runs both commands and prints the open items of signoff/pending.
+`make test` runs pytest, the project's own rule script and layout check on every layout in build/gds (`make rules` and `make layoutcheck`), and then `signoff run` on every configuration in signoff/. The CI job, `bash .ci/run`, installs what it needs, runs both commands and prints the open items of signoff/pending.
 
 ## 2 Tools the project needs
 
