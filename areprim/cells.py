@@ -16,6 +16,16 @@ class CellView:
     schematic: Any
 
 
+def plain_view(name, record, draw, schematic):
+    """A primitive alone in a layout of its own, its rails made ports."""
+    from areprim.draw import pcells, shapes
+
+    layout = pcells.new_layout()
+    cell, rails = draw(layout, record, name)
+    shapes.pins(cell, rails)
+    return CellView(name, layout, cell, schematic(record, name))
+
+
 @dataclass(frozen=True)
 class CellEntry:
     name:   str

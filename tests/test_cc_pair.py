@@ -182,7 +182,7 @@ def test_a_and_b_see_the_same_wiring(name, make):
 def test_extra_wire_on_one_side_is_seen(extra, other):
     layout = pcells.new_layout()
     cell, rails = cc_pair.draw(layout, PairRecord(**UNIT), "extra")
-    cc_pair.label(cell, rails)
+    shapes.pins(cell, rails)
     metal, (x1, y1, x2, y2) = rails[extra]
     shapes.box(cell, "Metal3.drawing", x1, y1, x1 + 1.0, y2 + 0.1)
     nets = Nets(cell)

@@ -53,6 +53,12 @@ def pin(cell, metal, name, x1, y1, x2, y2):
     text(cell, f"{metal}.text", name, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
+def pins(cell, rails):
+    """Every rail of a map {port: (metal, (x1, y1, x2, y2))} made a port."""
+    for name, (metal, (x1, y1, x2, y2)) in rails.items():
+        pin(cell, metal, name, x1, y1, x2, y2)
+
+
 # ----------------------------------------------------------------------
 # Cut arrays
 # ----------------------------------------------------------------------

@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 import hdl21 as h
 
 from areprim import tech
-from areprim.cells import CellView
-from areprim.draw import pcells, shapes
+from areprim.cells import plain_view
+from areprim.draw import shapes
 from areprim.primitives import mos_row, ptap_ring
 
 
@@ -199,17 +199,10 @@ def draw(layout, record, name):
     return cell, rails
 
 
-def label(cell, rails):
-    for name, (metal, (x1, y1, x2, y2)) in rails.items():
-        shapes.pin(cell, metal, name, x1, y1, x2, y2)
-
 
 def make(name, record):
-    """The pair alone, its ports labelled."""
-    layout = pcells.new_layout()
-    cell, rails = draw(layout, record, name)
-    label(cell, rails)
-    return CellView(name, layout, cell, schematic(record, name))
+    """The cc pair alone, its ports labelled."""
+    return plain_view(name, record, draw, schematic)
 
 
 # ----------------------------------------------------------------------
@@ -217,16 +210,9 @@ def make(name, record):
 # ----------------------------------------------------------------------
 
 def make_test(name, record):
-    """The pair inside a p-tap ring, its ports labelled in the top cell."""
-    layout = pcells.new_layout()
-    top = layout.create_cell(name)
-
-    core, rails = draw(layout, record.pair, f"{name}_pair")
-    hole, outer = ptap_ring.enclose(top, core, record.ring, f"{name}_ring")
-    ptap_ring.join_rail(top, hole, rails["VSS"][1])
-
-    label(top, rails)
-    return CellView(name, layout, top, schematic(record.pair, name))
+    """The cc pair inside a p-tap ring, its ports labelled in the top cell."""
+    return ptap_ring.ringed_view(name, record.pair, record.ring, draw, schematic,
+                                 "pair")
 
 
 TEST_RECORD = PairTestRecord(

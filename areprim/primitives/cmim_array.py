@@ -16,7 +16,7 @@ from hdl21.prefix import µ
 from ihp_hdl21.primitives import primitives as kit
 
 from areprim import netlist, tech
-from areprim.cells import CellView
+from areprim.cells import plain_view
 from areprim.draw import pcells, shapes
 # MeasureError stays importable from here, where callers catch it
 from areprim.ngspice import MeasureError, measure, models_dir, number
@@ -163,17 +163,10 @@ def draw(layout, record, name):
     return cell, rails
 
 
-def label(cell, rails):
-    for name, (metal, (x1, y1, x2, y2)) in rails.items():
-        shapes.pin(cell, metal, name, x1, y1, x2, y2)
-
 
 def make(name, record):
-    """The array alone, its ports labelled."""
-    layout = pcells.new_layout()
-    cell, rails = draw(layout, record, name)
-    label(cell, rails)
-    return CellView(name, layout, cell, schematic(record, name))
+    """The cmim array alone, its ports labelled."""
+    return plain_view(name, record, draw, schematic)
 
 
 def make_test(name, record):

@@ -236,16 +236,12 @@ def draw(layout, record, name):
     return top, ports
 
 
-def label(cell, ports):
-    for name, (metal, (x1, y1, x2, y2)) in ports.items():
-        shapes.pin(cell, metal, name, x1, y1, x2, y2)
-
 
 def make(name, record):
     """The block with every port labelled in its top cell."""
     layout = pcells.new_layout()
     top, ports = draw(layout, record, name)
-    label(top, ports)
+    shapes.pins(top, ports)
     return CellView(name, layout, top, schematic(record, name))
 
 

@@ -228,10 +228,6 @@ def draw_device(layout, record, name):
     return cell, rails
 
 
-def label(cell, rails):
-    for name, (metal, (x1, y1, x2, y2)) in rails.items():
-        shapes.pin(cell, metal, name, x1, y1, x2, y2)
-
 
 def make(name, record):
     """The PMOS inside a filled n-well ring, its ports labelled."""
@@ -253,7 +249,7 @@ def make(name, record):
     shapes.box(top, "Metal1.drawing", x1, (outer[1] + hole[1]) / 2, x2, y1)
 
     rails["VDD"] = ("Metal1", (outer[0], outer[1], outer[2], hole[1]))
-    label(top, rails)
+    shapes.pins(top, rails)
     return CellView(name, layout, top, schematic(record, name))
 
 

@@ -124,6 +124,20 @@ def join_rail(top, hole, rail):
     shapes.box(top, "Metal1.drawing", x2, y1, hole[2], y2)
 
 
+def ringed_view(name, core_record, ring_record, draw, schematic, part):
+    """A MOS primitive inside a p-tap ring, its VSS rail joined to the ring."""
+    from areprim.cells import CellView
+    from areprim.draw import pcells
+
+    layout = pcells.new_layout()
+    top = layout.create_cell(name)
+    core, rails = draw(layout, core_record, f"{name}_{part}")
+    hole, outer = enclose(top, core, ring_record, f"{name}_ring")
+    join_rail(top, hole, rails["VSS"][1])
+    shapes.pins(top, rails)
+    return CellView(name, layout, top, schematic(core_record, name))
+
+
 def tap(cell, x1, y1, x2, y2):
     """A solid p+ tap over a box: Activ, pSD, contacts and Metal1."""
     implant = tech.rule("pSD_c1")

@@ -15,7 +15,7 @@ from hdl21.prefix import µ
 from ihp_hdl21 import pdk_data
 
 from areprim import netlist, tech
-from areprim.cells import CellView
+from areprim.cells import CellView, plain_view
 from areprim.draw import pcells, shapes
 # MeasureError stays importable from here, where callers catch it
 from areprim.ngspice import MeasureError, measure, models_dir, number
@@ -167,17 +167,10 @@ def draw(layout, record, name):
     return cell, rails
 
 
-def label(cell, rails):
-    for name, (metal, (x1, y1, x2, y2)) in rails.items():
-        shapes.pin(cell, metal, name, x1, y1, x2, y2)
-
 
 def make(name, record):
-    """The segments alone, A and B labelled."""
-    layout = pcells.new_layout()
-    cell, rails = draw(layout, record, name)
-    label(cell, rails)
-    return CellView(name, layout, cell, schematic(record, name))
+    """The rppd alone, its ports labelled."""
+    return plain_view(name, record, draw, schematic)
 
 
 # ----------------------------------------------------------------------
@@ -200,7 +193,7 @@ def make_test(name, record):
 
     hole, outer = ptap_ring.enclose(top, core, record.ring, f"{name}_ring", inner)
     rails["VSS"] = ("Metal1", (outer[0], outer[1], outer[2], hole[1]))
-    label(top, rails)
+    shapes.pins(top, rails)
     return CellView(name, layout, top, schematic(record.resistor, name))
 
 
