@@ -288,7 +288,7 @@ check that stops on an error are each a failure. The build gave the lines below
    cmim_array_test spirals: PASS, none listed and none drawn
    mirror_test ring 1 (ptap around every nmos gate): PASS, holds 10 gates, closed in Activ, pSD and Metal1, 270 contacts on all four sides
    mirror_test spirals: PASS, none listed and none drawn
-   nwell_ring_test ring 1 (nwell around every pmos gate): PASS, holds 1 gates, closed in Activ, NWell and Metal1, 34 contacts on all four sides
+   nwell_ring_test ring 1 (nwell around every pmos gate): PASS, holds 1 gate, closed in Activ, NWell and Metal1, 34 contacts on all four sides
    nwell_ring_test spirals: PASS, none listed and none drawn
    prim_composed ring 1 (ptap around 86 nmos gates): PASS, holds 86 gates, closed in Activ, pSD and Metal1, 476 contacts on all four sides
    prim_composed ring 2 (nwell around 86 nmos gates): PASS, holds 86 gates, closed in Activ, NWell and Metal1, 502 contacts on all four sides

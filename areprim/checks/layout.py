@@ -452,7 +452,8 @@ def check_rings(flat, row):
             results.append(Result(row.name, item, False, ", ".join(faults)))
             continue
         layers = _join(label.split(".")[0] for label in RING_LAYERS[ring.kind])
-        held = f"holds {wanted} gates, " if ring.encloses else ""
+        noun = "gate" if wanted == 1 else "gates"
+        held = f"holds {wanted} {noun}, " if ring.encloses else ""
         results.append(Result(row.name, item, True,
                               f"{held}closed in {layers}, {cuts} contacts "
                               f"on all four sides"))
