@@ -53,8 +53,10 @@ substrate tie.
 The p-substrate, the N+ areas and the ties are derived as in the kit's deck.
 The p-substrate is the cell's extent less NWell, PWell block and a 1 nm band
 inside each DigiSub edge. N+ Activ is Activ without pSD and without nSD block,
-and a tie is Activ with pSD. Only N+ areas and ties in the p-substrate count,
-so p+ Activ in NWell or under PWell block is not a tie.
+and a tie is a polygon of Activ with pSD that holds a contact under Metal1.
+Only N+ areas and ties in the p-substrate count, so p+ Activ in NWell or under
+PWell block is not a tie. The kit's deck also counts a p+ island with no
+contact, which ties nothing, and the script does not.
 
 Every tie is grown by 20 um with a circle, and any part of an N+ area left
 outside the grown ties is a violation. The circle is a polygon of 720 sides
@@ -68,7 +70,8 @@ touches the grown ties. A long N+ strip with one end near a tie therefore passes
 the kit's deck, while the script reports the part of the strip beyond 20 um.
 The octagonal steps also reach beyond 20 um between the axes and the
 diagonals, up to 20 um / cos 22.5 degrees (21.65 um). The cases below show both
-differences, and the kit's deck passes each of them.
+differences and the uncontacted island, and the kit's deck passes each of
+them.
 
 =================  ===============================================  ===========  ======
 Case               Drawing                                          Kit's deck   Script
@@ -76,6 +79,7 @@ Case               Drawing                                          Kit's deck  
 lu_b_part_past     N+ from 18 um to 20.03 um away from a tie         pass         fail
 lu_b_strip         40 um N+ strip starting 1 um from a tie           pass         fail
 lu_b_off_axis      N+ corner 21 um from a tie corner at 22.5 deg     pass         fail
+lu_b_bare_tie      N+ 13 um from a p+ island with no contact        pass         fail
 =================  ===============================================  ===========  ======
 
 1.4 Wide-metal spacing
@@ -147,20 +151,20 @@ design. The results of the run below are given in the table.
 =====================================================  ==============================
 Item                                                   Result
 =====================================================  ==============================
-GDS cases with a verdict and a count                   75 (one listed miss)
-Cases and rules where the kit's deck agrees            every pair but 10
+GDS cases with a verdict and a count                   76 (one listed miss)
+Cases and rules where the kit's deck agrees            every pair but 11
 Cases where the kit's deck passes and the script       lu_b_part_past, lu_b_strip,
-fails, by design                                       lu_b_off_axis, the 5 both_wide
+fails, by design                                       lu_b_off_axis, lu_b_bare_tie,
+                                                       the 5 both_wide
                                                        cases, tm2_lines_unmarked,
                                                        tm2_spiral_unmarked
-One run of the kit's deck on all cases                 3.2 s
-All of tests/test_rules.py                             9.4 s
+One run of the kit's deck on all cases                 3.0 s
+All of tests/test_rules.py                             7.3 s
 Every cell of the build (``make rules``)               RULES PASS, 8 files, 0 violations
 =====================================================  ==============================
 
-The figures are from ``pytest tests/test_rules.py --durations=5``
-(2026-12-23) and ``make cells rules`` on the eight cells of the build
-(2026-12-24).
+The figures are from ``pytest tests/test_rules.py --durations=5`` and
+``make cells rules`` on the eight cells of the build (2026-12-24).
 
 2 Layout check
 ==============

@@ -96,7 +96,7 @@ def test_check_imports_no_generator():
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert done.stdout.split() == ["areprim", "areprim.checks", "areprim.checks.layout",
-                                   "areprim.tech"]
+                                   "areprim.extract", "areprim.tech"]
 
 
 # ----------------------------------------------------------------------
@@ -404,3 +404,49 @@ def test_convex_hull_ignores_point_order():
     random.Random(7).shuffle(shuffled)
     assert layout.convex_hull(points) == layout.convex_hull(shuffled)
     assert layout.convex_hull(points).area() == 100
+
+
+# ----------------------------------------------------------------------
+# Cases of the review of the built primitives
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, reason", [
+    ("spiral_metal3_loop.gds",     "Metal3.drawing inside the outer turn"),
+    ("spiral_centre_plate.gds",    "Metal1.drawing inside the outer turn"),
+    ("spiral_loose_topmetal1.gds", "1 TopMetal1 shape inside the outer turn with no TopVia2"),
+])
+def test_metal_inside_a_spiral_fails(generated, name, reason):
+    failure = only_failure(run(generated, name))
+    assert failure.item == "spiral 1"
+    assert reason in failure.reason
+
+
+def test_ring_with_one_contact_a_side_fails(generated):
+    failure = only_failure(run(generated, "mirror_sparse_contacts.gds"))
+    assert failure.item.startswith("ring 1")
+    assert "Activ more than 6 um from a contact" in failure.reason
+
+
+def test_guard_band_untied_from_its_net_fails(generated):
+    failure = only_failure(run(generated, "composed_band_untied.gds"))
+    assert failure.item.startswith("ring 2")
+    assert failure.reason == "tied to no labelled net, the row says VDDF"
+
+
+def test_ring_tied_to_another_net_than_its_row_fails(generated, tmp_path):
+    table = TABLE.read_text().replace(
+        '[cell.mirror_test]\nrings   = [{ kind = "ptap", encloses = ["nmos"], net = "VSS" }]',
+        '[cell.mirror_test]\nrings   = [{ kind = "ptap", encloses = ["nmos"], net = "IIN" }]')
+    assert 'net = "IIN"' in table
+    path = tmp_path / "wrong_net.toml"
+    path.write_text(table)
+    failure = only_failure(layout.run(path, [generated / "build" / "gds" / "mirror_test.gds"]))
+    assert failure.reason == "tied to VSS, the row says IIN"
+
+
+@pytest.mark.parametrize("net", ["", 3])
+def test_garbled_ring_net_fails(net):
+    text = f'[cell.x]\nrings = [{{ kind = "ptap", encloses = [], net = {net!r} }}]\nspirals = []\n'
+    text = text.replace("'", '"')
+    with pytest.raises(layout.TableError):
+        layout.parse_table(text)

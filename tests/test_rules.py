@@ -34,6 +34,7 @@ EXPECTED = {
     "lu_b_strip":               ("LU.b", 1),
     "lu_b_off_axis":            ("LU.b", 1),
     "lu_b_no_tie":              ("LU.b", 1),
+    "lu_b_bare_tie":            ("LU.b", 1),
     "lu_b_tie_in_nwell":        ("LU.b", 1),
     "lu_b_tie_under_block":     ("LU.b", 1),
     "lu_b_nplus_in_nwell":      ("LU.b", None),
@@ -77,11 +78,13 @@ for prefix, rule in FAMILY_RULES.items():
 
 # Cases where the kit's deck passes and the script fails, by design: the
 # script's LU.b holds every part of the N+ area to the limit, Euclidean,
-# and its spacing check also sees two wide lines facing each other.
+# and counts only a tie that holds a contact under Metal1, and its spacing
+# check also sees two wide lines facing each other.
 KIT_DIFFERS = {
     ("lu_b_part_past", "LU.b"),
     ("lu_b_strip", "LU.b"),
     ("lu_b_off_axis", "LU.b"),
+    ("lu_b_bare_tie", "LU.b"),
     ("tm2_lines_unmarked", "TM2.bR"),
     ("tm2_spiral_unmarked", "TM2.bR"),
 }

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from areprim import tech
+from areprim import extract, tech
 
 # ----------------------------------------------------------------------
 # Layers and limits
@@ -76,6 +76,7 @@ class RingRow:
     kind:     str
     encloses: tuple
     gates:    int = None
+    net:      str = None
 
     def label(self):
         if not self.encloses:
@@ -139,7 +140,7 @@ def _count(entry, key, where):
 
 
 def _ring_row(entry, where):
-    _keys(entry, where, ("kind", "encloses"), ("gates",))
+    _keys(entry, where, ("kind", "encloses"), ("gates", "net"))
     kind = entry["kind"]
     if kind not in RING_KINDS:
         raise TableError(f"{where}: kind {kind!r} is not one of {', '.join(RING_KINDS)}")
@@ -157,7 +158,10 @@ def _ring_row(entry, where):
         gates = _count(entry, "gates", where)
         if not encloses:
             raise TableError(f"{where}: gates without the kinds they count")
-    return RingRow(kind, tuple(encloses), gates)
+    net = entry.get("net")
+    if net is not None and (not isinstance(net, str) or not net.strip()):
+        raise TableError(f"{where}: net must be a label, not {net!r}")
+    return RingRow(kind, tuple(encloses), gates, net)
 
 
 def _spiral_row(entry, where):
@@ -240,6 +244,7 @@ class Flat:
         self.dbu    = layout.dbu
         self.names  = {value: key for key, value in tech.layer_table().items()}
         self.cached = {}
+        self.nets   = None
 
     def region(self, label):
         if label not in self.cached:
@@ -379,7 +384,26 @@ def _ring_faults(flat, frame, kind):
     bare = [side for side in SIDES if counts[side] == 0]
     if bare:
         faults.append(f"no contacts on its {_join(bare)} side")
+    elif not cuts.is_empty():
+        reach = flat.to_dbu(tech.rule("LU_d"))
+        far = db.Region(frame.polygon) - cuts.sized(reach)
+        if not far.is_empty():
+            where = far.bbox().center()
+            faults.append(f"Activ more than {tech.rule('LU_d'):g} um from a contact "
+                          f"near ({flat.um(where.x):.3f}, {flat.um(where.y):.3f}) um")
     return faults, cuts.count()
+
+
+def ring_nets(flat, frame):
+    """Labels of the nets that the ring's Metal1 reaches through vias."""
+    if flat.nets is None:
+        flat.nets = extract.label_nets(flat.layout, flat.cell)
+    l2n, regions, names = flat.nets
+    metal = (flat.region("Metal1.drawing") & db.Region(frame.polygon)).merged()
+    if metal.is_empty():
+        return set()
+    net = l2n.probe_net(regions["Metal1"], extract.inside(metal))
+    return set(names.get(net.cluster_id, ())) if net is not None else set()
 
 
 def _targets(gates, row):
@@ -448,14 +472,20 @@ def check_rings(flat, row):
         frame = min(fitting, key=lambda frame: frame.hole.area())
         claimed.add(frame.number)
         faults, cuts = _ring_faults(flat, frame, ring.kind)
+        if ring.net is not None:
+            reached = ring_nets(flat, frame)
+            if ring.net not in reached:
+                nets = _join(sorted(reached)) if reached else "no labelled net"
+                faults.append(f"tied to {nets}, the row says {ring.net}")
         if faults:
             results.append(Result(row.name, item, False, ", ".join(faults)))
             continue
         layers = _join(label.split(".")[0] for label in RING_LAYERS[ring.kind])
         noun = "gate" if wanted == 1 else "gates"
         held = f"holds {wanted} {noun}, " if ring.encloses else ""
+        tied = f"tied to {ring.net}, " if ring.net is not None else ""
         results.append(Result(row.name, item, True,
-                              f"{held}closed in {layers}, {cuts} contacts "
+                              f"{held}{tied}closed in {layers}, {cuts} contacts "
                               f"on all four sides"))
 
     for frame in found:
@@ -766,6 +796,22 @@ def measure_spiral(flat, marker, row):
         more = f" and {len(intruders) - 1} more" if len(intruders) > 1 else ""
         faults.append(f"{name} shape {distance:.3f} um from the outer turn, inside "
                       f"the {row.keepout:g} um keep-out{more}")
+
+    # under the turns and in the hollow centre, the spiral's own layers only
+    foreign = []
+    for name, region in flat.layers():
+        if _excluded(name) or name in LEAD_LAYERS:
+            continue
+        inside = (region & outer_region).merged()
+        if not inside.is_empty():
+            foreign.append(name)
+    if foreign:
+        faults.append(f"{_join(sorted(foreign))} inside the outer turn")
+    underpass = (flat.region("TopMetal1.drawing") & outer_region).merged()
+    loose = underpass.not_interacting(flat.region("TopVia2.drawing"))
+    if not loose.is_empty():
+        faults.append(f"{_count_of(loose.count(), 'TopMetal1 shape')} inside the "
+                      f"outer turn with no TopVia2")
 
     # leads across the keep-out
     leads = flat.region("TopMetal1.drawing") + flat.region("TopMetal2.drawing")

@@ -163,7 +163,7 @@ def disk(radius):
 
 
 def substrate(shapes):
-    """N+ Activ and p+ ties in the p-substrate, as the kit's deck derives them."""
+    """N+ Activ and contacted p+ ties in the p-substrate."""
     activ       = shapes.region("Activ.drawing")
     psd         = shapes.region("pSD.drawing")
     nsd_block   = shapes.region("nSD.block")
@@ -177,9 +177,12 @@ def substrate(shapes):
     chip  = db.Region(shapes.top.bbox())
     pwell = chip - pwell_block - nwell - digisub_gap
 
+    # A p+ island with no contact under Metal1 ties nothing, though the
+    # kit's deck counts it.
+    contacts = shapes.region("Cont.drawing").inside(shapes.region("Metal1.drawing"))
     nplus = (activ - (psd + nsd_block)) & pwell
-    ties  = (activ & psd) & pwell
-    return nplus.merged(), ties.merged()
+    ties  = ((activ & psd) & pwell).merged().interacting(contacts)
+    return nplus.merged(), ties
 
 
 def check_latchup(shapes):

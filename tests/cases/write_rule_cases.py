@@ -37,10 +37,20 @@ def lines(cell, metal, left, right, space, left_run, right_run, offset=0.0):
     shapes.box(cell, metal, x, offset, x + right, offset + right_run)
 
 
-def tie(cell, x1, y1, x2, y2):
-    """p+ Activ in pSD, a substrate tie unless a well or block covers it."""
+def bare_tie(cell, x1, y1, x2, y2):
+    """p+ Activ in pSD with no contact, which ties nothing."""
     shapes.box(cell, "Activ.drawing", x1, y1, x2, y2)
     shapes.box(cell, "pSD.drawing", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+
+
+def tie(cell, x1, y1, x2, y2):
+    """p+ Activ in pSD with a contact under Metal1, a substrate tie unless a
+    well or block covers it."""
+    bare_tie(cell, x1, y1, x2, y2)
+    size = tech.rule("Cnt_a")
+    x, y = (x1 + x2 - size) / 2, (y1 + y2 - size) / 2
+    shapes.box(cell, "Cont.drawing", x, y, x + size, y + size)
+    shapes.box(cell, "Metal1.drawing", x1, y1, x2, y2)
 
 
 def nplus(cell, x1, y1, x2, y2):
@@ -226,6 +236,7 @@ def latchup_cases():
         "lu_b_strip":           strip,
         "lu_b_off_axis":        off_axis,
         "lu_b_no_tie":          lambda c: nplus(c, 0, 0, 2, 2),
+        "lu_b_bare_tie":        lambda c: (bare_tie(c, 0, 0, 2, 2), nplus(c, 15, 0, 17, 2)),
         "lu_b_tie_in_nwell":    tie_in_nwell,
         "lu_b_tie_under_block": tie_under_block,
         "lu_b_nplus_in_nwell":  nplus_in_nwell,
