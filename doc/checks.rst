@@ -203,6 +203,7 @@ Key         Meaning
 kind        ``ptap`` for a p+ ring, ``nwell`` for an n+ ring in NWell
 encloses    Gate kinds the ring holds, from ``mos``, ``nmos`` and ``pmos``
 gates       Optional count of those gates inside the ring
+net         Optional label of the net the ring's Metal1 must reach
 ==========  ===============================================================
 
 Without ``gates``, the ring must hold every gate of the named kinds in the
@@ -235,8 +236,11 @@ inside it. Each entry is met by the smallest unused frame that holds its gates.
 The frame's layers (Activ, pSD and Metal1 for ptap, Activ, NWell and Metal1 for
 nwell) must each close around the frame's opening. They are judged within
 0.5 um of the Activ frame, so the cell's own wiring further in can't close an
-open ring. Every side must carry contacts that lie on the frame under Metal1.
-A closed frame that no entry claims is reported as an unlisted ring.
+open ring. Every side must carry contacts that lie on the frame under Metal1,
+and no part of the frame's Activ may lie more than 6 um (the kit's LU_d) from a
+contact. Where the row names a net, the ring's Metal1 is traced through the
+vias of the cell to the labels of the top cell, and the net must carry that
+label. A closed frame that no entry claims is reported as an unlisted ring.
 
 2.4 Spirals
 -----------
@@ -265,6 +269,13 @@ layers, the fill blocks and the leads, whose strips must be filled by
 TopMetal1 or TopMetal2 across the keep-out. The nearest intruding shape is
 named with its distance from the outer turn.
 
+Inside the outer octagon, under the turns and in the hollow centre, only the
+spiral's own layers may be drawn (TopMetal2, TopMetal1, TopVia2, the IND layers
+and the fill blocks), and every TopMetal1 shape there must meet a TopVia2 pad.
+A closed Metal3 loop under the inner turn of spiral_test, which the kit's DRC
+and LVS pass, would lower the spiral's Q from 13.3 to about 4.7 by a filament
+estimate of the review in doc/design_review.rst (finding P1).
+
 Each 45 degree step of a turn is rounded up to the 5 nm grid, which adds at
 most 3.5 nm to a diagonal width or space, so the spirals' rows have a tolerance
 of 4 nm, which still sees one grid step. The spiral generator places the
@@ -284,20 +295,20 @@ check that stops on an error are each a failure. The build gave the lines below
 
 ::
 
-   binary_array_test ring 1 (ptap around every nmos gate): PASS, holds 66 gates, closed in Activ, pSD and Metal1, 342 contacts on all four sides
+   binary_array_test ring 1 (ptap around every nmos gate): PASS, holds 66 gates, tied to VSS, closed in Activ, pSD and Metal1, 342 contacts on all four sides
    binary_array_test spirals: PASS, none listed and none drawn
-   cc_pair_test ring 1 (ptap around every nmos gate): PASS, holds 10 gates, closed in Activ, pSD and Metal1, 98 contacts on all four sides
+   cc_pair_test ring 1 (ptap around every nmos gate): PASS, holds 10 gates, tied to VSS, closed in Activ, pSD and Metal1, 98 contacts on all four sides
    cc_pair_test spirals: PASS, none listed and none drawn
    cmim_array_test rings: PASS, none listed and none drawn
    cmim_array_test spirals: PASS, none listed and none drawn
-   mirror_test ring 1 (ptap around every nmos gate): PASS, holds 10 gates, closed in Activ, pSD and Metal1, 270 contacts on all four sides
+   mirror_test ring 1 (ptap around every nmos gate): PASS, holds 10 gates, tied to VSS, closed in Activ, pSD and Metal1, 270 contacts on all four sides
    mirror_test spirals: PASS, none listed and none drawn
-   nwell_ring_test ring 1 (nwell around every pmos gate): PASS, holds 1 gate, closed in Activ, NWell and Metal1, 34 contacts on all four sides
+   nwell_ring_test ring 1 (nwell around every pmos gate): PASS, holds 1 gate, tied to VDD, closed in Activ, NWell and Metal1, 34 contacts on all four sides
    nwell_ring_test spirals: PASS, none listed and none drawn
-   prim_composed ring 1 (ptap around 86 nmos gates): PASS, holds 86 gates, closed in Activ, pSD and Metal1, 476 contacts on all four sides
-   prim_composed ring 2 (nwell around 86 nmos gates): PASS, holds 86 gates, closed in Activ, NWell and Metal1, 502 contacts on all four sides
+   prim_composed ring 1 (ptap around 86 nmos gates): PASS, holds 86 gates, tied to VSS, closed in Activ, pSD and Metal1, 476 contacts on all four sides
+   prim_composed ring 2 (nwell around 86 nmos gates): PASS, holds 86 gates, tied to VDDF, closed in Activ, NWell and Metal1, 502 contacts on all four sides
    prim_composed spiral 1: PASS, 3 turns, w 4.000 to 4.002, s 2.000 to 2.001, d 59.998 to 60.000, keep-out 24.000 to 24.003, clear but for leads LA and LB
-   rppd_test ring 1 (ptap): PASS, closed in Activ, pSD and Metal1, 74 contacts on all four sides
+   rppd_test ring 1 (ptap): PASS, tied to VSS, closed in Activ, pSD and Metal1, 74 contacts on all four sides
    rppd_test spirals: PASS, none listed and none drawn
    spiral_test rings: PASS, none listed and none drawn
    spiral_test spiral 1: PASS, 5 turns, w 9.000 to 9.001, s 2.500 to 2.503, d 199.998 to 200.000, keep-out 29.000 to 29.002, clear but for leads LA and LB
@@ -311,5 +322,5 @@ are covered by an empty ``encloses``. A ring's sides are taken from the
 bounding box of its opening. A port must sit on an orthogonal edge of the
 marker. Metal on a lead layer that lies within a lead's strip is taken as part
 of the lead. A TopMetal2 shape inside the marker counts as one more turn and
-widens the outer octagon. Shapes under the turns and in the hollow centre are
-not checked.
+widens the outer octagon. A ring's net is found from labels in the top cell
+only.
