@@ -13,7 +13,7 @@ Composed primitives bias bench
 * ----------------------------------------------------------------------
 * Circuit
 * ----------------------------------------------------------------------
-vsupply vdd   0     {vdd}
+vsupply vdd   0     {vdd} ac 1
 vinp    inp   0     {vin}
 vinn    inn   0     {vin}
 voutp   outp  0     {vdd}
@@ -38,6 +38,11 @@ let tail_ua  = -(i(voutp) + i(voutn)) * 1e6
 let idac_ua  = -i(vdac) * 1e6
 let dac_full = -i(vdac) / (7.5 * i(vfeed))
 print iref_ua tail_ua idac_ua dac_full
+
+* Supply ripple carried onto VDDF at the LNA's frequency
+ac lin 1 2.38e9 2.38e9
+let ripple_db = db(v(xdut.vddf))
+print ripple_db
 .endc
 
 .end

@@ -1167,8 +1167,9 @@ output per unit of code.
 The cell prim_composed holds every primitive in one small bias and decoupling
 block. It is made by ``areprim.primitives.composed`` from one record, which
 holds a record of each primitive, so that both views come from the same sizes.
-The supply VDD enters through a three-turn spiral, which acts as a choke, onto
-the filtered supply VDDF. The MIM array decouples VDDF to VSS. The rppd
+The supply VDD enters through a three-turn spiral onto the node VDDF, which
+the MIM array decouples to VSS. The cell shows that the primitives compose,
+and its LC is no supply filter (section 9.4). The rppd
 resistor feeds a reference current from VDDF into the unit mirror's diode
 (node IREF), and the mirror's output is the tail current of the
 common-centroid pair (node TAIL). The binary-weighted array is placed with its
@@ -1190,7 +1191,7 @@ rail from its left end. The reference current drops straight from the
 resistor's lower end onto the mirror's input rail. VDDF leaves the resistor's
 upper end on Metal2, ties the n-well ring through Via1 where it crosses it,
 and reaches a via stack under the capacitor's top-plate rail. The filtered
-supply carries a text VDDF on TopMetal1, which is no port, because the
+node carries a text VDDF on TopMetal1, which is no port, because the
 project's extraction names a spiral's nets by their labels.
 
 9.2 Ports
@@ -1254,27 +1255,28 @@ The bench benches/composed.sp takes an operating point of the block with the
 pair's drains and gates held by sources (1.2 V and 0.8 V), 20 uA into IDREF,
 IDAC held at 0.6 V and every select line at 1.2 V. It prints the supply current
 (iref_ua, which is the reference resistor's current), the pair's tail current
-(tail_ua), the array's output (idac_ua) and that output over 7.5 times the
+(tail_ua), the array's output (idac_ua), that output over 7.5 times the
 array's reference current (dac_full, 1 for an exact 15-step full scale with a
-two-unit reference). The figures below come from ``signoff sim
+two-unit reference), and the ratio of the ripple on VDDF to the ripple on VDD
+at 2.38 GHz (ripple_db). The figures below come from ``signoff sim
 signoff/primitives.toml composed`` on the extracted netlist at 27 C and 1.2 V
 (2026-12-24). No specification row reads them.
 
-==============  ========  =======  ========  ========
-Corner          iref_ua   tail_ua  idac_ua   dac_full
-==============  ========  =======  ========  ========
-tt              179.45    173.34   156.84    1.0456
-ss              171.33    162.31   152.79    1.0186
-ff              187.30    183.92   160.54    1.0702
-sf              175.38    167.86   154.86    1.0324
-fs              183.36    178.61   158.72    1.0581
-ss_rwcs_cwcs    158.84    151.07   152.79    1.0186
-ss_rbcs_cbcs    186.07    175.35   152.79    1.0186
-ff_rbcs_cbcs    203.64    199.21   160.54    1.0702
-ff_rwcs_cwcs    173.47    170.93   160.54    1.0702
-tt_rwcs_cbcs    166.28    161.16   156.84    1.0456
-tt_rbcs_cwcs    195.00    187.63   156.84    1.0456
-==============  ========  =======  ========  ========
+==============  ========  =======  ========  ========  =========
+Corner          iref_ua   tail_ua  idac_ua   dac_full  ripple_db
+==============  ========  =======  ========  ========  =========
+tt              179.45    173.34   156.84    1.0456    1.54
+ss              171.33    162.31   152.79    1.0186    1.54
+ff              187.30    183.92   160.54    1.0702    1.54
+sf              175.38    167.86   154.86    1.0324    1.54
+fs              183.36    178.61   158.72    1.0581    1.54
+ss_rwcs_cwcs    158.84    151.07   152.79    1.0186    1.69
+ss_rbcs_cbcs    186.07    175.35   152.79    1.0186    1.39
+ff_rbcs_cbcs    203.64    199.21   160.54    1.0702    1.39
+ff_rwcs_cwcs    173.47    170.93   160.54    1.0702    1.69
+tt_rwcs_cbcs    166.28    161.16   156.84    1.0456    1.39
+tt_rbcs_cwcs    195.00    187.63   156.84    1.0456    1.69
+==============  ========  =======  ========  ========  =========
 
 The tail current lies 3 to 5 % under the reference at most corners, because
 the mirror's output sits at the pair's source (about 0.31 V at tt) while its
@@ -1282,7 +1284,16 @@ input sits at one Vgs (about 0.47 V). The array's full scale lies 2 to 7 %
 above its ideal value, because its output at 0.6 V sits above the reference
 diode's drain and the L = 1 um units have a finite output resistance. Both are
 errors of gain, not of step, and the trim DAC's bench will have to hold its
-output near the reference's drain voltage.
+output near the reference's drain voltage. The pair's inputs are held at
+0.8 V. At 0.6 V the tail node falls to about 0.16 V and the mirror's output
+leaves saturation (144 uA of tail current at tt), so the input level must stay
+near 0.75 V or above.
+
+The ripple on VDDF lies 1.4 to 1.7 dB above the ripple on VDD, because the
+1.11 nH spiral and the 0.61 pF array resonate near 6 GHz. By hand,
+1 / (1 - (2.38 / 6.03) ** 2) is 1.47 dB. A supply filter for 2.38 GHz would
+need its corner well below the band (about 90 pF with this spiral for
+0.5 GHz) and damping.
 
 At tt the supply current agrees with the resistor's hand value, (1.2 V less
 the IREF voltage) over the resistance of section 6.4, within 0.5 %, and the
