@@ -1190,8 +1190,8 @@ rail to the left, rises in a lane beside the rows and enters the pair's source
 rail from its left end. The reference current drops straight from the
 resistor's lower end onto the mirror's input rail. VDDF leaves the resistor's
 upper end on Metal2, ties the n-well ring through Via1 where it crosses it,
-and reaches a via stack under the capacitor's top-plate rail. The filtered
-node carries a text VDDF on TopMetal1, which is no port, because the
+and reaches a via stack under the capacitor's top-plate rail. The node
+carries a text VDDF on TopMetal1, which is no port, because the
 project's extraction names a spiral's nets by their labels.
 
 9.2 Ports

@@ -220,7 +220,7 @@ def draw(layout, record, name):
     shapes.box(top, "TopMetal1.drawing", p_x1, p_y2, p_x2, lb[1] + 1.0)
 
     # The project's extraction finds a spiral's nets by their labels, so
-    # the filtered supply carries a text, though it is no port.
+    # VDDF carries a text, though it is no port.
     shapes.text(top, "TopMetal1.text", "VDDF", (p_x1 + p_x2) / 2, (p_y2 + lb[1]) / 2)
 
     ports = {}
