@@ -170,3 +170,73 @@ The spiral, its model, the project's extraction and the unit mirror were reviewe
      - low
      - None: the kit's deck counts TopMetal2 polygons as turns, so the turns must be separate. Longer via pads could halve the via term.
      - The spiral model's report (``python -m areprim.spiral_model --report``).
+
+4 Review of the remaining primitives and the own checks
+-------------------------------------------------------
+
+The common-centroid pair, the binary-weighted array, the n-well ring, the MIM array, the rppd resistor, the composed cell, the own rule script and the layout check were reviewed as built by one fresh reviewer, who ran short schematic decks with the kit's models (a 200-sample Monte Carlo of the array with the kit's mismatch library, seeds 5000 to 5199) and tried to fool both checks with drawn cases. Its findings are kept below. Figures that no test of the project makes are those of the review's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - Metal under a spiral passed every check. A closed Metal3 loop 4 um wide under the inner turn of spiral_test, and a 120 um Metal1 plate in its hollow centre, passed the layout check, the own rule script and the kit's DRC and LVS. A filament estimate put the loop's coupling at k = 0.52, which lowers Q from 13.3 to about 4.7.
+     - high
+     - Fixed. Inside the outer turn the layout check allows only the spiral's own layers, and every TopMetal1 shape there must meet a TopVia2 pad.
+     - tests/test_layout_check.py: the Metal3 loop, the Metal1 plate and a loose TopMetal1 loop must fail.
+   * - P2
+     - A floating n-well guard band passed. With the Via1 cuts that tie the band of prim_composed to VDDF taken away, the layout check, LVS and DRC all passed, because LVS reads the tie as a wire.
+     - medium
+     - Fixed. A ring row names its net, and the layout check traces the ring's Metal1 through the vias to that label. Every ring row now names one.
+     - tests/test_layout_check.py: the untied band and a row naming another net must fail.
+   * - P3
+     - The array's step error under mismatch depends on its input current. The spread of the code 7 to 8 step of binary_array_test was 0.101 LSB at 20 uA (worst 0.28 LSB in 200 samples), 0.135 LSB at 10 uA, and 0.182 LSB at 4 uA with 4 samples over 0.5 LSB. At ff, 0 C, 1.08 V and 20 uA it was 0.122 LSB (worst 0.42 LSB). A unit of 4 um by 2 um gave 0.096 LSB at 4 uA.
+     - medium
+     - Not fixed here: the unit and the reference current are chosen with the trim DAC. Its pending row carries the rule that 0.5 LSB must be at least 4.5 sigma of the major-carry step at the DAC's real reference current, or the unit enlarged.
+     - Not covered yet (unbuilt:block:trim_dac, trim:spec:dac_dnl_mc).
+   * - P4
+     - The composed cell's spiral and MIM array resonate near 6 GHz, so the ripple on VDDF is 1.4 to 1.7 dB above that on VDD at 2.38 GHz, while the datasheet called VDDF a filtered supply.
+     - medium
+     - The datasheet now says that the LC is no filter and gives the ripple at every corner. The cell tests composition only.
+     - benches/composed.sp prints ripple_db at every corner in ``signoff run signoff/primitives.toml``.
+   * - P5
+     - The pair draws A and B equal, so it can't draw the sensor's pair at an area ratio of 8.
+     - medium
+     - Not fixed here: the sensor issue must add a ratio to the pair's record or name the generator of its pair.
+     - Not covered yet (unbuilt:block:sensor).
+   * - P6
+     - The array's gain moves with its output voltage (0.463, 0.498 and 0.530 of IIN per code at 0.25, 0.424 and 0.8 V at tt), and with a PMOS diode load the output node follows the code, which adds a step error of 0.06 to 0.08 LSB and falls to 0.28 V at code 15 at ss, 0 C, 1.08 V.
+     - low
+     - Not fixed here: the trim DAC must hold its output with a cascode or a regulated node, or its bench must run on the real load.
+     - Not covered yet (unbuilt:block:trim_dac, trim:spec:dac_dnl).
+   * - P7
+     - LU.b accepted a p+ island with no contact as a tie, as the kit's deck does.
+     - low
+     - Fixed. The own rule script counts only a p+ tie that holds a contact under Metal1.
+     - tests/test_rules.py case lu_b_bare_tie, which the kit's deck passes by design.
+   * - P8
+     - A guard ring with one contact on each side passed the layout check.
+     - low
+     - Fixed. No part of a ring's Activ may lie more than 6 um (the kit's LU_d) from a contact.
+     - tests/test_layout_check.py case mirror_sparse_contacts.
+   * - P9
+     - One dummy finger at each end leaves the outer units (A of the pair, bit 3 of the array) with other neighbours than the inner ones. The kit's models carry no stress term, so no simulation shows it.
+     - low
+     - None in the models. The records allow more dummy fingers, and the datasheet states the risk.
+     - No run can cover it.
+   * - P10
+     - The pair's wiring capacitance is asymmetric beyond the totals in the datasheet (DA to VSS 0.69 fF against DB to VSS 0.21 fF, GA to VSS 1.88 fF against GB to VSS 1.34 fF).
+     - low
+     - Not fixed: it does not matter for a DC pair. A pair for the differential LNA must shield or interleave its buses.
+     - Not covered yet (unbuilt:variant:differential).
+   * - P11
+     - The composed cell's input level was not stated. At 0.6 V on the pair's gates the tail node falls to 0.155 V and the tail current to 144 uA against 173 uA at 0.8 V.
+     - low
+     - The datasheet states the input level.
+     - Datasheet of the composed cell (doc/primitives.rst, section 9.4).

@@ -990,6 +990,17 @@ The drain-gate wiring of A and B therefore differs by 0.14 fF. A circuit that
 needs the wiring capacitance matched as well as the devices would need
 interleaved or shielded buses, which this generator does not draw.
 
+7.6 Limits
+----------
+
+The end units (A) have a dummy beside them and the inner units (B) have a unit
+of the other device, so the two devices see different neighbours. The kit's
+models carry no stress term, so no simulation shows the effect, and records
+for precision use should give more dummy fingers. The record draws A and B
+equal, so the sensor's pair at an area ratio of 8 needs a ratio in the record
+(finding P5 of the design review). The wiring capacitance to VSS differs
+between the nets of A and B (finding P10), which does not matter for a DC pair.
+
 8 Binary-weighted mirror array
 ==============================
 
@@ -1157,6 +1168,18 @@ channels. A row with bit 0 swapped with the bit 3 unit at either end is held
 to a tolerance of one grid step and must fail. A schematic in which bit 3
 keeps a single switch unit must show a larger drop on bit 3 and a different
 output per unit of code.
+
+8.6 Limits
+----------
+
+Under mismatch the spread of the major-carry step (code 7 to 8) depends on the
+input current. The design review's Monte Carlo of binary_array_test (finding
+P3, 200 samples at tt) gave 0.101 LSB at 20 uA and 0.182 LSB at 4 uA, where 4
+samples exceeded 0.5 LSB. The trim DAC must therefore be fed at a current where
+0.5 LSB is at least 4.5 sigma of that step, or use a larger unit. Its output
+must be held near the reference's drain voltage, because the gain moves with
+the output voltage (finding P6). The switch row has no dummies, and the end
+units of the mirror row are both bit 3.
 
 9 Composed test cell
 ====================
