@@ -704,6 +704,14 @@ Array                          Hand value  ngspice
 3 x 2 units of 2.4 um x 7.3 um 162.34 fF   162.34 fF
 ============================== =========== ===========
 
+The bench benches/cmim.sp drives the test cell's PLUS with 1 V at 1 MHz and
+takes the capacitance from the plate current. On the extracted netlist
+(``signoff sim signoff/primitives.toml cmim``, 2026-12-24) it gives 616.76 fF
+at every corner with cap_typ, 676.76 fF at cap_wcs and 556.76 fF at cap_bcs.
+The extracted figure lies 10.36 fF above the model's 606.40 fF (the schematic's
+figure from the same bench) because Magic adds the wiring capacitance of the
+plates and straps, and the cap corners move the MIM by 10 % either way.
+
 5.5 Test cell
 -------------
 
@@ -813,6 +821,12 @@ Resistor                          Hand value   ngspice
 2 segments of 0.5 um x 0.5 um     787.81 ohm   787.81 ohm
 1 segment of 2 um x 10.35 um      1372.48 ohm  1372.48 ohm
 ================================= ============ ============
+
+The bench benches/rppd.sp forces 0.1 V across the test cell and divides by the
+current. On the extracted netlist (``signoff sim signoff/primitives.toml
+rppd``, 2026-12-24, 27 C) it gives 4063.8 ohm at every corner with res_typ,
+4449.1 ohm at res_wcs and 3678.4 ohm at res_bcs, so the resistance corners move
+it by 9.5 % either way. The schematic gives the same 4063.8 ohm at tt.
 
 The kit's cell labels a segment of 1 um x 5 um with 1362.247 ohm, which leaves
 out the offset of r3_cmc.
