@@ -201,8 +201,9 @@ because a missing key is refused. A ring entry holds the keys below.
 Key         Meaning
 ==========  ===============================================================
 kind        ``ptap`` for a p+ ring, ``nwell`` for an n+ ring in NWell
-encloses    Gate kinds the ring holds, from ``mos``, ``nmos`` and ``pmos``
-gates       Optional count of those gates inside the ring
+encloses    Device kinds the ring holds, from ``mos``, ``nmos``, ``pmos``,
+            ``rppd`` and ``cmim``
+gates       Optional count of those gates or devices inside the ring
 net         Optional label of the net the ring's Metal1 must reach
 ==========  ===============================================================
 
@@ -232,7 +233,8 @@ from left to right and then from bottom to top.
 A ptap ring is found as a closed frame of Activ under pSD outside NWell, and an
 nwell ring as a closed frame of Activ without pSD inside NWell. A gate is
 GatPoly over Activ. An NMOS gate lies outside NWell and a PMOS gate wholly
-inside it. Each entry is met by the smallest unused frame that holds its gates.
+inside it. An rppd is its PolyRes body and a cmim its MIM plate. Each entry is
+met by the smallest unused frame that holds its gates and devices.
 The frame's layers (Activ, pSD and Metal1 for ptap, Activ, NWell and Metal1 for
 nwell) must each close around the frame's opening. They are judged within
 0.5 um of the Activ frame, so the cell's own wiring further in can't close an
@@ -305,10 +307,10 @@ check that stops on an error are each a failure. The build gave the lines below
    mirror_test spirals: PASS, none listed and none drawn
    nwell_ring_test ring 1 (nwell around every pmos gate): PASS, holds 1 gate, tied to VDD, closed in Activ, NWell and Metal1, 34 contacts on all four sides
    nwell_ring_test spirals: PASS, none listed and none drawn
-   prim_composed ring 1 (ptap around 86 nmos gates): PASS, holds 86 gates, tied to VSS, closed in Activ, pSD and Metal1, 476 contacts on all four sides
-   prim_composed ring 2 (nwell around 86 nmos gates): PASS, holds 86 gates, tied to VDDF, closed in Activ, NWell and Metal1, 502 contacts on all four sides
+   prim_composed ring 1 (ptap around 89 nmos and rppd devices): PASS, holds 89 devices, tied to VSS, closed in Activ, pSD and Metal1, 476 contacts on all four sides
+   prim_composed ring 2 (nwell around 89 nmos and rppd devices): PASS, holds 89 devices, tied to VDDF, closed in Activ, NWell and Metal1, 502 contacts on all four sides
    prim_composed spiral 1: PASS, 3 turns, w 4.000 to 4.002, s 2.000 to 2.001, d 59.998 to 60.000, keep-out 24.000 to 24.003, clear but for leads LA and LB
-   rppd_test ring 1 (ptap): PASS, tied to VSS, closed in Activ, pSD and Metal1, 74 contacts on all four sides
+   rppd_test ring 1 (ptap around 3 rppd devices): PASS, holds 3 devices, tied to VSS, closed in Activ, pSD and Metal1, 74 contacts on all four sides
    rppd_test spirals: PASS, none listed and none drawn
    spiral_test rings: PASS, none listed and none drawn
    spiral_test spiral 1: PASS, 5 turns, w 9.000 to 9.001, s 2.500 to 2.503, d 199.998 to 200.000, keep-out 29.000 to 29.002, clear but for leads LA and LB
@@ -317,8 +319,7 @@ check that stops on an error are each a failure. The build gave the lines below
 2.6 Limits
 ----------
 
-Only MOS gates can be named as a ring's contents, and resistors or capacitors
-are covered by an empty ``encloses``. A ring's sides are taken from the
+A ring's sides are taken from the
 bounding box of its opening. A port must sit on an orthogonal edge of the
 marker. Metal on a lead layer that lies within a lead's strip is taken as part
 of the lead. A TopMetal2 shape inside the marker counts as one more turn and

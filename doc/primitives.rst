@@ -1284,8 +1284,10 @@ LVS                        52 devices and 12 ports match
 Area                       30537 um2, most of it the spiral's keep-out
 Wiring capacitance         254.93 fF in the project's extracted netlist
 Own rule script            no violation
-Layout check               p-tap and n-well rings each hold all 86 NMOS
-                           gates, spiral of 3 turns with a clear keep-out
+Layout check               p-tap ring on VSS and n-well ring on VDDF each
+                           hold the 86 NMOS gates and the 3 rppd segments,
+                           spiral of 3 turns with a clear keep-out and
+                           nothing but its own layers inside
 =========================  ==================================================
 
 The bench benches/composed.sp takes an operating point of the block with the

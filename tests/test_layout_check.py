@@ -450,3 +450,20 @@ def test_garbled_ring_net_fails(net):
     text = text.replace("'", '"')
     with pytest.raises(layout.TableError):
         layout.parse_table(text)
+
+
+def test_resistor_moved_out_of_its_ring_fails(generated):
+    failure = only_failure(run(generated, "rppd_outside.gds"))
+    assert failure.item == "ring 1 (ptap around 3 rppd devices)"
+    assert failure.reason.endswith("the best holds 0")
+
+
+def test_ring_row_naming_a_device_the_cell_lacks_fails(generated, tmp_path):
+    table = TABLE.read_text().replace(
+        '[cell.mirror_test]\nrings   = [{ kind = "ptap", encloses = ["nmos"], net = "VSS" }]',
+        '[cell.mirror_test]\nrings   = [{ kind = "ptap", encloses = ["cmim"], net = "VSS" }]')
+    path = tmp_path / "no_cmim.toml"
+    path.write_text(table)
+    results = layout.run(path, [generated / "build" / "gds" / "mirror_test.gds"])
+    failed = [result for result in results if not result.passed]
+    assert failed[0].reason == "the cell has no cmim device"

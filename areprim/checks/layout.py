@@ -19,7 +19,8 @@ from areprim import extract, tech
 # ----------------------------------------------------------------------
 
 RING_KINDS  = ("ptap", "nwell")
-GATE_KINDS  = ("mos", "nmos", "pmos")
+GATE_KINDS  = ("mos", "nmos", "pmos", "rppd", "cmim")
+MOS_KINDS   = ("mos", "nmos", "pmos")
 
 RING_LAYERS = {
     "ptap":  ("Activ.drawing", "pSD.drawing", "Metal1.drawing"),
@@ -78,13 +79,18 @@ class RingRow:
     gates:    int = None
     net:      str = None
 
+    @property
+    def noun(self):
+        """Gate for MOS kinds, device once a resistor or capacitor is named."""
+        return "gate" if set(self.encloses) <= set(MOS_KINDS) else "device"
+
     def label(self):
         if not self.encloses:
             return self.kind
         kinds = " and ".join(self.encloses)
         if self.gates is None:
-            return f"{self.kind} around every {kinds} gate"
-        return f"{self.kind} around {self.gates} {kinds} gates"
+            return f"{self.kind} around every {kinds} {self.noun}"
+        return f"{self.kind} around {self.gates} {kinds} {self.noun}s"
 
 
 @dataclass(frozen=True)
@@ -304,12 +310,14 @@ class Frame:
 
 
 def gate_regions(flat):
-    """Channel regions of every MOS gate, by kind."""
+    """Channels of every MOS gate, rppd bodies and MIM plates, by kind."""
     channel = (flat.region("GatPoly.drawing") & flat.region("Activ.drawing")).merged()
     nwell = flat.region("NWell.drawing")
     return {"mos":  channel,
             "nmos": channel.not_overlapping(nwell),
-            "pmos": channel.inside(nwell)}
+            "pmos": channel.inside(nwell),
+            "rppd": flat.region("PolyRes.drawing"),
+            "cmim": flat.region("MIM.drawing")}
 
 
 def diffusion(flat, kind):
@@ -435,9 +443,9 @@ def _why_missing(flat, row, targets, candidates, taken):
         return reason
     best = max(_held(frame, targets) for frame in candidates)
     if row.gates is None:
-        return (f"no {row.kind} ring encloses every {kinds} gate, the best "
+        return (f"no {row.kind} ring encloses every {kinds} {row.noun}, the best "
                 f"holds {best} of {targets.count()}")
-    return (f"no {row.kind} ring encloses {row.gates} {kinds} gates, the best "
+    return (f"no {row.kind} ring encloses {row.gates} {kinds} {row.noun}s, the best "
             f"holds {best}")
 
 
@@ -452,7 +460,7 @@ def check_rings(flat, row):
         targets = _targets(gates, ring)
         if ring.encloses and targets.is_empty():
             results.append(Result(row.name, item, False,
-                                  f"the cell has no {' or '.join(ring.encloses)} gate"))
+                                  f"the cell has no {' or '.join(ring.encloses)} {ring.noun}"))
             continue
 
         candidates = [frame for frame in found
@@ -481,7 +489,7 @@ def check_rings(flat, row):
             results.append(Result(row.name, item, False, ", ".join(faults)))
             continue
         layers = _join(label.split(".")[0] for label in RING_LAYERS[ring.kind])
-        noun = "gate" if wanted == 1 else "gates"
+        noun = ring.noun if wanted == 1 else f"{ring.noun}s"
         held = f"holds {wanted} {noun}, " if ring.encloses else ""
         tied = f"tied to {ring.net}, " if ring.net is not None else ""
         results.append(Result(row.name, item, True,
