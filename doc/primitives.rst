@@ -1329,8 +1329,8 @@ leaves saturation (144 uA of tail current at tt), so the input level must stay
 near 0.75 V or above.
 
 The ripple on VDDF lies 1.4 to 1.7 dB above the ripple on VDD, because the
-1.11 nH spiral and the 0.61 pF array resonate near 6 GHz. By hand,
-1 / (1 - (2.38 / 6.03) ** 2) is 1.47 dB. A supply filter for 2.38 GHz would
+1.11 nH spiral and the 0.61 pF array resonate near 6.03 GHz, and the closed
+form 1 / (1 - (2.38 / 6.03) ** 2) gives 1.47 dB. A supply filter for 2.38 GHz would
 need its corner well below the band (about 90 pF with this spiral for
 0.5 GHz) and damping.
 
