@@ -11,7 +11,7 @@ from areprim import cells, netlist, tech
 from areprim.primitives import binary_array
 from areprim.primitives.binary_array import ArrayError, ArrayRecord, ArrayTestRecord
 from views import (CentroidError, centre, centroid_offsets, drawn_devices,
-                   instance_lines, kit_devices, measured_devices,
+                   instance_lines, kit_devices, label_points, measured_devices,
                    netlisted_devices, own_lines_with_m, run_deck, untied_nplus)
 
 UNIT = dict(w=1.0, l=1.0, fingers=2, reference=2, dummies=1,
@@ -43,9 +43,9 @@ def spice(view):
 def test_netlist_carries_drawn_devices(name, make):
     view = make()
     text = spice(view)
-    drawn = drawn_devices(view.cell)
-    assert netlisted_devices(text) == drawn
-    assert Counter(measured_devices(view.cell)) == Counter(drawn)
+    drawn = drawn_devices(view.cell, "nmos")
+    assert netlisted_devices(text, "sg13_lv_nmos") == drawn
+    assert Counter(measured_devices(view.cell, "nmos")) == Counter(drawn)
     lines, subcircuits = instance_lines(text)
     assert len(lines) == len(drawn)
     assert all(params["m"] == "1" for name, nets, model, params in lines)
@@ -151,12 +151,8 @@ def test_registry_holds_binary_array_test():
     entry = cells.registry()["binary_array_test"]
     view = entry.make(entry.name, entry.record)
     assert view.cell.name == "binary_array_test"
-    texts = set()
-    for label in ("Metal1.text", "Metal2.text", "Metal3.text"):
-        index = view.layout.find_layer(*tech.layer(label))
-        if index is not None:
-            texts |= {shape.text.string for shape in view.cell.shapes(index).each()}
-    assert texts == set(binary_array.PORTS)
+    points = label_points(view.cell, "Metal1", "Metal2", "Metal3")
+    assert set(points) == set(binary_array.PORTS)
 
 
 def test_test_cell_nplus_is_near_the_ring():

@@ -11,9 +11,9 @@ from areprim import cells, netlist, tech
 from areprim.draw import pcells, shapes
 from areprim.primitives import cc_pair
 from areprim.primitives.cc_pair import PairError, PairRecord, PairTestRecord
-from views import (CentroidError, Nets, centre, centroid_offsets, drawn_devices,
-                   instance_lines, kit_devices, measured_devices, metres,
-                   netlisted_devices, untied_nplus)
+from views import (CentroidError, Nets, centre, centroid_offsets, device_size,
+                   drawn_devices, instance_lines, kit_devices, label_points,
+                   measured_devices, netlisted_devices, region, untied_nplus)
 
 UNIT = dict(w=2.0, l=0.5, fingers=2, dummies=1)
 
@@ -42,10 +42,10 @@ def spice(view):
 def test_netlist_carries_drawn_devices(name, make):
     view = make()
     text = spice(view)
-    drawn = drawn_devices(view.cell)
+    drawn = drawn_devices(view.cell, "nmos")
     assert len(drawn) == 6
-    assert netlisted_devices(text) == drawn
-    assert Counter(measured_devices(view.cell)) == Counter(drawn)
+    assert netlisted_devices(text, "sg13_lv_nmos") == drawn
+    assert Counter(measured_devices(view.cell, "nmos")) == Counter(drawn)
     lines, subcircuits = instance_lines(text)
     assert [params["m"] for name, nets, model, params in lines] == ["1"] * 6
 
@@ -61,9 +61,7 @@ def test_schematic_connects_what_is_drawn(name, make):
     for line, nets, model, params in lines:
         d, g, s, b = nets
         assert model == "sg13_lv_nmos" and b == "VSS"
-        size = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
-                int(params["ng"]))
-        listed[(size, g, frozenset((d, s)))] += 1
+        listed[(device_size(model, params), g, frozenset((d, s)))] += 1
     assert listed == drawn
 
 
@@ -78,12 +76,8 @@ def test_registry_holds_cc_pair_test():
     entry = cells.registry()["cc_pair_test"]
     view = entry.make(entry.name, entry.record)
     assert view.cell.name == "cc_pair_test"
-    texts = set()
-    for label in ("Metal1.text", "Metal2.text", "Metal3.text"):
-        index = view.layout.find_layer(*tech.layer(label))
-        if index is not None:
-            texts |= {shape.text.string for shape in view.cell.shapes(index).each()}
-    assert texts == set(cc_pair.PORTS)
+    points = label_points(view.cell, "Metal1", "Metal2", "Metal3")
+    assert set(points) == set(cc_pair.PORTS)
 
 
 def test_test_cell_nplus_is_near_the_ring():
@@ -153,9 +147,8 @@ def asymmetric_layers(view):
     flip = db.Trans(db.Trans.M90, db.Vector(double, 0))
     found = []
     for label in SYMMETRIC:
-        index = view.layout.find_layer(*tech.layer(f"{label}.drawing"))
-        region = db.Region(view.cell.begin_shapes_rec(index)).merged()
-        if not (region ^ region.transformed(flip)).is_empty():
+        drawn = region(view.cell, f"{label}.drawing")
+        if not (drawn ^ drawn.transformed(flip)).is_empty():
             found.append(label)
     return found
 

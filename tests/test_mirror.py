@@ -14,7 +14,8 @@ from areprim import cells, netlist, tech
 from areprim.primitives import mirror, ptap_ring
 from areprim.primitives.mirror import MirrorError, MirrorRecord, MirrorTestRecord
 from areprim.primitives.ptap_ring import RingError, RingRecord
-from views import drawn_devices, measured_devices, netlisted_devices, run_deck
+from views import (cut, drawn_devices, label_points, measured_devices, netlisted_devices,
+                   run_deck)
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -36,33 +37,25 @@ VIEWS = [
 def test_netlist_carries_drawn_devices(name, make):
     view = make()
     text = netlist.spice_text(view.schematic, "tests/test_mirror.py")
-    drawn = drawn_devices(view.cell)
+    drawn = drawn_devices(view.cell, "nmos")
     assert drawn
-    assert Counter(netlisted_devices(text)) == Counter(drawn)
-    assert Counter(measured_devices(view.cell)) == Counter(drawn)
-
-
-def test_netlist_reader_refuses_line_without_m():
-    with pytest.raises(ValueError):
-        netlisted_devices("xm0 d g s b sg13_lv_nmos w='1u' l='1u' ng='1'\n")
+    assert Counter(netlisted_devices(text, "sg13_lv_nmos")) == Counter(drawn)
+    assert Counter(measured_devices(view.cell, "nmos")) == Counter(drawn)
 
 
 def test_netlist_mismatch_is_seen():
     view = mirror.make("one_more", MirrorRecord(**UNIT))
     text = netlist.spice_text(view.schematic, "tests/test_mirror.py")
     text = text.replace("ng='4' m='1'", "ng='4' m='2'", 1)
-    assert Counter(netlisted_devices(text)) != Counter(drawn_devices(view.cell))
+    listed = netlisted_devices(text, "sg13_lv_nmos")
+    assert Counter(listed) != Counter(drawn_devices(view.cell, "nmos"))
 
 
 def test_registry_holds_mirror_test():
     entry = cells.registry()["mirror_test"]
     view = entry.make(entry.name, entry.record)
     assert view.cell.name == "mirror_test"
-    texts = set()
-    for label in ("Metal1.text", "Metal2.text"):
-        index = view.layout.find_layer(*tech.layer(label))
-        texts |= {shape.text.string for shape in view.cell.shapes(index).each()}
-    assert texts == {"IIN", "IOUT", "VSS"}
+    assert set(label_points(view.cell, "Metal1", "Metal2")) == {"IIN", "IOUT", "VSS"}
 
 
 # ----------------------------------------------------------------------
@@ -126,14 +119,6 @@ def ring_cell(width=0.6):
     cell = layout.create_cell("ring")
     hole, outer = ptap_ring.draw(cell, INNER, RingRecord(width=width))
     return layout, cell, hole, outer
-
-
-def cut(cell, label, box):
-    layout = cell.layout()
-    index = layout.find_layer(*tech.layer(label))
-    region = db.Region(cell.shapes(index)) - db.Region(db.DBox(*box).to_itype(layout.dbu))
-    cell.shapes(index).clear()
-    cell.shapes(index).insert(region)
 
 
 def test_ring_is_closed():

@@ -13,10 +13,27 @@ import klayout.db as db
 from areprim import tech
 
 # ----------------------------------------------------------------------
-# Device parameters from both views
+# Lengths and sizes
 # ----------------------------------------------------------------------
 
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
+
+# Netlist model of each kit PCell
+KIT = {
+    "nmos": "sg13_lv_nmos",
+    "pmos": "sg13_lv_pmos",
+    "rppd": "rppd",
+    "cmim": "cap_cmim",
+}
+
+# Parameters that size a device; w and l are lengths, the rest counts
+SIZES = {
+    "sg13_lv_nmos": ("w", "l", "ng"),
+    "sg13_lv_pmos": ("w", "l", "ng"),
+    "rppd":         ("w", "l", "b"),
+    "cap_cmim":     ("w", "l"),
+}
+LENGTHS = ("w", "l")
 
 
 def metres(text):
@@ -26,60 +43,200 @@ def metres(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def drawn_devices(cell):
-    """(w, l, ng) of every kit nmos instance, read back from the layout."""
-    found = []
-    for inst in cell.each_inst():
-        if inst.is_pcell():
-            assert inst.pcell_declaration().name() == "nmos"
-            params = inst.pcell_parameters_by_name()
-            key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
-                   int(params["ng"]))
-            found += [key] * inst.cell_inst.size()
-        else:
-            found += drawn_devices(inst.cell) * inst.cell_inst.size()
-    return found
+def device_size(model, params):
+    """(w, l, ng or b) of one device of a kit model, lengths in metres."""
+    if model not in SIZES:
+        raise ValueError(f"no sizes known for model {model}")
+    size = []
+    for name in SIZES[model]:
+        if name not in params:
+            raise ValueError(f"{model} without {name}")
+        value = params[name]
+        size.append(round(metres(value), 12) if name in LENGTHS else int(value))
+    return tuple(size)
 
 
-def measured_devices(cell):
-    """(w, l, ng) of every kit nmos instance, measured from its shapes."""
-    found = []
+def kinds_known(kinds):
+    unknown = [kind for kind in kinds if kind not in KIT]
+    if not kinds or unknown:
+        raise ValueError(f"no kit PCell among {kinds}")
+
+
+# ----------------------------------------------------------------------
+# Shapes
+# ----------------------------------------------------------------------
+
+def layer_index(layout, label):
+    index = layout.find_layer(*tech.layer(label))
+    if index is None:
+        raise ValueError(f"no {label} layer in the layout")
+    return index
+
+
+def region(cell, label):
+    """Merged shapes of one layer anywhere under a cell."""
+    index = layer_index(cell.layout(), label)
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def cut(cell, label, box):
+    """Removes a box in um from one layer of a cell's own shapes."""
     layout = cell.layout()
-    gate  = layout.find_layer(*tech.layer("GatPoly.drawing"))
-    activ = layout.find_layer(*tech.layer("Activ.drawing"))
-    for inst in cell.each_inst():
-        if not inst.is_pcell():
-            found += measured_devices(inst.cell)
+    index = layer_index(layout, label)
+    kept = db.Region(cell.shapes(index)) - db.Region(db.DBox(*box).to_itype(layout.dbu))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(kept)
+
+
+def label_points(cell, *metals):
+    """Point of each label on the text layers of some metals, by name.
+
+    A text layer the layout lacks holds no labels; callers compare the names
+    found with the names they expect.
+    """
+    points = {}
+    for metal in metals:
+        index = cell.layout().find_layer(*tech.layer(f"{metal}.text"))
+        if index is None:
             continue
-        device = db.Region(inst.cell.begin_shapes_rec(activ)).merged()
-        fingers = db.Region(inst.cell.begin_shapes_rec(gate)).merged()
-        channels = fingers & device
-        widths = {round(box.bbox().height() * layout.dbu, 4) for box in channels.each()}
-        lengths = {round(box.bbox().width() * layout.dbu, 4) for box in channels.each()}
-        assert len(widths) == 1 and len(lengths) == 1
-        ng = channels.count()
-        found.append((round(widths.pop() * ng * 1e-6, 12),
-                      round(lengths.pop() * 1e-6, 12), ng))
+        for shape in cell.shapes(index).each():
+            name = shape.text.string
+            if name in points:
+                raise ValueError(f"{name} is labelled twice")
+            points[name] = shape.text.trans.disp
+    return points
+
+
+def rectangles(cell, label):
+    """(w, l) in metres of each polygon of one layer, every one a rectangle."""
+    found = []
+    for polygon in region(cell, label).each():
+        if not polygon.is_box():
+            raise ValueError(f"{label} not a rectangle: {polygon}")
+        box = polygon.bbox().to_dtype(cell.layout().dbu)
+        found.append((round(box.width() * 1e-6, 12), round(box.height() * 1e-6, 12)))
     return found
 
 
-def netlisted_devices(text):
-    """(w, l, ng) of every sg13_lv_nmos line, repeated m times."""
+# ----------------------------------------------------------------------
+# Instance lines of a netlist
+# ----------------------------------------------------------------------
+
+def instance_lines(text):
+    """(name, nets, model, params) of every x line, continuations joined."""
     joined = re.sub(r"\n\+", " ", text)
+    subcircuits = set(re.findall(r"^\.subckt\s+(\S+)", joined, re.I | re.M))
     found = []
     for line in joined.splitlines():
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
             continue
-        if "sg13_lv_nmos" not in words:
-            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        if not plain:
+            raise ValueError(f"instance line without a model: {line}")
         params = dict(re.findall(r"(\w+)='?([^'\s]+)'?", line))
-        for name in ("w", "l", "ng", "m"):
-            if name not in params:
-                raise ValueError(f"device line without {name}: {line}")
-        key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
-               int(params["ng"]))
-        found += [key] * int(params["m"])
+        found.append((words[0], plain[:-1], plain[-1], params))
+    return found, subcircuits
+
+
+def own_lines_with_m(text):
+    """Instance lines of the netlist's own subcircuits that carry m=."""
+    lines, subcircuits = instance_lines(text)
+    return [name for name, nets, model, params in lines
+            if model in subcircuits and "m" in params]
+
+
+# ----------------------------------------------------------------------
+# Device parameters from both views
+# ----------------------------------------------------------------------
+
+def placed_pcells(cell, trans=None):
+    """Every placement (instance, transformation) of a PCell under a cell."""
+    trans = db.ICplxTrans() if trans is None else trans
+    for inst in cell.each_inst():
+        for each in inst.cell_inst.each_cplx_trans():
+            placed = trans * each
+            if inst.is_pcell():
+                yield inst, placed
+            else:
+                yield from placed_pcells(inst.cell, placed)
+
+
+def pcell_key(inst, kinds):
+    """(model, w, l, ng or b) of a placed PCell of one of some kinds."""
+    kind = inst.pcell_declaration().name()
+    if kind not in kinds:
+        raise ValueError(f"{inst.cell.name} is a {kind} PCell, not {' or '.join(kinds)}")
+    params = inst.pcell_parameters_by_name()
+    if kind == "rppd":
+        if int(params["NumberOfSegments"]) != 1:
+            raise ValueError(f"rppd PCell {inst.cell.name} of more than one body")
+        # An even b (0 too) with ps of 0.4 um or more draws a broken body.
+        if metres(params["ps"]) >= 0.4e-6:
+            raise ValueError(f"rppd PCell {inst.cell.name} with ps of 0.4 um or more")
+    return (KIT[kind],) + device_size(KIT[kind], params)
+
+
+def drawn_devices(cell, *kinds):
+    """(model, w, l, ng or b) of every kit PCell under a cell, from its parameters."""
+    kinds_known(kinds)
+    return [pcell_key(inst, kinds) for inst, trans in placed_pcells(cell)]
+
+
+def channel(device):
+    """Channel region of a kit transistor cell: gate poly over active."""
+    return region(device, "GatPoly.drawing") & region(device, "Activ.drawing")
+
+
+def channel_size(device):
+    """(w, l, ng) of a kit transistor cell, measured from its channel."""
+    channels = channel(device)
+    dbu = device.layout().dbu
+    widths  = {round(box.bbox().height() * dbu, 4) for box in channels.each()}
+    lengths = {round(box.bbox().width() * dbu, 4) for box in channels.each()}
+    if len(widths) != 1 or len(lengths) != 1:
+        raise ValueError(f"{device.name}: channels of widths {sorted(widths)} "
+                         f"and lengths {sorted(lengths)}")
+    ng = channels.count()
+    return round(widths.pop() * ng * 1e-6, 12), round(lengths.pop() * 1e-6, 12), ng
+
+
+# Layer of the body of each passive kind, measured over the whole cell
+BODIES = {"rppd": "PolyRes.drawing", "cmim": "MIM.drawing"}
+
+
+def measured_devices(cell, kind):
+    """(model, w, l, ng or b) of every device of one kind, measured from shapes.
+
+    Transistors are measured in each placed PCell. Resistor bodies and MIM
+    plates are the rectangles of their layer under the whole cell, w across
+    and l up; a resistor body is a straight bar, so its b is 0.
+    """
+    kinds_known((kind,))
+    model = KIT[kind]
+    if kind not in BODIES:
+        return [(model,) + channel_size(inst.cell) for inst, trans in placed_pcells(cell)]
+    bends = (0,) if kind == "rppd" else ()
+    return [(model, w, l) + bends for w, l in rectangles(cell, BODIES[kind])]
+
+
+def netlisted_devices(text, *models, others=()):
+    """(model, w, l, ng or b) of every kit device line, repeated m times.
+
+    Lines of a model among others are passed over; any other model is refused.
+    """
+    found = []
+    for name, nets, model, params in instance_lines(text)[0]:
+        if model in others:
+            continue
+        if model not in models:
+            raise ValueError(f"{name}: {model} is not {' or '.join(models)}")
+        if "m" not in params:
+            raise ValueError(f"{name}: device line without m")
+        count = int(params["m"])
+        if count < 1:
+            raise ValueError(f"{name}: m of {count}")
+        found += [(model,) + device_size(model, params)] * count
     return found
 
 
@@ -102,14 +259,14 @@ class Nets:
         self.dbu = layout.dbu
         self.l2n = db.LayoutToNetlist(cell.name, layout.dbu)
         self.regions = {}
-        for label in WIRES + tuple(cut for _, cut, _ in CUTS):
+        for label in WIRES + tuple(via for _, via, _ in CUTS):
             self.regions[label] = self._collect(cell, f"{label}.drawing", db.Region)
             self.l2n.register(self.regions[label], label)
         for label in WIRES:
             self.l2n.connect(self.regions[label])
-        for below, cut, above in CUTS:
-            self.l2n.connect(self.regions[below], self.regions[cut])
-            self.l2n.connect(self.regions[cut], self.regions[above])
+        for below, via, above in CUTS:
+            self.l2n.connect(self.regions[below], self.regions[via])
+            self.l2n.connect(self.regions[via], self.regions[above])
         for label in WIRES[1:]:
             texts = self._collect(cell, f"{label}.text", db.Texts)
             self.l2n.register(texts, f"{label}_text")
@@ -140,8 +297,8 @@ class Nets:
         """Area in um2 on each wire and cuts on each cut layer of one net."""
         net = self.net(name)
         figures = {}
-        for label, region in self.regions.items():
-            shapes = self.l2n.shapes_of_net(net, region, True)
+        for label, layer in self.regions.items():
+            shapes = self.l2n.shapes_of_net(net, layer, True)
             if label in WIRES:
                 figures[label] = round(shapes.merged().area() * self.dbu ** 2, 6)
             else:
@@ -162,7 +319,7 @@ class KitDevice:
     def moment(self):
         """Channel area (um2) and its first moments in x and y (um3)."""
         area = moment_x = moment_y = 0.0
-        for polygon in self.channel.each():
+        for polygon in self.channel.each_merged():
             if not polygon.is_box():
                 raise ValueError(f"channel is not a rectangle: {polygon}")
             box = polygon.bbox().to_dtype(self.dbu)
@@ -173,37 +330,18 @@ class KitDevice:
         return area, moment_x, moment_y
 
 
-def _pcell_instances(cell, trans):
-    for inst in cell.each_inst():
-        for each in inst.cell_inst.each_cplx_trans():
-            placed = trans * each
-            if inst.is_pcell():
-                yield inst, placed
-            else:
-                yield from _pcell_instances(inst.cell, placed)
-
-
 def kit_devices(cell, nets=None):
     """Every kit nmos under a cell with the nets of its gate and strips."""
     nets = nets or Nets(cell)
-    layout = cell.layout()
-    dbu = layout.dbu
-    gate  = layout.find_layer(*tech.layer("GatPoly.drawing"))
-    activ = layout.find_layer(*tech.layer("Activ.drawing"))
-    metal = layout.find_layer(*tech.layer("Metal1.drawing"))
+    dbu = cell.layout().dbu
     found = []
-    for inst, trans in _pcell_instances(cell, db.ICplxTrans()):
-        assert inst.pcell_declaration().name() == "nmos"
-        params = inst.pcell_parameters_by_name()
-        size = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
-                int(params["ng"]))
+    for inst, trans in placed_pcells(cell):
+        size = pcell_key(inst, ("nmos",))[1:]
         device = inst.cell
-        gates = sorted(db.Region(device.begin_shapes_rec(gate)).merged().each(),
+        gates = sorted(region(device, "GatPoly.drawing").each(),
                        key=lambda polygon: polygon.bbox().left)
-        strips = sorted(db.Region(device.begin_shapes_rec(metal)).merged().each(),
+        strips = sorted(region(device, "Metal1.drawing").each(),
                         key=lambda polygon: polygon.bbox().left)
-        channel = (db.Region(device.begin_shapes_rec(gate))
-                   & db.Region(device.begin_shapes_rec(activ))).transformed(trans)
 
         def probe(label, polygon):
             centre = trans * polygon.bbox().center()
@@ -211,7 +349,7 @@ def kit_devices(cell, nets=None):
 
         found.append(KitDevice(
             size=size,
-            channel=channel,
+            channel=channel(device).transformed(trans),
             dbu=dbu,
             gate=probe("GatPoly", gates[0]),
             strips=[probe("Metal1", strip) for strip in strips],
@@ -266,47 +404,13 @@ def centroid_offsets(groups, middle, tolerance):
 
 def untied_nplus(cell, reach):
     """N+ Activ farther than reach (um) from every p+ tie, as a region."""
-    layout = cell.layout()
-
-    def region(label):
-        index = layout.find_layer(*tech.layer(label))
-        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-
-    activ = region("Activ.drawing").merged()
-    psd   = region("pSD.drawing").merged()
+    activ = region(cell, "Activ.drawing")
+    psd   = region(cell, "pSD.drawing")
     ties  = activ & psd
     nplus = activ - psd
     if ties.is_empty():
         return nplus
-    return nplus - ties.sized(int(round(reach / layout.dbu)))
-
-
-# ----------------------------------------------------------------------
-# Instance lines of a netlist
-# ----------------------------------------------------------------------
-
-def instance_lines(text):
-    """(name, nets, model, params) of every x line, continuations joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    subcircuits = set(re.findall(r"^\.subckt\s+(\S+)", joined, re.I | re.M))
-    found = []
-    for line in joined.splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        plain = [word for word in words[1:] if "=" not in word]
-        if not plain:
-            raise ValueError(f"instance line without a model: {line}")
-        params = dict(re.findall(r"(\w+)='?([^'\s]+)'?", line))
-        found.append((words[0], plain[:-1], plain[-1], params))
-    return found, subcircuits
-
-
-def own_lines_with_m(text):
-    """Instance lines of the netlist's own subcircuits that carry m=."""
-    lines, subcircuits = instance_lines(text)
-    return [name for name, nets, model, params in lines
-            if model in subcircuits and "m" in params]
+    return nplus - ties.sized(int(round(reach / cell.layout().dbu)))
 
 
 # ----------------------------------------------------------------------
