@@ -2,7 +2,6 @@
 # test_cmim_array.py     MIM capacitor array and its model capacitance
 # ======================================================================
 
-import re
 from collections import Counter
 from pathlib import Path
 
@@ -12,13 +11,14 @@ import pytest
 from areprim import cells, netlist, tech
 from areprim.primitives import cmim_array
 from areprim.primitives.cmim_array import ArrayRecord, CmimError, MeasureError
+from views import (drawn_devices, instance_lines, label_points, measured_devices,
+                   netlisted_devices, region)
 
 ROOT      = Path(__file__).resolve().parents[1]
 GENERATED = ROOT / "tests" / "cases" / "generated" / "cmim_array"
 ORIGIN    = "tests/test_cmim_array.py"
 
 UNIT = dict(w=10.0, l=10.0, columns=2, rows=2)
-SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
 
 
 # ----------------------------------------------------------------------
@@ -65,71 +65,6 @@ def test_missing_field_fails():
 # Devices in both views
 # ----------------------------------------------------------------------
 
-def metres(text):
-    match = re.fullmatch(r"'?([0-9.eE+-]+)([unm]?)'?", text.strip())
-    if not match:
-        raise ValueError(f"not a length: {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
-def drawn_devices(cell):
-    """(w, l) of every kit cmim instance, from its PCell parameters."""
-    found = []
-    for inst in cell.each_inst():
-        if inst.is_pcell():
-            assert inst.pcell_declaration().name() == "cmim"
-            params = inst.pcell_parameters_by_name()
-            key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12))
-            found += [key] * inst.cell_inst.size()
-        else:
-            found += drawn_devices(inst.cell) * inst.cell_inst.size()
-    return found
-
-
-def mim_region(view):
-    flat = view.layout.dup()
-    top = flat.cell(view.cell.name)
-    top.flatten(True)
-    return flat, top
-
-
-def layer_region(top, label):
-    index = top.layout().find_layer(*tech.layer(label))
-    if index is None:
-        return db.Region()
-    return db.Region(top.shapes(index)).merged()
-
-
-def measured_devices(view):
-    """(w, l) of every MIM rectangle of the flattened layout."""
-    flat, top = mim_region(view)
-    found = []
-    for polygon in layer_region(top, "MIM.drawing").each():
-        assert polygon.is_box()
-        box = polygon.bbox().to_dtype(flat.dbu)
-        found.append((round(box.width() * 1e-6, 12), round(box.height() * 1e-6, 12)))
-    return found
-
-
-def netlisted_devices(text):
-    """(w, l) of every cap_cmim line, repeated m times."""
-    joined = re.sub(r"\n\+", " ", text)
-    found = []
-    for line in joined.splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        if "cap_cmim" not in words:
-            raise ValueError(f"device other than cap_cmim: {line}")
-        params = dict(re.findall(r"(\w+)='?([^'\s]+)'?", line))
-        for name in ("w", "l", "m"):
-            if name not in params:
-                raise ValueError(f"device line without {name}: {line}")
-        key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12))
-        found += [key] * int(params["m"])
-    return found
-
-
 RECORDS = [
     ("cmim_array_test", cmim_array.TEST_RECORD),
     ("tall", ArrayRecord(w=2.4, l=7.3, columns=3, rows=2)),
@@ -142,16 +77,16 @@ RECORDS = [
 def test_netlist_carries_drawn_devices(name, record):
     view = cmim_array.make_test(name, record)
     text = netlist.spice_text(view.schematic, ORIGIN)
-    drawn = drawn_devices(view.cell)
+    drawn = drawn_devices(view.cell, "cmim")
     assert len(drawn) == record.columns * record.rows
-    assert Counter(netlisted_devices(text)) == Counter(drawn)
-    assert Counter(measured_devices(view)) == Counter(drawn)
+    assert Counter(netlisted_devices(text, "cap_cmim")) == Counter(drawn)
+    assert Counter(measured_devices(view.cell, "cmim")) == Counter(drawn)
 
 
 @pytest.mark.parametrize("name, record", RECORDS, ids=[item[0] for item in RECORDS])
 def test_drawn_mim_area(name, record):
-    flat, top = mim_region(cmim_array.make(name, record))
-    area = layer_region(top, "MIM.drawing").area() * flat.dbu ** 2
+    view = cmim_array.make(name, record)
+    area = region(view.cell, "MIM.drawing").area() * view.layout.dbu ** 2
     assert area == pytest.approx(record.columns * record.rows * record.w * record.l,
                                  abs=1e-6)
 
@@ -160,42 +95,31 @@ def test_netlist_mismatch_is_seen():
     view = cmim_array.make("one", cmim_array.TEST_RECORD)
     text = netlist.spice_text(view.schematic, ORIGIN)
     text = text.replace("w='10u'", "w='10.5u'", 1)
-    assert Counter(netlisted_devices(text)) != Counter(drawn_devices(view.cell))
-
-
-def test_netlist_reader_refuses_line_without_m():
-    with pytest.raises(ValueError):
-        netlisted_devices("xc0 p n cap_cmim w='10u' l='10u'\n")
+    listed = netlisted_devices(text, "cap_cmim")
+    assert Counter(listed) != Counter(drawn_devices(view.cell, "cmim"))
 
 
 def test_top_plate_comes_first():
     text = netlist.spice_text(cmim_array.schematic(cmim_array.TEST_RECORD, "order"),
                               ORIGIN)
-    joined = re.sub(r"\n\+", " ", text)
-    lines = [line for line in joined.splitlines() if "cap_cmim" in line]
-    assert len(lines) == 4
-    assert all(line.split()[1:3] == ["PLUS", "MINUS"] for line in lines)
+    lines, subcircuits = instance_lines(text)
+    nets = [nets for name, nets, model, params in lines if model == "cap_cmim"]
+    assert len(nets) == 4
+    assert all(pair == ["PLUS", "MINUS"] for pair in nets)
 
 
 # ----------------------------------------------------------------------
 # Plates and rails
 # ----------------------------------------------------------------------
 
-def label_points(view, metal):
-    index = view.layout.find_layer(*tech.layer(f"{metal}.text"))
-    return {shape.text.string: shape.text.trans.disp
-            for shape in view.cell.shapes(index).each()}
-
-
 @pytest.mark.parametrize("name, record", RECORDS, ids=[item[0] for item in RECORDS])
 def test_plates_are_strapped(name, record):
     """One TopMetal1 polygon holds every top plate and PLUS, one Metal5 every bottom plate and MINUS."""
     view = cmim_array.make(name, record)
-    flat, top = mim_region(view)
-    mims = layer_region(top, "MIM.drawing")
-    cuts = layer_region(top, "Vmim.drawing")
-    plus  = layer_region(top, "TopMetal1.drawing")
-    minus = layer_region(top, "Metal5.drawing")
+    mims  = region(view.cell, "MIM.drawing")
+    cuts  = region(view.cell, "Vmim.drawing")
+    plus  = region(view.cell, "TopMetal1.drawing")
+    minus = region(view.cell, "Metal5.drawing")
     assert plus.count() == 1
     assert minus.count() == 1
     enclosure = round(tech.rule("Mim_c") / tech.DBU)
@@ -203,9 +127,9 @@ def test_plates_are_strapped(name, record):
     for mim in mims.each():
         assert not (cuts & db.Region(mim)).is_empty()
     assert (cuts - plus).is_empty()
-    assert any(polygon.inside(label_points(view, "TopMetal1")["PLUS"])
+    assert any(polygon.inside(label_points(view.cell, "TopMetal1")["PLUS"])
                for polygon in plus.each())
-    assert any(polygon.inside(label_points(view, "Metal5")["MINUS"])
+    assert any(polygon.inside(label_points(view.cell, "Metal5")["MINUS"])
                for polygon in minus.each())
 
 
@@ -213,8 +137,8 @@ def test_registry_holds_cmim_array_test():
     entry = cells.registry()["cmim_array_test"]
     view = entry.make(entry.name, entry.record)
     assert view.cell.name == "cmim_array_test"
-    assert set(label_points(view, "TopMetal1")) == {"PLUS"}
-    assert set(label_points(view, "Metal5")) == {"MINUS"}
+    assert set(label_points(view.cell, "TopMetal1")) == {"PLUS"}
+    assert set(label_points(view.cell, "Metal5")) == {"MINUS"}
 
 
 # ----------------------------------------------------------------------

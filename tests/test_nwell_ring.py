@@ -2,7 +2,6 @@
 # test_nwell_ring.py     N-well ring and its PMOS test cell
 # ======================================================================
 
-import re
 from collections import Counter
 
 import klayout.db as db
@@ -11,8 +10,8 @@ import pytest
 from areprim import cells, netlist, tech
 from areprim.primitives import mirror, nwell_ring, ptap_ring
 from areprim.primitives.nwell_ring import RingError, RingRecord, RingTestRecord
-
-SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
+from views import (cut, drawn_devices, instance_lines, label_points, measured_devices,
+                   netlisted_devices, region)
 
 
 # ----------------------------------------------------------------------
@@ -83,19 +82,6 @@ def ring_cell(filled=False, width=0.6):
     cell = layout.create_cell("ring")
     hole, outer = nwell_ring.draw(cell, INNER, RingRecord(width=width, filled=filled))
     return layout, cell, hole, outer
-
-
-def region(cell, label):
-    index = cell.layout().find_layer(*tech.layer(label))
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def cut(cell, label, box):
-    layout = cell.layout()
-    index = layout.find_layer(*tech.layer(label))
-    region = db.Region(cell.shapes(index)) - db.Region(db.DBox(*box).to_itype(layout.dbu))
-    cell.shapes(index).clear()
-    cell.shapes(index).insert(region)
 
 
 def gaps(hole, outer, thickness=0.4):
@@ -235,70 +221,6 @@ def test_band_ring_around_the_mirror_test_cell_closes():
 # Test cell
 # ----------------------------------------------------------------------
 
-def metres(text):
-    match = re.fullmatch(r"'?([0-9.eE+-]+)([unm]?)'?", text.strip())
-    if not match:
-        raise ValueError(f"not a length: {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
-def drawn_devices(cell):
-    """(w, l, ng) of every kit pmos instance, from its PCell parameters."""
-    found = []
-    for inst in cell.each_inst():
-        if inst.is_pcell():
-            assert inst.pcell_declaration().name() == "pmos"
-            params = inst.pcell_parameters_by_name()
-            key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
-                   int(params["ng"]))
-            found += [key] * inst.cell_inst.size()
-        else:
-            found += drawn_devices(inst.cell) * inst.cell_inst.size()
-    return found
-
-
-def measured_devices(cell):
-    """(w, l, ng) of every kit pmos instance, measured from its shapes."""
-    found = []
-    layout = cell.layout()
-    gate  = layout.find_layer(*tech.layer("GatPoly.drawing"))
-    activ = layout.find_layer(*tech.layer("Activ.drawing"))
-    for inst in cell.each_inst():
-        if not inst.is_pcell():
-            found += measured_devices(inst.cell)
-            continue
-        device = db.Region(inst.cell.begin_shapes_rec(activ)).merged()
-        fingers = db.Region(inst.cell.begin_shapes_rec(gate)).merged()
-        channels = fingers & device
-        widths = {round(box.bbox().height() * layout.dbu, 4) for box in channels.each()}
-        lengths = {round(box.bbox().width() * layout.dbu, 4) for box in channels.each()}
-        assert len(widths) == 1 and len(lengths) == 1
-        ng = channels.count()
-        found.append((round(widths.pop() * ng * 1e-6, 12),
-                      round(lengths.pop() * 1e-6, 12), ng))
-    return found
-
-
-def netlisted_devices(text):
-    """(w, l, ng) of every sg13_lv_pmos line, repeated m times."""
-    joined = re.sub(r"\n\+", " ", text)
-    found = []
-    for line in joined.splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        if "sg13_lv_pmos" not in words:
-            raise ValueError(f"device other than sg13_lv_pmos: {line}")
-        params = dict(re.findall(r"(\w+)='?([^'\s]+)'?", line))
-        for name in ("w", "l", "ng", "m"):
-            if name not in params:
-                raise ValueError(f"device line without {name}: {line}")
-        key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
-               int(params["ng"]))
-        found += [key] * int(params["m"])
-    return found
-
-
 VIEWS = [
     ("nwell_ring_test", lambda: nwell_ring.make_test("nwell_ring_test",
                                                      nwell_ring.TEST_RECORD)),
@@ -312,51 +234,33 @@ VIEWS = [
 def test_netlist_carries_drawn_devices(name, make):
     view = make()
     text = netlist.spice_text(view.schematic, "tests/test_nwell_ring.py")
-    drawn = drawn_devices(view.cell)
+    drawn = drawn_devices(view.cell, "pmos")
     assert len(drawn) == 1
-    assert Counter(netlisted_devices(text)) == Counter(drawn)
-    assert Counter(measured_devices(view.cell)) == Counter(drawn)
-
-
-def test_netlist_reader_refuses_line_without_ng():
-    with pytest.raises(ValueError):
-        netlisted_devices("xm0 d g s b sg13_lv_pmos w='1u' l='1u' m='1'\n")
+    assert Counter(netlisted_devices(text, "sg13_lv_pmos")) == Counter(drawn)
+    assert Counter(measured_devices(view.cell, "pmos")) == Counter(drawn)
 
 
 def test_netlist_mismatch_is_seen():
     view = nwell_ring.make("one", RingTestRecord(w=2.0, l=0.5))
     text = netlist.spice_text(view.schematic, "tests/test_nwell_ring.py")
     text = text.replace("w='2u'", "w='2.1u'", 1)
-    assert Counter(netlisted_devices(text)) != Counter(drawn_devices(view.cell))
+    listed = netlisted_devices(text, "sg13_lv_pmos")
+    assert Counter(listed) != Counter(drawn_devices(view.cell, "pmos"))
 
 
 def test_bulk_and_source_on_vdd():
     view = nwell_ring.make("bulk", nwell_ring.TEST_RECORD)
     text = netlist.spice_text(view.schematic, "tests/test_nwell_ring.py")
-    joined = re.sub(r"\n\+", " ", text)
-    line = next(line for line in joined.splitlines() if "sg13_lv_pmos" in line)
-    assert line.split()[1:5] == ["D", "G", "VDD", "VDD"]
-
-
-def flat_metal(view):
-    flat = view.layout.dup()
-    top = flat.cell(view.cell.name)
-    top.flatten(True)
-    index = flat.find_layer(*tech.layer("Metal1.drawing"))
-    return db.Region(top.shapes(index)).merged()
-
-
-def label_points(view):
-    index = view.layout.find_layer(*tech.layer("Metal1.text"))
-    return {shape.text.string: shape.text.trans.disp
-            for shape in view.cell.shapes(index).each()}
+    lines, subcircuits = instance_lines(text)
+    nets = [nets for name, nets, model, params in lines if model == "sg13_lv_pmos"]
+    assert nets == [["D", "G", "VDD", "VDD"]]
 
 
 def test_source_joins_the_ring_on_metal():
     """VDD, the ring and the source strip are one Metal1 polygon; G and D are not."""
     view = nwell_ring.make_test("joined", nwell_ring.TEST_RECORD)
-    metal = flat_metal(view)
-    points = label_points(view)
+    metal = region(view.cell, "Metal1.drawing")
+    points = label_points(view.cell, "Metal1")
     assert set(points) == {"VDD", "G", "D"}
     owner = {}
     for name, point in points.items():
@@ -370,8 +274,7 @@ def test_source_joins_the_ring_on_metal():
     vdd = db.Region(list(metal.each())[owner["VDD"]])
     cores = [inst.cell for inst in view.cell.each_inst() if inst.cell.name.endswith("_pmos")]
     assert len(cores) == 1
-    index = view.layout.find_layer(*tech.layer("Metal1.drawing"))
-    strips = sorted(db.Region(cores[0].begin_shapes_rec(index)).merged().each(),
+    strips = sorted(region(cores[0], "Metal1.drawing").each(),
                     key=lambda polygon: polygon.bbox().left)
     assert not (vdd & db.Region(strips[0])).is_empty()
 
@@ -380,4 +283,4 @@ def test_registry_holds_nwell_ring_test():
     entry = cells.registry()["nwell_ring_test"]
     view = entry.make(entry.name, entry.record)
     assert view.cell.name == "nwell_ring_test"
-    assert set(label_points(view)) == {"VDD", "G", "D"}
+    assert set(label_points(view.cell, "Metal1")) == {"VDD", "G", "D"}

@@ -2,7 +2,6 @@
 # test_rppd.py           P+ poly resistor and its model resistance
 # ======================================================================
 
-import re
 from collections import Counter
 from pathlib import Path
 
@@ -12,13 +11,13 @@ import pytest
 from areprim import cells, netlist, tech
 from areprim.primitives import rppd
 from areprim.primitives.rppd import MeasureError, RppdError, RppdRecord, RppdTestRecord
+from views import drawn_devices, label_points, measured_devices, netlisted_devices, region
 
 ROOT      = Path(__file__).resolve().parents[1]
 GENERATED = ROOT / "tests" / "cases" / "generated" / "rppd"
 ORIGIN    = "tests/test_rppd.py"
 
 UNIT = dict(w=1.0, l=5.0, segments=3)
-SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
 
 
 # ----------------------------------------------------------------------
@@ -62,76 +61,6 @@ def test_test_record_needs_records():
 # Devices in both views
 # ----------------------------------------------------------------------
 
-def metres(text):
-    match = re.fullmatch(r"'?([0-9.eE+-]+)([unm]?)'?", text.strip())
-    if not match:
-        raise ValueError(f"not a length: {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
-def drawn_devices(cell):
-    """(w, l, b) of every kit rppd body, from its PCell parameters."""
-    found = []
-    for inst in cell.each_inst():
-        if inst.is_pcell():
-            assert inst.pcell_declaration().name() == "rppd"
-            params = inst.pcell_parameters_by_name()
-            assert int(params["NumberOfSegments"]) == 1
-            # an even b (0 too) with ps of 0.4 um or more draws a broken body
-            assert metres(params["ps"]) < 0.4e-6
-            key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
-                   int(params["b"]))
-            found += [key] * inst.cell_inst.size()
-        else:
-            found += drawn_devices(inst.cell) * inst.cell_inst.size()
-    return found
-
-
-def flattened(view):
-    flat = view.layout.dup()
-    top = flat.cell(view.cell.name)
-    top.flatten(True)
-    return flat, top
-
-
-def layer_region(top, label):
-    index = top.layout().find_layer(*tech.layer(label))
-    if index is None:
-        return db.Region()
-    return db.Region(top.shapes(index)).merged()
-
-
-def measured_devices(view):
-    """(w, l, b) of every PolyRes body of the flattened layout, each a straight bar."""
-    flat, top = flattened(view)
-    found = []
-    for polygon in layer_region(top, "PolyRes.drawing").each():
-        assert polygon.is_box()
-        box = polygon.bbox().to_dtype(flat.dbu)
-        found.append((round(box.width() * 1e-6, 12), round(box.height() * 1e-6, 12), 0))
-    return found
-
-
-def netlisted_devices(text):
-    """(w, l, b) of every rppd line, repeated m times."""
-    joined = re.sub(r"\n\+", " ", text)
-    found = []
-    for line in joined.splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        if "rppd" not in words:
-            raise ValueError(f"device other than rppd: {line}")
-        params = dict(re.findall(r"(\w+)='?([^'\s]+)'?", line))
-        for name in ("w", "l", "b", "m"):
-            if name not in params:
-                raise ValueError(f"device line without {name}: {line}")
-        key = (round(metres(params["w"]), 12), round(metres(params["l"]), 12),
-               int(params["b"]))
-        found += [key] * int(params["m"])
-    return found
-
-
 VIEWS = [
     ("rppd_test", lambda: rppd.make_test("rppd_test", rppd.TEST_RECORD),
      rppd.TEST_RECORD.resistor),
@@ -148,40 +77,30 @@ VIEWS = [
 def test_netlist_carries_drawn_devices(name, make, record):
     view = make()
     text = netlist.spice_text(view.schematic, ORIGIN)
-    drawn = drawn_devices(view.cell)
+    drawn = drawn_devices(view.cell, "rppd")
     assert len(drawn) == record.segments
-    assert set(drawn) == {(round(record.w * 1e-6, 12), round(record.l * 1e-6, 12), 0)}
-    assert Counter(netlisted_devices(text)) == Counter(drawn)
-    assert Counter(measured_devices(view)) == Counter(drawn)
+    size = (round(record.w * 1e-6, 12), round(record.l * 1e-6, 12), 0)
+    assert set(drawn) == {("rppd",) + size}
+    assert Counter(netlisted_devices(text, "rppd")) == Counter(drawn)
+    assert Counter(measured_devices(view.cell, "rppd")) == Counter(drawn)
 
 
 def test_netlist_mismatch_is_seen():
     view = rppd.make("one", RppdRecord(**UNIT))
     text = netlist.spice_text(view.schematic, ORIGIN)
     text = text.replace("b='0'", "b='1'", 1)
-    assert Counter(netlisted_devices(text)) != Counter(drawn_devices(view.cell))
-
-
-def test_netlist_reader_refuses_line_without_b():
-    with pytest.raises(ValueError):
-        netlisted_devices("xr0 a b vss rppd w='1u' l='5u' m='1'\n")
-
-
-def label_points(view):
-    index = view.layout.find_layer(*tech.layer("Metal1.text"))
-    return {shape.text.string: shape.text.trans.disp
-            for shape in view.cell.shapes(index).each()}
+    listed = netlisted_devices(text, "rppd")
+    assert Counter(listed) != Counter(drawn_devices(view.cell, "rppd"))
 
 
 @pytest.mark.parametrize("name, make, record", VIEWS, ids=[item[0] for item in VIEWS])
 def test_segments_join_in_series(name, make, record):
     """Each joint merges two heads, so the heads' Metal1 is segments + 1 pieces, A and B at the ends."""
     view = make()
-    flat, top = flattened(view)
-    metal = layer_region(top, "Metal1.drawing")
-    body  = layer_region(top, "PolyRes.drawing")
-    heads = layer_region(top, "Cont.drawing") & layer_region(top, "GatPoly.drawing")
-    points = label_points(view)
+    metal = region(view.cell, "Metal1.drawing")
+    body  = region(view.cell, "PolyRes.drawing")
+    heads = region(view.cell, "Cont.drawing") & region(view.cell, "GatPoly.drawing")
+    points = label_points(view.cell, "Metal1")
     pieces = [polygon for polygon in metal.each()
               if not (db.Region(polygon) & heads).is_empty()]
     assert len(pieces) == record.segments + 1
@@ -197,10 +116,9 @@ def test_ring_clears_the_resistor_implants():
     view = rppd.make_test("cleared", rppd.TEST_RECORD)
     rings = [inst.cell for inst in view.cell.each_inst() if inst.cell.name.endswith("_ring")]
     cores = [inst.cell for inst in view.cell.each_inst() if inst.cell.name.endswith("_rppd")]
-    ring_implant = db.Region(rings[0].begin_shapes_rec(
-        view.layout.find_layer(*tech.layer("pSD.drawing"))))
+    ring_implant = region(rings[0], "pSD.drawing")
     for label, rule in (("EXTBlock.drawing", "EXTB_c"), ("pSD.drawing", "pSD_b")):
-        inner = db.Region(cores[0].begin_shapes_rec(view.layout.find_layer(*tech.layer(label))))
+        inner = region(cores[0], label)
         space = round(tech.rule(rule) / tech.DBU)
         assert ring_implant.separation_check(inner, space).is_empty()
         assert not ring_implant.separation_check(inner, space + 1).is_empty()
@@ -210,7 +128,7 @@ def test_registry_holds_rppd_test():
     entry = cells.registry()["rppd_test"]
     view = entry.make(entry.name, entry.record)
     assert view.cell.name == "rppd_test"
-    assert set(label_points(view)) == {"A", "B", "VSS"}
+    assert set(label_points(view.cell, "Metal1")) == {"A", "B", "VSS"}
 
 
 # ----------------------------------------------------------------------
