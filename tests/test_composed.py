@@ -52,43 +52,14 @@ def test_registry_holds_the_composed_cell():
 # Devices in both views
 # ----------------------------------------------------------------------
 
-KIT_MODELS = {"nmos": "sg13_lv_nmos", "rppd": "rppd", "cmim": "cap_cmim"}
-
-
-def drawn_kit_devices(cell):
-    """(model, w, l, ng) of every kit PCell placed under a cell."""
-    found = []
-
-    def walk(parent):
-        for inst in parent.each_inst():
-            count = inst.cell_inst.size()
-            if inst.is_pcell():
-                name = inst.pcell_declaration().name()
-                params = inst.pcell_parameters_by_name()
-                fingers = int(params.get("ng", 1)) if name == "nmos" else 1
-                key = (KIT_MODELS[name], round(views.metres(params["w"]), 12),
-                       round(views.metres(params["l"]), 12), fingers)
-                found.extend([key] * count)
-            else:
-                for _ in range(count):
-                    walk(inst.cell)
-
-    walk(cell)
-    return found
+KINDS = ("nmos", "rppd", "cmim")
 
 
 def netlisted_kit_devices(text):
+    """Kit devices of the own subcircuits, the spiral's inductor2 passed over."""
     lines, subcircuits = views.instance_lines(text)
-    found = []
-    for name, nets, model, params in lines:
-        if model in subcircuits or model == "inductor2":
-            continue
-        if params.get("m", "1") != "1":
-            raise ValueError(f"{name}: kit device with m = {params['m']}")
-        fingers = int(params.get("ng", 1))
-        found.append((model, round(views.metres(params["w"]), 12),
-                      round(views.metres(params["l"]), 12), fingers))
-    return found
+    return views.netlisted_devices(text, *(views.KIT[kind] for kind in KINDS),
+                                   others=subcircuits | {"inductor2"})
 
 
 def test_every_own_subcircuit_is_placed_once(text):
@@ -99,8 +70,12 @@ def test_every_own_subcircuit_is_placed_once(text):
 
 
 def test_netlist_carries_drawn_devices(view, text):
-    drawn = Counter(drawn_kit_devices(view.cell))
+    drawn = Counter(views.drawn_devices(view.cell, *KINDS))
     assert drawn == Counter(netlisted_kit_devices(text))
+    lines, subcircuits = views.instance_lines(text)
+    counts = [params["m"] for name, nets, model, params in lines
+              if model not in subcircuits | {"inductor2"}]
+    assert counts and set(counts) == {"1"}
     kinds = Counter()
     for (model, *_), count in drawn.items():
         kinds[model] += count
