@@ -3,7 +3,6 @@
 # ======================================================================
 
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +14,7 @@ import pytest
 from areprim import extract, netlist, spiral_model, tech
 from areprim.draw import pcells
 from areprim.primitives import spiral, spiral_deck
+from views import instance_lines, metres, region
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -29,27 +29,17 @@ OTHER_RECORDS = [
 # Helpers
 # ----------------------------------------------------------------------
 
-SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-
-
 def netlist_parameters(text):
     """w, s, d (um) and nr_r of the one inductor2 call in a netlist."""
-    joined = re.sub(r"\n\+", " ", text)
-    calls = [line for line in joined.splitlines()
-             if re.search(r"\binductor2\b", line) and not line.startswith("*")]
+    lines, subcircuits = instance_lines(text)
+    calls = [params for name, nets, model, params in lines if model == "inductor2"]
     if len(calls) != 1:
         raise ValueError(f"{len(calls)} inductor2 calls in the netlist")
-    found = {}
-    for key, number, suffix in re.findall(
-            r"\b(w|s|d|nr_r)='?([-+0-9.eE]+)([a-zA-Z]*)'?", calls[0]):
-        if suffix.lower() not in SUFFIX:
-            raise ValueError(f"unknown suffix {suffix!r} on {key}")
-        found[key] = float(number) * SUFFIX[suffix.lower()]
-    missing = {"w", "s", "d", "nr_r"} - set(found)
+    missing = {"w", "s", "d", "nr_r"} - set(calls[0])
     if missing:
         raise ValueError(f"inductor2 call lacks {', '.join(sorted(missing))}")
-    return {"w": round(found["w"] * 1e6, 6), "s": round(found["s"] * 1e6, 6),
-            "d": round(found["d"] * 1e6, 6), "nr_r": int(found["nr_r"])}
+    lengths = {key: round(metres(calls[0][key]) * 1e6, 6) for key in ("w", "s", "d")}
+    return {**lengths, "nr_r": int(calls[0]["nr_r"])}
 
 
 def spiral_only(record):
@@ -532,6 +522,19 @@ def test_netlist_without_d_fails():
         netlist_parameters(text)
 
 
+def test_netlist_with_two_inductors_fails():
+    line = "xl{} LA LB VSS inductor2 w='9u' s='2.5u' d='150u' nr_r='5'\n"
+    assert netlist_parameters(line.format(1))["d"] == 150.0
+    with pytest.raises(ValueError, match="2 inductor2 calls"):
+        netlist_parameters(line.format(1) + line.format(2))
+
+
+def test_netlist_with_unreadable_width_fails():
+    text = "xl1 LA LB VSS inductor2 w='9um' s='2.5u' d='150u' nr_r='5'\n"
+    with pytest.raises(ValueError, match="not a length"):
+        netlist_parameters(text)
+
+
 @pytest.mark.parametrize("ring", [0, 4])
 def test_measurement_takes_the_least_width_in_either_turn(ring):
     layout, cell = spiral_only(spiral.SPIRAL_TEST)
@@ -569,7 +572,7 @@ def test_measurement_without_recognition_text_fails(label):
 
 def test_turns_are_separate_topmetal2_polygons():
     layout, cell = spiral_only(spiral.SPIRAL_TEST)
-    marker = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("IND.drawing"))))
+    marker = region(cell, "IND.drawing")
     inside = (metal2(layout, cell) & marker).merged()
     assert inside.count() == spiral.SPIRAL_TEST.turns
 
@@ -578,8 +581,7 @@ def test_turns_form_one_series_path_from_outer_to_inner():
     layout, cell = spiral_only(spiral.SPIRAL_TEST)
 
     def pieces(label):
-        index = layout.layer(*tech.layer(label))
-        return list(db.Region(cell.begin_shapes_rec(index)).merged().each())
+        return list(region(cell, label).each())
 
     upper = pieces("TopMetal2.drawing")
     lower = pieces("TopMetal1.drawing")
