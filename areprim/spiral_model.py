@@ -6,7 +6,6 @@ import argparse
 import math
 import numbers
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from functools import lru_cache
@@ -14,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from areprim import tech
+from areprim import ngspice, tech
 from areprim.primitives import spiral
 
 # ----------------------------------------------------------------------
@@ -900,24 +899,15 @@ def simulate_model(library, g, folder, timeout=120):
     library = Path(library)
     if not library.is_file():
         raise ModelCheckError(f"no model file {library}")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "inductor2_check.sp"
-    deck.write_text(CHECK_DECK.format(library=library.resolve(), w=_number(g.w),
-                                      s=_number(g.s), d=_number(g.d), nr_r=g.nr_r,
-                                      frequency=_number(FREQUENCY)))
+    deck = CHECK_DECK.format(library=library.resolve(), w=_number(g.w),
+                             s=_number(g.s), d=_number(g.d), nr_r=g.nr_r,
+                             frequency=_number(FREQUENCY))
     try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                             capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError as error:
-        raise ModelCheckError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise ModelCheckError(f"ngspice ran over {timeout} s") from error
-    output = run.stdout + run.stderr
-    if run.returncode != 0 or "error" in output.lower():
-        raise ModelCheckError(f"ngspice failed on {library}:\n{output[-2000:]}")
+        printed = ngspice.run_deck(deck, str(library), folder, "inductor2_check", timeout)
+    except ngspice.MeasureError as error:
+        raise ModelCheckError(str(error)) from error
     figures = {}
-    for line in run.stdout.splitlines():
+    for line in printed.splitlines():
         key, _, text = line.partition("=")
         key = key.strip()
         if key in CHECK_FIGURES:

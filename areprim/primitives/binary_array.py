@@ -284,7 +284,6 @@ def draw(layout, record, name):
     return cell, rails
 
 
-
 def make(name, record):
     """The binary array alone, its ports labelled."""
     return plain_view(name, record, draw, schematic)

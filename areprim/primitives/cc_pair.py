@@ -199,7 +199,6 @@ def draw(layout, record, name):
     return cell, rails
 
 
-
 def make(name, record):
     """The cc pair alone, its ports labelled."""
     return plain_view(name, record, draw, schematic)

@@ -163,7 +163,6 @@ def draw(layout, record, name):
     return cell, rails
 
 
-
 def make(name, record):
     """The cmim array alone, its ports labelled."""
     return plain_view(name, record, draw, schematic)

@@ -236,7 +236,6 @@ def draw(layout, record, name):
     return top, ports
 
 
-
 def make(name, record):
     """The block with every port labelled in its top cell."""
     layout = pcells.new_layout()

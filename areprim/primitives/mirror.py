@@ -194,7 +194,6 @@ def draw(layout, record, name):
     return cell, rails
 
 
-
 def make(name, record):
     """The mirror alone, its ports labelled."""
     return plain_view(name, record, draw, schematic)

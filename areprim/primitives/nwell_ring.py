@@ -228,7 +228,6 @@ def draw_device(layout, record, name):
     return cell, rails
 
 
-
 def make(name, record):
     """The PMOS inside a filled n-well ring, its ports labelled."""
     layout = pcells.new_layout()

@@ -167,7 +167,6 @@ def draw(layout, record, name):
     return cell, rails
 
 
-
 def make(name, record):
     """The rppd alone, its ports labelled."""
     return plain_view(name, record, draw, schematic)
