@@ -723,6 +723,8 @@ def eliminate_floating(elements, keep):
             other = key[0] if key[1] == node else key[1]
             star[other] = star.get(other, 0.0) + pairs.pop(key)
         total = sum(star.values())
+        if total <= 0:
+            continue
         neighbours = sorted(star)
         for i, first in enumerate(neighbours):
             for second in neighbours[i + 1:]:

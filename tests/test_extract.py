@@ -580,3 +580,10 @@ def test_garbled_capacitance_fails():
                 capacitor("C1", "A", "F", "two")]
     with pytest.raises(extract.ExtractError):
         extract.eliminate_floating(elements, keep=set())
+
+
+def test_floating_node_of_zero_capacitance_is_dropped():
+    elements = [extract.Element("X1", ["A", "B", "VSS"], "rppd"),
+                capacitor("C1", "F", "A", 0.0),
+                capacitor("C2", "F", "B", 0.0)]
+    assert pair_values(extract.eliminate_floating(elements, keep=set())) == {}
