@@ -174,7 +174,7 @@ The spiral, its model, the project's extraction and the unit mirror were reviewe
 4 Review of the remaining primitives and the own checks
 -------------------------------------------------------
 
-The common-centroid pair, the binary-weighted array, the n-well ring, the MIM array, the rppd resistor, the composed cell, the own rule script and the layout check were reviewed as built by one fresh reviewer, who ran short schematic decks with the kit's models (a 200-sample Monte Carlo of the array with the kit's mismatch library, seeds 5000 to 5199) and tried to fool both checks with drawn cases. Its findings are kept below. Figures that no test of the project makes are those of the review's runs.
+One fresh reviewer examined the common-centroid pair, the binary-weighted array, the n-well ring, the MIM array, the rppd resistor, the composed cell, the own rule script and the layout check as built. It ran short schematic decks with the kit's models (a 200-sample Monte Carlo of the array with the kit's mismatch library, seeds 5000 to 5199) and tried to fool both checks with drawn cases. It did not run a whole sign-off, a Monte Carlo on the extracted array or the array at all 66 points, and it left out the spiral, its model and the extraction. Its findings are kept below. Figures that no test of the project makes are those of the review's runs.
 
 .. list-table::
    :header-rows: 1
