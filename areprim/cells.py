@@ -5,25 +5,9 @@
 from dataclasses import dataclass
 from typing import Any, Callable
 
-
-@dataclass(frozen=True)
-class CellView:
-    """Both views of one cell, drawn from one parameter record."""
-
-    name:      str
-    layout:    Any
-    cell:      Any
-    schematic: Any
-
-
-def plain_view(name, record, draw, schematic):
-    """A primitive alone in a layout of its own, its rails made ports."""
-    from areprim.draw import pcells, shapes
-
-    layout = pcells.new_layout()
-    cell, rails = draw(layout, record, name)
-    shapes.pins(cell, rails)
-    return CellView(name, layout, cell, schematic(record, name))
+from areprim.primitives import (binary_array, cc_pair, cmim_array, composed, mirror,
+                                nwell_ring, rppd, spiral)
+from areprim.view import CellView
 
 
 @dataclass(frozen=True)
@@ -39,9 +23,6 @@ class CellEntry:
 
 def registry():
     """Every cell that `make all` builds, by name."""
-    from areprim.primitives import (binary_array, cc_pair, cmim_array, composed,
-                                    mirror, nwell_ring, rppd, spiral)
-
     entries = [
         CellEntry("mirror_test", mirror.TEST_RECORD, mirror.make_test),
         CellEntry("spiral_test", spiral.SPIRAL_TEST, spiral.make_test_cell),

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import hdl21 as h
 
 from areprim import tech
-from areprim.cells import plain_view
+from areprim.view import plain_view
 from areprim.draw import shapes
 from areprim.primitives import mos_row, ptap_ring
 

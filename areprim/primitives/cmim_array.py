@@ -16,7 +16,7 @@ from hdl21.prefix import µ
 from ihp_hdl21.primitives import primitives as kit
 
 from areprim import netlist, tech
-from areprim.cells import plain_view
+from areprim.view import plain_view
 from areprim.draw import pcells, shapes
 # MeasureError stays importable from here, where callers catch it
 from areprim.ngspice import MeasureError, measure, models_dir, number

@@ -8,7 +8,7 @@ import hdl21 as h
 import klayout.db as db
 
 from areprim import tech
-from areprim.cells import CellView
+from areprim.view import CellView
 from areprim.draw import pcells, shapes
 from areprim.primitives import (binary_array, cc_pair, cmim_array, mirror,
                                 nwell_ring, ptap_ring, rppd, spiral)

@@ -10,7 +10,7 @@ from numbers import Integral, Real
 import hdl21 as h
 
 from areprim import tech
-from areprim.cells import plain_view
+from areprim.view import plain_view
 from areprim.draw import shapes
 from areprim.primitives import mos_row, ptap_ring
 

@@ -14,7 +14,7 @@ from hdl21.prefix import µ
 from ihp_hdl21.primitives import primitives as kit
 
 from areprim import tech
-from areprim.cells import CellView
+from areprim.view import CellView
 from areprim.draw import pcells, shapes
 from areprim.primitives import ptap_ring
 from areprim.primitives.ptap_ring import RingError, contacts, frame, grow

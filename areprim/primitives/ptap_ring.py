@@ -8,7 +8,8 @@ from numbers import Real
 import klayout.db as db
 
 from areprim import tech
-from areprim.draw import shapes
+from areprim.draw import pcells, shapes
+from areprim.view import CellView
 
 
 class RingError(ValueError):
@@ -126,9 +127,6 @@ def join_rail(top, hole, rail):
 
 def ringed_view(name, core_record, ring_record, draw, schematic, part):
     """A MOS primitive inside a p-tap ring, its VSS rail joined to the ring."""
-    from areprim.cells import CellView
-    from areprim.draw import pcells
-
     layout = pcells.new_layout()
     top = layout.create_cell(name)
     core, rails = draw(layout, core_record, f"{name}_{part}")

@@ -12,7 +12,7 @@ import klayout.db as db
 from hdl21.prefix import Prefix
 
 from areprim import tech
-from areprim.cells import CellView
+from areprim.view import CellView
 from areprim.draw import pcells, shapes
 from areprim.primitives import ptap_ring
 
