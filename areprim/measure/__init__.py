@@ -1,0 +1,7 @@
+# ======================================================================
+# __init__.py            Figures that bench post scripts compute
+# ======================================================================
+
+
+class MeasureError(RuntimeError):
+    """A bench's output gives no usable figure."""
