@@ -1,0 +1,32 @@
+Series resistor swept short of 10 GHz
+* ======================================================================
+* signoff_short.sp       A sweep that stops short of 10 GHz
+* ======================================================================
+
+* ----------------------------------------------------------------------
+* Conditions
+* ----------------------------------------------------------------------
+.param rseries = 100
+
+* ----------------------------------------------------------------------
+* Circuit
+* ----------------------------------------------------------------------
+vport1  p1   0    dc 0 ac 1 portnum 1 z0 50
+vport2  p2   0    dc 0 ac 1 portnum 2 z0 50
+rseries p1   p2   {rseries}
+
+* The stub only gives signoff a cell to load
+vstub   stub 0    0.1
+xstub   stub 0    measure_stub
+
+* ----------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------
+.control
+sp lin 165 100e6 9.94e9
+set wr_singlescale
+set wr_vecnames
+wrdata sp.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+
+.end
