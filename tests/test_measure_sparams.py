@@ -211,6 +211,12 @@ def test_centre_off_the_sweep_fails(centre):
         sparams.figures(data)
 
 
+def test_band_without_a_point_fails():
+    data = flat([0.5e9, CENTRE, 3e9], PLAIN)
+    with pytest.raises(MeasureError, match="no sweep point lies from 1e\\+09 to 2e\\+09 Hz"):
+        sparams.figures(data, band=(1e9, 2e9))
+
+
 def test_at_takes_the_nearest_point():
     data = SParameters([1e9, 2e9, 3e9], np.array([PLAIN, [[0, 1], [2, 0]], PLAIN]))
     assert sparams.at(data, 2e9).tolist() == [[0, 1], [2, 0]]
@@ -482,3 +488,4 @@ def test_post_script_without_touchstone_path_fails(tmp_path):
     code, figures, output = post("--data", str(folder / "sp.txt"), cwd=tmp_path)
     assert code == 1
     assert "give --touchstone" in output and not figures
+

@@ -80,6 +80,15 @@ def sweep(frequency, where):
                            f"rise from {frequency[index]:g} Hz")
 
 
+def run_file(environ, name):
+    """The file name in signoff's run folder, $SIGNOFF_DIR."""
+    folder = environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no data file: give --data, or run under signoff, "
+                           "which sets SIGNOFF_DIR")
+    return Path(folder) / name
+
+
 # ----------------------------------------------------------------------
 # Sweep points
 # ----------------------------------------------------------------------

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from areprim.measure import MeasureError, columns
-from areprim.measure.sparams import CENTRE, default_data
+from areprim.measure.sparams import CENTRE
 
 # ----------------------------------------------------------------------
 # File and constants
@@ -148,7 +148,7 @@ def main(argv=None, environ=None):
     args = parser.parse_args(argv)
 
     try:
-        data = read(args.data or default_data(environ, DATA_NAME))
+        data = read(args.data or columns.run_file(environ, DATA_NAME))
         value = noise_figure_db(data, temperature=circuit_temperature(args.temp, environ))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -121,6 +121,8 @@ def figures(data, centre=CENTRE, band=BAND):
 
     inside = ((data.frequency >= low * (1 - columns.POINT_TOLERANCE))
               & (data.frequency <= high * (1 + columns.POINT_TOLERANCE)))
+    if not inside.any():
+        raise MeasureError(f"no sweep point lies from {low:.9g} to {high:.9g} Hz")
     frequency = data.frequency[inside]
     for name, factor in zip(("k", "mu"), stability(data)):
         factor = factor[inside]
@@ -187,14 +189,6 @@ def safe(name):
 # Post script
 # ----------------------------------------------------------------------
 
-def default_data(environ, name):
-    folder = environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("no data file: give --data, or run under signoff, "
-                           "which sets SIGNOFF_DIR")
-    return Path(folder) / name
-
-
 def main(argv=None, environ=None):
     environ = os.environ if environ is None else environ
     parser = argparse.ArgumentParser(
@@ -205,7 +199,7 @@ def main(argv=None, environ=None):
     args = parser.parse_args(argv)
 
     try:
-        data = read(args.data or default_data(environ, DATA_NAME))
+        data = read(args.data or columns.run_file(environ, DATA_NAME))
         values = figures(data)
         path = write_touchstone(data, args.touchstone or touchstone_path(environ))
     except MeasureError as error:
