@@ -141,6 +141,22 @@ def test_ngspice_instance_temp_does_not_set_resistor_noise(tmp_path):
     assert abs(kelvin - (50 + 273.15)) > 5
 
 
+def test_ngspice_temper_expression_silences_resistor(tmp_path):
+    simulate(tmp_path / "plain", 50)
+    plain = noise.read(tmp_path / "plain" / "noise.txt")
+
+    follows = (SOURCE_LINE, SOURCE_LINE + " dtemp={16.85-temper}")
+    without_source = WRITE_LINE.replace("onoise_rsource", "onoise_rload")
+    simulate(tmp_path / "follows", 50, replace=[follows, (WRITE_LINE, without_source)])
+    text = (tmp_path / "follows" / "noise.txt").read_text().splitlines()
+    output = float(text[1].split()[2])
+    assert output ** 2 == pytest.approx(plain.output[0] ** 2 - plain.source[0] ** 2,
+                                        rel=1e-6)
+
+    with pytest.raises(ngspice.MeasureError, match="no such vector onoise_rsource"):
+        simulate(tmp_path / "follows_file", 50, replace=[follows])
+
+
 def test_source_at_its_own_temperature_fails(tmp_path):
     simulate(tmp_path, 50, replace=[(SOURCE_LINE, SOURCE_LINE + " dtemp=-33.15")])
     data = noise.read(tmp_path / "noise.txt")

@@ -1,0 +1,332 @@
+..
+   ======================================================================
+   measure.rst            Datasheet of the bench measurement code
+   ======================================================================
+
+=================================
+areprim bench measurement code
+=================================
+
+1 S-parameter figures
+=====================
+
+1.1 Design
+----------
+
+``areprim.measure.sparams`` reads the S-parameters that an ngspice ``sp``
+analysis writes, prints the figures of the sp bench and writes the sweep as a
+Touchstone file. It runs as the bench's post script, after each run of the
+deck, in the project's root.
+
+The S-matrix of every sweep point is taken from the file without
+interpolation. The figures at the centre (2.38 GHz) come from the sweep point
+nearest the centre, which must lie within 1e-6 of it, relative. Otherwise the
+script fails, so the bench's sweep must hold the centre as one of its points.
+
+The stability factors are Rollett's K and the load-side mu of Edwards and
+Sinsky, with Delta = S11 S22 - S12 S21.
+
+.. code-block:: text
+
+   K  = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|)
+   mu = (1 - |S11|^2) / (|S22 - Delta S11*| + |S12 S21|)
+
+The least K and the least mu are taken over the sweep points from 0.1 to
+10 GHz, each with its own frequency. Points outside the band are read but not
+counted. Where two points share the least value, the lower frequency is
+printed. The least is found over the sweep's points only, so the bench's step
+sets how closely a narrow dip is seen.
+
+The script fails, and prints no figure, for any of the cases below.
+
+- A missing, empty or unreadable file.
+- A header other than the one in 1.3, a row with a wrong number of columns,
+  or a value that is not a finite number (NaN, inf or a garbled word).
+- Frequencies that do not rise, or a first frequency that is not positive.
+- A sweep that starts above 0.1 GHz or ends below 10 GHz by more than 1e-6,
+  relative.
+- No sweep point within 1e-6 of 2.38 GHz.
+- An S-parameter of exactly 0 at the centre, which has no value in dB.
+- A K or mu that is not finite in the band, as for a two-port with
+  S12 S21 = 0.
+
+1.2 Figures
+-----------
+
+The post script prints the figures below, one a line as ``name = number``, to
+six significant digits.
+
+=============  ======  ===============================================
+Figure         Unit    Meaning
+=============  ======  ===============================================
+s11_db         dB      20 log10 abs(S11) at 2.38 GHz
+s21_db         dB      20 log10 abs(S21) at 2.38 GHz
+s12_db         dB      20 log10 abs(S12) at 2.38 GHz
+s22_db         dB      20 log10 abs(S22) at 2.38 GHz
+k_min          none    Least K from 0.1 to 10 GHz
+k_min_ghz      GHz     Frequency of k_min
+mu_min         none    Least mu from 0.1 to 10 GHz
+mu_min_ghz     GHz     Frequency of mu_min
+=============  ======  ===============================================
+
+Port 1 is the input and port 2 the output, as the bench numbers its port
+sources. The last line names the Touchstone file written.
+
+1.3 What a bench must write
+---------------------------
+
+The bench drives each port with an ngspice port source of 50 ohm and writes
+the four S-parameters with their names in a header line. The lines below are
+the required form. The sweep of 166 points from 100 MHz to 10 GHz has a step
+of 60 MHz and holds 2.38 GHz exactly. A finer sweep must keep 2.38 GHz as a
+point.
+
+.. code-block:: text
+
+   vport1  rfin   0  dc 0 ac 1 portnum 1 z0 50
+   vport2  rfout  0  dc 0 ac 1 portnum 2 z0 50
+   .control
+   sp lin 166 100e6 10e9
+   set wr_singlescale
+   set wr_vecnames
+   wrdata sp.txt S_1_1 S_2_1 S_1_2 S_2_2
+   .endc
+
+ngspice 45 writes each complex vector as two columns, the real part and then
+the imaginary part, and with ``wr_vecnames`` heads both with the vector's
+name. With ``wr_singlescale`` the frequency is written once, in the first
+column. The header line must therefore read exactly as below, and any other
+header fails. This also catches a bench that writes S12 before S21.
+
+.. code-block:: text
+
+   frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2
+
+The bench's entry in the sign-off configuration is the following.
+
+.. code-block:: toml
+
+   [[bench]]
+   name = "sp"
+   deck = "benches/sp.sp"
+   post = ".venv/bin/python -m areprim.measure.sparams"
+
+Without arguments the script reads ``$SIGNOFF_DIR/sp.txt``. ``--data FILE``
+reads another file and ``--touchstone PATH`` writes the Touchstone file to
+another path, so that the script can also be run on a deck outside
+``signoff``.
+
+1.4 Touchstone file
+-------------------
+
+Every run writes its sweep through scikit-rf as a Touchstone 1.0 file with
+real and imaginary parts, in Hz, with 50 ohm ports. Under ``signoff`` its path
+is made from the run's bench folder and conditions.
+
+.. code-block:: text
+
+   build/touchstone/BENCH/CORNER_temp_TEMP_vdd_VDD.s2p
+
+BENCH is the name of the run folder's parent, which ``signoff`` names after
+the bench, and CORNER, TEMP and VDD are the values of ``SIGNOFF_CORNER``,
+``SIGNOFF_TEMP`` and ``SIGNOFF_VDD``. A mismatch run with ``SIGNOFF_SEED`` set
+adds ``_seed_SEED``. A run at the tt corner, 50 C and 1.08 V of the bench sp
+therefore writes ``build/touchstone/sp/tt_temp_50_vdd_1.08.s2p``. A later run
+at the same point of a bench of the same name overwrites the file. Where only
+some of these variables are set and no ``--touchstone`` is given, the script
+fails.
+
+2 Noise figure
+==============
+
+2.1 Design
+----------
+
+``areprim.measure.noise`` prints the noise figure of the bench's two-port
+with a 50 ohm source at T0 = 290 K, at 2.38 GHz. It reads the total input and
+output noise densities of an ngspice ``noise`` analysis and the output noise
+of two named resistors, the source resistor ``rsource`` and the load resistor
+``rload``.
+
+ngspice computes every resistor at the circuit temperature. At 50 C the
+source's own noise is therefore 4 k (323.15 K) 50 ohm, and the plain ratio of
+the input noise to 4 k T0 Rs would be too high by the share of the source. The
+script takes the source's own noise out and puts in the noise of 50 ohm at
+T0. All densities are referred to the input through the gain that ngspice's
+input and output noise give (inoise = onoise / abs(H)), so with Pn for a
+noise power at the input and Ptotal = inoise^2 the figure is as below.
+
+.. code-block:: text
+
+   F  = 1 + (Ptotal - Pn(rsource) - Pn(rload)) / (4 k T0 50)
+   NF = 10 log10 F
+
+The load's noise is taken out as well, because the load is not part of the
+two-port. The figure does not rest on the temperature of the source resistor,
+but the script checks it. The source's noise at the input must equal that of
+50 ohm at the circuit's temperature within 1e-4, relative. This fails a source
+of another value and a source given a temperature of its own.
+
+The script fails, and prints no figure, for a missing, empty or garbled file
+as in 1.1, a header other than the one in 2.3, a negative density, no sweep
+point within 1e-6 of 2.38 GHz, a silent source resistor, a circuit whose own
+noise comes out below zero, or an unknown circuit temperature.
+
+2.2 Figure
+----------
+
+The post script prints one figure, to six significant digits.
+
+=============  ======  ====================================================
+Figure         Unit    Meaning
+=============  ======  ====================================================
+nf_db          dB      Noise figure at 2.38 GHz, 50 ohm source at 290 K
+=============  ======  ====================================================
+
+2.3 What a bench must write
+---------------------------
+
+The bench's input is a voltage source in series with a 50 ohm resistor named
+``rsource``, and its output is loaded by a resistor named ``rload``. Neither
+resistor may carry ``temp``, ``dtemp`` or ``noisy`` of its own. The last
+argument of ``noise`` (one point a summary) makes ngspice keep the output
+noise of each device, which the script needs for ``rsource`` and ``rload``.
+
+.. code-block:: text
+
+   vsource in     0      dc 0 ac 1
+   rsource in     rfin   50
+   rload   rfout  0      50
+   .control
+   noise v(rfout) vsource lin 1 2.38e9 2.38e9 1
+   setplot noise1
+   set wr_singlescale
+   set wr_vecnames
+   wrdata noise.txt inoise_spectrum onoise_spectrum onoise_rsource onoise_rload
+   .endc
+
+The densities are in V/sqrt(Hz), and the header line must read exactly as
+below.
+
+.. code-block:: text
+
+   frequency inoise_spectrum onoise_spectrum onoise_rsource onoise_rload
+
+The bench's entry in the sign-off configuration is the following.
+
+.. code-block:: toml
+
+   [[bench]]
+   name = "noise"
+   deck = "benches/noise.sp"
+   post = ".venv/bin/python -m areprim.measure.noise"
+
+Without arguments the script reads ``$SIGNOFF_DIR/noise.txt`` and takes the
+circuit temperature from ``SIGNOFF_TEMP``. ``--data FILE`` and ``--temp C``
+give them outside ``signoff``.
+
+2.4 Resistor temperature in ngspice 45
+--------------------------------------
+
+The source could instead be held at 290 K in the deck. The runs below show
+why the script does not rely on that. Each ran the resistor network of the
+noise tests at ``.temp 50`` with the source line shown, and read the
+temperature that the source's output noise implies (pytest
+tests/test_measure_noise.py, 2026-12-24).
+
+=================================  ========================================
+Source resistor line               Noise temperature of the source
+=================================  ========================================
+``rsource in a 50``                323.15 K, the circuit's
+``rsource in a 50 dtemp=-33.15``   290.00 K
+``rsource in a 50 temp=16.85``     317.00 K, neither 290 K nor the circuit's
+``dtemp={16.85-temper}`` added     The source is silent and
+                                   ``onoise_rsource`` does not exist
+``noisy=0`` on the load            The load is silent and ``onoise_rload``
+                                   does not exist
+=================================  ========================================
+
+An instance ``dtemp`` is honoured, but a deck can't set it from the corner's
+temperature, because ``signoff`` gives the temperature as ``.temp`` and an
+expression in ``temper`` silences the resistor. An instance ``temp`` gives a
+wrong noise temperature. ``noisy=0`` does silence a resistor, and removes
+exactly that resistor's share of the output noise, but then ngspice writes no
+vector for it and the wrdata line of 2.3 fails. The load therefore stays
+noisy, and its share is taken out by the script.
+
+3 Checks
+========
+
+3.1 Tests
+---------
+
+Every figure is compared once with a second calculation or a second tool. The
+table below lists the checks and their results. Each names its run, and all
+ran on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Check
+     - Result
+     - Run
+   * - K against ``skrf.Network.stability`` on one S-matrix, a stable one
+       and a potentially unstable one
+     - Equal within 1e-6, relative
+     - pytest tests/test_measure_sparams.py
+   * - mu against abs(C_L) - r_L of scikit-rf's load stability circle, from
+       the circle's first point and the point opposite it
+     - Equal within 1e-6, relative
+     - pytest tests/test_measure_sparams.py
+   * - Least K and mu over the band, with K least at the low end and mu at
+       the high end, and the sweep reversed
+     - Both values and both frequencies picked in both orders, and points
+       outside the band not counted
+     - pytest tests/test_measure_sparams.py
+   * - Series resistor of 100 and 10 ohm between the ports, through ngspice
+       and the post script, against R / (R + 2 Z0) and 2 Z0 / (R + 2 Z0)
+     - All four entries within 1e-8, printed dB within 1e-4 dB, K and mu 1
+     - pytest tests/test_measure_sparams.py
+   * - VCCS stage (rin 100 ohm, rout 200 ohm, gm 20 mS, reverse 0 and
+       2 mS) against S from its normalised Y-matrix in closed form
+     - All four complex entries within 1e-8, so a swap of ports or a
+       changed sign shows. The unilateral stage fails on S12 = 0 as it must
+     - pytest tests/test_measure_sparams.py
+   * - Touchstone file read back by scikit-rf
+     - S21 at 2.38 GHz and the whole sweep equal within 1e-12, relative
+     - pytest tests/test_measure_sparams.py
+   * - Missing, empty, garbled, NaN and overflowing files, ports swapped in
+       the header, a sweep short of 0.1 or 10 GHz by 2e-6 or more, no point
+       within 1e-6 of 2.38 GHz
+     - Every case fails, and a point 0.5e-6 inside each limit passes
+     - pytest tests/test_measure_sparams.py
+   * - NF of a series resistor and a shunt resistor behind the source, at
+       27 and 50 C, against
+       1 + (T/T0) (R/Rs + (Rs + R)^2 / (Rs Rp))
+     - All six within 1e-5 dB (for example 4.87138 dB at 27 C and
+       5.09017 dB at 50 C for 100 ohm in series)
+     - pytest tests/test_measure_noise.py
+   * - NF with load resistors of 50, 150 and 1e6 ohm
+     - Unchanged within 1e-5 dB
+     - pytest tests/test_measure_noise.py
+   * - Source of 75, 25 and 50.1 ohm, a source at its own temperature, a
+       wrong circuit temperature, missing or garbled noise files
+     - Every case fails, and a 50.004 ohm source passes
+     - pytest tests/test_measure_noise.py
+   * - Both post scripts run by ``signoff sim`` on the series resistor and
+       the resistor network, at 0 and 50 C, and a sweep short of 10 GHz
+     - Figures as above, the Touchstone file at its default path, and the
+       short sweep fails its run
+     - pytest tests/test_measure_signoff.py
+
+The ``signoff sim`` check runs ``tests/cases/measure/signoff_check.toml``,
+whose only cell is an ideal stand-in that gives ``signoff`` a cell to load.
+
+3.2 Limits of the code
+----------------------
+
+The figures are printed to six significant digits, rounded to the nearest. A
+K or mu that lies within 5e-7, relative, below 1 is therefore printed as 1,
+and meets a limit of at least 1. The same holds for the dB figures at their
+limits.
