@@ -340,9 +340,22 @@ def test_touchstone_read_back_gives_same_s21(tmp_path):
     assert np.all(network.z0 == Z0)
 
 
-def test_touchstone_path_must_end_in_s2p(tmp_path):
+@pytest.mark.parametrize("name", ["stage.txt", "stage.S2P", "stage"])
+def test_touchstone_path_must_end_in_s2p(tmp_path, name):
     with pytest.raises(MeasureError, match="must end in .s2p"):
-        sparams.write_touchstone(flat(SWEEP, PLAIN), tmp_path / "stage.txt")
+        sparams.write_touchstone(flat(SWEEP, PLAIN), tmp_path / name)
+
+
+def test_touchstone_file_is_written_anew(tmp_path):
+    path = tmp_path / "stage.s2p"
+    path.write_text("stale\n")
+    sparams.write_touchstone(flat(SWEEP, PLAIN), path)
+    assert skrf.Network(str(path)).s[1].tolist() == PLAIN
+
+
+def test_signoff_dir_without_bench_folder_fails():
+    with pytest.raises(MeasureError, match="names no bench folder"):
+        sparams.touchstone_path(dict(SIGNOFF, SIGNOFF_DIR="/"))
 
 
 SIGNOFF = {"SIGNOFF_DIR": "build/signoff/lna/spec/sp/tt_temp_50_vdd_1.08",

@@ -77,13 +77,11 @@ def read(path):
 # ----------------------------------------------------------------------
 
 def noise_figure_db(data, frequency=CENTRE, temperature=None, source_ohm=SOURCE_OHM):
-    """NF in dB at frequency with the source's noise taken at T0 = 290 K.
+    """NF in dB at frequency, with the source's noise taken at T0.
 
-    The source and load resistors' own output noise is referred to the
-    input through the gain that inoise and onoise give, and replaced by
-    4 k T0 R of the source. The load's noise is no part of the two-port.
-    temperature is the circuit's, in C; where given, the source's noise
-    must be that of source_ohm at that temperature.
+    The source and load resistors' own noise is taken out and replaced by
+    4 k T0 R of the source. Where temperature (the circuit's, in C) is
+    given, the source's noise must be that of source_ohm there.
     """
     index = columns.point(data.frequency, frequency)
     total  = data.input[index] ** 2

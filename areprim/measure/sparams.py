@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import skrf
 
 from areprim.measure import MeasureError, columns
 
@@ -142,15 +143,14 @@ def figures(data, centre=CENTRE, band=BAND):
 
 def write_touchstone(data, path):
     """Write data as a Touchstone file of 50 ohm ports; path ends in .s2p."""
-    import skrf
-
     path = Path(path)
-    if path.suffix.lower() != ".s2p":
+    if path.suffix != ".s2p":
         raise MeasureError(f"Touchstone path {path} must end in .s2p")
     network = skrf.Network(frequency=skrf.Frequency.from_f(data.frequency, unit="Hz"),
                            s=data.s, z0=Z0, name=path.stem)
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
+        path.unlink(missing_ok=True)
         network.write_touchstone(filename=path.name, dir=str(path.parent),
                                  form="ri", skrf_comment=False)
     except OSError as error:
@@ -172,12 +172,12 @@ def touchstone_path(environ):
         raise MeasureError(f"no Touchstone path: {missing} not set")
 
     bench = Path(environ["SIGNOFF_DIR"]).parent.name
+    if not bench:
+        raise MeasureError(f"SIGNOFF_DIR {environ['SIGNOFF_DIR']} names no bench folder")
     stem = (f"{environ['SIGNOFF_CORNER']}_temp_{environ['SIGNOFF_TEMP']}"
             f"_vdd_{environ['SIGNOFF_VDD']}")
     if environ.get("SIGNOFF_SEED"):
         stem += f"_seed_{environ['SIGNOFF_SEED']}"
-    if not bench:
-        raise MeasureError(f"SIGNOFF_DIR {environ['SIGNOFF_DIR']} names no bench folder")
     return Path("build", "touchstone", safe(bench), safe(stem) + ".s2p")
 
 
