@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from typing import Any, Callable
 
 from areprim.primitives import (binary_array, cc_pair, cmim_array, composed, mirror,
-                                nwell_ring, rppd, spiral)
+                                nf_pad, nwell_ring, rppd, spiral)
 from areprim.view import CellView
 
 
@@ -32,5 +32,6 @@ def registry():
         CellEntry("cc_pair_test", cc_pair.TEST_RECORD, cc_pair.make_test),
         CellEntry("binary_array_test", binary_array.TEST_RECORD, binary_array.make_test),
         CellEntry("prim_composed", composed.TEST_RECORD, composed.make),
+        CellEntry("nf_pad", nf_pad.TEST_RECORD, nf_pad.make),
     ]
     return {entry.name: entry for entry in entries}
