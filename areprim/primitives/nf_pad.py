@@ -56,11 +56,13 @@ def schematic(record, name):
     module.OUT = h.Port()
     module.VSS = h.Port()
 
-    shunt  = rppd.schematic(record.shunt, f"{name}_shunt")
-    series = rppd.schematic(record.series, f"{name}_series")
-    module.shunt_in  = shunt(A=module.IN, B=module.VSS, VSS=module.VSS)
+    # each resistor is a subcircuit of its own, placed once
+    shunt_in  = rppd.schematic(record.shunt, f"{name}_shunt_in")
+    series    = rppd.schematic(record.series, f"{name}_series")
+    shunt_out = rppd.schematic(record.shunt, f"{name}_shunt_out")
+    module.shunt_in  = shunt_in(A=module.IN, B=module.VSS, VSS=module.VSS)
     module.series    = series(A=module.IN, B=module.OUT, VSS=module.VSS)
-    module.shunt_out = shunt(A=module.OUT, B=module.VSS, VSS=module.VSS)
+    module.shunt_out = shunt_out(A=module.OUT, B=module.VSS, VSS=module.VSS)
     return module
 
 
