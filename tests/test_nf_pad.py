@@ -67,7 +67,7 @@ def test_pi_values_by_formula(loss_db, z0, shunt, series):
 
 @pytest.mark.parametrize("loss_db, z0", [
     (0.0, 50.0), (-3.0, 50.0), (float("nan"), 50.0), ("8", 50.0),
-    (8.0, 0.0), (8.0, float("inf")), (8.0, None),
+    (8.0, 0.0), (8.0, float("inf")), (8.0, None), (True, 50.0),
 ])
 def test_pi_values_of_garbled_input_fail(loss_db, z0):
     with pytest.raises(PadError):

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from numbers import Real
 from pathlib import Path
 
-from areprim.measure import MeasureError, noise, sparams
+from areprim.measure import MeasureError, columns, noise, sparams
 
 # ----------------------------------------------------------------------
 # Limits
@@ -138,8 +138,8 @@ def main(argv=None, environ=None):
     args = parser.parse_args(argv)
 
     try:
-        sp_data = sparams.read(args.sp or sparams.default_data(environ, sparams.DATA_NAME))
-        noise_data = noise.read(args.noise or sparams.default_data(environ, noise.DATA_NAME))
+        sp_data = sparams.read(args.sp or columns.run_file(environ, sparams.DATA_NAME))
+        noise_data = noise.read(args.noise or columns.run_file(environ, noise.DATA_NAME))
         temperature = noise.circuit_temperature(args.temp, environ)
         result = measure(sp_data, noise_data, temperature)
         values = {**result.figures(), **match_db(sp_data)}

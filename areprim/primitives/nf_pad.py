@@ -7,6 +7,7 @@ import math
 import sys
 import tempfile
 from dataclasses import dataclass, field
+from numbers import Real
 from pathlib import Path
 
 import hdl21 as h
@@ -166,10 +167,10 @@ def make(name, record):
 
 def pi_values(loss_db, z0):
     """Shunt and series resistance of a matched pi attenuator, in ohm."""
-    if not (isinstance(loss_db, (int, float)) and math.isfinite(loss_db) and loss_db > 0):
-        raise PadError(f"loss {loss_db!r} dB must be a positive number")
-    if not (isinstance(z0, (int, float)) and math.isfinite(z0) and z0 > 0):
-        raise PadError(f"impedance {z0!r} ohm must be a positive number")
+    for name, value in (("loss", loss_db), ("impedance", z0)):
+        if (isinstance(value, bool) or not isinstance(value, Real)
+                or not math.isfinite(value) or value <= 0):
+            raise PadError(f"{name} {value!r} must be a positive number")
     k = 10 ** (loss_db / 20)
     return z0 * (k + 1) / (k - 1), z0 * (k * k - 1) / (2 * k)
 
@@ -180,7 +181,7 @@ def body_slope(w, parameters):
 
 
 def size_resistor(target, w, folder, parameters=None):
-    """A single rppd of width w whose ngspice resistance is nearest target.
+    """A single rppd of width w whose ngspice resistance lies near target.
 
     The length starts from the hand value and is corrected once by the
     difference that ngspice gives, then set on the grid. Returns the record
