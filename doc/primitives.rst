@@ -1344,3 +1344,149 @@ removes every node that only capacitors touch by the star-mesh transform,
 which keeps the capacitance between the remaining nodes exact. The resistor
 body's own capacitance to the substrate (about 0.9 fF a segment) is lost with
 it, which is why the wiring capacitance fell from 257.60 fF to 254.93 fF.
+
+10 Resistive pad
+================
+
+10.1 Design
+-----------
+
+The cell nf_pad is a pi attenuator of three rppd resistors with a loss of
+8 dB, matched to 50 ohm at 2.38 GHz. It is made by
+``areprim.primitives.nf_pad`` and is the known two-port on which the noise
+figure measurement is checked (doc/measure.rst, section 4). A matched pad at
+one temperature has a noise figure that follows from its loss alone, so the
+cell gives that check a reference drawn in the kit's own resistor. Its
+schematic is shown below.
+
+.. code-block:: text
+
+   IN  o------+------[ series ]------+------o  OUT
+              |                      |
+         [ shunt_in ]          [ shunt_out ]
+              |                      |
+   VSS o------+----------------------+
+
+Each resistor is one straight rppd segment drawn by the rppd primitive
+(section 6) and is a subcircuit of its own, placed once, so the schematic holds
+exactly the three rppd devices that the layout draws. The substrate terminal
+of every resistor is on VSS.
+
+The three resistors stand side by side, 0.42 um apart (section 6.1). The
+series resistor is raised until its top head lines up with the top head of the
+input shunt. The output shunt is mirrored top to bottom and raised until its
+lower head lines up with the lower head of the series resistor. A Metal1 strap
+joins the two top heads as IN, and another joins the two lower heads as OUT.
+Each strap is widened by 0.5 um outwards, away from the bodies. The free heads
+of the shunts run straight onto a p-tap ring (section 3) on VSS, which
+encloses the resistors with the clearances of rppd_test (section 6.5).
+
+10.2 Parameters
+---------------
+
+The record holds the parameters below.
+
+========= =============== ====================================================
+Parameter Type            Use
+========= =============== ====================================================
+shunt     RppdRecord      Both shunt resistors, one segment
+series    RppdRecord      The series resistor, one segment
+ring      RingRecord      P-tap ring, 0.6 um wide by default (section 3)
+========= =============== ====================================================
+
+A resistor of more than one segment is refused, because the straps reach each
+resistor only at two heads at opposite ends.
+
+10.3 Ports
+----------
+
+The cell has the ports below, labelled in the top cell.
+
+====== ========= ============================================================
+Port   Layer     Function
+====== ========= ============================================================
+IN     Metal1    Strap over the top heads of the input shunt and the series
+                 resistor
+OUT    Metal1    Strap over the lower heads of the series resistor and the
+                 output shunt
+VSS    Metal1    P-tap ring, the substrate and the ground end of both shunts
+====== ========= ============================================================
+
+10.4 Sizing
+-----------
+
+A matched pi pad of voltage loss K = 10^(8/20) between 50 ohm ports has shunt
+resistors of 50 (K + 1) / (K - 1) = 116.14 ohm and a series resistor of
+50 (K^2 - 1) / (2 K) = 52.84 ohm. ``nf_pad.size`` holds the width of each
+resistor, so that the contact heads (35 ohm um / w at each end, section 6.4)
+stay a small part of the value. It takes the length from the hand value of
+section 6.4, runs an ngspice operating point of the written netlist on the
+kit's model (res_typ, 27 C), corrects the length once by the difference, sets
+it on the 5 nm grid and runs the model again.
+
+The values below come from ``python -m areprim.primitives.nf_pad``
+(2026-12-24). The test ``test_sizing_gives_the_test_record`` repeats the run
+and must return the record of the cell.
+
+============== ============ ====== ======= ============ ============
+Resistor       Target       w      l       ngspice      Heads
+============== ============ ====== ======= ============ ============
+Shunt (two)    116.143 ohm  4 um   1.52 um 116.004 ohm  17.50 ohm
+Series         52.845 ohm   8 um   1.36 um 52.884 ohm   8.75 ohm
+============== ============ ====== ======= ============ ============
+
+One 5 nm step of length moves a shunt by 0.32 ohm and the series resistor by
+0.16 ohm, so the grid sets the remaining error of 0.12 % and 0.07 %.
+
+10.5 Results
+------------
+
+The layout figures come from ``signoff run signoff/primitives.toml`` and
+``make layoutcheck`` (2026-12-24).
+
+=========================== ================================================
+Item                        Result
+=========================== ================================================
+Resistors                   2 of w 4 um, l 1.52 um and 1 of w 8 um,
+                            l 1.36 um, b 0
+DRC, kit deck               no violation
+LVS                         3 devices and 3 ports match
+Cell size                   19.98 um x 5.16 um
+Cell area                   103.1 um2
+Wiring capacitance          9.31 fF, no resistors (c only)
+Layout check                p-tap ring on VSS, closed, holds the 3 rppd
+                            devices
+=========================== ================================================
+
+The bench benches/pad.sp measures the cell between 50 ohm ports (section 4 of
+doc/measure.rst). The figures below are at the tt corner, res_typ and 27 C,
+from ``signoff sim signoff/primitives.toml pad --corner tt --schematic`` and
+``signoff sim signoff/primitives.toml pad`` (2026-12-24).
+
+=============== ========= ========= =========
+Netlist         Loss      S11       S22
+=============== ========= ========= =========
+Schematic       8.0072 dB -63.41 dB -63.41 dB
+Extracted       8.0073 dB -53.78 dB -53.78 dB
+=============== ========= ========= =========
+
+Magic's extraction adds 2.86 fF from each port to VSS and 0.16 fF across the
+series resistor, which brings S11 from -63 dB to -54 dB. On the extracted
+netlist S11 is -74.4 dB at 0.1 GHz, -47.4 dB at 5 GHz and -41.3 dB at 10 GHz,
+and the loss stays between 8.0072 and 8.0078 dB over the sweep.
+
+The resistance corners move all three resistors by about 9.5 % the same way
+(section 6.4). In the same extracted run S11 and S22 reach -29.38 dB at
+res_wcs and -28.57 dB at res_bcs, with a loss of 8.0141 and 8.0275 dB, so the
+match below -30 dB holds at res_typ only. The MOS corners do not change the
+cell.
+
+10.6 Limits
+-----------
+
+The bodies are short (l of 1.52 and 1.36 um), so the kit's head resistance
+takes 15.1 % of a shunt and 16.5 % of the series resistor. The match therefore
+rests on the model's rzspec as much as on its sheet resistance. The Metal1
+straps carry no resistance in the extraction, which is done with c only. The
+ports lie inside the ring on Metal1, so a probe or a block above reaches them
+on Metal2.
