@@ -152,7 +152,7 @@ def main(argv=None, environ=None):
 
     # A failed check exits non-zero, so that the bench's run fails with it.
     print(f"NF check at {temperature:g} C: {result.verdict}, NF error "
-          f"{result.nf_error_db:+.4f} dB, limit {result.tolerance_db:g} dB")
+          f"{result.nf_error_db:+.3g} dB, limit {result.tolerance_db:g} dB")
     return 0 if result.passed else 1
 
 
