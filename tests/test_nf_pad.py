@@ -12,12 +12,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from areprim import build, cells, netlist, ngspice, tech
+from areprim import build, cells, netlist, ngspice
 from areprim.measure import MeasureError, noise, pad, sparams
-from areprim.primitives import nf_pad, ptap_ring, rppd
+from areprim.primitives import nf_pad, ptap_ring
 from areprim.primitives.nf_pad import PadError, PadRecord
 from areprim.primitives.rppd import RppdRecord
-from views import (drawn_devices, instance_lines, label_points, measured_devices,
+from views import (cut, drawn_devices, instance_lines, label_points, measured_devices,
                    netlisted_devices, region)
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -97,12 +97,27 @@ def size_of(record):
     return ("rppd", round(record.w * 1e-6, 12), round(record.l * 1e-6, 12), 0)
 
 
-def test_netlist_carries_drawn_devices(view, text):
-    drawn = Counter(drawn_devices(view.cell, "rppd"))
-    record = nf_pad.TEST_RECORD
-    assert drawn == Counter({size_of(record.shunt): 2, size_of(record.series): 1})
-    assert Counter(netlisted_rppd(text)) == drawn
-    assert Counter(measured_devices(view.cell, "rppd")) == drawn
+# The pad for 75 ohm, a series resistor longer than the shunts, and a
+# narrow one with equal lengths
+RECORDS = [
+    ("nf_pad", nf_pad.TEST_RECORD),
+    ("pad_75", PadRecord(shunt=RppdRecord(w=4.0, l=2.42),
+                         series=RppdRecord(w=8.0, l=2.175))),
+    ("long_series", PadRecord(shunt=RppdRecord(w=2.0, l=1.0),
+                              series=RppdRecord(w=1.0, l=6.0))),
+    ("narrow", PadRecord(shunt=RppdRecord(w=0.5, l=0.5),
+                         series=RppdRecord(w=0.5, l=0.5))),
+]
+
+
+@pytest.mark.parametrize("name, record", RECORDS, ids=[item[0] for item in RECORDS])
+def test_netlist_carries_drawn_devices(name, record):
+    made = nf_pad.make(name, record)
+    listed = netlist.spice_text(made.schematic, ORIGIN)
+    drawn = Counter(drawn_devices(made.cell, "rppd"))
+    assert drawn == Counter([size_of(record.shunt)] * 2 + [size_of(record.series)])
+    assert Counter(netlisted_rppd(listed)) == drawn
+    assert Counter(measured_devices(made.cell, "rppd")) == drawn
 
 
 def test_netlist_mismatch_is_seen(view, text):
@@ -155,10 +170,24 @@ def resistor_nets(cell):
     return Counter(pairs)
 
 
-def test_resistors_form_a_pi(view):
-    assert set(label_points(view.cell, "Metal1")) == {"IN", "OUT", "VSS"}
-    assert resistor_nets(view.cell) == Counter({("IN", "VSS"): 1, ("IN", "OUT"): 1,
+@pytest.mark.parametrize("name, record", RECORDS, ids=[item[0] for item in RECORDS])
+def test_resistors_form_a_pi(name, record):
+    made = nf_pad.make(name, record)
+    assert set(label_points(made.cell, "Metal1")) == {"IN", "OUT", "VSS"}
+    assert resistor_nets(made.cell) == Counter({("IN", "VSS"): 1, ("IN", "OUT"): 1,
                                                 ("OUT", "VSS"): 1})
+
+
+def test_pi_with_a_strap_removed_is_seen(view):
+    """The IN strap cut between the heads leaves the series resistor on no port."""
+    broken = nf_pad.make("broken", nf_pad.TEST_RECORD)
+    core = [inst.cell for inst in broken.cell.each_inst()
+            if inst.cell.name.endswith("_core")][0]
+    shunt = core.layout().cell("broken_core_shunt").dbbox()
+    cut(core, "Metal1.drawing", (shunt.right - 0.1, shunt.top - 1.0,
+                                 shunt.right + 0.5, shunt.top + 1.0))
+    with pytest.raises(AssertionError):
+        resistor_nets(broken.cell)
 
 
 def test_schematic_forms_a_pi(text):
