@@ -2,5 +2,30 @@
 # __init__.py            Lumped inductor2 model of the spiral
 # ======================================================================
 
-from areprim.spiral_model.inductance import *  # noqa: F401,F403
-from areprim.spiral_model.inductance import main  # noqa: F401
+from areprim.spiral_model.geometry import (FREQUENCY, KEEPOUT, MU0, TAN_EIGHTH, TM1_HEIGHT,
+                                           TM1_SHEET, TM1_THICK, TM2_HEIGHT, TM2_SHEET,
+                                           TM2_THICK, TV2_ENCL, TV2_OHM, TV2_SIZE,
+                                           TV2_SPACE, Geometry, fill_ratio, geometry,
+                                           jumper_drawn, mean_diameter, outer_diameter,
+                                           track_length_tm1, track_length_tm2,
+                                           underpass_drawn, via_cuts, via_pads)
+from areprim.spiral_model.inductance import (FILAMENTS, SHEET_C1, SHEET_C2, SHEET_C3,
+                                             SHEET_C4, TM1_CENTRE, TM2_CENTRE,
+                                             WHEELER_K1, WHEELER_K2, Track,
+                                             filament_mutual, inductance,
+                                             inductance_current_sheet, inductance_partial,
+                                             pair_gmd, path_inductance, rectangle_gmd,
+                                             spiral_track)
+from areprim.spiral_model.resistance import (quality, quality_estimate, resistance_ac,
+                                             resistance_dc, series_resistance, skin_depth,
+                                             skin_factor)
+from areprim.spiral_model.capacitance import (MAGIC_TECH, SHIELD_FACTOR, SUBSTRATE,
+                                              RulesError, SubstrateRules, area_capacitance,
+                                              area_tm1, area_tm2, edges_tm1, edges_tm2,
+                                              fringe_capacitance,
+                                              fringe_capacitance_shielded,
+                                              octagon_perimeter, overlap_area,
+                                              read_substrate_rules, shield_fraction,
+                                              substrate_capacitance)
+from areprim.spiral_model.writer import (CHECK_FIGURES, ModelCheckError, main, model_text,
+                                         report_lines, simulate_model, write_model)
