@@ -2,6 +2,7 @@
 # test_spiral.py         Spiral primitive, its deck values and its model
 # ======================================================================
 
+import cmath
 import math
 import subprocess
 import sys
@@ -413,13 +414,24 @@ def test_damaged_cases_are_current():
         assert (CASES / name).read_text() == text, f"rerun {CASES / 'write_spiral_cases.py'}"
 
 
-@pytest.mark.parametrize("name", ["inductor2_without_lval.lib",
-                                  "inductor2_garbled_turns.lib",
-                                  "inductor2_missing.lib"])
+DAMAGED_MODELS = ["inductor2_without_lval.lib", "inductor2_garbled_turns.lib",
+                  "inductor2_garbled_rho.lib", "inductor2_missing.lib"]
+
+
+@pytest.mark.parametrize("name", DAMAGED_MODELS)
 def test_damaged_or_missing_model_file_fails(name, tmp_path):
     g = spiral_model.geometry(spiral.SPIRAL_TEST)
     with pytest.raises(spiral_model.ModelCheckError):
         spiral_model.simulate_model(CASES / name, g, tmp_path)
+
+
+# The impedance deck gives w, s, d and nr_r on the instance, so a garbled
+# default of nr_r is not read there.
+@pytest.mark.parametrize("name", [name for name in DAMAGED_MODELS if "turns" not in name])
+def test_impedance_of_a_damaged_or_missing_model_file_fails(name, tmp_path):
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    with pytest.raises(spiral_model.ModelCheckError):
+        spiral_model.simulate_impedance(CASES / name, g, tmp_path)
 
 
 def test_model_command_writes_the_file(tmp_path):
@@ -428,6 +440,280 @@ def test_model_command_writes_the_file(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert out.read_text() == spiral_model.model_text()
+
+
+# ----------------------------------------------------------------------
+# Substrate branch
+# ----------------------------------------------------------------------
+
+TYPICAL = spiral_model.BULK.resistivity
+
+IMPEDANCE_CASES = [
+    (spiral.SPIRAL_TEST, None),
+    (spiral.SPIRAL_TEST, TYPICAL / 3),
+    (spiral.SPIRAL_TEST, TYPICAL * 3),
+    (OTHER_RECORDS[0], None),
+    (spiral.SpiralRecord(w=8.0, s=2.1, d=200.0, turns=6), spiral_model.BULK.resistivity_min),
+]
+
+
+def case_id(case):
+    record, rho = case
+    return f"{record.cell_name}-rho_{'model' if rho is None else f'{rho:.4g}'}"
+
+
+def test_bulk_data_are_the_kit_values():
+    bulk = spiral_model.BULK
+    assert (bulk.resistivity, bulk.resistivity_min, bulk.resistivity_max) == pytest.approx(
+        (0.5, 0.375, 0.625), rel=1e-12, abs=0)
+    assert bulk.permittivity == 11.9
+    assert "SG13G2 Process Specification" in bulk.resistivity_source
+    assert "2.13" in bulk.resistivity_source
+    assert "Assumed" in bulk.permittivity_source
+
+
+def test_branch_against_hand_calculation():
+    # Outer octagon 310 um flat to flat: area 2 tan(22.5) 310^2 = 79611.9 um2,
+    # disc radius sqrt(79611.9 / pi) = 159.189 um. Half-space of 0.5 ohm m:
+    # R = 0.5 / (4 * 159.189e-6) = 785.23 ohm and C = 4 * 8.8542e-12 * 11.9
+    # * 159.189e-6 = 67.092 fF for the whole spiral, so each port carries
+    # 1570.46 ohm in parallel with 33.546 fF.
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    elements = spiral_model.network(g)
+    assert spiral_model.footprint_radius(g) == pytest.approx(159.189e-6, rel=1e-5, abs=0)
+    assert elements.rsub == pytest.approx(1570.46, rel=1e-5)
+    assert elements.csub == pytest.approx(33.546e-15, rel=1e-4, abs=0)
+    assert elements.oxide == pytest.approx(155.85e-15, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("rho", [0.05, TYPICAL, 5.0])
+def test_branch_time_constant_is_that_of_the_bulk(rho):
+    g = spiral_model.geometry(OTHER_RECORDS[1])
+    elements = spiral_model.network(g, rho=rho)
+    eps = spiral_model.EPS0 * spiral_model.BULK.permittivity
+    assert elements.rsub * elements.csub == pytest.approx(rho * eps, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("record", [spiral.SPIRAL_TEST] + OTHER_RECORDS,
+                         ids=lambda record: record.cell_name)
+def test_series_resistance_is_the_same_for_any_resistivity(record):
+    g = spiral_model.geometry(record)
+    values = {spiral_model.network(g, rho=rho, cox=cox).resistance
+              for rho in (0.0, 0.05, TYPICAL, 5.0, 1e3) for cox in (0, 1)}
+    assert values == {spiral_model.series_resistance(g)}
+    assert spiral_model.series_resistance(g) == pytest.approx(
+        spiral_model.resistance_ac(g), rel=1e-12, abs=0)
+
+
+def test_cox_zero_leaves_the_series_branch_alone():
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    elements = spiral_model.network(g, cox=0)
+    assert (elements.oxide, elements.csub) == (0.0, 0.0)
+    omega = 2 * math.pi * spiral_model.FREQUENCY
+    series = elements.resistance + 1j * omega * elements.inductance
+    assert spiral_model.one_port_impedance(g, cox=0) == pytest.approx(series, rel=1e-12)
+
+
+@pytest.mark.parametrize("rho", [-0.1, math.nan, math.inf, "0.5", True])
+def test_garbled_resistivity_of_the_network_fails(rho):
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    with pytest.raises(ValueError, match="resistivity"):
+        spiral_model.network(g, rho=rho)
+
+
+@pytest.mark.parametrize("record", [spiral.SPIRAL_TEST] + OTHER_RECORDS,
+                         ids=lambda record: record.cell_name)
+@pytest.mark.parametrize("rho", [0.0, 0.375, TYPICAL, 0.625, 3 * TYPICAL, 1e3])
+def test_effective_quality_below_the_conductor_quality(record, rho):
+    g = spiral_model.geometry(record)
+    assert 0 < spiral_model.effective_quality(g, rho=rho) < spiral_model.quality(g)
+
+
+def test_effective_quality_of_spiral_test():
+    # With the oxide grounded (rho = 0) the one-port Q is that of the design
+    # review's R14 (8.57); the substrate loss takes it lower.
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    assert spiral_model.effective_quality(g, rho=0.0) == pytest.approx(8.57, abs=0.01)
+    assert spiral_model.effective_quality(g) < spiral_model.effective_quality(g, rho=0.0)
+    assert spiral_model.self_resonance(g, rho=0.0) == pytest.approx(3.99e9, rel=2e-3)
+
+
+@pytest.mark.parametrize("case", IMPEDANCE_CASES, ids=case_id)
+def test_model_impedance_against_the_formula(case, model_file, tmp_path):
+    record, rho = case
+    g = spiral_model.geometry(record)
+    figures = spiral_model.simulate_impedance(model_file, g, tmp_path, rho=rho)
+    formula = spiral_model.one_port_impedance(g, rho=rho)
+    assert spiral_model.impedance_faults(figures["p"], formula) == []
+    assert spiral_model.impedance_faults(figures["m"], formula) == []
+    assert figures["m"] == pytest.approx(figures["p"], rel=1e-5)
+    assert figures["resonance"] == pytest.approx(spiral_model.self_resonance(g, rho=rho),
+                                                 rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+# Impedance comparison
+# ----------------------------------------------------------------------
+
+REFERENCE = cmath.rect(100.0, math.radians(60.0))
+
+
+# The magnitude is held relative to the reference, the second argument.
+@pytest.mark.parametrize("scale, agrees", [
+    (1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_magnitude_just_past_the_tolerance_fails(scale, agrees):
+    faults = spiral_model.impedance_faults(REFERENCE * scale, REFERENCE)
+    assert (faults == []) is agrees
+    assert all(fault.startswith("|Z|") for fault in faults)
+
+
+@pytest.mark.parametrize("degrees, agrees", [
+    (0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_phase_just_past_the_tolerance_fails(degrees, agrees):
+    found = REFERENCE * cmath.rect(1.0, math.radians(degrees))
+    for first, second in ((found, REFERENCE), (REFERENCE, found)):
+        faults = spiral_model.impedance_faults(first, second)
+        assert (faults == []) is agrees
+        assert all(fault.startswith("phase") for fault in faults)
+
+
+def test_phase_is_compared_across_the_negative_axis():
+    first = cmath.rect(50.0, math.radians(179.6))
+    second = cmath.rect(50.0, math.radians(-179.7))
+    assert spiral_model.impedance_faults(first, second) == []
+    assert spiral_model.impedance_faults(first, -second) != []
+
+
+@pytest.mark.parametrize("value", [complex(math.nan, 1), 0, "100+1j", True, None,
+                                   complex(math.inf, 0)])
+def test_garbled_impedance_fails(value):
+    with pytest.raises(ValueError, match="impedance"):
+        spiral_model.impedance_faults(value, REFERENCE)
+    with pytest.raises(ValueError, match="impedance"):
+        spiral_model.impedance_faults(REFERENCE, value)
+
+
+@pytest.mark.parametrize("tolerance", [0, -0.01, math.nan, True, "1"])
+def test_garbled_tolerance_fails(tolerance):
+    with pytest.raises(ValueError, match="tolerance"):
+        spiral_model.impedance_faults(REFERENCE, REFERENCE, magnitude=tolerance)
+    with pytest.raises(ValueError, match="tolerance"):
+        spiral_model.impedance_faults(REFERENCE, REFERENCE, phase=tolerance)
+
+
+# ----------------------------------------------------------------------
+# Search for the self-resonance
+# ----------------------------------------------------------------------
+
+def falling_at(*frequencies, depths=None):
+    """A function above zero at low frequency that changes sign at each frequency."""
+    depths = depths or [1.0] * len(frequencies)
+
+    def value(frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        result = np.ones_like(frequency)
+        for corner, depth in zip(frequencies, depths):
+            result = result * (corner - frequency) / corner * depth
+        return result
+    return value
+
+
+@pytest.mark.parametrize("depths", [[1.0, 50.0], [50.0, 1.0]])
+def test_search_takes_the_lowest_of_two_falls(depths):
+    value = falling_at(2e9, 5e9, 9e9, depths=depths + [1.0])
+    assert spiral_model.lowest_fall(value) == pytest.approx(2e9, rel=1e-9)
+
+
+def test_fall_just_inside_the_band_is_found_and_just_past_it_fails():
+    high = 1e11
+    assert spiral_model.lowest_fall(falling_at(0.99 * high), high=high) == pytest.approx(
+        0.99 * high, rel=1e-9)
+    with pytest.raises(spiral_model.ResonanceError, match="no fall"):
+        spiral_model.lowest_fall(falling_at(1.01 * high), high=high)
+
+
+def test_value_not_above_zero_at_the_start_fails():
+    with pytest.raises(spiral_model.ResonanceError, match="not above zero"):
+        spiral_model.lowest_fall(lambda frequency: -np.ones_like(frequency))
+
+
+def test_value_that_is_not_finite_fails():
+    with pytest.raises(spiral_model.ResonanceError, match="finite"):
+        spiral_model.lowest_fall(lambda frequency: np.full_like(frequency, math.nan))
+
+
+def test_model_without_capacitance_has_no_self_resonance(monkeypatch):
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    with pytest.raises(spiral_model.ResonanceError):
+        spiral_model.lowest_fall(
+            lambda frequency: spiral_model.one_port_impedance(g, frequency, cox=0).imag)
+
+
+# ----------------------------------------------------------------------
+# Substrate data file
+# ----------------------------------------------------------------------
+
+BULK_CASES = CASES / "generated" / "substrate"
+BULK_TEXT = spiral_model.DATA.read_text()
+
+
+def bulk_file(name, text):
+    BULK_CASES.mkdir(parents=True, exist_ok=True)
+    path = BULK_CASES / name
+    path.write_text(text)
+    return path
+
+
+def test_bulk_file_as_shipped_is_read():
+    bulk = spiral_model.read_bulk(bulk_file("shipped.toml", BULK_TEXT))
+    assert bulk == spiral_model.BULK
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("garbled.toml",   "typical = 50.0", "typical = 50,0", "unreadable"),
+    ("text.toml",      "typical = 50.0", 'typical = "50"', "positive number"),
+    ("flag.toml",      "typical = 50.0", "typical = true", "positive number"),
+    ("zero.toml",      "typical = 50.0", "typical = 0.0", "positive number"),
+    ("negative.toml",  "min     = 37.5", "min     = -37.5", "positive number"),
+    ("nan.toml",       "max     = 62.5", "max     = nan", "positive number"),
+    ("no_typical.toml", "typical = 50.0\n", "", "lacks typical"),
+    ("no_table.toml",  "[permittivity]", "[permittivities]", "no \\[permittivity\\]"),
+    ("unit.toml",      'unit    = "ohm cm"', 'unit    = "ohm m"', "unit"),
+    ("order.toml",     "min     = 37.5", "min     = 50.5", "min <= typical"),
+    ("eps.toml",       "relative = 11.9", "relative = -11.9", "positive number"),
+    ("source.toml",    'source   = "Assumed', 'source   = " "\nnote = "Assumed', "source"),
+    ("unknown.toml",   "max     = 62.5", "max     = 62.5\nmean    = 50.0", "unknown mean"),
+])
+def test_garbled_bulk_data_fails(name, old, new, message):
+    assert old in BULK_TEXT
+    with pytest.raises(spiral_model.BulkError, match=message):
+        spiral_model.read_bulk(bulk_file(name, BULK_TEXT.replace(old, new, 1)))
+
+
+def test_missing_bulk_data_fails():
+    with pytest.raises(spiral_model.BulkError, match="missing"):
+        spiral_model.read_bulk(BULK_CASES / "nokit.toml")
+
+
+def test_report_prints_the_substrate_figures(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "areprim.spiral_model",
+                          "--out", str(tmp_path / "inductor2.lib"), "--report"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    figures = {}
+    for line in run.stdout.splitlines()[1:]:
+        name, _, value = line.partition("=")
+        figures[name.strip()] = float(value.split()[0])
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    elements = spiral_model.network(g)
+    assert figures["R_sub_per_port"] == pytest.approx(elements.rsub, rel=1e-4)
+    assert figures["C_sub_per_port"] == pytest.approx(elements.csub * 1e15, rel=1e-4)
+    assert figures["Q_effective"] == pytest.approx(spiral_model.effective_quality(g), rel=1e-4)
+    assert figures["f_self_resonance"] == pytest.approx(
+        spiral_model.self_resonance(g) / 1e9, rel=1e-4)
+    assert figures["Q_stated"] == pytest.approx(spiral_model.quality(g), rel=1e-4)
+    assert figures["Q_effective"] < figures["Q_stated"]
+    assert figures["rho_substrate"] == 50
 
 
 # ----------------------------------------------------------------------

@@ -2,6 +2,8 @@
 # __init__.py            Lumped inductor2 model of the spiral
 # ======================================================================
 
+# The functions geometry and inductance take the names of their modules
+# here, so code of the package imports from the modules by full path.
 from areprim.spiral_model.geometry import (FREQUENCY, KEEPOUT, MU0, TAN_EIGHTH, TM1_HEIGHT,
                                            TM1_SHEET, TM1_THICK, TM2_HEIGHT, TM2_SHEET,
                                            TM2_THICK, TV2_ENCL, TV2_OHM, TV2_SIZE,
@@ -27,5 +29,11 @@ from areprim.spiral_model.capacitance import (MAGIC_TECH, SHIELD_FACTOR, SUBSTRA
                                               octagon_perimeter, overlap_area,
                                               read_substrate_rules, shield_fraction,
                                               substrate_capacitance)
-from areprim.spiral_model.writer import (CHECK_FIGURES, ModelCheckError, main, model_text,
-                                         report_lines, simulate_model, write_model)
+from areprim.spiral_model.substrate import (BULK, DATA, EPS0, Bulk, BulkError, Network,
+                                            ResonanceError, effective_quality,
+                                            footprint_radius, impedance_faults, lowest_fall,
+                                            network, one_port_impedance, read_bulk,
+                                            self_resonance)
+from areprim.spiral_model.writer import (CHECK_FIGURES, IMPEDANCE_FIGURES, ModelCheckError,
+                                         main, model_text, report_lines, simulate_impedance,
+                                         simulate_model, write_model)
