@@ -784,6 +784,54 @@ def format_farad(value):
     return f"{value * 1e15:.6g}f"
 
 
+def format_ohm(value):
+    return f"{value:.6g}"
+
+
+# ----------------------------------------------------------------------
+# Substrate branch of a spiral
+# ----------------------------------------------------------------------
+
+SPIRAL_GEOMETRY = ("w", "s", "d", "nr_r")
+
+
+def spiral_branch(inductor):
+    """Rsub and Csub of each port of a schematic inductor2, in ohm and farad."""
+    # The layout check imports this module and must import no generator,
+    # so the model, which reads the spiral generator, is imported here.
+    from areprim import spiral_model
+
+    params = dict(inductor.params)
+    if len(params) != len(inductor.params):
+        raise ExtractError(f"{inductor.name}: a parameter of {SPIRAL_MODEL} is given twice")
+    missing = [key for key in SPIRAL_GEOMETRY if key not in params]
+    if missing:
+        raise ExtractError(f"{inductor.name}: {SPIRAL_MODEL} lacks {', '.join(missing)}")
+    values = {}
+    for key in SPIRAL_GEOMETRY + ("rho", "cox"):
+        if key in params:
+            try:
+                values[key] = spice_number(params[key])
+            except ExtractError as error:
+                raise ExtractError(f"{inductor.name}: {key}: {error}") from None
+
+    # Magic's capacitance replaces the model's, which only cox = 1 matches
+    if values.get("cox", 1.0) != 1.0:
+        raise ExtractError(f"{inductor.name}: cox = {params['cox']} in the schematic, "
+                           f"where the extraction writes Magic's whole capacitance")
+    if not float(values["nr_r"]).is_integer():
+        raise ExtractError(f"{inductor.name}: nr_r = {params['nr_r']} is no whole number")
+    if "rho" in values and not values["rho"] > 0:
+        raise ExtractError(f"{inductor.name}: rho = {params['rho']} is not positive")
+    try:
+        g = spiral_model.Geometry(w=values["w"], s=values["s"], d=values["d"],
+                                  nr_r=int(values["nr_r"]))
+        elements = spiral_model.network(g, rho=values.get("rho"))
+    except ValueError as error:
+        raise ExtractError(f"{inductor.name}: {error}") from None
+    return elements.rsub, elements.csub
+
+
 def extract_cell(cell, build, out):
     """Write out/CELL.spice from build/gds/CELL.gds and build/netlist/CELL.spice."""
     gds = build / "gds" / f"{cell}.gds"
@@ -831,20 +879,31 @@ def extract_cell(cell, build, out):
     body = [element_line(element, rename) for element in wiring.elements]
     spiral_lines = []
     for place, inductor in pairs:
-        if inductor.name in names or f"C{inductor.name}_p" in names:
-            raise ExtractError(f"{cell}: instance name {inductor.name} is taken in Magic's netlist")
+        name = inductor.name
+        own = {name} | {f"{kind}{name}_{port}" for kind in "CR" for port in ("p", "m", "bp", "bm")}
+        if own & names:
+            raise ExtractError(f"{cell}: instance name {name} is taken in Magic's netlist")
+        branch = {"p": f"{name}_bp", "m": f"{name}_bm"}
+        if set(branch.values()) & present:
+            raise ExtractError(f"{cell}: node {' or '.join(branch.values())} of {name} "
+                               f"is taken in Magic's netlist")
         half = spiral_values[place.cell] / 2
+        rsub, csub = spiral_branch(inductor)
         origin = place.trans.disp
         params = [(key, value) for key, value in inductor.params if key != "cox"]
         params.append(("cox", "0"))
-        spiral_lines += [
-            f"* {place.cell} at {origin.x * layout.dbu:.3f}, {origin.y * layout.dbu:.3f} um",
-            f"C{inductor.name}_p {inductor.p} {inductor.sub} {format_farad(half)}",
-            f"C{inductor.name}_m {inductor.m} {inductor.sub} {format_farad(half)}",
-            " ".join([inductor.name, inductor.p, inductor.m, inductor.sub, SPIRAL_MODEL]
-                     + [f"{key}={value}" for key, value in params]),
-        ]
-        present |= {inductor.p, inductor.m, inductor.sub}
+        spiral_lines.append(f"* {place.cell} at {origin.x * layout.dbu:.3f}, "
+                            f"{origin.y * layout.dbu:.3f} um")
+        for port, net in (("p", inductor.p), ("m", inductor.m)):
+            node = branch[port]
+            spiral_lines += [
+                f"C{name}_{port} {net} {node} {format_farad(half)}",
+                f"R{name}_b{port} {node} {inductor.sub} {format_ohm(rsub)}",
+                f"C{name}_b{port} {node} {inductor.sub} {format_farad(csub)}",
+            ]
+        spiral_lines.append(" ".join([name, inductor.p, inductor.m, inductor.sub, SPIRAL_MODEL]
+                                     + [f"{key}={value}" for key, value in params]))
+        present |= {inductor.p, inductor.m, inductor.sub} | set(branch.values())
 
     missing = [port for port in ports if port not in present]
     if missing:
@@ -855,7 +914,8 @@ def extract_cell(cell, build, out):
              "* Wiring and devices, spirals cut out (Magic)"]
     lines += body
     if spiral_lines:
-        lines.append("* Spirals, substrate capacitance halved at the ports (Magic)")
+        lines.append("* Spirals: Magic's capacitance halved at the ports, each half in series")
+        lines.append("* with the port's substrate branch (areprim.spiral_model)")
         lines += spiral_lines
     lines += [".ends", ""]
 

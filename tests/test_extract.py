@@ -11,11 +11,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from areprim import extract, netlist, tech
+from areprim import extract, netlist, ngspice, spiral_model, tech
 from areprim.primitives import spiral
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import standin  # noqa: E402
+import write_old_form  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
 
 ROOT = Path(__file__).parent / "cases" / "generated" / "extract"
 OUT  = ROOT / "extracted"
@@ -61,6 +64,19 @@ def farad(element):
     return extract.spice_number(element.value)
 
 
+def standin_branch(**fields):
+    """Rsub and Csub per port of the stand-in spiral, from the model's network."""
+    g = spiral_model.Geometry(w=10e-6, s=3e-6, d=54e-6, nr_r=2)
+    elements = spiral_model.network(g, **fields)
+    return elements.rsub, elements.csub
+
+
+def without_branch(elements):
+    """Magic's capacitors, the substrate branches of the spirals left out."""
+    return [element for element in elements
+            if not (element.name[0] in "CR" and element.name[-3:] in ("_bp", "_bm"))]
+
+
 def whole_layout(name, cases):
     """Magic on the layout as drawn, spirals in."""
     layout = extract.read_layout(cases / "gds" / f"{name}.gds")
@@ -74,8 +90,8 @@ def whole_layout(name, cases):
 def test_one_spiral_between_its_ports(extracted):
     subckt = extracted["standin_one"]
     assert subckt.ports == ["LA", "LB", "VSS"]
-    assert nodes_of(subckt) == {"LA", "LB", "VSS"}
-    assert {element.model for element in subckt.elements} == {"C", "inductor2"}
+    assert nodes_of(subckt) == {"LA", "LB", "VSS", "xxl_bp", "xxl_bm"}
+    assert {element.model for element in subckt.elements} == {"C", "R", "inductor2"}
     [coil] = inductors(subckt)
     assert coil.name == "xxl"
     assert coil.nodes == ["LA", "LB", "VSS"]
@@ -90,23 +106,36 @@ def test_one_spiral_between_its_ports(extracted):
 def test_spiral_capacitance_split_at_its_ports(extracted, cases):
     elements = by_name(extracted["standin_one"])
     p, m = elements["Cxxl_p"], elements["Cxxl_m"]
-    assert p.nodes == ["LA", "VSS"]
-    assert m.nodes == ["LB", "VSS"]
+    assert p.nodes == ["LA", "xxl_bp"]
+    assert m.nodes == ["LB", "xxl_bm"]
     whole = extract.spiral_capacitance(cases / "gds" / "standin_one.gds", "spiral_x",
                                        ROOT / "spiral_alone")
     assert farad(p) == pytest.approx(whole / 2, rel=1e-5, abs=0)
     assert farad(m) == pytest.approx(whole / 2, rel=1e-5, abs=0)
 
 
+def test_each_port_carries_its_substrate_branch(extracted):
+    elements = by_name(extracted["standin_one"])
+    rsub, csub = standin_branch()
+    for port in ("p", "m"):
+        resistor, capacitor = elements[f"Rxxl_b{port}"], elements[f"Cxxl_b{port}"]
+        assert resistor.nodes == [f"xxl_b{port}", "VSS"]
+        assert capacitor.nodes == [f"xxl_b{port}", "VSS"]
+        assert extract.spice_number(resistor.value) == pytest.approx(rsub, rel=1e-5)
+        assert farad(capacitor) == pytest.approx(csub, rel=1e-5, abs=0)
+
+
 def test_two_spirals_in_series(extracted):
     subckt = extracted["standin_two"]
-    assert nodes_of(subckt) == {"LA", "LB", "MID", "VSS"}
+    assert nodes_of(subckt) == {"LA", "LB", "MID", "VSS",
+                                "xxl1_bp", "xxl1_bm", "xxl2_bp", "xxl2_bm"}
     coils = {coil.name: coil.nodes for coil in inductors(subckt)}
     assert coils == {"xxl1": ["LA", "MID", "VSS"], "xxl2": ["LB", "MID", "VSS"]}
     assert all(dict(coil.params)["cox"] == "0" for coil in inductors(subckt))
     elements = by_name(subckt)
-    assert elements["Cxxl2_p"].nodes == ["LB", "VSS"]
-    assert elements["Cxxl2_m"].nodes == ["MID", "VSS"]
+    assert elements["Cxxl2_p"].nodes == ["LB", "xxl2_bp"]
+    assert elements["Cxxl2_m"].nodes == ["MID", "xxl2_bm"]
+    assert elements["Rxxl2_bm"].nodes == ["xxl2_bm", "VSS"]
 
 
 def test_two_spirals_listed_in_either_order(cases):
@@ -246,7 +275,7 @@ def test_composed_total_equals_magic_on_the_whole_cell(spiral_test_build):
     gds, subckt = spiral_test_build
     whole = extract.run_magic(without_fill_exclusions(gds), "spiral_test",
                               SPIRAL_BUILD / "whole")
-    assert extract.capacitance(subckt.elements) == pytest.approx(
+    assert extract.capacitance(without_branch(subckt.elements)) == pytest.approx(
         extract.capacitance(whole.elements), rel=0.01, abs=0)
 
 
@@ -270,6 +299,132 @@ def test_lead_pads_go_to_the_wiring_alone(spiral_test_build):
 def test_cell_without_marker_is_no_spiral_alone(cases):
     with pytest.raises(extract.ExtractError, match="no IND.drawing shape"):
         extract.spiral_alone(cases / "gds" / "standin_plain.gds", "standin_plain")
+
+
+# ----------------------------------------------------------------------
+# The extracted spiral keeps the substrate loss
+# ----------------------------------------------------------------------
+
+# Magic gives spiral_test 1.9 % more capacitance at each port than the
+# model, 0.1 fF inside the marker and 2.9 fF of lead pad straight to VSS,
+# which raises |Z| at 2.38 GHz by 0.72 % and turns its phase by -0.06
+# degrees. The old form, with no substrate branch, is 46 % and 1.8 degrees
+# off.
+EXTRACTED_MAGNITUDE = 0.01
+EXTRACTED_PHASE     = 0.25          # degrees
+
+ONE_PORT = """* spiral_test one-port at 2.38 GHz
+.include {model}
+.include {netlist}
+i1 0 la ac 1
+xdut la 0 0 spiral_test
+.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+let z_real = real(v(la))
+let z_imag = imag(v(la))
+echo "z_real = $&z_real"
+echo "z_imag = $&z_imag"
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def spiral_model_file():
+    return spiral_model.write_model(ROOT / "spiral_model" / "inductor2.lib")
+
+
+def one_port(netlist_path, model, stem):
+    """Impedance into LA with LB and VSS grounded, as the schematic is driven."""
+    deck = ONE_PORT.format(model=model.resolve(), netlist=Path(netlist_path).resolve(),
+                           frequency=spiral_model.FREQUENCY)
+    printed = ngspice.run_deck(deck, stem, ROOT / "one_port", stem)
+    values = dict(re.findall(r"^(z_real|z_imag) = (\S+)$", printed, re.M))
+    assert set(values) == {"z_real", "z_imag"}, printed
+    return complex(float(values["z_real"]), float(values["z_imag"]))
+
+
+def test_extracted_spiral_impedance_matches_the_schematic(spiral_test_build,
+                                                         spiral_model_file):
+    schematic = one_port(SPIRAL_BUILD / "netlist" / "spiral_test.spice", spiral_model_file,
+                         "schematic")
+    extracted = one_port(SPIRAL_BUILD / "extracted" / "spiral_test.spice", spiral_model_file,
+                         "extracted")
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    assert spiral_model.impedance_faults(schematic, spiral_model.one_port_impedance(g)) == []
+    assert spiral_model.impedance_faults(extracted, schematic, EXTRACTED_MAGNITUDE,
+                                         EXTRACTED_PHASE) == []
+
+
+def test_old_form_case_is_the_extraction_less_its_branch(spiral_test_build):
+    path = SPIRAL_BUILD / "extracted" / "spiral_test.spice"
+    case = CASES / "spiral_test_old_form.spice"
+    assert case.read_text() == write_old_form.old_form(path.read_text()), (
+        f"rerun {CASES / 'write_old_form.py'}")
+
+
+def test_old_form_fails_the_same_comparison(spiral_test_build, spiral_model_file):
+    schematic = one_port(SPIRAL_BUILD / "netlist" / "spiral_test.spice", spiral_model_file,
+                         "schematic")
+    old = one_port(CASES / "spiral_test_old_form.spice", spiral_model_file, "old_form")
+    faults = spiral_model.impedance_faults(old, schematic, EXTRACTED_MAGNITUDE,
+                                           EXTRACTED_PHASE)
+    assert [fault.split()[0] for fault in faults] == ["|Z|", "phase"]
+    assert old.imag / old.real > schematic.imag / schematic.real
+
+
+@pytest.mark.parametrize("text", ["", "* Generated by areprim.extract; do not edit\n"
+                                  ".subckt x a b\nC0 a b 1f\n.ends\n"])
+def test_old_form_of_a_netlist_without_branch_fails(text):
+    with pytest.raises(ValueError):
+        write_old_form.old_form(text)
+
+
+def inductor(**params):
+    values = {"w": "10u", "s": "3u", "d": "54u", "nr_r": "2"} | params
+    return extract.Inductor("xl", "LA", "LB", "VSS",
+                            [(key, value) for key, value in values.items() if value is not None])
+
+
+def test_branch_follows_the_instance_resistivity():
+    rsub, csub = extract.spiral_branch(inductor())
+    assert (rsub, csub) == pytest.approx(standin_branch(), rel=1e-12)
+    scaled = extract.spiral_branch(inductor(rho="1.5"))
+    assert scaled == pytest.approx(standin_branch(rho=1.5), rel=1e-12)
+    assert scaled[0] == pytest.approx(3 * rsub, rel=1e-12)
+    assert extract.spiral_branch(inductor(cox="1")) == (rsub, csub)
+
+
+@pytest.mark.parametrize("params, message", [
+    ({"d": None},       "lacks d"),
+    ({"w": "{wl}"},     "w: not a number"),
+    ({"nr_r": "2.5"},   "no whole number"),
+    ({"nr_r": "0"},     "nr_r must be a whole number"),
+    ({"rho": "0"},      "not positive"),
+    ({"rho": "-0.5"},   "not positive"),
+    ({"rho": "half"},   "rho: not a number"),
+    ({"cox": "0.5"},    "cox = 0.5"),
+    ({"w": "20m"},      "not a length in m"),
+])
+def test_garbled_spiral_instance_fails(params, message):
+    with pytest.raises(extract.ExtractError, match=message):
+        extract.spiral_branch(inductor(**params))
+
+
+def test_branch_node_taken_by_a_net_fails(cases, capsys):
+    layout = extract.read_layout(cases / "gds" / "standin_one.gds")
+    top = layout.cell("standin_one")
+    top.name = "standin_clash"
+    shapes_index = layout.layer(*tech.layer("Metal1.drawing"))
+    top.shapes(shapes_index).insert(db.Box(-200000, -200000, -190000, -190000))
+    top.shapes(layout.layer(*tech.layer("Metal1.text"))).insert(
+        db.Text("xxl_bp", db.Trans(db.Point(-195000, -195000))))
+    layout.write(str(cases / "gds" / "standin_clash.gds"))
+    text = (cases / "netlist" / "standin_one.spice").read_text()
+    (cases / "netlist" / "standin_clash.spice").write_text(
+        text.replace("standin_one", "standin_clash"))
+    assert "node xxl_bp or xxl_bm of xxl is taken" in fails(cases, "standin_clash", capsys)
 
 
 # ----------------------------------------------------------------------
