@@ -97,7 +97,8 @@ w      Track width, as the deck measures it
 s      Track space, as the deck measures it
 d      Inner diameter, as the deck measures it
 nr_r   Number of turns
-cox    Scale of the substrate capacitance (model only, default 1)
+cox    Scale of the oxide and substrate capacitances (model only, default 1)
+rho    Substrate resistivity in ohm m (model only, default 0.5)
 =====  ===================================================
 
 The record is refused when w is under 2.0 um (TopMetal2 width, and room for
@@ -118,11 +119,24 @@ beyond it.
 ----------------
 
 The model is the subcircuit ``inductor2`` written by
-``python -m areprim.spiral_model --out build/models/inductor2.lib``. It holds a
-series inductance and resistance from p to m, and half of the capacitance
-to substrate from each port to sub. Its .param expressions compute every value
-from w, s, d and nr_r, and they follow the Python functions of the module,
-which the tests and this datasheet use.
+``python -m areprim.spiral_model --out build/models/inductor2.lib`` from the
+package ``areprim.spiral_model``. It holds a series inductance and resistance
+from p to m. At each port, half of the oxide capacitance is in series with a
+substrate branch to sub, which is a resistance Rsub in parallel with a
+capacitance Csub (the usual lumped substrate network). Its .param expressions
+compute every value from w, s, d, nr_r and rho, and they follow the Python
+functions of the package, which the tests and this datasheet use. The elements
+are listed below, with bp and bm the branch nodes of the two ports.
+
+=======  ====================  =====================================================
+Element  Nodes                 Value
+=======  ====================  =====================================================
+l1       p, mid                L, modified Wheeler expression
+r1       mid, m                ω0 L / Q at 2.38 GHz, with Q the conductor-loss Q
+c1, c2   p, bp and m, bm       Half of the oxide capacitance each, times cox
+r2, r3   bp, sub and bm, sub   Rsub = ρ / (2 a)
+c3, c4   bp, sub and bm, sub   Csub = 2 ε0 εr a, times cox
+=======  ====================  =====================================================
 
 The inductance is the modified Wheeler expression for an octagon of Mohan et
 al., with K1 = 2.25 and K2 = 3.55, taken over the mean diameter and the fill
@@ -158,23 +172,23 @@ t / (δ (1 - exp(-t / δ))) for its thickness t and its skin depth δ at
 2.38 GHz. This one-sided skin expression gives more loss than a strip carrying
 current on both faces, so the estimate errs low. Each TopVia2 pad adds 1.1 ohm
 divided by its number of cuts. The stated Q equals this estimate and is never
-above it.
+above it. The substrate loss stays in the substrate branch. Neither the branch
+nor the effective Q below is ever fed back into the series resistance, which
+is the same for any resistivity, so no loss is counted twice.
 
-The capacitance to substrate is an area term plus a fringe term, both taken
-from the nominal style of the kit's Magic extraction rules, which the model
-writer reads when it writes the model file. It covers the metal inside the
-IND marker. The area term counts TopMetal2 at its own rate where no TopMetal1
-lies under it, and the TopMetal1 underpass and jumpers at theirs. The fringe
-term counts every edge of both metals at the rules' perimeter rate. Where an
-edge faces another strip of the same metal less than Magic's side halo away,
-Magic keeps only the share (2/π) atan(0.02 Ca s) of its fringe, with the area
-rate Ca in aF/um2 and the space s in um. The factor 0.02 is fixed in Magic's
-code, and the model applies the same share to the facing sides of the turns
-and to the underpass and jumpers. Magic 8.3.629 keeps the whole fringe of a
-45 degree edge even where another turn faces it, and the model follows it,
+The oxide capacitance is the capacitance to substrate that the nominal style of
+the kit's Magic extraction rules gives, an area term plus a fringe term, which
+the model writer reads when it writes the model file. It covers the metal
+inside the IND marker. The area term counts TopMetal2 at its own rate where no
+TopMetal1 lies under it, and the TopMetal1 underpass and jumpers at theirs. The
+fringe term counts every edge of both metals at the rules' perimeter rate.
+Where an edge faces another strip of the same metal less than Magic's side halo
+away, Magic keeps only the share (2/π) atan(0.02 Ca s) of its fringe, with the
+area rate Ca in aF/um2 and the space s in um. The factor 0.02 is fixed in
+Magic's code, and the model applies the same share to the facing sides of the
+turns and to the underpass and jumpers. Magic 8.3.629 keeps the whole fringe of
+a 45 degree edge even where another turn faces it, and the model follows it,
 so that the schematic carries the same capacitance as the extracted netlist.
-The project's extraction sets cox = 0, so that the substrate capacitance that
-Magic finds is counted once.
 
 The process data come from the kit, as listed in the table below.
 
@@ -194,6 +208,49 @@ TopMetal1 fringe capacitance   37.383 aF/um        Magic's extraction rules, nom
 Side halo                      8 um                Magic's extraction rules
 =============================  ==================  =============================================
 
+The substrate branch is estimated from the spiral's footprint and the bulk
+silicon. The footprint is the outer octagon of the spiral, of area
+A = 2 tan(22.5°) D² for the outer diameter D, and it is replaced by the disc of
+equal area, of radius a = √(A / π). The substrate is taken as a uniform
+half-space of the bulk resistivity ρ and the permittivity ε0 εr. A disc on such
+a half-space has the spreading resistance ρ / (4 a) to a return far away, and
+its dual, the capacitance 4 ε0 εr a, so that their product is ρ ε0 εr. Each
+port's branch carries half of the footprint, so it holds twice that resistance
+and half that capacitance. The model writer reads ρ and εr from the data file
+areprim/spiral_model/substrate.toml, which holds the values below. A missing
+file, a missing key, or a value that is garbled or not positive stops the
+model writer with an error.
+
+===========================  ====================  ==============================================
+Quantity                     Value                 Source
+===========================  ====================  ==============================================
+Substrate resistivity        50 ohm cm, from 37.5  SG13G2 Process Specification, section 2.13
+(RSBLK)                      to 62.5 ohm cm        (Resistances, line width deltas, temperature
+                                                   coefficients)
+Relative permittivity of     11.9                  Assumed, the common value for silicon. The
+silicon                                            kit gives none.
+===========================  ====================  ==============================================
+
+The typical resistivity is the default of the instance parameter rho, which is
+given in ohm m (0.5). An instance can set its own rho, so a sizing study can
+scale the substrate resistance by a factor of 3 either way from one netlist.
+The parameter cox multiplies every capacitor of the model, the oxide and the
+substrate ones, and leaves the substrate resistors as they are. With cox = 0
+the instance has no capacitance of its own, and the branch nodes hang on their
+resistors alone and carry no current.
+
+Two figures describe the model at its port and are printed apart from it. The
+effective Q is Im Z / Re Z at 2.38 GHz of the one-port impedance into p with m
+and sub grounded. The network is symmetric, so the impedance into m with p
+grounded is the same, and the tests check this in ngspice. The self-resonance
+is the lowest frequency at which Im Z of the same one-port falls through zero.
+Both come from the package's closed-form impedance
+(``spiral_model.one_port_impedance``), which takes any frequency and any
+resistivity. The tests hold the model file, simulated by ngspice .ac at
+2.38 GHz, to this impedance within 1 % in magnitude and 1 degree in phase, for
+spiral_test at ρ, ρ / 3 and 3 ρ and for two other spirals. They hold the
+self-resonance of an ngspice sweep to it within 0.1 %.
+
 1.5 The spiral_test spiral
 --------------------------
 
@@ -202,7 +259,7 @@ inductor, a p+ tap outside the keep-out tied to VSS on Metal1, and the port
 labels LA and LB on TopMetal2 and TopMetal1 at the lead pads. Its schematic is
 one inductor2 between LA and LB with sub on VSS. The figures below were printed
 by ``python -m areprim.spiral_model --out build/models/inductor2.lib --report``
-unless another run is named.
+(2026-12-24) unless another run is named.
 
 ==================================  ===========  ==============================================
 Figure                              Value        Made by
@@ -229,15 +286,24 @@ Skin depth in TopMetal2             1.87 um      --report
 Skin depth in TopMetal1             1.96 um      --report
 R at DC (conductor estimate)        6.07 ohm     --report
 R at 2.38 GHz, in the model         11.45 ohm    --report, and ngspice on the model file
-Q at 2.38 GHz, estimate and stated  13.3         --report
-C to substrate, area term           128.45 fF    --report
-C to substrate, fringe term         183.25 fF    --report
-C to substrate, total               311.70 fF    --report, and ngspice on the model file
-C to substrate, each port           155.85 fF    --report
-C by Magic, spiral alone            311.94 fF    ``python -m areprim.extract --out
+Q, conductor loss (stated)          13.34        --report
+Oxide C, area term                  128.45 fF    --report
+Oxide C, fringe term                183.25 fF    --report
+Oxide C, total                      311.70 fF    --report, and ngspice on the model file
+Oxide C, each port                  155.85 fF    --report
+Oxide C by Magic, spiral alone      311.94 fF    ``python -m areprim.extract --out
                                                  build/extracted spiral_test`` (155.97 fF
                                                  at each port)
-Wiring C of the extracted netlist   317.79 fF    signoff figure spiral_test.wiring_fF
+Footprint disc radius               159.19 um    --report
+Rsub, each port                     1570.5 ohm   --report
+Csub, each port                     33.55 fF     --report
+Effective Q at 2.38 GHz             6.69         --report, and ngspice on the model file
+Effective Q, 37.5 and 62.5 ohm cm   5.85, 7.34   --report
+Effective Q, oxide grounded         8.57         --report (ρ = 0)
+Self-resonance                      9.41 GHz     --report, and an ngspice sweep of the
+                                                 model file
+Self-resonance, oxide grounded      3.99 GHz     --report (ρ = 0)
+Wiring C of the extracted netlist   384.88 fF    signoff figure spiral_test.wiring_fF
 ==================================  ===========  ==============================================
 
 The modified Wheeler value stands 0.55 nH (5.6 %) and the current-sheet value
@@ -245,16 +311,81 @@ The modified Wheeler value stands 0.55 nH (5.6 %) and the current-sheet value
 9 filaments (``spiral_model.inductance_partial``, as in the convergence test),
 the sum gives 9.6623 nH and 9.6626 nH.
 
-The ngspice figures come from ``spiral_model.simulate_model``, which the tests
-run on the written model file. It gave 11.4458 ohm and 10.2084 nH at
-2.38 GHz with cox = 0, and 311.698 fF at 1 MHz.
+The ngspice figures come from ``spiral_model.simulate_model`` and
+``spiral_model.simulate_impedance`` run on build/models/inductor2.lib
+(2026-12-24), the calls that the tests make. They gave 11.4458 ohm and
+10.2084 nH at 2.38 GHz with cox = 0, and 311.697 fF at 1 MHz. The one-port
+impedance at 2.38 GHz was 24.3482 + j162.776 ohm into p and into m alike, and
+the sweep gave a self-resonance of 9.40908 GHz. The closed form gives
+24.3482 + j162.776 ohm and 9.40907 GHz.
+
+The effective Q lies at half the conductor-loss Q. With the oxide grounded
+(ρ = 0) the whole oxide capacitance resonates with L near 4 GHz, which alone
+brings the one-port Q down to 8.57 at 2.38 GHz. The substrate branch adds its
+loss, which lowers Q to 6.69. It also puts Csub in series with each half of the
+oxide capacitance, which leaves less capacitance across the spiral and moves
+the self-resonance up to 9.41 GHz. A higher resistivity gives less loss and a
+higher effective Q over the kit's range.
 
 The cell was clean in the kit's DRC and matched in LVS through the kit's deck
-in the run ``taskset -c 0,1,2 signoff run signoff/primitives.toml -v``, which
-ended SIGNOFF PASS on the model branch at commit 46f6a27. DRC density and
-antenna rules were left out by signoff.
+in the run ``signoff run signoff/primitives.toml -v``, which ended SIGNOFF PASS
+on the model branch at commit e0033e5 (2026-12-24). DRC density and antenna
+rules were left out by signoff. The sign-off counts the substrate branch's
+capacitors as wiring, so its figure spiral_test.wiring_fF holds the 317.79 fF
+of Magic's capacitance and the 67.09 fF of Csub.
 
-1.6 Limits of the model
+1.6 Extracted netlist
+---------------------
+
+Magic has no inductor, so the project's extraction (``areprim/extract.py``)
+writes each spiral's network itself. The spiral-alone run gives the oxide
+capacitance inside the IND marker, and half of it is written from each port to
+a branch node of its own. From that node the port's Rsub and Csub go to the
+instance's sub net as explicit R and C elements, with the values that the
+model computes for the instance's own w, s, d, nr_r and rho. The inductor2
+instance is written with cox = 0, so its own capacitors and branch carry
+nothing and no capacitance is counted twice. An instance whose schematic sets
+cox to a value other than 1 is refused, because Magic's whole capacitance
+takes the place of the model's. For spiral_test the extraction writes the
+elements below (``python -m areprim.extract --out build/extracted spiral_test
+prim_composed``, 2026-12-24).
+
+================  ======================  ===========================================
+Element           Nodes                   Value
+================  ======================  ===========================================
+C0, C1            LA, VSS and LB, VSS     2.92566 fF each, lead pads (wiring run)
+Cxl1_p, Cxl1_m    LA, xl1_bp and LB,      155.97 fF each (spiral-alone run)
+                  xl1_bm
+Rxl1_bp, Rxl1_bm  xl1_bp, VSS and         1570.46 ohm each
+                  xl1_bm, VSS
+Cxl1_bp, Cxl1_bm  xl1_bp, VSS and         33.5459 fF each
+                  xl1_bm, VSS
+xl1               LA, LB, VSS             inductor2 with the schematic's w, s, d and
+                                          nr_r, and cox = 0
+================  ======================  ===========================================
+
+The extracted spiral's impedance must match the schematic model's. The test
+drives LA of each netlist with LB and VSS grounded at 2.38 GHz in ngspice,
+with the written model file, and holds the extracted impedance within 1 % in
+magnitude and 0.25 degree in phase of the schematic's. Magic gives each port
+1.9 % more capacitance than the model, 0.1 fF inside the marker and 2.9 fF of
+lead pad straight to VSS. This raises the magnitude of the impedance by
+0.72 % and turns its phase by 0.06 degree towards zero. The earlier form of
+the extraction wrote Magic's capacitance straight to VSS beside an instance at
+cox = 0, so its spiral had no substrate loss at all (finding R11 of the design
+review). On spiral_test the earlier form reads the magnitude 46 % high and the
+phase 1.8 degrees off, with an effective Q of 8.47 against the schematic's
+6.69, and the tests keep it as a case that must fail (one-port decks of
+tests/test_extract.py, 2026-12-24).
+
+The extracted netlist splits the metal at the IND marker. The spiral-alone
+run holds the metal inside the marker, and the wiring run holds everything
+outside it, including the spiral's own lead pads. Each edge cut at the marker
+is counted once in each run, so Magic's capacitance in the extracted
+spiral_test (317.79 fF, without the substrate branch) lies 0.73 % above Magic
+on the whole flat cell with the fill exclusions dropped (315.50 fF).
+
+1.7 Limits of the model
 -----------------------
 
 The model's L is the modified Wheeler expression, because the specification
@@ -283,17 +414,26 @@ proximity effects at 2.38 GHz, and no figure was made for them.
 The model holds typical values only, and its R does not follow the cornerRES
 corners. Magic's rules give 7.5 to 14.5 mohm/sq for TopMetal2 at the low and
 high corners, so R can move by about a third either way. The R is fixed at its
-2.38 GHz value, so the model overstates the loss at low frequency. Substrate
-loss, proximity effect, the capacitance between turns and the overlap of the
-underpass under the turns are left out, so the real Q can be lower than the
-stated one. The self-resonance that the model shows comes from its capacitance
-to substrate alone.
+2.38 GHz value, so the model overstates the loss at low frequency. Proximity
+effect, the capacitance between turns and the overlap of the underpass under
+the turns are left out, so the real Q can be lower than the stated one. The
+self-resonance that the model shows comes from its oxide capacitance and
+substrate branches alone.
 
-The model's capacitance follows Magic within 0.3 % on four spirals, as the
-table below shows. Each Magic figure was made by ``extract.spiral_capacitance``
-on a test cell of that spiral, which is the call that the spiral tests make
-to hold the model within 2 % of Magic. The model figures come from
-``spiral_model.substrate_capacitance``.
+The substrate branch is a lumped estimate. It takes the substrate as a uniform
+half-space with its return far away, while the real return is the p-tap ring
+just beyond the keep-out, which is nearer and gives a lower resistance. It
+leaves out the doping profile under the surface and lumps the distributed
+substrate into one branch at each port. No field solver is used, and the
+permittivity is an assumption. The kit's range of resistivity (37.5 to
+62.5 ohm cm) moves the effective Q of spiral_test from 5.85 to 7.34, and the
+model follows the typical value unless an instance sets rho.
+
+The model's oxide capacitance follows Magic within 0.3 % on four spirals, as
+the table below shows. Each Magic figure was made by
+``extract.spiral_capacitance`` on a test cell of that spiral, which is the call
+that the spiral tests make to hold the model within 2 % of Magic. The model
+figures come from ``spiral_model.substrate_capacitance``.
 
 ==========================  ===========  ===========  ===========
 Spiral (w, s, d, turns)     Model        Magic        Difference
@@ -310,13 +450,6 @@ edge that faces another turn 2.5 um away is shielded as well as a
 shielded, the spiral_test spiral would have 217.1 fF (``--report``,
 C_all_shielded), which is 95 fF or 30 % less. No field solver is used, so
 this question remains open.
-
-The extracted netlist splits the metal at the IND marker. The spiral-alone
-run holds the metal inside the marker, and the wiring run holds everything
-outside it, including the spiral's own lead pads. Each edge cut at the marker
-is counted once in each run, so the composed total of spiral_test (317.79 fF)
-lies 0.73 % above Magic on the whole flat cell with the fill exclusions
-dropped (315.50 fF).
 
 2 Unit mirror
 =============
@@ -1282,13 +1415,21 @@ Item                       Result
 DRC, kit deck              no violation
 LVS                        52 devices and 12 ports match
 Area                       30537 um2, most of it the spiral's keep-out
-Wiring capacitance         254.93 fF in the project's extracted netlist
+Wiring capacitance         274.84 fF in the project's extracted netlist,
+                           of which 19.91 fF is the spiral's substrate
+                           branch (section 1.6)
 Own rule script            no violation
 Layout check               p-tap ring on VSS and n-well ring on VDDF each
                            hold the 86 NMOS gates and the 3 rppd segments,
                            spiral of 3 turns with a clear keep-out and
                            nothing but its own layers inside
 =========================  ==================================================
+
+The wiring capacitance was taken again by ``signoff run
+signoff/primitives.toml -v`` on the model branch at commit e0033e5
+(2026-12-24), which ended SIGNOFF PASS with DRC, LVS and the extracted netlist
+of this cell passing. That run counts the capacitors of the spiral's
+substrate branch as wiring.
 
 The bench benches/composed.sp takes an operating point of the block with the
 pair's drains and gates held by sources (1.2 V and 0.8 V), 20 uA into IDREF,
@@ -1298,23 +1439,24 @@ IDAC held at 0.6 V and every select line at 1.2 V. It prints the supply current
 array's reference current (dac_full, 1 for an exact 15-step full scale with a
 two-unit reference), and the ratio of the ripple on VDDF to the ripple on VDD
 at 2.38 GHz (ripple_db). The figures below come from ``signoff sim
-signoff/primitives.toml composed`` on the extracted netlist at 27 C and 1.2 V
+signoff/primitives.toml composed`` on the extracted netlist at 27 C and 1.2 V,
+run on the model branch with the spiral's substrate branch in place
 (2026-12-24). No specification row reads them.
 
 ==============  ========  =======  ========  ========  =========
 Corner          iref_ua   tail_ua  idac_ua   dac_full  ripple_db
 ==============  ========  =======  ========  ========  =========
-tt              179.45    173.34   156.84    1.0456    1.54
-ss              171.33    162.31   152.79    1.0186    1.54
-ff              187.30    183.92   160.54    1.0702    1.54
-sf              175.38    167.86   154.86    1.0324    1.54
-fs              183.36    178.61   158.72    1.0581    1.54
-ss_rwcs_cwcs    158.84    151.07   152.79    1.0186    1.69
-ss_rbcs_cbcs    186.07    175.35   152.79    1.0186    1.39
-ff_rbcs_cbcs    203.64    199.21   160.54    1.0702    1.39
-ff_rwcs_cwcs    173.47    170.93   160.54    1.0702    1.69
-tt_rwcs_cbcs    166.28    161.16   156.84    1.0456    1.39
-tt_rbcs_cwcs    195.00    187.63   156.84    1.0456    1.69
+tt              179.45    173.34   156.84    1.0456    1.49
+ss              171.33    162.31   152.79    1.0186    1.49
+ff              187.30    183.92   160.54    1.0702    1.49
+sf              175.38    167.86   154.86    1.0324    1.49
+fs              183.36    178.61   158.72    1.0581    1.49
+ss_rwcs_cwcs    158.84    151.07   152.79    1.0186    1.65
+ss_rbcs_cbcs    186.07    175.35   152.79    1.0186    1.35
+ff_rbcs_cbcs    203.64    199.21   160.54    1.0702    1.35
+ff_rwcs_cwcs    173.47    170.93   160.54    1.0702    1.65
+tt_rwcs_cbcs    166.28    161.16   156.84    1.0456    1.35
+tt_rbcs_cwcs    195.00    187.63   156.84    1.0456    1.64
 ==============  ========  =======  ========  ========  =========
 
 The tail current lies 3 to 5 % under the reference at most corners, because
@@ -1328,7 +1470,7 @@ output near the reference's drain voltage. The pair's inputs are held at
 leaves saturation (144 uA of tail current at tt), so the input level must stay
 near 0.75 V or above.
 
-The ripple on VDDF lies 1.4 to 1.7 dB above the ripple on VDD, because the
+The ripple on VDDF lies 1.3 to 1.7 dB above the ripple on VDD, because the
 1.11 nH spiral and the 0.61 pF array resonate near 6.03 GHz, and the closed
 form 1 / (1 - (2.38 / 6.03) ** 2) gives 1.47 dB. A supply filter for 2.38 GHz would
 need its corner well below the band (about 90 pF with this spiral for
@@ -1343,4 +1485,5 @@ point by about 3 % (184.51 uA against 179.45 uA), so the project's extraction
 removes every node that only capacitors touch by the star-mesh transform,
 which keeps the capacitance between the remaining nodes exact. The resistor
 body's own capacitance to the substrate (about 0.9 fF a segment) is lost with
-it, which is why the wiring capacitance fell from 257.60 fF to 254.93 fF.
+it, which is why Magic's wiring capacitance fell from 257.60 fF to 254.93 fF
+before the spiral's substrate branch was added.
