@@ -530,8 +530,8 @@ def test_effective_quality_below_the_conductor_quality(record, rho):
 
 
 def test_effective_quality_of_spiral_test():
-    # With the oxide grounded (rho = 0) the one-port Q is that of the design
-    # review's R14 (8.57); the substrate loss takes it lower.
+    # With the oxide grounded (rho = 0) the self-resonance near 4 GHz alone
+    # takes the one-port Q from 13.34 to 8.57, and the substrate loss lower.
     g = spiral_model.geometry(spiral.SPIRAL_TEST)
     assert spiral_model.effective_quality(g, rho=0.0) == pytest.approx(8.57, abs=0.01)
     assert spiral_model.effective_quality(g) < spiral_model.effective_quality(g, rho=0.0)
@@ -642,7 +642,7 @@ def test_value_that_is_not_finite_fails():
         spiral_model.lowest_fall(lambda frequency: np.full_like(frequency, math.nan))
 
 
-def test_model_without_capacitance_has_no_self_resonance(monkeypatch):
+def test_model_without_capacitance_has_no_self_resonance():
     g = spiral_model.geometry(spiral.SPIRAL_TEST)
     with pytest.raises(spiral_model.ResonanceError):
         spiral_model.lowest_fall(

@@ -144,7 +144,8 @@ def network(g, rho=None, cox=1.0, bulk=BULK):
     if not isinstance(g, Geometry):
         raise TypeError(f"expected a Geometry, not {type(g).__name__}")
     rho = _resistivity(rho, bulk)
-    if isinstance(cox, bool) or not isinstance(cox, numbers.Real) or not 0 <= cox <= 1e3:
+    if (isinstance(cox, bool) or not isinstance(cox, numbers.Real)
+            or not math.isfinite(cox) or cox < 0):
         raise ValueError(f"cox must be a number of at least 0, not {cox!r}")
     radius = footprint_radius(g)
     return Network(inductance=inductance(g),
