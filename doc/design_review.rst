@@ -4,7 +4,7 @@ Design review
 1 Findings of the plan review
 -----------------------------
 
-The table below keeps each finding of the plan's design review with its failing case, its severity, the fix or the reason for none, and the test or run that covers it in the project. A finding that nothing covers yet says so.
+The table below keeps each finding of the plan's design review with its failing case, its severity, the fix or the reason for none, and the test or run that covers it in the project. Findings R1 to R10 come from the first review of the plan, and R11 to R14 from the review of its changed sections after the first primitives landed. A finding that nothing covers yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -65,6 +65,26 @@ The table below keeps each finding of the plan's design review with its failing 
      - medium
      - Measure the rule outside the IND marker, as the kit's deck does.
      - The own rule script (areprim/checks/rules.py) measures TM2.bR on TopMetal2 outside IND. tests/test_rules.py passes a spiral of 10 um turns 2 um apart inside its marker and fails the same turns with no marker, and ``make rules`` passes spiral_test and prim_composed.
+   * - R11
+     - The extraction wrote Magic's capacitance of each spiral port straight to VSS and set the model's oxide capacitance to zero, so a substrate branch in the model would hang off a zero capacitor and the extracted spiral would be lossless towards the substrate. With Rsub of 300 ohm to 3 kohm per port the schematic form gave Q of 3.3 to 8.3, the extracted form 8.6 in every case.
+     - high
+     - Fixed. The extraction writes Magic's half capacitance of each port in series with that port's substrate branch (Rsub parallel Csub to the instance's sub net) as explicit R and C elements, and writes the inductor2 instance with cox = 0, which removes its own capacitance and its branch. An instance that sets another cox is refused.
+     - tests/test_extract.py holds the extracted spiral_test's impedance at 2.38 GHz to the schematic model's within 1 % in magnitude and 0.25 degree in phase (it is 0.72 % and 0.06 degree off), and fails the old form (tests/cases/spiral_test_old_form.spice) by the same comparison, 46 % off. The pex item of spiral_test and prim_composed in ``signoff run signoff/primitives.toml``.
+   * - R12
+     - A source follower as the level shift of the cascoded replica puts the IBIAS node above VDD at mos_ss, 0 C, 1.08 V and leaves the replica cascode in triode at mos_ff, 50 C, 1.32 V.
+     - high
+     - The follower is ruled out. The bias is chosen in the sizing step between an amplifier-driven cascoded replica and a plain diode replica whose copy error is carried in the most-current point, and every LNA bench feeds IBIAS through a PMOS mirror from VDD.
+     - Not covered yet: the LNA core and its bias study are not built (unbuilt:study:hand_sizing, lna:spec:idd).
+   * - R13
+     - A sensor whose PMOS loop alone is cascoded reads 9.0 C low at 1.08 V and 8.1 C high at 1.32 V after a 1.2 V calibration, because the supply error comes from the NMOS device whose drain follows VDD.
+     - medium
+     - The NMOS pair is cascoded, its cascode gate bias derived on chip and checked at every corner.
+     - Not covered yet (unbuilt:block:sensor). The study deck benches/studies/ptat_supply.sp of case C3 shows the effect.
+   * - R14
+     - Setting the series R from the model's own Q has no fixed point once substrate loss and self-resonance lower that Q, so R grows without bound when iterated.
+     - medium
+     - Fixed. The series R is ω0 L / Q with Q the conductor-loss Q (13.34 for spiral_test). All substrate loss lies in the substrate branch. The effective Q at 2.38 GHz (6.69) and the self-resonance (9.41 GHz) are printed apart by ``python -m areprim.spiral_model --report`` and never fed back.
+     - tests/test_spiral.py holds the model file's impedance from ngspice .ac at 2.38 GHz to the package's closed form within 1 % and 1 degree (spiral_test at three resistivities and two other spirals), the series R the same for any resistivity, and the effective Q below the conductor-loss Q. The figures stand in doc/primitives.rst, section 1.5.
 
 2 Cases of the second plan review
 ---------------------------------
@@ -118,8 +138,8 @@ The spiral, its model, the project's extraction and the unit mirror were reviewe
    * - B2
      - The spiral's substrate capacitance goes to an ideal VSS, with no substrate resistance. In the study LNA a series resistance of 50 to 500 ohm per port moved NF from 1.72 dB to 2.14 to 3.36 dB.
      - high (risk)
-     - Not fixed yet. The model and the extraction need a substrate branch per port, with its resistance estimated from the substrate's resistivity under the marker, and Q stated with that loss.
-     - Not covered yet (lna:spec:nf).
+     - Fixed in the model and the extraction (see R11 and R14). Each port's oxide capacitance is in series with a branch of Rsub = 1570.5 ohm parallel Csub = 33.55 fF on spiral_test, from the kit's bulk resistivity of 50 ohm cm over the footprint taken as a disc on a half-space. The effective Q of spiral_test at 2.38 GHz is 6.69 against 13.34 from conductor loss. The LNA's NF with this loss is not yet known.
+     - tests/test_spiral.py and tests/test_extract.py (rows R11 and R14). The NF itself is not covered yet (lna:spec:nf).
    * - B3
      - The model's capacitance counted the metal area alone (65 fF per port on spiral_test) while the extraction carries Magic's 158 fF, so a match centred on the schematic moved from S11 -18.0 to -11.2 dB after extraction in the study LNA.
      - high

@@ -330,3 +330,170 @@ The figures are printed to six significant digits, rounded to the nearest. A
 K or mu that lies within 5e-7, relative, below 1 is therefore printed as 1,
 and meets a limit of at least 1. The same holds for the dB figures at their
 limits.
+
+4 Resistive pad check
+=====================
+
+4.1 Design
+----------
+
+``areprim.measure.pad`` holds the noise figure of section 2 against the loss
+of a matched resistive pad. A passive two-port at one temperature T, driven
+from a source at T0 = 290 K, has the noise factor below, where L is its loss
+as a power ratio.
+
+.. code-block:: text
+
+   F = 1 + (L - 1) T / T0
+
+At 290 K (16.85 C) the noise figure of a matched pad therefore equals its
+loss, and at 50 C it lies above it (8.399 dB for 8 dB of loss).
+
+``pad.check(nf_db, loss_db, temperature)`` computes ``nf_expected_db`` from the
+loss in dB and the temperature in C by the expression above, and passes when
+``nf_error_db = nf_db - nf_expected_db`` lies within 0.05 dB either way. It
+returns a record whose ``passed`` and ``verdict`` ("pass" or "fail") give the
+result. The check raises MeasureError, and so never passes, for an input that
+is not a finite number (None, a string, a bool, NaN or inf), a loss of 0 dB
+or less, a noise figure below 0 dB, a temperature at or below absolute zero,
+or a tolerance of 0 or less.
+
+The loss is taken as minus S21 in dB between 50 ohm ports, which is the
+transducer loss, while the noise figure follows from the available gain. At
+290 K the two differ by 10 log10(1 - abs(S22)^2) when the pad's output is not
+matched. The check therefore also fails a pad that is not matched to the
+50 ohm system (section 4.4). Note that a mismatch with S22 below about
+-19.4 dB moves the figure by less than 0.05 dB, so the check alone does not
+catch it.
+
+4.2 Bench and figures
+---------------------
+
+The bench benches/pad.sp instantiates the cell nf_pad twice. One copy lies
+between two 50 ohm port sources for ``sp`` from 0.1 to 10 GHz in 496 points
+(a step of 20 MHz, which holds 2.38 GHz), and writes sp.txt as in section 1.3.
+The other copy lies between ``vsource`` with ``rsource`` (50 ohm) and
+``rload`` (50 ohm) for ``noise`` at 2.38 GHz, and writes noise.txt as in
+section 2.3. The second copy is needed because the noise script takes the
+noise of ``rsource`` and ``rload`` by name.
+
+The post script ``.venv/bin/python -m areprim.measure.pad`` reads both files
+from ``$SIGNOFF_DIR`` and the temperature from ``SIGNOFF_TEMP``, and prints the
+figures below to six significant digits. ``--sp``, ``--noise`` and ``--temp``
+give them outside ``signoff``.
+
+=================  ======  ===============================================
+Figure             Unit    Meaning
+=================  ======  ===============================================
+loss_db            dB      Minus S21 in dB at 2.38 GHz
+nf_db              dB      Noise figure at 2.38 GHz (section 2)
+nf_expected_db     dB      10 log10(1 + (L - 1) T / 290), T in kelvin
+nf_error_db        dB      nf_db - nf_expected_db
+s11_db             dB      S11 at 2.38 GHz
+s22_db             dB      S22 at 2.38 GHz
+=================  ======  ===============================================
+
+A last line gives the verdict of the check. The script exits with 1 when the
+check fails or when any input fails as in sections 1.1 and 2.1, so the bench's
+run fails with it. The project's own row nf_pad_error in
+signoff/primitives.toml holds nf_error_db within 0.05 dB either way on the
+extracted pad, at every corner of the configuration at 16.85 C and at 50 C,
+so ``signoff run`` runs the bench at 22 points. In
+``signoff run signoff/primitives.toml`` (2026-12-24) the row passed with
+errors from -0.0061843 dB (ss_rbcs_cbcs, 50 C) to -0.0000141 dB.
+
+.. code-block:: toml
+
+   [[bench]]
+   name = "pad"
+   deck = "benches/pad.sp"
+   post = ".venv/bin/python -m areprim.measure.pad"
+
+   [[spec]]
+   name   = "nf_pad_error"
+   figure = "pad.nf_error_db"
+   min    = -0.05
+   max    = 0.05
+   at     = { temp = [16.85, 50] }
+
+4.3 The rppd pad
+----------------
+
+The cell nf_pad (doc/primitives.rst, section 10) was run at the tt corner with
+res_typ. The figures below come from ``signoff sim signoff/primitives.toml pad
+--corner tt --at temp=16.85,50``, with ``--schematic`` for the schematic
+(2026-12-24).
+
+============ ======= ========= ========= ============== ============
+Netlist      Temp    loss_db   nf_db     nf_expected_db nf_error_db
+============ ======= ========= ========= ============== ============
+Schematic    16.85 C 8.0078    8.0079    8.0078         +0.000002
+Schematic    50 C    8.0058    8.4048    8.4048         +0.000002
+Extracted    16.85 C 8.0079    8.0079    8.0079         -0.000014
+Extracted    50 C    8.0058    8.4048    8.4048         -0.000014
+============ ======= ========= ========= ============== ============
+
+Every run passes the check. The tests of tests/test_nf_pad.py repeat the
+four runs through ``areprim.ngspice.run_deck`` with the kit's res_typ models,
+the extracted netlist being the one that ``signoff extract
+signoff/primitives.toml nf_pad`` writes, and give the same figures. At 27 C
+over all eleven corners of the configuration (``signoff sim
+signoff/primitives.toml pad``, 2026-12-24) the largest error is -0.0061 dB, at
+res_bcs, where S11 of the pad is -28.6 dB.
+
+4.4 Ideal pads
+--------------
+
+Two pads of ideal resistors give the figures a hand calculation. Each is an
+8 dB pi pad, one designed for 50 ohm (tests/cases/nf_pad/ideal_pad_50.spice,
+116.1425 and 52.8445 ohm) and one designed for 75 ohm
+(tests/cases/nf_pad/ideal_pad_75.spice, 174.2138 and 79.2667 ohm). Both are
+measured in the 50 ohm bench. The hand calculation takes the ABCD matrix of
+the shunt, series and shunt resistors, S21 = 2 / (A + B / Z0 + C Z0 + D), the
+output resistance Zout = (B + D Z0) / (A + C Z0) and the available gain
+Ga = Z0 / ((A + C Z0)^2 Zout), and gives F = 1 + (1 / Ga - 1) T / T0.
+
+The figures below were made by the calls that tests/test_nf_pad.py makes
+(the bench through ``areprim.ngspice.run_deck`` and ``pad.measure``, and the
+hand calculation ``pi_hand``, 2026-12-24). The tests hold each measured figure
+to its hand value within 1e-4 dB.
+
+============ ======= ========= ========= ========= ============== ============ =======
+Pad          Temp    Hand loss loss_db   Hand NF   nf_db          nf_error_db  Verdict
+============ ======= ========= ========= ========= ============== ============ =======
+50 ohm       16.85 C 8.00000   8.00000   8.00000   8.00000        -0.000001    pass
+50 ohm       50 C    8.00000   8.00000   8.39887   8.39887        -0.000001    pass
+75 ohm       16.85 C 8.29934   8.29934   8.17292   8.17292        -0.126415    fail
+75 ohm       50 C    8.29934   8.29934   8.57459   8.57459        -0.128392    fail
+============ ======= ========= ========= ========= ============== ============ =======
+
+The 75 ohm pad has S11 and S22 of -15.42 dB in the 50 ohm system. Its loss in
+S21 includes the reflection at its output, which its noise figure does not,
+so its NF lies 0.126 dB under its loss at 290 K and the check fails it, as it
+must. The same pad drawn in rppd (``nf_pad.size`` for 75 ohm, shunts of w
+4 um and l 2.42 um, series of w 8 um and l 2.175 um) fails in the same way,
+with errors of -0.1266 dB at 16.85 C and -0.1297 dB at 50 C.
+
+4.5 Tests of the check
+----------------------
+
+The check's own cases are listed below, all in tests/test_nf_pad.py (pytest,
+2026-12-24).
+
+====================================================  ===========================
+Case                                                  Result
+====================================================  ===========================
+nf_db 0.0499 dB above and below nf_expected_db,       pass
+at 16.85 C and at 50 C
+nf_db 0.0501 dB above and below nf_expected_db,       fail
+at 16.85 C and at 50 C
+NF of 8 dB against a loss of 8 dB at 50 C             fail
+Garbled nf_db, loss_db, temperature or tolerance      MeasureError
+Post script without sp.txt, without noise.txt,        exit 1
+without SIGNOFF_TEMP, or with SIGNOFF_TEMP "hot"
+Post script with a garbled number, a header-only      exit 1
+file, a renamed noise vector or a NaN density
+Post script on a run at 50 C told 16.85 C             exit 1, as the source's
+                                                      noise shows the mismatch
+Post script on the 75 ohm pad                         exit 1, verdict fail
+====================================================  ===========================
