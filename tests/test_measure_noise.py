@@ -3,10 +3,6 @@
 # ======================================================================
 
 import math
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +11,7 @@ import pytest
 from areprim import ngspice
 from areprim.measure import MeasureError, noise
 from areprim.measure.noise import NoiseData
+from views import post_script
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases" / "measure"
@@ -47,14 +44,7 @@ def simulate(folder, temp=27, replace=(), **values):
 
 def post(*arguments, environ=None, cwd=ROOT):
     """Run the post script as signoff does; returns (exit code, figures, output)."""
-    env = {name: value for name, value in os.environ.items()
-           if not name.startswith("SIGNOFF_")}
-    env.update(PYTHONPATH=str(ROOT), **(environ or {}))
-    done = subprocess.run([sys.executable, "-m", "areprim.measure.noise", *arguments],
-                          cwd=cwd, env=env, capture_output=True, text=True, timeout=120)
-    figures = {name: float(number) for name, number in
-               re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-    return done.returncode, figures, done.stdout + done.stderr
+    return post_script("areprim.measure.noise", *arguments, environ=environ, cwd=cwd)
 
 
 def closed_form_db(temp, series, shunt):

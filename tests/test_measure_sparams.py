@@ -2,10 +2,7 @@
 # test_measure_sparams.py  S-parameter figures, stability and Touchstone
 # ======================================================================
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +12,7 @@ import skrf
 from areprim import ngspice
 from areprim.measure import MeasureError, sparams
 from areprim.measure.sparams import SParameters
+from views import post_script
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases" / "measure"
@@ -57,14 +55,7 @@ def simulate(folder, deck, **values):
 
 def post(*arguments, environ=None, cwd=ROOT):
     """Run the post script as signoff does; returns (exit code, figures, output)."""
-    env = {name: value for name, value in os.environ.items()
-           if not name.startswith("SIGNOFF_")}
-    env.update(PYTHONPATH=str(ROOT), **(environ or {}))
-    done = subprocess.run([sys.executable, "-m", "areprim.measure.sparams", *arguments],
-                          cwd=cwd, env=env, capture_output=True, text=True, timeout=120)
-    figures = {name: float(number) for name, number in
-               re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-    return done.returncode, figures, done.stdout + done.stderr
+    return post_script("areprim.measure.sparams", *arguments, environ=environ, cwd=cwd)
 
 
 def skrf_network(data):

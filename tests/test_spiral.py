@@ -43,6 +43,19 @@ def netlist_parameters(text):
     return {**lengths, "nr_r": int(calls[0]["nr_r"])}
 
 
+def report_figures(folder):
+    """The figures that the model command's report prints, by name."""
+    run = subprocess.run([sys.executable, "-m", "areprim.spiral_model",
+                          "--out", str(folder / "inductor2.lib"), "--report"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    figures = {}
+    for line in run.stdout.splitlines()[1:]:
+        name, _, value = line.partition("=")
+        figures[name.strip()] = float(value.split()[0])
+    return figures
+
+
 def spiral_only(record):
     layout = pcells.new_layout()
     cell = spiral.layout_cell(layout, record)
@@ -696,14 +709,7 @@ def test_missing_bulk_data_fails():
 
 
 def test_report_prints_the_substrate_figures(tmp_path):
-    run = subprocess.run([sys.executable, "-m", "areprim.spiral_model",
-                          "--out", str(tmp_path / "inductor2.lib"), "--report"],
-                         capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    figures = {}
-    for line in run.stdout.splitlines()[1:]:
-        name, _, value = line.partition("=")
-        figures[name.strip()] = float(value.split()[0])
+    figures = report_figures(tmp_path)
     g = spiral_model.geometry(spiral.SPIRAL_TEST)
     elements = spiral_model.network(g)
     assert figures["R_sub_per_port"] == pytest.approx(elements.rsub, rel=1e-4)
@@ -1074,14 +1080,7 @@ def test_partial_sum_of_a_bare_list_fails():
 
 
 def test_report_prints_the_partial_sum_beside_the_expressions(tmp_path):
-    run = subprocess.run([sys.executable, "-m", "areprim.spiral_model",
-                          "--out", str(tmp_path / "inductor2.lib"), "--report"],
-                         capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    figures = {}
-    for line in run.stdout.splitlines()[1:]:
-        name, _, value = line.partition("=")
-        figures[name.strip()] = float(value.split()[0])
+    figures = report_figures(tmp_path)
     partial = spiral_model.inductance_partial(spiral.SPIRAL_TEST)
     assert figures["L_partial"] == pytest.approx(partial * 1e9, rel=1e-4)
     assert {"L_wheeler", "L_current_sheet", "wheeler_excess"} <= set(figures)

@@ -6,7 +6,9 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -443,3 +445,17 @@ def run_deck(folder, deck, cells_text, corner="tt", temp=27):
                                    output, re.M):
         figures[name] = float(number)
     return figures
+
+
+def post_script(module, *arguments, environ=None, cwd=None):
+    """Run a post script as signoff does; returns (exit code, figures, output)."""
+    root = Path(__file__).resolve().parent.parent
+    env = {name: value for name, value in os.environ.items()
+           if not name.startswith("SIGNOFF_")}
+    env.update(PYTHONPATH=str(root), **(environ or {}))
+    done = subprocess.run([sys.executable, "-m", module, *arguments],
+                          cwd=cwd or root, env=env, capture_output=True, text=True,
+                          timeout=120)
+    figures = {name: float(number) for name, number in
+               re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    return done.returncode, figures, done.stdout + done.stderr
