@@ -883,6 +883,9 @@ def extract_cell(cell, build, out):
         own = {name} | {f"{kind}{name}_{port}" for kind in "CR" for port in ("p", "m", "bp", "bm")}
         if own & names:
             raise ExtractError(f"{cell}: instance name {name} is taken in Magic's netlist")
+        if inductor.sub not in present:
+            raise ExtractError(f"{cell}: substrate net {inductor.sub} of {name} "
+                               f"is missing from Magic's netlist")
         branch = {"p": f"{name}_bp", "m": f"{name}_bm"}
         if set(branch.values()) & present:
             raise ExtractError(f"{cell}: node {' or '.join(branch.values())} of {name} "
@@ -903,7 +906,7 @@ def extract_cell(cell, build, out):
             ]
         spiral_lines.append(" ".join([name, inductor.p, inductor.m, inductor.sub, SPIRAL_MODEL]
                                      + [f"{key}={value}" for key, value in params]))
-        present |= {inductor.p, inductor.m, inductor.sub} | set(branch.values())
+        present |= set(branch.values())
 
     missing = [port for port in ports if port not in present]
     if missing:

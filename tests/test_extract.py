@@ -427,6 +427,23 @@ def test_branch_node_taken_by_a_net_fails(cases, capsys):
     assert "node xxl_bp or xxl_bm of xxl is taken" in fails(cases, "standin_clash", capsys)
 
 
+def test_spiral_substrate_on_a_net_the_layout_lacks_fails(cases, capsys):
+    for kind in ("gds", "netlist"):
+        suffix = "gds" if kind == "gds" else "spice"
+        source = cases / kind / f"standin_one.{suffix}"
+        target = cases / kind / f"standin_subx.{suffix}"
+        if kind == "gds":
+            layout = extract.read_layout(source)
+            layout.cell("standin_one").name = "standin_subx"
+            layout.write(str(target))
+        else:
+            text = source.read_text().replace("standin_one", "standin_subx")
+            text = text.replace("+ LA LB VSS \n+ inductor2", "+ LA LB SUBX \n+ inductor2")
+            assert "SUBX" in text
+            target.write_text(text)
+    assert "substrate net SUBX of xxl is missing" in fails(cases, "standin_subx", capsys)
+
+
 # ----------------------------------------------------------------------
 # A second simulation: the spirals carry current between the right nets
 # ----------------------------------------------------------------------
