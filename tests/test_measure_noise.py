@@ -3,6 +3,7 @@
 # ======================================================================
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -31,7 +32,10 @@ WRITE_LINE  = "wrdata noise.txt inoise_spectrum onoise_spectrum onoise_rsource o
 # ----------------------------------------------------------------------
 
 def simulate(folder, temp=27, replace=(), **values):
-    """Run the resistor deck at temp (C) with .param overrides and line edits."""
+    """Run the resistor deck at temp (C) with .param overrides and line edits.
+
+    The deck is written as run.sp, the name that signoff gives it.
+    """
     text = (CASES / DECK).read_text()
     for old, new in replace:
         assert old in text
@@ -39,7 +43,7 @@ def simulate(folder, temp=27, replace=(), **values):
     lines = f".temp {temp}\n" + "".join(f".param {name} = {value}\n"
                                         for name, value in values.items())
     text = text.replace(".control\n", lines + ".control\n", 1)
-    return ngspice.run_deck(text, DECK, folder, Path(DECK).stem)
+    return ngspice.run_deck(text, DECK, folder, Path(noise.DECK_NAME).stem)
 
 
 def post(*arguments, environ=None, cwd=ROOT):
@@ -300,7 +304,8 @@ def test_post_script_without_data_fails(tmp_path, arguments, environ, words):
 ], ids=["none", "garbled_environment", "nan", "below_absolute_zero"])
 def test_post_script_without_temperature_fails(tmp_path, arguments, environ, words):
     simulate(tmp_path, 27)
-    code, figures, output = post("--data", str(tmp_path / "noise.txt"), *arguments,
+    code, figures, output = post("--data", str(tmp_path / "noise.txt"),
+                                 "--deck", str(tmp_path / "run.sp"), *arguments,
                                  environ=environ)
     assert code == 1
     assert words in output and not figures
@@ -308,7 +313,217 @@ def test_post_script_without_temperature_fails(tmp_path, arguments, environ, wor
 
 def test_post_script_temperature_option_overrides_environment(tmp_path):
     simulate(tmp_path, 50)
-    code, figures, output = post("--data", str(tmp_path / "noise.txt"), "--temp", "50",
+    code, figures, output = post("--data", str(tmp_path / "noise.txt"),
+                                 "--deck", str(tmp_path / "run.sp"), "--temp", "50",
                                  environ={"SIGNOFF_TEMP": "27"})
     assert code == 0, output
     assert figures["nf_db"] == pytest.approx(closed_form_db(50, 100, 1e12), abs=1e-5)
+
+
+# ----------------------------------------------------------------------
+# Bench deck
+# ----------------------------------------------------------------------
+
+VSOURCE_LINE = "vsource in   0    dc 0 ac 1"
+NOISE_LINE   = "noise v(out) vsource lin 1 2.38e9 2.38e9 1"
+DOT_NOISE    = ".noise v(out) vsource lin 1 2.38e9 2.38e9 1"
+
+
+def edited_deck(folder, replace=()):
+    """The resistor deck with line edits, written to folder as bench.sp."""
+    text = (CASES / DECK).read_text()
+    for old, new in replace:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = folder / "bench.sp"
+    path.write_text(text)
+    return path
+
+
+def port_nf_db(temp):
+    """NF that the code reads when a noiseless 50 ohm port lies before rsource.
+
+    The shunt's noise current sees both 50 ohm at the source, so it reads
+    4 k T (100 ohm)^2 / 50 ohm there.
+    """
+    return 10 * math.log10(1 + (temp + 273.15) / T0 * 100 ** 2 / (SOURCE * 50))
+
+
+@pytest.mark.parametrize("path", [
+    CASES / DECK, CASES / "signoff_noise.sp", ROOT / "benches" / "pad.sp",
+], ids=["resistor_noise", "signoff_noise", "pad_bench"])
+def test_good_deck_passes(path):
+    noise.check_deck(path)
+
+
+PASSING = {
+    "upper_case":        [(VSOURCE_LINE, "VSource IN 0 DC 0 AC 1"),
+                          (SOURCE_LINE, "RSOURCE In a 50")],
+    "continued":         [(VSOURCE_LINE, "vsource in 0\n+ dc 0\n* between\n+ ac 1")],
+    "comment_lines":     [(VSOURCE_LINE, VSOURCE_LINE + "\n* vsource in 0 portnum 1\n"
+                           "  * rload out 0 50")],
+    "comment_noise":     [(NOISE_LINE, NOISE_LINE + "\n* noise v(out) vsource lin 1 1e9 1e9 1")],
+    "rsource_reversed":  [(SOURCE_LINE, "rsource a    in   50")],
+    "dot_noise":         [(NOISE_LINE, "run"), (".control\n", DOT_NOISE + "\n.control\n")],
+    "subcircuit_rload":  [(".control\n", ".subckt part a b\nrload a b 50\n"
+                           "vsource a b dc 0\n.ends\n.control\n")],
+    "after_end":         [(".end\n", ".end\nrload out 0 50\n" + NOISE_LINE + "\n")],
+    "title_line":        [("Noise of a series", "vsource in 0 portnum 1 noise of a series")],
+    "port_elsewhere":    [(VSOURCE_LINE, VSOURCE_LINE + "\nvport p 0 dc 0 ac 0 portnum 1 z0 50\n"
+                           "rport p 0 50")],
+}
+
+
+@pytest.mark.parametrize("name", PASSING)
+def test_deck_variant_passes(tmp_path, name):
+    noise.check_deck(edited_deck(tmp_path, PASSING[name]))
+
+
+FAILING = {
+    "port":              ([(VSOURCE_LINE, VSOURCE_LINE + " portnum 1 z0 50")], "port source"),
+    "port_continued":    ([(VSOURCE_LINE, VSOURCE_LINE + "\n+ portnum 1")], "port source"),
+    "port_upper_equals": ([(VSOURCE_LINE, "VSOURCE in 0 dc 0 ac 1 PORTNUM=1")],
+                          "port source"),
+    "no_vsource":        ([(VSOURCE_LINE, "vinput  in   0    dc 0 ac 1")],
+                          "0 element lines named vsource"),
+    "two_vsource":       ([(VSOURCE_LINE, VSOURCE_LINE + "\nVSOURCE in 0 dc 0 ac 1")],
+                          "2 element lines named vsource"),
+    "vsource_one_node":  ([(VSOURCE_LINE, "vsource in")], "vsource has no two nodes"),
+    "ground_positive":   ([(VSOURCE_LINE, "vsource 0    in   dc 0 ac 1"),
+                           (SOURCE_LINE, "rsource 0    a    50")],
+                          "positive node is ground"),
+    "rsource_at_output": ([(SOURCE_LINE, "rsource out  0    50")],
+                          "rsource does not lie on vsource's positive node in"),
+    "rsource_negative":  ([(SOURCE_LINE, "rsource 0    a    50")],
+                          "rsource does not lie on vsource's positive node in"),
+    "no_rsource":        ([(SOURCE_LINE, "rsrc    in   a    50")],
+                          "0 element lines named rsource"),
+    "two_rsource":       ([(SOURCE_LINE, SOURCE_LINE + "\nrsource in a 50")],
+                          "2 element lines named rsource"),
+    "no_rload":          ([(LOAD_LINE, "")], "0 element lines named rload"),
+    "two_rload":         ([(LOAD_LINE, LOAD_LINE + "\nrload out 0 1e6")],
+                          "2 element lines named rload"),
+    "no_noise":          ([(NOISE_LINE, "ac lin 1 2.38e9 2.38e9")],
+                          "runs 0 noise analyses"),
+    "noise_twice":       ([(NOISE_LINE, NOISE_LINE + "\n" + NOISE_LINE)],
+                          "runs 2 noise analyses"),
+    "dot_and_command":   ([(".control\n", DOT_NOISE + "\n.control\n")],
+                          "runs 2 noise analyses"),
+    "dot_run_twice":     ([(NOISE_LINE, "run\nrun"), (".control\n", DOT_NOISE + "\n.control\n")],
+                          "runs 2 noise analyses"),
+    "loop":              ([(NOISE_LINE, "repeat 1\n" + NOISE_LINE + "\nend")],
+                          "may not use repeat"),
+    "other_input":       ([(NOISE_LINE, NOISE_LINE.replace("vsource", "vother"))],
+                          "takes its input at vother, not at vsource"),
+    "garbled_noise":     ([(NOISE_LINE, NOISE_LINE.replace("v(out)", "out"))],
+                          "can't read the noise analysis"),
+    "lone_continuation": ([(".param rseries = 100", "+ rseries = 100")],
+                          "continuation line with no line before it"),
+    "no_endc":           ([(".endc\n", "")], "a .control block with no .endc"),
+    "stray_endc":        ([(".end\n", ".endc\n.end\n")], ".endc with no .control"),
+    "stray_ends":        ([(".control\n", ".ends\n.control\n")], ".ends with no .subckt"),
+    "open_subckt":       ([(".control\n", ".subckt part a b\n.control\n")],
+                          ".control inside a block"),
+}
+
+
+@pytest.mark.parametrize("name", FAILING)
+def test_deck_variant_fails(tmp_path, name):
+    replace, words = FAILING[name]
+    with pytest.raises(MeasureError, match=re.escape(words)):
+        noise.check_deck(edited_deck(tmp_path, replace))
+
+
+@pytest.mark.parametrize("content, words", [
+    (None, "no bench deck"),
+    ("", "0 element lines named vsource"),
+    (b"\xff\xfe\x00garbled", "can't read"),
+], ids=["missing", "empty", "not_text"])
+def test_unreadable_deck_fails(tmp_path, content, words):
+    path = tmp_path / "bench.sp"
+    if isinstance(content, bytes):
+        path.write_bytes(content)
+    elif content is not None:
+        path.write_text(content)
+    with pytest.raises(MeasureError, match=words):
+        noise.check_deck(path)
+
+
+def test_deck_that_is_a_folder_fails(tmp_path):
+    with pytest.raises(MeasureError, match="can't read"):
+        noise.check_deck(tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Post script on the deck it measures
+# ----------------------------------------------------------------------
+
+def test_port_source_deck_fails(tmp_path):
+    ngspice.run_deck((CASES / "port.sp").read_text(), "port.sp", tmp_path, "port")
+
+    # the code alone reads the wrong figure and passes the rsource check
+    data = noise.read(tmp_path / "noise.txt")
+    assert noise.noise_figure_db(data, temperature=50) == pytest.approx(port_nf_db(50),
+                                                                         abs=1e-4)
+
+    code, figures, output = post("--data", str(tmp_path / "noise.txt"),
+                                 "--deck", str(tmp_path / "port.sp"), "--temp", "50")
+    assert code == 1
+    assert "vsource is a port source (portnum)" in output and not figures
+
+
+def test_port_deck_with_a_plain_source_passes(tmp_path):
+    text = (CASES / "port.sp").read_text().replace(" portnum 1 z0 50", "")
+    ngspice.run_deck(text, "port.sp", tmp_path, "plain")
+    code, figures, output = post("--data", str(tmp_path / "noise.txt"),
+                                 "--deck", str(tmp_path / "plain.sp"), "--temp", "50")
+    assert code == 0, output
+    assert figures["nf_db"] == pytest.approx(closed_form_db(50, 0, 50), abs=1e-5)
+
+
+def test_deck_with_two_noise_runs_fails(tmp_path):
+    ngspice.run_deck((CASES / "twice.sp").read_text(), "twice.sp", tmp_path, "twice")
+
+    # noise1 and noise2 give different figures, and the file can't tell which
+    first = noise.noise_figure_db(noise.read(tmp_path / "noise.txt"), temperature=50)
+    second = noise.noise_figure_db(noise.read(tmp_path / "noise2.txt"), temperature=50)
+    assert first == pytest.approx(closed_form_db(50, 0, 50), abs=1e-5)
+    assert second == pytest.approx(closed_form_db(50, 0, 500), abs=1e-5)
+
+    code, figures, output = post("--data", str(tmp_path / "noise.txt"),
+                                 "--deck", str(tmp_path / "twice.sp"), "--temp", "50")
+    assert code == 1
+    assert "runs 2 noise analyses" in output and not figures
+
+
+@pytest.mark.parametrize("name", ["rsource_at_output", "no_rload", "two_vsource",
+                                  "noise_twice"])
+def test_post_script_on_a_bad_deck_fails(tmp_path, name):
+    simulate(tmp_path, 27)
+    replace, words = FAILING[name]
+    deck = edited_deck(tmp_path, replace)
+    code, figures, output = post("--data", str(tmp_path / "noise.txt"),
+                                 "--deck", str(deck), "--temp", "27")
+    assert code == 1
+    assert words in output and not figures
+
+
+@pytest.mark.parametrize("arguments, environ, words", [
+    (("--deck", "nowhere.sp"), {}, "no bench deck nowhere.sp"),
+    ((), {}, "no bench deck: give --deck"),
+], ids=["missing_file", "not_given"])
+def test_post_script_without_deck_fails(tmp_path, arguments, environ, words):
+    simulate(tmp_path, 27)
+    code, figures, output = post("--data", str(tmp_path / "noise.txt"), "--temp", "27",
+                                 *arguments, environ=environ, cwd=tmp_path)
+    assert code == 1
+    assert words in output and not figures
+
+
+def test_post_script_without_run_deck_under_signoff_fails(tmp_path):
+    simulate(tmp_path, 27)
+    (tmp_path / "run.sp").unlink()
+    code, figures, output = post(environ={"SIGNOFF_DIR": str(tmp_path),
+                                          "SIGNOFF_TEMP": "27"})
+    assert code == 1
+    assert f"no bench deck {tmp_path / 'run.sp'}" in output and not figures

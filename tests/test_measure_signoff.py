@@ -74,3 +74,12 @@ def test_failing_post_voids_the_run():
     assert "the post of bench measure_short exited with 1" in output
     assert "ends at 9.94e+09 Hz" in output
     assert not figures
+
+
+def test_port_source_deck_voids_the_run():
+    """The noise post finds the deck that signoff ran in $SIGNOFF_DIR/run.sp."""
+    code, figures, output = simulate("measure_port", "tt")
+    assert code != 0
+    assert "the post of bench measure_port exited with 1" in output
+    assert "run.sp:16: vsource is a port source (portnum)" in output
+    assert not figures

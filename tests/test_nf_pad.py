@@ -30,6 +30,10 @@ ZERO_C          = 273.15
 ROOM            = 16.85      # C, which is T0
 HOT             = 50.0       # C
 
+RUN_STEM  = Path(noise.DECK_NAME).stem
+RUN_FILES = ("sp.txt", "noise.txt", noise.DECK_NAME)
+NOISE     = "noise v(out) vsource lin 1 2.38e9 2.38e9 1"
+
 
 # ----------------------------------------------------------------------
 # Records
@@ -428,7 +432,7 @@ def ideal_run(tmp_path_factory):
     """A run folder of the ideal 50 ohm pad at 50 C, as signoff leaves it."""
     folder = tmp_path_factory.mktemp("ideal_run")
     cells_text = (CASES / "ideal_pad_50.spice").read_text()
-    ngspice.run_deck(bench_deck(cells_text, HOT), "nf_pad", folder, "pad")
+    ngspice.run_deck(bench_deck(cells_text, HOT), "nf_pad", folder, RUN_STEM)
     return folder
 
 
@@ -462,7 +466,7 @@ def test_post_script_at_the_wrong_temperature_fails(ideal_run, capsys):
 
 def test_post_script_fails_a_pad_that_fails_the_check(tmp_path, capsys):
     cells_text = (CASES / "ideal_pad_75.spice").read_text()
-    ngspice.run_deck(bench_deck(cells_text, ROOM), "nf_pad", tmp_path, "pad")
+    ngspice.run_deck(bench_deck(cells_text, ROOM), "nf_pad", tmp_path, RUN_STEM)
     environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": str(ROOM)}
     assert pad.main([], environ) == 1
     assert "fail" in capsys.readouterr().out
@@ -471,11 +475,12 @@ def test_post_script_fails_a_pad_that_fails_the_check(tmp_path, capsys):
 @pytest.mark.parametrize("remove, environ", [
     ("sp.txt", {"SIGNOFF_TEMP": str(HOT)}),
     ("noise.txt", {"SIGNOFF_TEMP": str(HOT)}),
+    ("run.sp", {"SIGNOFF_TEMP": str(HOT)}),
     (None, {}),
     (None, {"SIGNOFF_TEMP": "hot"}),
 ])
 def test_post_script_without_its_inputs_fails(ideal_run, tmp_path, remove, environ):
-    for name in ("sp.txt", "noise.txt"):
+    for name in RUN_FILES:
         if name != remove:
             shutil.copy(ideal_run / name, tmp_path / name)
     assert pad.main([], {"SIGNOFF_DIR": str(tmp_path), **environ}) == 1
@@ -486,9 +491,13 @@ def test_post_script_without_its_inputs_fails(ideal_run, tmp_path, remove, envir
     ("sp.txt",    lambda text: "\n".join(text.splitlines()[:1])),
     ("noise.txt", lambda text: text.replace("onoise_rsource", "onoise_rsrc")),
     ("noise.txt", lambda text: text.splitlines()[0] + "\n 2.38e9 nan 1e-9 1e-10 1e-10\n"),
+    ("run.sp",    lambda text: text.replace("ac 1\n", "ac 1 portnum 3 z0 50\n", 1)),
+    ("run.sp",    lambda text: text.replace("setplot noise1", NOISE + "\nsetplot noise1")),
+    ("run.sp",    lambda text: text.replace("vsource source", "vsource other ")),
+    ("run.sp",    lambda text: text.replace("rload   out", "rsink   out")),
 ])
 def test_post_script_with_a_garbled_file_fails(ideal_run, tmp_path, name, garble):
-    for each in ("sp.txt", "noise.txt"):
+    for each in RUN_FILES:
         shutil.copy(ideal_run / each, tmp_path / each)
     (tmp_path / name).write_text(garble((ideal_run / name).read_text()))
     environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": str(HOT)}
@@ -497,7 +506,22 @@ def test_post_script_with_a_garbled_file_fails(ideal_run, tmp_path, name, garble
 
 def test_well_formed_copy_passes(ideal_run, tmp_path):
     """The garbled cases' copies pass when nothing in them is garbled."""
-    for each in ("sp.txt", "noise.txt"):
+    for each in RUN_FILES:
         shutil.copy(ideal_run / each, tmp_path / each)
     environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": str(HOT)}
     assert pad.main([], environ) == 0
+
+
+@pytest.mark.parametrize("deck, code", [("run.sp", 0), ("nowhere.sp", 1)])
+def test_post_script_takes_its_files_as_options(ideal_run, deck, code):
+    arguments = ["--sp", str(ideal_run / "sp.txt"), "--noise", str(ideal_run / "noise.txt"),
+                 "--deck", str(ideal_run / deck), "--temp", str(HOT)]
+    assert pad.main(arguments, {}) == code
+
+
+def test_post_script_without_a_deck_outside_signoff_fails(ideal_run, capsys):
+    arguments = ["--sp", str(ideal_run / "sp.txt"), "--noise", str(ideal_run / "noise.txt"),
+                 "--temp", str(HOT)]
+    assert pad.main(arguments, {}) == 1
+    assert "give --deck" in capsys.readouterr().err
+

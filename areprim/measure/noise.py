@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,6 +30,7 @@ T0          = 290.0
 ZERO_C      = 273.15
 SOURCE_OHM  = 50.0
 DATA_NAME   = "noise.txt"
+DECK_NAME   = "run.sp"
 
 # The source resistor's noise must equal 4 k T R of 50 ohm at the
 # circuit's temperature to this fraction, and the circuit's own noise
@@ -113,6 +115,164 @@ def noise_figure_db(data, frequency=CENTRE, temperature=None, source_ohm=SOURCE_
     return 10 * math.log10(1 + added / reference)
 
 
+
+# ----------------------------------------------------------------------
+# Bench deck
+# ----------------------------------------------------------------------
+
+GROUND     = ("0", "gnd")
+WORDS      = re.compile(r"[\s=(),]+")
+NOISE_LINE = re.compile(r"\.?noise\s+v\s*\([^)]*\)\s*(\S+)")
+
+# Control commands that can run an analysis more than once, or out of
+# this reader's sight, are refused in a noise bench.
+HIDDEN = ("repeat", "while", "dowhile", "foreach", "goto", "source", "alias")
+
+
+@dataclass(frozen=True)
+class Statement:
+    """One statement of a deck, lower case, continuation lines joined."""
+
+    number: int
+    text:   str
+    place:  str
+
+    @property
+    def words(self):
+        return self.text.split()
+
+    @property
+    def first(self):
+        return self.words[0]
+
+
+def statements(text, where):
+    """The statements of a deck after its title line, up to .end.
+
+    place is "top" for the circuit, "subckt" inside a subcircuit and
+    "control" inside a .control block.
+    """
+    joined = []
+    for number, line in enumerate(text.splitlines()[1:], start=2):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise MeasureError(f"{where}:{number}: a continuation line with no "
+                                   "line before it")
+            joined[-1][1] += " " + stripped[1:]
+            continue
+        joined.append([number, stripped])
+
+    found = []
+    control = False
+    depth = 0
+    for number, line in joined:
+        lowered = line.lower()
+        first = lowered.split()[0]
+        if first == ".end":
+            break
+        if first == ".control":
+            if control or depth:
+                raise MeasureError(f"{where}:{number}: .control inside a block")
+            control = True
+            continue
+        if first == ".endc":
+            if not control:
+                raise MeasureError(f"{where}:{number}: .endc with no .control")
+            control = False
+            continue
+        if control:
+            found.append(Statement(number, lowered, "control"))
+            continue
+        if first == ".subckt":
+            depth += 1
+        elif first == ".ends":
+            if not depth:
+                raise MeasureError(f"{where}:{number}: .ends with no .subckt")
+            depth -= 1
+            continue
+        found.append(Statement(number, lowered, "subckt" if depth else "top"))
+
+    if control:
+        raise MeasureError(f"{where}: a .control block with no .endc")
+    if depth:
+        raise MeasureError(f"{where}: a .subckt with no .ends")
+    return found
+
+
+def element(found, name, where):
+    """The one element line of the circuit named name."""
+    lines = [each for each in found if each.place == "top" and each.first == name]
+    if len(lines) != 1:
+        raise MeasureError(f"{where}: {len(lines)} element lines named {name}, "
+                           "the bench must have exactly one")
+    return lines[0]
+
+
+def check_deck(path):
+    """Fail unless the deck at path is a noise bench that the figure can trust.
+
+    The input must be one plain voltage source vsource with rsource on
+    its positive node, the load one rload, and the deck must run exactly
+    one noise analysis, which takes its input at vsource.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"no bench deck {path}: the figure is not given "
+                           "without the deck it came from") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    found = statements(text, path)
+
+    # input source and resistors
+    source = element(found, "vsource", path)
+    if len(source.words) < 3:
+        raise MeasureError(f"{path}:{source.number}: vsource has no two nodes")
+    if "portnum" in WORDS.split(source.text):
+        raise MeasureError(f"{path}:{source.number}: vsource is a port source "
+                           "(portnum), whose own resistance is noiseless: the input "
+                           "must be a plain voltage source")
+    positive = source.words[1]
+    if positive in GROUND:
+        raise MeasureError(f"{path}:{source.number}: vsource's positive node is ground")
+
+    resistor = element(found, "rsource", path)
+    if positive not in resistor.words[1:3]:
+        raise MeasureError(f"{path}:{resistor.number}: rsource does not lie on "
+                           f"vsource's positive node {positive}")
+    element(found, "rload", path)
+
+    # noise analyses
+    commands = [each for each in found if each.place == "control"]
+    hidden = [each for each in commands if each.first in HIDDEN]
+    if hidden:
+        raise MeasureError(f"{path}:{hidden[0].number}: the noise bench's .control "
+                           f"block may not use {hidden[0].first}")
+
+    # A .noise line runs once in a deck without a .control block, and
+    # once for every run command in one.
+    runs = sum(each.first == "run" for each in commands)
+    analyses = [each for each in commands if each.first == "noise"]
+    lines = [each for each in found if each.first == ".noise"]
+    count = len(analyses) + len(lines) * max(runs, 1)
+    if count != 1:
+        raise MeasureError(f"{path}: the deck runs {count} noise analyses, not "
+                           "exactly one, so the plot that was read is not known")
+
+    analysis = (analyses + lines)[0]
+    match = NOISE_LINE.match(analysis.text)
+    if not match:
+        raise MeasureError(f"{path}:{analysis.number}: can't read the noise "
+                           "analysis's output and input source")
+    if match.group(1) != "vsource":
+        raise MeasureError(f"{path}:{analysis.number}: the noise analysis takes its "
+                           f"input at {match.group(1)}, not at vsource")
+
+
 # ----------------------------------------------------------------------
 # Post script
 # ----------------------------------------------------------------------
@@ -135,19 +295,34 @@ def circuit_temperature(given, environ):
     return value
 
 
+def deck_file(given, environ):
+    """The bench deck from --deck, else signoff's $SIGNOFF_DIR/run.sp."""
+    if given is not None:
+        return given
+    folder = environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no bench deck: give --deck, or run under signoff, "
+                           "which sets SIGNOFF_DIR")
+    return Path(folder) / DECK_NAME
+
+
 def main(argv=None, environ=None):
     environ = os.environ if environ is None else environ
     parser = argparse.ArgumentParser(
         prog="python -m areprim.measure.noise",
         description="Print the noise figure of a bench with a 50 ohm source at 290 K.")
     parser.add_argument("--data", type=Path, help=f"wrdata file (default $SIGNOFF_DIR/{DATA_NAME})")
+    parser.add_argument("--deck", type=Path,
+                        help=f"bench deck (default $SIGNOFF_DIR/{DECK_NAME})")
     parser.add_argument("--temp",
                         help="circuit temperature in C (default $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
 
     try:
         data = read(args.data or columns.run_file(environ, DATA_NAME))
-        value = noise_figure_db(data, temperature=circuit_temperature(args.temp, environ))
+        temperature = circuit_temperature(args.temp, environ)
+        check_deck(deck_file(args.deck, environ))
+        value = noise_figure_db(data, temperature=temperature)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -134,6 +134,8 @@ def main(argv=None, environ=None):
                         help=f"S-parameter file (default $SIGNOFF_DIR/{sparams.DATA_NAME})")
     parser.add_argument("--noise", type=Path,
                         help=f"noise file (default $SIGNOFF_DIR/{noise.DATA_NAME})")
+    parser.add_argument("--deck", type=Path,
+                        help=f"bench deck (default $SIGNOFF_DIR/{noise.DECK_NAME})")
     parser.add_argument("--temp", help="circuit temperature in C (default $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
 
@@ -141,6 +143,7 @@ def main(argv=None, environ=None):
         sp_data = sparams.read(args.sp or columns.run_file(environ, sparams.DATA_NAME))
         noise_data = noise.read(args.noise or columns.run_file(environ, noise.DATA_NAME))
         temperature = noise.circuit_temperature(args.temp, environ)
+        noise.check_deck(noise.deck_file(args.deck, environ))
         result = measure(sp_data, noise_data, temperature)
         values = {**result.figures(), **match_db(sp_data)}
     except MeasureError as error:

@@ -64,3 +64,8 @@ max    = 10
 name = "measure_short"
 deck = "tests/cases/measure/signoff_short.sp"
 post = ".venv/bin/python -m areprim.measure.sparams"
+
+[[bench]]
+name = "measure_port"
+deck = "tests/cases/measure/signoff_port.sp"
+post = ".venv/bin/python -m areprim.measure.noise"
