@@ -50,6 +50,10 @@ The script fails, and prints no figure, for any of the cases below.
 - A K or mu that is not finite in the band, as for a two-port with
   S12 S21 = 0.
 
+K and mu of a lossless network, read from the eight decimals that wrdata
+writes, can come out a few parts in 1e8 below 1, and an exactly unilateral
+network (S12 = 0) is refused, so both cases err on the safe side.
+
 1.2 Figures
 -----------
 
@@ -170,7 +174,8 @@ of another value and a source given a temperature of its own.
 The script fails, and prints no figure, for a missing, empty or garbled file
 as in 1.1, a header other than the one in 2.3, a negative density, no sweep
 point within 1e-6 of 2.38 GHz, a silent source resistor, a circuit whose own
-noise comes out below zero, or an unknown circuit temperature.
+noise comes out below zero, an unknown circuit temperature, or a bench deck
+that is missing or breaks a rule of 2.3.
 
 2.2 Figure
 ----------
@@ -186,11 +191,20 @@ nf_db          dB      Noise figure at 2.38 GHz, 50 ohm source at 290 K
 2.3 What a bench must write
 ---------------------------
 
-The bench's input is a voltage source in series with a 50 ohm resistor named
-``rsource``, and its output is loaded by a resistor named ``rload``. Neither
-resistor may carry ``temp``, ``dtemp`` or ``noisy`` of its own. The last
-argument of ``noise`` (one point a summary) makes ngspice keep the output
-noise of each device, which the script needs for ``rsource`` and ``rload``.
+The bench's input is a plain voltage source named ``vsource`` in series with
+a 50 ohm resistor named ``rsource``, and its output is loaded by a resistor
+named ``rload``. Neither resistor may carry ``temp``, ``dtemp`` or ``noisy`` of
+its own. The last argument of ``noise`` (one point a summary) makes ngspice
+keep the output noise of each device, which the script needs for ``rsource``
+and ``rload``.
+
+The input source must not be a port source. With ``portnum`` ngspice places
+the port's own resistance (``z0``, 50 ohm by default) in series with the
+source, and that resistance has no noise. The check of ``rsource``'s noise in
+2.1 does not see it, because ``rsource``'s noise reaches the output with the
+same transfer as the source's signal. A deck runs exactly one noise analysis.
+Where it runs two, ``setplot noise1`` reads the first, and the file does not
+tell which run it holds.
 
 .. code-block:: text
 
@@ -224,6 +238,34 @@ The bench's entry in the sign-off configuration is the following.
 Without arguments the script reads ``$SIGNOFF_DIR/noise.txt`` and takes the
 circuit temperature from ``SIGNOFF_TEMP``. ``--data FILE`` and ``--temp C``
 give them outside ``signoff``.
+
+Before it prints, the script checks the bench deck that wrote the file. Under
+``signoff`` this is ``$SIGNOFF_DIR/run.sp``, the deck as ``signoff`` ran it,
+and ``--deck PATH`` names it outside ``signoff``. A missing or unreadable deck
+fails, as a missing data file does. The deck is read line by line and is not
+simulated. The title line, comment lines (``*``) and everything after
+``.end`` are skipped, continuation lines (``+``) are joined, and names are
+compared without regard to case. Lines inside a ``.subckt`` are not counted as
+elements of the bench. The script fails unless the deck meets every rule
+below.
+
+- Exactly one element line is named ``vsource``, its positive node is not
+  ground, and it carries no ``portnum``.
+- Exactly one element line is named ``rsource``, and one of its nodes is the
+  positive node of ``vsource``.
+- Exactly one element line is named ``rload``.
+- The deck runs exactly one noise analysis. Each ``noise`` command in the
+  ``.control`` block counts once. A ``.noise`` line counts once in a deck
+  without a ``.control`` block and once for every ``run`` command in one.
+- The noise analysis takes its input at ``vsource``.
+- The ``.control`` block uses none of ``repeat``, ``while``, ``dowhile``,
+  ``foreach``, ``goto``, ``source`` and ``alias``, which can run an analysis
+  more than once or out of the reader's sight.
+- Every ``.control`` has its ``.endc`` and every ``.subckt`` its ``.ends``.
+
+The reader does not follow ``.include`` and ``.lib`` files, so an element or
+analysis that lies in one is not seen. A bench whose ``vsource``, ``rsource``
+or ``rload`` lies in an included file therefore fails.
 
 2.4 Resistor temperature in ngspice 45
 --------------------------------------
@@ -314,10 +356,33 @@ ran on 2026-12-24.
        wrong circuit temperature, missing or garbled noise files
      - Every case fails, and a 50.004 ohm source passes
      - pytest tests/test_measure_noise.py
+   * - Deck with a port source as input (tests/cases/measure/port.sp, 50 ohm
+       shunt and a VCCS at 50 C), through ngspice and the post script
+     - The code alone reads 7.36973 dB, the figure of a noiseless 50 ohm
+       before ``rsource``, and passes the ``rsource`` check. The post script
+       fails the deck. Without ``portnum`` the deck gives 3.25169 dB, equal
+       to 10 log10(1 + T / T0) within 1e-5 dB
+     - pytest tests/test_measure_noise.py
+   * - Deck that runs ``noise`` twice (tests/cases/measure/twice.sp, shunt of
+       50 ohm and then 500 ohm)
+     - noise1 gives 3.25169 dB and noise2 0.458825 dB, each equal to its
+       closed form within 1e-5 dB. The post script fails the deck
+     - pytest tests/test_measure_noise.py
+   * - Deck rules of 2.3, each broken once (port source, also on a
+       continuation line and in upper case, no or two ``vsource``, ``rsource``
+       or ``rload``, ``rsource`` off the source's node, no noise, two noise
+       commands, ``.noise`` with a command or with two ``run``, a loop,
+       another input source, unbalanced blocks), a missing, empty or
+       unreadable deck
+     - Every case fails. The good decks, and variants with comments,
+       continuations, upper case, a ``.noise`` line, a subcircuit ``rload``
+       and lines after ``.end``, pass
+     - pytest tests/test_measure_noise.py
    * - Both post scripts run by ``signoff sim`` on the series resistor and
-       the resistor network, at 0 and 50 C, and a sweep short of 10 GHz
+       the resistor network, at 0 and 50 C, a sweep short of 10 GHz, and the
+       resistor network behind a port source
      - Figures as above, the Touchstone file at its default path, and the
-       short sweep fails its run
+       short sweep and the port source each fail their run
      - pytest tests/test_measure_signoff.py
 
 The ``signoff sim`` check runs ``tests/cases/measure/signoff_check.toml``,
@@ -378,8 +443,9 @@ section 2.3. The second copy is needed because the noise script takes the
 noise of ``rsource`` and ``rload`` by name.
 
 The post script ``.venv/bin/python -m areprim.measure.pad`` reads both files
-from ``$SIGNOFF_DIR`` and the temperature from ``SIGNOFF_TEMP``, and prints the
-figures below to six significant digits. ``--sp``, ``--noise`` and ``--temp``
+from ``$SIGNOFF_DIR`` and the temperature from ``SIGNOFF_TEMP``, checks the
+deck ``$SIGNOFF_DIR/run.sp`` as in section 2.3, and prints the figures below
+to six significant digits. ``--sp``, ``--noise``, ``--deck`` and ``--temp``
 give them outside ``signoff``.
 
 =================  ======  ===============================================
@@ -394,8 +460,8 @@ s22_db             dB      S22 at 2.38 GHz
 =================  ======  ===============================================
 
 A last line gives the verdict of the check. The script exits with 1 when the
-check fails or when any input fails as in sections 1.1 and 2.1, so the bench's
-run fails with it. The project's own row nf_pad_error in
+check fails or when any input fails as in sections 1.1, 2.1 and 2.3, so the
+bench's run fails with it. The project's own row nf_pad_error in
 signoff/primitives.toml holds nf_error_db within 0.05 dB either way on the
 extracted pad, at every corner of the configuration at 16.85 C and at 50 C,
 so ``signoff run`` runs the bench at 22 points. In
@@ -490,9 +556,15 @@ at 16.85 C and at 50 C
 NF of 8 dB against a loss of 8 dB at 50 C             fail
 Garbled nf_db, loss_db, temperature or tolerance      MeasureError
 Post script without sp.txt, without noise.txt,        exit 1
-without SIGNOFF_TEMP, or with SIGNOFF_TEMP "hot"
+without run.sp, without SIGNOFF_TEMP, or with
+SIGNOFF_TEMP "hot"
 Post script with a garbled number, a header-only      exit 1
 file, a renamed noise vector or a NaN density
+Post script on a run.sp with a port source as         exit 1
+vsource, a second noise command, rsource off
+vsource's node or no rload
+Post script outside signoff without ``--deck``, or    exit 1
+with ``--deck`` naming a missing file
 Post script on a run at 50 C told 16.85 C             exit 1, as the source's
                                                       noise shows the mismatch
 Post script on the 75 ohm pad                         exit 1, verdict fail
