@@ -260,3 +260,43 @@ One fresh reviewer examined the common-centroid pair, the binary-weighted array,
      - low
      - The datasheet states the input level.
      - Datasheet of the composed cell (doc/primitives.rst, section 9.4).
+
+5 Review of the substrate branch and the measurement code
+---------------------------------------------------------
+
+The spiral model's substrate branch, the extraction that keeps it, the measurement code (S-parameters, K, mu, Touchstone and NF) and the NF check on the resistive pad changed the architecture, so one fresh reviewer examined them as built at commit d7da2e4. It solved the footprint's spreading resistance numerically, ran short ngspice decks against its NF code and its file readers, and ran the pad bench at tt. It did not run pytest or a whole sign-off, and it left out the inductance code, Magic's capacitance rules, the Touchstone writer, the pad's layout and spirals deep in a hierarchy. Its findings are kept below, with figures from the review's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - The half-space return is optimistic. A p-tap ring 27 um past the footprint's edge lowers the branch resistance to 0.687 of the half-space value, and because that resistance lies above the oxide's reactance the loss rises. The effective Q of spiral_test falls from 6.69 to 5.92 and an ideal LNA input's NF rises from 1.61 to 1.74 dB (1.79 to 1.93 dB at the kit's least resistivity).
+     - medium
+     - Not fixed in the model, which has no knowledge of where a block puts its rings. The datasheet states the effect (doc/primitives.rst, section 1.7), and the LNA's sizing must show its NF with the substrate resistance scaled by a factor of 3 either way, which covers the ring's 0.687.
+     - Not covered yet: the NF sensitivity study of the sizing step (unbuilt:study:hand_sizing, lna:spec:nf).
+   * - V2
+     - A port source used as the noise input puts the port's own 50 ohm in series without noise, and the source check still passes. A deck at 50 C with a 50 ohm shunt and a VCCS printed 7.37 dB where 3.25 dB is right (the closed form 10 log10(1 + T / T0) of a 50 ohm source into a 50 ohm shunt at 50 C).
+     - medium
+     - Fixed. The NF post scripts read the bench deck ($SIGNOFF_DIR/run.sp under signoff) and fail unless vsource is a plain voltage source without portnum, rsource sits on its node and rload is present. Files that the deck includes are not read, and a noiseless element placed between rsource and the circuit under another name is not seen.
+     - tests/test_measure_noise.py runs the review's deck (tests/cases/measure) through the post script, which must fail.
+   * - V3
+     - The extraction did not check the spiral's substrate net. A schematic instance on a net the layout lacks was written with both branches floating, losing the oxide capacitance and the substrate loss.
+     - low
+     - Fixed. The extraction fails where the instance's substrate net is not among Magic's nets.
+     - tests/test_extract.py, test_spiral_substrate_on_a_net_the_layout_lacks_fails.
+   * - V4
+     - A deck that runs the noise analysis twice and writes ``setplot noise1`` reports the first run (3.25 dB where the second gives 0.46 dB), and the script can't tell.
+     - low
+     - Fixed. The NF post scripts fail a deck with more than one noise analysis, and doc/measure.rst says that a deck runs one.
+     - tests/test_measure_noise.py runs the review's deck, which must fail.
+   * - V5
+     - K and mu of a lossless two-port read from wrdata's 8 digits fall a few parts in 1e8 under 1, and an exactly unilateral two-port is refused.
+     - low
+     - None needed. Both err the safe way, and an unstable two-port still fails (K of 1.35 with abs(Delta) of 2.25 gives mu of 0.44). doc/measure.rst states the limit.
+     - The stability tests of tests/test_measure_sparams.py.

@@ -429,6 +429,18 @@ permittivity is an assumption. The kit's range of resistivity (37.5 to
 62.5 ohm cm) moves the effective Q of spiral_test from 5.85 to 7.34, and the
 model follows the typical value unless an instance sets rho.
 
+The half-space is not the conservative side. The branch resistance (1570 ohm
+a port on spiral_test) lies above the reactance of the oxide capacitance at
+2.38 GHz (429 ohm), so a lower resistance gives more loss. The review of the
+substrate branch (doc/design_review.rst, finding V1) solved the disc on a
+half-space numerically in rotational symmetry, and its run put the resistance
+with a 3 um p-tap ring 27 um past the disc's edge at 0.687 of the half-space
+value, which lowered the effective Q of spiral_test from 6.69 to 5.92 and the
+self-resonance from 9.41 to 8.07 GHz. The LNA's sizing must therefore show its
+noise figure with the substrate resistance scaled down as well as up (a factor
+of 3 either way covers the ring's 0.687), and the LNA's layout places its
+spirals' rings where the estimate assumes them.
+
 The model's oxide capacitance follows Magic within 0.3 % on four spirals, as
 the table below shows. Each Magic figure was made by
 ``extract.spiral_capacitance`` on a test cell of that spiral, which is the call
