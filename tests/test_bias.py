@@ -18,7 +18,7 @@ PLAIN = dict(w=10.0, l=0.13, fingers=40, ratio=20, link=RppdRecord(w=0.5, l=0.5)
 def test_plain_netlist_carries_replica():
     text = netlist.spice_text(bias.schematic(BiasRecord(**PLAIN), "plain"),
                               "tests/test_bias.py")
-    assert Counter(netlisted_devices(text, "sg13_lv_nmos")) == Counter([("sg13_lv_nmos", 20e-6, 0.13e-6, 2)])
+    assert Counter(netlisted_devices(text, "sg13_lv_nmos", others=("rppd", "plain_link"))) == Counter([("sg13_lv_nmos", 20e-6, 0.13e-6, 2)])
 
 
 @pytest.mark.parametrize("field, bad", [
