@@ -59,9 +59,8 @@ LOAD_OHMS       = 5.0
 INPUT_BLOCK     = "5p"
 CASCODE_DECOUPLING = "2p"
 
-# The C2 replica is the deck of the second review with the core's sizes: the
-# replica cascode's gate at VDD and IBIAS into the top of the stack, which is
-# also the gate line.
+# The C2 replica is the circuit of the second review's deck at the core's
+# size. IBIAS enters the top of its stack, and that node is also the gate line.
 C2_CELL = """\
 .subckt c2_bias VDD VSS IBIAS VG VC
 xcascode IBIAS VC middle VSS sg13_lv_nmos w={w}u l={l}u ng={ng}
