@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 from typing import Any, Callable
 
+from areprim.blocks import lna
 from areprim.primitives import (binary_array, cc_pair, cmim_array, composed, mirror,
                                 nf_pad, nwell_ring, rppd, spiral)
 from areprim.view import CellView
@@ -33,5 +34,24 @@ def registry():
         CellEntry("binary_array_test", binary_array.TEST_RECORD, binary_array.make_test),
         CellEntry("prim_composed", composed.TEST_RECORD, composed.make),
         CellEntry("nf_pad", nf_pad.TEST_RECORD, nf_pad.make),
+    ]
+    return {entry.name: entry for entry in entries}
+
+
+# ----------------------------------------------------------------------
+# Schematic-only cells
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SchematicEntry:
+    name:      str
+    record:    Any
+    schematic: Callable[[Any, str], Any]
+
+
+def schematics():
+    """Every cell that `make all` writes as a netlist alone, by name."""
+    entries = [
+        SchematicEntry("lna_core", lna.TEST_RECORD, lna.schematic),
     ]
     return {entry.name: entry for entry in entries}

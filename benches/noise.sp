@@ -1,0 +1,36 @@
+Cascode LNA core noise figure bench
+* ======================================================================
+* noise.sp               Noise figure of lna_core at 2.38 GHz
+* ======================================================================
+
+.param ibias_ref = 215u
+
+* ----------------------------------------------------------------------
+* Supply and bias mirror
+* ----------------------------------------------------------------------
+vsupply vdd    0      {vdd}
+vmirror vddm   0      {vdd}
+iref    ref    0      {ibias_ref}
+xpref   ref    ref    vddm vddm sg13_lv_pmos w=40u l=0.5u ng=4
+xpout   ibias  ref    vddm vddm sg13_lv_pmos w=40u l=0.5u ng=4
+
+* ----------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------
+vsource source 0      dc 0 ac 1
+rsource source rfin   50
+xdut    rfin   rfout  vdd  0    ibias lna_core
+rload   rfout  0      50
+
+* ----------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------
+.control
+noise v(rfout) vsource lin 1 2.38e9 2.38e9 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum onoise_spectrum onoise_rsource onoise_rload
+.endc
+
+.end
