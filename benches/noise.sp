@@ -3,7 +3,7 @@ Cascode LNA core noise figure bench
 * noise.sp               Noise figure of lna_core at 2.38 GHz
 * ======================================================================
 
-.param ibias_ref = 215u
+.param ibias_ref = 245u
 
 * ----------------------------------------------------------------------
 * Supply and bias mirror

@@ -3,7 +3,7 @@ Cascode LNA core S-parameter and supply current bench
 * sp.sp                  S-parameters, stability and idd of lna_core
 * ======================================================================
 
-.param ibias_ref = 215u
+.param ibias_ref = 245u
 
 * ----------------------------------------------------------------------
 * Supply and bias mirror

@@ -27,7 +27,7 @@ CASES   = ROOT / "tests" / "cases" / "lna"
 BENCHES = ROOT / "benches"
 ORIGIN  = "tests/test_lna_core.py"
 
-KIT_MODELS = ("sg13_lv_nmos", "rppd", "cap_cmim", "inductor2")
+KIT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "inductor2")
 
 
 # ----------------------------------------------------------------------
