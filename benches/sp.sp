@@ -10,6 +10,7 @@ Cascode LNA core S-parameter and supply current bench
 * ----------------------------------------------------------------------
 * The mirror has a supply of its own, so that its reference branch,
 * which belongs to the bench and not to the LNA, stays out of idd.
+* IBIAS itself is counted in idd through vbias.
 vsupply vdd    0      {vdd}
 vmirror vddm   0      {vdd}
 iref    ref    0      {ibias_ref}
