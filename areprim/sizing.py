@@ -1,0 +1,670 @@
+# ======================================================================
+# sizing.py              Hand sizing of the LNA input stage
+# ======================================================================
+
+import argparse
+import cmath
+import math
+import re
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from areprim import ngspice
+from areprim.primitives import spiral
+from areprim.spiral_model import geometry, one_port_impedance
+
+# ----------------------------------------------------------------------
+# Constants
+# ----------------------------------------------------------------------
+
+FREQUENCY    = 2.38e9      # Hz
+SOURCE_OHM   = 50.0
+MATCH_TARGET = 55.0        # ohm, Re{Zin} aimed a little above the source
+BOLTZMANN    = 1.380649e-23
+T0           = 290.0
+ZERO_C       = 273.15
+
+# Noise expression constants: delta is taken as twice gamma, the
+# long-channel ratio, and kappa = 20 makes the last term of the
+# expression the uncorrelated induced gate noise of a matched input.
+DELTA_PER_GAMMA = 2.0
+KAPPA           = 20.0
+
+L_TOLERANCE = 0.03         # relative error of a picked spiral's effective L
+
+SPIRAL_WIDTHS    = (6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0)
+SPIRAL_SPACES    = (2.1,)
+SPIRAL_DIAMETERS = tuple(float(d) for d in range(60, 361, 10))
+SPIRAL_TURNS     = (1, 2, 3, 4, 5, 6)
+
+OP_FILE = "m1_op.txt"
+OP_KEYS = ("ids", "vgs", "vds", "vth", "gm", "gmb", "gds", "gd0", "cgs", "cgd", "cgb",
+           "rg", "sid", "temp")
+
+
+class SizingError(RuntimeError):
+    """A sizing step has no usable answer."""
+
+
+class OperatingPointError(SizingError):
+    """The operating-point file is missing or can't be read."""
+
+
+# ----------------------------------------------------------------------
+# Operating point of M1
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Device:
+    """sg13_lv_nmos size: total width and length in um, gate fingers."""
+
+    width:   float
+    fingers: int
+    length:  float = 0.13
+
+    def __post_init__(self):
+        for key in ("width", "length"):
+            value = getattr(self, key)
+            if (isinstance(value, bool) or not isinstance(value, (int, float))
+                    or not math.isfinite(value) or value <= 0):
+                raise ValueError(f"device {key} must be a positive length in um, "
+                                 f"not {value!r}")
+        if (isinstance(self.fingers, bool) or not isinstance(self.fingers, int)
+                or self.fingers < 1):
+            raise ValueError(f"device fingers must be a whole number of at least 1, "
+                             f"not {self.fingers!r}")
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    """M1's small-signal values in SI units.
+
+    cgs and cgd hold the intrinsic and the overlap capacitance, and gd0
+    is the channel conductance at the same gate voltage with no drain
+    voltage.
+    """
+
+    ids:  float
+    vgs:  float
+    vds:  float
+    vth:  float
+    gm:   float
+    gmb:  float
+    gds:  float
+    gd0:  float
+    cgs:  float
+    cgd:  float
+    cgb:  float
+    rg:   float
+    sid:  float
+    temp: float
+
+    def __post_init__(self):
+        for key in OP_KEYS:
+            value = getattr(self, key)
+            if not math.isfinite(value):
+                raise OperatingPointError(f"operating point {key} = {value} is not finite")
+        for key in ("ids", "gm", "gds", "gd0", "cgs", "cgd", "sid"):
+            if getattr(self, key) <= 0:
+                raise OperatingPointError(f"operating point {key} = {getattr(self, key)} "
+                                          f"must be positive")
+
+    @property
+    def omega_t(self):
+        """gm over Cgs; Cgd is left out because M1's drain sees the cascode."""
+        return self.gm / self.cgs
+
+    @property
+    def alpha(self):
+        return self.gm / self.gd0
+
+    @property
+    def gamma(self):
+        """Channel noise coefficient from the model's white drain noise."""
+        return self.sid / (4 * BOLTZMANN * (self.temp + ZERO_C) * self.gd0)
+
+
+def mos_section(corner):
+    """cornerMOSlv section of a signoff process name (tt) or a section name."""
+    name = corner if corner.startswith("mos_") else f"mos_{corner}"
+    if name not in ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"):
+        raise ValueError(f"unknown MOS corner {corner!r}")
+    return name
+
+
+def operating_point_deck(device, drain_current=None, gate_voltage=None, drain_voltage=0.6,
+                         source_voltage=0.0, corner="tt", temp=27.0, output=OP_FILE):
+    """ngspice deck that writes M1's operating point to output.
+
+    Either drain_current or gate_voltage sets the bias. A copy of M1 at
+    the same gate and source voltage with no drain voltage gives gd0.
+    """
+    if (drain_current is None) == (gate_voltage is None):
+        raise ValueError("give exactly one of drain_current and gate_voltage")
+    models = ngspice.models_dir() / "cornerMOSlv.lib"
+    size = f"w={device.width:g}u l={device.length:g}u ng={device.fingers}"
+    lines = ["* M1 operating point written by areprim.sizing",
+             f".lib {models} {mos_section(corner)}",
+             f".temp {temp:g}",
+             f"vd d 0 {drain_voltage:g}",
+             f"vs s 0 {source_voltage:g}",
+             "vd0 d0 s 0"]
+
+    if drain_current is None:
+        lines.append(f"vg g 0 {gate_voltage:g}")
+    else:
+        # The drain current's error is integrated on x through 1 Gohm, and
+        # the gate follows x through a logistic clamp from 0.2 to 1.2 V
+        # over the source, because an open loop let op settle at megavolts.
+        lines += [f"itarget 0 x dc {drain_current:g}",
+                  "rx x 0 1e9",
+                  "fsense 0 x vd 1",
+                  "bg g s v = 0.2 + 1.0 / (1 + exp(-v(x)))",
+                  ".nodeset v(x)=0"]
+
+    lines += [f"xm1 d g s 0 sg13_lv_nmos {size}",
+              f"xm0 d0 g s 0 sg13_lv_nmos {size}",
+              ".control",
+              "op",
+              "let ids = @n.xm1.nsg13_lv_nmos[ids]",
+              "let vgs = v(g) - v(s)",
+              "let vds = v(d) - v(s)",
+              "let vth = @n.xm1.nsg13_lv_nmos[vth]",
+              "let gm = @n.xm1.nsg13_lv_nmos[gm]",
+              "let gmb = @n.xm1.nsg13_lv_nmos[gmb]",
+              "let gds = @n.xm1.nsg13_lv_nmos[gds]",
+              "let gd0 = @n.xm0.nsg13_lv_nmos[gds]",
+              "let cgs = @n.xm1.nsg13_lv_nmos[cgs] + @n.xm1.nsg13_lv_nmos[cgsol]",
+              "let cgd = @n.xm1.nsg13_lv_nmos[cgd] + @n.xm1.nsg13_lv_nmos[cgdol]",
+              "let cgb = @n.xm1.nsg13_lv_nmos[cgb]",
+              "let rg = @n.xm1.nsg13_lv_nmos[rg]",
+              "let sid = @n.xm1.nsg13_lv_nmos[sid]",
+              f"let temp = {temp:g}",
+              f'echo "* written by areprim.sizing" > {output}']
+    lines += [f'echo "{key} = $&{key}" >> {output}' for key in OP_KEYS]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_operating_point(path):
+    """OperatingPoint from a file of 'name = number' lines, every key once."""
+    path = Path(path)
+    if not path.is_file():
+        raise OperatingPointError(f"operating-point file missing: {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match or match.group(1) not in OP_KEYS:
+            raise OperatingPointError(f"{path}:{number}: unreadable line {line!r}")
+        key, text = match.groups()
+        if key in found:
+            raise OperatingPointError(f"{path}:{number}: {key} given twice")
+        try:
+            found[key] = float(text)
+        except ValueError:
+            raise OperatingPointError(f"{path}:{number}: {key} = {text!r} is not a number") \
+                from None
+    missing = [key for key in OP_KEYS if key not in found]
+    if missing:
+        raise OperatingPointError(f"{path}: no {', '.join(missing)}")
+    return OperatingPoint(**found)
+
+
+def operating_point(device, folder, **bias):
+    """Run the operating-point deck in folder and read what it wrote."""
+    folder = Path(folder)
+    (folder / OP_FILE).unlink(missing_ok=True)
+    ngspice.run_deck(operating_point_deck(device, **bias), "M1 operating point",
+                     folder, "m1_op")
+    return read_operating_point(folder / OP_FILE)
+
+
+# ----------------------------------------------------------------------
+# Spirals at the working frequency
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SpiralFigures:
+    """Effective series L in H, R in ohm and Q of a spiral's one-port."""
+
+    inductance: float
+    resistance: float
+    quality:    float
+    impedance:  complex
+
+
+def spiral_figures(record, frequency=FREQUENCY, rho=None):
+    impedance = one_port_impedance(geometry(record), frequency, rho)
+    omega = 2 * math.pi * frequency
+    return SpiralFigures(inductance=impedance.imag / omega, resistance=impedance.real,
+                         quality=impedance.imag / impedance.real, impedance=impedance)
+
+
+def spiral_candidates(widths=SPIRAL_WIDTHS, spaces=SPIRAL_SPACES,
+                      diameters=SPIRAL_DIAMETERS, turns=SPIRAL_TURNS):
+    """Every record of the grid that the spiral generator accepts."""
+    found = []
+    for w in widths:
+        for s in spaces:
+            for d in diameters:
+                for n in turns:
+                    try:
+                        found.append(spiral.SpiralRecord(w=w, s=s, d=d, turns=n))
+                    except ValueError:
+                        continue
+    return found
+
+
+def pick_spiral(inductance, tolerance=L_TOLERANCE, candidates=None, frequency=FREQUENCY):
+    """The record of best effective Q whose effective L is within tolerance.
+
+    Equal Q goes to the smaller outer diameter.
+    """
+    if not (math.isfinite(inductance) and inductance > 0):
+        raise SizingError(f"no spiral can give {inductance} H")
+    pool = spiral_candidates() if candidates is None else candidates
+    fits = []
+    for record in pool:
+        figures = spiral_figures(record, frequency)
+        if figures.inductance > 0 and abs(figures.inductance / inductance - 1) <= tolerance:
+            fits.append((-figures.quality, record.outer_diameter, record, figures))
+    if not fits:
+        raise SizingError(f"no candidate spiral within {tolerance:.0%} of "
+                          f"{inductance * 1e9:.3f} nH")
+    fits.sort(key=lambda item: item[:2])
+    return fits[0][2], fits[0][3]
+
+
+# ----------------------------------------------------------------------
+# Input network
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class InputNetwork:
+    """M1 with its input parts as the hand model sees them.
+
+    gate and source are the series impedances of Lg and Ls at the
+    working frequency (effective, so with their substrate loss), block
+    is the DC-block capacitance in F (0 for none) and bias the gate-line
+    resistor in ohm (infinite for none). The cascode's source loads M1's
+    drain with the conductance cascode.
+    """
+
+    op:       OperatingPoint
+    gate:     complex
+    source:   complex
+    block:    float = 0.0
+    bias:     float = math.inf
+    cascode:  float = 0.0
+
+    @property
+    def cascode_conductance(self):
+        return self.cascode if self.cascode > 0 else self.op.gm + self.op.gmb + self.op.gds
+
+
+def gate_impedance(network, frequency=FREQUENCY):
+    """Impedance into M1's gate node, Lg and the DC block excluded."""
+    op = network.op
+    omega = 2 * math.pi * frequency
+    ygs, ygd, ygb = 1j * omega * op.cgs, 1j * omega * op.cgd, 1j * omega * op.cgb
+    ybias = 0.0 if math.isinf(network.bias) else 1 / network.bias
+    ysource = 1 / network.source
+
+    # Nodes g, s, d. The channel carries gm vgs + gds vds - gmb vs from d to s.
+    matrix = np.array([
+        [ygs + ygd + ygb + ybias, -ygs, -ygd],
+        [-ygs - op.gm, ygs + ysource + op.gm + op.gds + op.gmb, -op.gds],
+        [-ygd + op.gm, -op.gm - op.gds - op.gmb, ygd + op.gds + network.cascode_conductance],
+    ], dtype=complex)
+    voltages = np.linalg.solve(matrix, np.array([1, 0, 0], dtype=complex))
+    return complex(voltages[0])
+
+
+def input_impedance(network, frequency=FREQUENCY):
+    """Zin at RFIN: the DC block and Lg in series with the gate node."""
+    omega = 2 * math.pi * frequency
+    block = 0.0 if network.block <= 0 else 1 / (1j * omega * network.block)
+    return block + network.gate + gate_impedance(network, frequency)
+
+
+def resonance(network, low=1.0e9, high=5.0e9, points=401):
+    """Frequency where Im{Zin} of the hand model rises through zero.
+
+    Lg and Ls keep their working-frequency impedance scaled as ideal
+    inductors, so the figure is the input loop's own resonance.
+    """
+    def reactance(frequency):
+        scale = frequency / FREQUENCY
+        scaled = replace(network, gate=complex(network.gate.real, network.gate.imag * scale),
+                         source=complex(network.source.real, network.source.imag * scale))
+        return input_impedance(scaled, frequency).imag
+
+    grid = np.geomspace(low, high, points)
+    values = [reactance(frequency) for frequency in grid]
+    for index in range(points - 1):
+        if values[index] < 0 <= values[index + 1]:
+            below, above = grid[index], grid[index + 1]
+            for _ in range(60):
+                middle = math.sqrt(below * above)
+                if reactance(middle) < 0:
+                    below = middle
+                else:
+                    above = middle
+            return math.sqrt(below * above)
+    raise SizingError(f"Im{{Zin}} does not cross zero from {low:g} to {high:g} Hz")
+
+
+def textbook_resistance(op, source_inductance):
+    """Re{Zin} = omegaT Ls of the textbook input, omegaT = gm / Cgs."""
+    return op.omega_t * source_inductance
+
+
+def textbook_resonance(op, gate_inductance, source_inductance):
+    return 1 / (2 * math.pi * math.sqrt((gate_inductance + source_inductance) * op.cgs))
+
+
+# ----------------------------------------------------------------------
+# Noise figure
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class NoiseTerms:
+    """Terms of the noise factor F; nf_db is 10 log10 F."""
+
+    drain:      float
+    middle:     float
+    gate:       float
+    series:     float
+    bias:       float
+
+    @property
+    def factor(self):
+        return 1 + self.drain + self.middle + self.gate + self.series + self.bias
+
+    @property
+    def nf_db(self):
+        return 10 * math.log10(self.factor)
+
+
+def noise_terms(network, frequency=FREQUENCY, source=SOURCE_OHM, temp=None):
+    """The reference paper's noise expression plus the input's own loss.
+
+    The device terms take Req as the source resistance, omegaT = gm / Cgs
+    and omega0 = 2 pi frequency. The series loss of Lg and Ls and M1's
+    gate resistance add R / Rs, and the gate-line resistor adds its
+    noise current referred through the source, Lg and the DC block.
+    """
+    op = network.op
+    ratio = (2 * math.pi * frequency / op.omega_t) ** 2
+    gamma, alpha = op.gamma, op.alpha
+    delta = DELTA_PER_GAMMA * gamma
+    gm_req = op.gm * source
+
+    loss = network.gate.real + network.source.real + op.rg
+    bias = 0.0
+    if not math.isinf(network.bias):
+        omega = 2 * math.pi * frequency
+        block = 0.0 if network.block <= 0 else 1 / (1j * omega * network.block)
+        bias = abs(source + block + network.gate) ** 2 / (source * network.bias)
+
+    # A temperature other than T0 scales the circuit's own noise.
+    scale = 1.0 if temp is None else (temp + ZERO_C) / T0
+    return NoiseTerms(drain=scale * ratio * gamma / alpha * gm_req,
+                      middle=scale * ratio * gamma / alpha * 2 / KAPPA,
+                      gate=scale * alpha * delta / (KAPPA * gm_req),
+                      series=scale * loss / source,
+                      bias=scale * bias)
+
+
+# ----------------------------------------------------------------------
+# Hand sizing
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sizing:
+    """Spirals of the input match and the hand figures they give."""
+
+    op:             OperatingPoint
+    gate_spiral:    spiral.SpiralRecord
+    source_spiral:  spiral.SpiralRecord
+    gate:           SpiralFigures
+    source:         SpiralFigures
+    network:        InputNetwork
+    impedance:      complex
+    resonance:      float
+    noise:          NoiseTerms
+    textbook_ls:    float
+    textbook_lg:    float
+
+    @property
+    def s11_db(self):
+        gamma = (self.impedance - SOURCE_OHM) / (self.impedance + SOURCE_OHM)
+        return 20 * math.log10(abs(gamma))
+
+
+def _bisect(function, low, high, steps=60):
+    """Root of an increasing function between low and high."""
+    if function(low) > 0 or function(high) < 0:
+        raise SizingError(f"no root between {low:g} and {high:g}")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def size_input(op, target=MATCH_TARGET, block=0.0, bias=math.inf, candidates=None,
+               frequency=FREQUENCY, passes=4):
+    """Ls for Re{Zin} = target and Lg for Im{Zin} = 0, as picked spirals.
+
+    Each pass sizes ideal inductors at the loss of the last pass's
+    spirals, then picks the spirals; the textbook figures use Cgs alone.
+    """
+    omega = 2 * math.pi * frequency
+    pool = spiral_candidates() if candidates is None else candidates
+    gate_q, source_q = 7.0, 6.0
+    gate_l = 1 / (omega ** 2 * op.cgs)
+
+    for _ in range(passes):
+        def gate_for(inductance):
+            return complex(omega * inductance / gate_q, omega * inductance)
+
+        def source_for(inductance):
+            return complex(omega * inductance / source_q, omega * inductance)
+
+        def excess(inductance):
+            network = InputNetwork(op, gate_for(gate_l), source_for(inductance), block, bias)
+            return input_impedance(network, frequency).real - target
+
+        source_l = _bisect(excess, 1e-12, 5e-9)
+        network = InputNetwork(op, 0j, source_for(source_l), block, bias)
+        remaining = -input_impedance(network, frequency).imag
+        if remaining <= 0:
+            raise SizingError("the gate node is inductive; no Lg can tune it")
+        gate_l = remaining / omega
+
+        gate_record, gate = pick_spiral(gate_l, candidates=pool, frequency=frequency)
+        source_record, source = pick_spiral(source_l, candidates=pool, frequency=frequency)
+        gate_q, source_q = gate.quality, source.quality
+
+    network = InputNetwork(op, gate.impedance, source.impedance, block, bias)
+    textbook_ls = target / op.omega_t
+    return Sizing(op=op, gate_spiral=gate_record, source_spiral=source_record,
+                  gate=gate, source=source, network=network,
+                  impedance=input_impedance(network, frequency),
+                  resonance=resonance(network), noise=noise_terms(network, frequency),
+                  textbook_ls=textbook_ls,
+                  textbook_lg=1 / (omega ** 2 * op.cgs) - textbook_ls)
+
+
+# ----------------------------------------------------------------------
+# Corner picks
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    """Figures of the benches at one corner, temperature and supply."""
+
+    corner:  str
+    temp:    float
+    vdd:     float
+    figures: dict
+
+    def figure(self, name):
+        if name not in self.figures:
+            raise SizingError(f"{self.corner} temp={self.temp:g} vdd={self.vdd:g} "
+                              f"has no {name}")
+        value = self.figures[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise SizingError(f"{self.corner} temp={self.temp:g} vdd={self.vdd:g}: "
+                              f"{name} = {value!r} is not a number")
+        return float(value)
+
+    @property
+    def where(self):
+        return f"{self.corner}, {self.temp:g} C, {self.vdd:g} V"
+
+
+def _extreme(points, name, pick):
+    points = list(points)
+    if not points:
+        raise SizingError(f"no results to pick the {name} from")
+    values = [point.figure(name) for point in points]
+    return points[values.index(pick(values))]
+
+
+def least_gain(points):
+    """The point of least s21_db."""
+    return _extreme(points, "s21_db", min)
+
+
+def most_current(points):
+    """The point of greatest idd_ma."""
+    return _extreme(points, "idd_ma", max)
+
+
+# ----------------------------------------------------------------------
+# Bench runs
+# ----------------------------------------------------------------------
+
+CONFIG      = Path("signoff/lna.toml")
+LIMITS      = Path("signoff/lna.limits.toml")
+CELL        = "lna_core"
+VARIANTS    = Path("build/sizing")
+SIM_TIMEOUT = 900
+
+SIM_LINE = re.compile(r"^(\w+) (\w+) temp=([-0-9.]+) vdd=([-0-9.]+): (.*)$")
+
+
+def corner_names(limits=LIMITS):
+    import tomllib
+    table = tomllib.loads(Path(limits).read_text())
+    names = [corner["name"] for corner in table.get("corner", [])]
+    if not names:
+        raise SizingError(f"no corners in {limits}")
+    return names
+
+
+def parse_sim(text, bench):
+    """Points of the 'BENCH CORNER temp=T vdd=V: name=value ...' lines."""
+    points = []
+    for line in text.splitlines():
+        match = SIM_LINE.match(line.strip())
+        if not match or match.group(1) != bench:
+            continue
+        figures = {}
+        for item in match.group(5).split():
+            key, _, value = item.partition("=")
+            try:
+                figures[key] = float(value)
+            except ValueError:
+                raise SizingError(f"unreadable figure {item!r} in {line!r}") from None
+        if not figures:
+            raise SizingError(f"no figures in {line!r}")
+        points.append(Point(match.group(2), float(match.group(3)), float(match.group(4)),
+                            figures))
+    if not points:
+        raise SizingError(f"signoff sim printed no {bench} figures:\n{text[-2000:]}")
+    return points
+
+
+def simulate(bench, corner, temps, vdds, config=CONFIG, root=Path(".")):
+    """Run one bench at one corner over temperatures and supplies on the schematic."""
+    import subprocess
+    command = ["signoff", "sim", str(config), bench, "--schematic", "--corner", corner,
+               "--at", "temp=" + ",".join(f"{t:g}" for t in temps),
+               "--at", "vdd=" + ",".join(f"{v:g}" for v in vdds)]
+    try:
+        run = subprocess.run(command, cwd=root, capture_output=True, text=True,
+                             timeout=SIM_TIMEOUT)
+    except FileNotFoundError as error:
+        raise SizingError("signoff is not on PATH") from error
+    if run.returncode != 0:
+        raise SizingError(f"{' '.join(command)} failed:\n{(run.stdout + run.stderr)[-2000:]}")
+    points = parse_sim(run.stdout, bench)
+    if len(points) != len(temps) * len(vdds):
+        raise SizingError(f"{' '.join(command)} printed {len(points)} points, "
+                          f"not {len(temps) * len(vdds)}")
+    return points
+
+
+def merge(*groups):
+    """One point per corner, temperature and supply with every bench's figures."""
+    table = {}
+    for group in groups:
+        for point in group:
+            key = (point.corner, point.temp, point.vdd)
+            if key in table:
+                figures = dict(table[key].figures)
+                figures.update(point.figures)
+                table[key] = replace(table[key], figures=figures)
+            else:
+                table[key] = point
+    return list(table.values())
+
+
+def sweep(corners, temps, vdds, benches=("sp", "noise"), config=CONFIG, root=Path(".")):
+    groups = [simulate(bench, corner, temps, vdds, config, root)
+              for corner in corners for bench in benches]
+    return merge(*groups)
+
+
+def variant_config(name, netlist_text, config=CONFIG, root=Path(".")):
+    """A copy of the configuration whose schematic of the core is netlist_text."""
+    root = Path(root)
+    folder = VARIANTS / name
+    (root / folder).mkdir(parents=True, exist_ok=True)
+    (root / folder / f"{CELL}.spice").write_text(netlist_text)
+    text = (root / config).read_text()
+    library = re.compile(r'^(schematic\s*=\s*)"[^"]*"', re.M)
+    if len(library.findall(text)) != 1:
+        raise SizingError(f"{config} must hold exactly one schematic path")
+    text = library.sub(lambda match: f'{match.group(1)}"{folder.as_posix()}/{{cell}}.spice"',
+                       text)
+    path = folder / f"lna_{name}.toml"
+    (root / path).write_text(f"# Written by areprim.sizing from {config}\n" + text)
+    return path
+
+
+def with_resistivity(netlist_text, rho):
+    """The netlist with every inductor2 instance given substrate resistivity rho."""
+    pattern = re.compile(r"(nr_r='?\d+'?)")
+    lines = netlist_text.splitlines()
+    count = 0
+    for index, line in enumerate(lines):
+        if "nr_r=" in line:
+            if "rho=" in line:
+                raise SizingError("the netlist already sets rho")
+            lines[index] = pattern.sub(lambda match: f"{match.group(1)} rho={rho:g}", line)
+            count += 1
+    if count == 0:
+        raise SizingError("the netlist holds no inductor2 instance")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,166 @@
+# ======================================================================
+# test_sizing.py         Hand sizing, corner picks and sizing runs
+# ======================================================================
+
+import math
+from pathlib import Path
+
+import pytest
+
+from areprim import sizing
+from areprim.primitives import spiral
+from areprim.sizing import (InputNetwork, OperatingPoint, OperatingPointError, Point,
+                            SizingError)
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "sizing"
+GOOD  = CASES / "m1_op.txt"
+
+OMEGA = 2 * math.pi * sizing.FREQUENCY
+
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+
+def point(corner, s21=17.0, idd=5.0):
+    return Point(corner, 50.0, 1.08, {"s21_db": s21, "idd_ma": idd, "nf_db": 2.0})
+
+
+def edited(tmp_path, old, new):
+    text = GOOD.read_text()
+    assert old in text
+    path = tmp_path / "m1_op.txt"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def plain_point(**values):
+    """An operating point of round numbers, at 290 K, gamma = alpha = 1."""
+    temp = sizing.T0 - sizing.ZERO_C
+    base = dict(ids=4.5e-3, vgs=0.55, vds=0.6, vth=0.42, gm=0.05, gmb=0.0, gds=1e-12,
+                gd0=0.05, cgs=200e-15, cgd=1e-21, cgb=0.0, rg=0.5,
+                sid=4 * sizing.BOLTZMANN * sizing.T0 * 0.05, temp=temp)
+    base.update(values)
+    return OperatingPoint(**base)
+
+
+# ----------------------------------------------------------------------
+# Corner picks
+# ----------------------------------------------------------------------
+
+def test_least_gain_first_and_last():
+    rows = [point("ss", s21=16.2), point("tt", s21=17.4), point("ff", s21=18.1)]
+    assert sizing.least_gain(rows).corner == "ss"
+    assert sizing.least_gain(rows[::-1]).corner == "ss"
+
+
+def test_most_current_first_and_last():
+    rows = [point("ff", idd=5.6), point("tt", idd=4.8), point("ss", idd=4.1)]
+    assert sizing.most_current(rows).corner == "ff"
+    assert sizing.most_current(rows[::-1]).corner == "ff"
+
+
+def test_picks_refuse_no_rows_and_missing_figures():
+    with pytest.raises(SizingError):
+        sizing.least_gain([])
+    broken = Point("tt", 27.0, 1.2, {"idd_ma": 4.0})
+    with pytest.raises(SizingError):
+        sizing.least_gain([point("ss"), broken])
+    with pytest.raises(SizingError):
+        sizing.most_current([point("ff"), Point("tt", 27.0, 1.2, {"idd_ma": math.nan})])
+
+
+# ----------------------------------------------------------------------
+# Operating-point file
+# ----------------------------------------------------------------------
+
+def test_operating_point_file_is_read():
+    op = sizing.read_operating_point(GOOD)
+    assert op.gm == pytest.approx(0.0525276)
+    assert op.cgs == pytest.approx(2.19537e-13)
+    assert op.omega_t == pytest.approx(0.0525276 / 2.19537e-13)
+
+
+def test_missing_operating_point_file_fails(tmp_path):
+    with pytest.raises(OperatingPointError, match="missing"):
+        sizing.read_operating_point(tmp_path / "m1_op.txt")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("cgs = 2.19537E-13", "cgs = 2.19537F-13"),
+    ("gm = 0.0525276", "gm 0.0525276"),
+    ("sid = 7.06141E-22\n", ""),
+    ("gd0 = 0.0494955", "gd0 = 0.0494955\ngd0 = 0.05"),
+    ("gm = 0.0525276", "gm = -0.0525276"),
+    ("vth = 0.417579", "vth = nan"),
+], ids=["number", "line", "missing key", "twice", "negative gm", "nan"])
+def test_garbled_operating_point_file_fails(tmp_path, old, new):
+    with pytest.raises(OperatingPointError):
+        sizing.read_operating_point(edited(tmp_path, old, new))
+
+
+def test_operating_point_deck_sets_drain_current(tmp_path):
+    op = sizing.operating_point(sizing.Device(300.0, 30), tmp_path, drain_current=4.5e-3)
+    assert op.ids == pytest.approx(4.5e-3, rel=1e-3)
+    assert op.vds == pytest.approx(0.6)
+    assert 0.4 < op.vgs < 0.7
+    assert op.cgs > op.cgd > 0
+    assert 0.5 < op.gamma < 2 and 0.5 < op.alpha < 1.5
+
+
+# ----------------------------------------------------------------------
+# Hand formulas
+# ----------------------------------------------------------------------
+
+def test_textbook_input_at_one_point():
+    op = plain_point()
+    gate_l, source_l = 10e-9, 0.4e-9
+    network = InputNetwork(op, 1j * OMEGA * gate_l, 1j * OMEGA * source_l)
+
+    # omegaT = 0.05 / 200 fF = 2.5e11 rad/s, so omegaT Ls = 100 ohm
+    impedance = sizing.input_impedance(network)
+    assert sizing.textbook_resistance(op, source_l) == pytest.approx(100.0)
+    assert impedance.real == pytest.approx(100.0, rel=1e-6)
+
+    # 1 / (2 pi sqrt(10.4 nH x 200 fF)) = 3.4900 GHz
+    assert sizing.textbook_resonance(op, gate_l, source_l) == pytest.approx(3.4900e9,
+                                                                            rel=1e-4)
+    assert sizing.resonance(network) == pytest.approx(3.4900e9, rel=1e-4)
+
+
+def test_noise_terms_at_one_point():
+    op = plain_point()
+    network = InputNetwork(op, complex(10.0, 100.0), complex(1.0, 5.0), bias=10e3)
+    terms = sizing.noise_terms(network)
+
+    # (omega0 / omegaT)^2 = (1.49540e10 / 2.5e11)^2 = 3.57799e-3, gm Rs = 2.5
+    assert terms.drain == pytest.approx(3.57799e-3 * 2.5, rel=1e-4)
+    assert terms.middle == pytest.approx(3.57799e-3 * 2 / 20, rel=1e-4)
+    assert terms.gate == pytest.approx(2 / (20 * 2.5), rel=1e-6)
+    assert terms.series == pytest.approx((10 + 1 + 0.5) / 50, rel=1e-9)
+    assert terms.bias == pytest.approx((60 ** 2 + 100 ** 2) / (50 * 10e3), rel=1e-9)
+    assert terms.nf_db == pytest.approx(10 * math.log10(1.306503), abs=1e-4)
+
+
+def test_cgd_lowers_the_real_part():
+    op = plain_point(cgd=100e-15, gds=3e-3, gmb=5e-3)
+    network = InputNetwork(op, 1j * OMEGA * 8e-9, 1j * OMEGA * 0.5e-9)
+    assert sizing.input_impedance(network).real < 0.7 * sizing.textbook_resistance(op, 0.5e-9)
+
+
+# ----------------------------------------------------------------------
+# Spiral pick
+# ----------------------------------------------------------------------
+
+def test_spiral_pick_takes_best_q_within_tolerance():
+    pool = [spiral.SpiralRecord(w=14.0, s=2.1, d=200.0, turns=4),
+            spiral.SpiralRecord(w=9.0, s=2.1, d=180.0, turns=5),
+            spiral.SpiralRecord(w=16.0, s=2.1, d=280.0, turns=3)]
+    figures = [sizing.spiral_figures(record) for record in pool]
+    record, picked = sizing.pick_spiral(figures[0].inductance, candidates=pool)
+    assert record == pool[0] and picked.quality == pytest.approx(figures[0].quality)
+    record, _ = sizing.pick_spiral(figures[0].inductance, tolerance=0.5, candidates=pool)
+    assert record == pool[2]
+    with pytest.raises(SizingError):
+        sizing.pick_spiral(20e-9, candidates=pool)
