@@ -15,6 +15,8 @@ import numpy as np
 from areprim import ngspice
 from areprim.primitives import spiral
 from areprim.spiral_model import geometry, one_port_impedance
+from areprim.spiral_model import network as spiral_network
+from areprim.spiral_model.substrate import branch_admittance
 
 # ----------------------------------------------------------------------
 # Constants
@@ -42,7 +44,7 @@ SPIRAL_TURNS     = (1, 2, 3, 4, 5, 6)
 
 OP_FILE = "m1_op.txt"
 OP_KEYS = ("ids", "vgs", "vds", "vth", "gm", "gmb", "gds", "gd0", "cgs", "cgd", "cgb",
-           "rg", "sid", "temp")
+           "csb", "cdb", "rg", "sid", "temp")
 
 
 class SizingError(RuntimeError):
@@ -82,7 +84,8 @@ class Device:
 class OperatingPoint:
     """M1's small-signal values in SI units.
 
-    cgs and cgd hold the intrinsic and the overlap capacitance, and gd0
+    cgs and cgd hold the intrinsic and the overlap capacitance, csb and
+    cdb the intrinsic and the junction capacitance, and gd0
     is the channel conductance at the same gate voltage with no drain
     voltage.
     """
@@ -98,6 +101,8 @@ class OperatingPoint:
     cgs:  float
     cgd:  float
     cgb:  float
+    csb:  float
+    cdb:  float
     rg:   float
     sid:  float
     temp: float
@@ -180,6 +185,8 @@ def operating_point_deck(device, drain_current=None, gate_voltage=None, drain_vo
               "let cgs = @n.xm1.nsg13_lv_nmos[cgs] + @n.xm1.nsg13_lv_nmos[cgsol]",
               "let cgd = @n.xm1.nsg13_lv_nmos[cgd] + @n.xm1.nsg13_lv_nmos[cgdol]",
               "let cgb = @n.xm1.nsg13_lv_nmos[cgb]",
+              "let csb = @n.xm1.nsg13_lv_nmos[csb] + @n.xm1.nsg13_lv_nmos[cjs]",
+              "let cdb = @n.xm1.nsg13_lv_nmos[cdb] + @n.xm1.nsg13_lv_nmos[cjd]",
               "let rg = @n.xm1.nsg13_lv_nmos[rg]",
               "let sid = @n.xm1.nsg13_lv_nmos[sid]",
               f"let temp = {temp:g}",
@@ -285,64 +292,94 @@ def pick_spiral(inductance, tolerance=L_TOLERANCE, candidates=None, frequency=FR
 # ----------------------------------------------------------------------
 
 @dataclass(frozen=True)
+class SpiralParts:
+    """A spiral as its model draws it: series R + jwL, a branch at each port."""
+
+    series: complex
+    shunt:  complex
+
+    @classmethod
+    def ideal(cls, impedance):
+        return cls(complex(impedance), 0j)
+
+    def scaled(self, frequency):
+        """The parts at frequency, the series L and the branch as pure C."""
+        scale = frequency / FREQUENCY
+        return SpiralParts(complex(self.series.real, self.series.imag * scale),
+                           complex(self.shunt.real, self.shunt.imag * scale))
+
+
+def spiral_parts(record, frequency=FREQUENCY, rho=None):
+    elements = spiral_network(geometry(record), rho)
+    omega = 2 * math.pi * frequency
+    return SpiralParts(complex(elements.resistance, omega * elements.inductance),
+                       complex(branch_admittance(elements, frequency)))
+
+
+@dataclass(frozen=True)
 class InputNetwork:
     """M1 with its input parts as the hand model sees them.
 
-    gate and source are the series impedances of Lg and Ls at the
-    working frequency (effective, so with their substrate loss), block
-    is the DC-block capacitance in F (0 for none) and bias the gate-line
-    resistor in ohm (infinite for none). The cascode's source loads M1's
-    drain with the conductance cascode.
+    block is the DC-block capacitance in F (0 for none) and bias the
+    gate-line resistor in ohm (infinite for none). M2 is taken as a copy
+    of M1, and load is the admittance at its drain (None for an AC
+    ground there), because M2's gds lifts its source impedance with the
+    load and so sets the Miller share of Cgd.
     """
 
-    op:       OperatingPoint
-    gate:     complex
-    source:   complex
-    block:    float = 0.0
-    bias:     float = math.inf
-    cascode:  float = 0.0
+    op:     OperatingPoint
+    gate:   SpiralParts
+    source: SpiralParts
+    block:  float = 0.0
+    bias:   float = math.inf
+    load:   complex = None
 
-    @property
-    def cascode_conductance(self):
-        return self.cascode if self.cascode > 0 else self.op.gm + self.op.gmb + self.op.gds
+    def scaled(self, frequency):
+        load = None if self.load is None else complex(self.load.real,
+                                                      self.load.imag * FREQUENCY / frequency)
+        return replace(self, gate=self.gate.scaled(frequency),
+                       source=self.source.scaled(frequency), load=load)
 
 
 def gate_impedance(network, frequency=FREQUENCY):
-    """Impedance into M1's gate node, Lg and the DC block excluded."""
+    """Impedance into M1's gate node with Lg's branch there, Lg excluded."""
     op = network.op
     omega = 2 * math.pi * frequency
     ygs, ygd, ygb = 1j * omega * op.cgs, 1j * omega * op.cgd, 1j * omega * op.cgb
+    ysb = 1j * omega * op.csb
     ybias = 0.0 if math.isinf(network.bias) else 1 / network.bias
-    ysource = 1 / network.source
+    ygate = ygs + ygd + ygb + ybias + network.gate.shunt
+    ysource = 1 / network.source.series + network.source.shunt + ysb
+    ymiddle = 1j * omega * (op.cdb + op.cgs + op.csb)
+    cascode = op.gm + op.gmb + op.gds
 
-    # Nodes g, s, d. The channel carries gm vgs + gds vds - gmb vs from d to s.
-    matrix = np.array([
-        [ygs + ygd + ygb + ybias, -ygs, -ygd],
-        [-ygs - op.gm, ygs + ysource + op.gm + op.gds + op.gmb, -op.gds],
-        [-ygd + op.gm, -op.gm - op.gds - op.gmb, ygd + op.gds + network.cascode_conductance],
-    ], dtype=complex)
-    voltages = np.linalg.solve(matrix, np.array([1, 0, 0], dtype=complex))
+    # Nodes g, s, d and M2's drain o, M2 taken as a copy of M1 with its
+    # gate grounded. Each channel carries gm vgs + gds vds - gmb vsb.
+    matrix = np.zeros((4, 4), dtype=complex)
+    matrix[0, :3] = [ygate, -ygs, -ygd]
+    matrix[1, :3] = [-ygs - op.gm, ygs + ysource + op.gm + op.gds + op.gmb, -op.gds]
+    matrix[2, :3] = [-ygd + op.gm, -op.gm - op.gds - op.gmb, ygd + op.gds + ymiddle + cascode]
+    if network.load is None:
+        matrix[3, 3] = 1.0
+    else:
+        matrix[2, 3] = -op.gds
+        matrix[3, 2:] = [-cascode, network.load + 1j * omega * (op.cdb + op.cgd) + op.gds]
+    voltages = np.linalg.solve(matrix, np.array([1, 0, 0, 0], dtype=complex))
     return complex(voltages[0])
 
 
 def input_impedance(network, frequency=FREQUENCY):
-    """Zin at RFIN: the DC block and Lg in series with the gate node."""
+    """Zin at RFIN: the DC block, Lg's branch at its input and Lg in series."""
     omega = 2 * math.pi * frequency
     block = 0.0 if network.block <= 0 else 1 / (1j * omega * network.block)
-    return block + network.gate + gate_impedance(network, frequency)
+    inner = network.gate.series + gate_impedance(network, frequency)
+    return block + 1 / (1 / inner + network.gate.shunt)
 
 
 def resonance(network, low=1.0e9, high=5.0e9, points=401):
-    """Frequency where Im{Zin} of the hand model rises through zero.
-
-    Lg and Ls keep their working-frequency impedance scaled as ideal
-    inductors, so the figure is the input loop's own resonance.
-    """
+    """Frequency where Im{Zin} of the hand model rises through zero."""
     def reactance(frequency):
-        scale = frequency / FREQUENCY
-        scaled = replace(network, gate=complex(network.gate.real, network.gate.imag * scale),
-                         source=complex(network.source.real, network.source.imag * scale))
-        return input_impedance(scaled, frequency).imag
+        return input_impedance(network.scaled(frequency), frequency).imag
 
     grid = np.geomspace(low, high, points)
     values = [reactance(frequency) for frequency in grid]
@@ -376,15 +413,15 @@ def textbook_resonance(op, gate_inductance, source_inductance):
 class NoiseTerms:
     """Terms of the noise factor F; nf_db is 10 log10 F."""
 
-    drain:      float
-    middle:     float
-    gate:       float
-    series:     float
-    bias:       float
+    drain:  float
+    middle: float
+    gate:   float
+    series: float
+    shunt:  float
 
     @property
     def factor(self):
-        return 1 + self.drain + self.middle + self.gate + self.series + self.bias
+        return 1 + self.drain + self.middle + self.gate + self.series + self.shunt
 
     @property
     def nf_db(self):
@@ -396,21 +433,26 @@ def noise_terms(network, frequency=FREQUENCY, source=SOURCE_OHM, temp=None):
 
     The device terms take Req as the source resistance, omegaT = gm / Cgs
     and omega0 = 2 pi frequency. The series loss of Lg and Ls and M1's
-    gate resistance add R / Rs, and the gate-line resistor adds its
-    noise current referred through the source, Lg and the DC block.
+    gate resistance add R / Rs. A shunt conductance G (the gate-line
+    resistor, Lg's substrate branches) adds |Z|^2 G / Rs, where Z is the
+    series impedance from the source to its node.
     """
     op = network.op
-    ratio = (2 * math.pi * frequency / op.omega_t) ** 2
+    omega = 2 * math.pi * frequency
+    ratio = (omega / op.omega_t) ** 2
     gamma, alpha = op.gamma, op.alpha
     delta = DELTA_PER_GAMMA * gamma
     gm_req = op.gm * source
 
-    loss = network.gate.real + network.source.real + op.rg
-    bias = 0.0
+    block = 0.0 if network.block <= 0 else 1 / (1j * omega * network.block)
+    entry = source + block
+    gate_node = entry + network.gate.series
+    conductance = network.gate.shunt.real
     if not math.isinf(network.bias):
-        omega = 2 * math.pi * frequency
-        block = 0.0 if network.block <= 0 else 1 / (1j * omega * network.block)
-        bias = abs(source + block + network.gate) ** 2 / (source * network.bias)
+        conductance += 1 / network.bias
+    shunt = (abs(entry) ** 2 * network.gate.shunt.real
+             + abs(gate_node) ** 2 * conductance) / source
+    loss = network.gate.series.real + network.source.series.real + op.rg
 
     # A temperature other than T0 scales the circuit's own noise.
     scale = 1.0 if temp is None else (temp + ZERO_C) / T0
@@ -418,7 +460,7 @@ def noise_terms(network, frequency=FREQUENCY, source=SOURCE_OHM, temp=None):
                       middle=scale * ratio * gamma / alpha * 2 / KAPPA,
                       gate=scale * alpha * delta / (KAPPA * gm_req),
                       series=scale * loss / source,
-                      bias=scale * bias)
+                      shunt=scale * shunt)
 
 
 # ----------------------------------------------------------------------
@@ -461,43 +503,42 @@ def _bisect(function, low, high, steps=60):
 
 
 def size_input(op, target=MATCH_TARGET, block=0.0, bias=math.inf, candidates=None,
-               frequency=FREQUENCY, passes=4):
+               frequency=FREQUENCY, passes=6):
     """Ls for Re{Zin} = target and Lg for Im{Zin} = 0, as picked spirals.
 
-    Each pass sizes ideal inductors at the loss of the last pass's
-    spirals, then picks the spirals; the textbook figures use Cgs alone.
+    Each pass sizes an ideal Ls at the Q of the last pass's pick, adds
+    the remaining reactance to Lg's effective inductance, and picks both
+    spirals again. The textbook figures use Cgs alone.
     """
     omega = 2 * math.pi * frequency
     pool = spiral_candidates() if candidates is None else candidates
-    gate_q, source_q = 7.0, 6.0
+    source_q = 6.0
     gate_l = 1 / (omega ** 2 * op.cgs)
+    gate = SpiralParts.ideal(complex(omega * gate_l / 7, omega * gate_l))
 
     for _ in range(passes):
-        def gate_for(inductance):
-            return complex(omega * inductance / gate_q, omega * inductance)
-
-        def source_for(inductance):
-            return complex(omega * inductance / source_q, omega * inductance)
+        def ideal_source(inductance):
+            return SpiralParts.ideal(complex(omega * inductance / source_q, omega * inductance))
 
         def excess(inductance):
-            network = InputNetwork(op, gate_for(gate_l), source_for(inductance), block, bias)
-            return input_impedance(network, frequency).real - target
+            trial = InputNetwork(op, gate, ideal_source(inductance), block, bias)
+            return input_impedance(trial, frequency).real - target
 
         source_l = _bisect(excess, 1e-12, 5e-9)
-        network = InputNetwork(op, 0j, source_for(source_l), block, bias)
-        remaining = -input_impedance(network, frequency).imag
-        if remaining <= 0:
-            raise SizingError("the gate node is inductive; no Lg can tune it")
-        gate_l = remaining / omega
+        trial = InputNetwork(op, gate, ideal_source(source_l), block, bias)
+        gate_l -= input_impedance(trial, frequency).imag / omega
 
-        gate_record, gate = pick_spiral(gate_l, candidates=pool, frequency=frequency)
-        source_record, source = pick_spiral(source_l, candidates=pool, frequency=frequency)
-        gate_q, source_q = gate.quality, source.quality
+        gate_record, gate_figures = pick_spiral(gate_l, candidates=pool, frequency=frequency)
+        source_record, source_figures = pick_spiral(source_l, candidates=pool,
+                                                    frequency=frequency)
+        gate = spiral_parts(gate_record, frequency)
+        source_q = source_figures.quality
+        gate_l = gate_figures.inductance
 
-    network = InputNetwork(op, gate.impedance, source.impedance, block, bias)
+    network = InputNetwork(op, gate, spiral_parts(source_record, frequency), block, bias)
     textbook_ls = target / op.omega_t
     return Sizing(op=op, gate_spiral=gate_record, source_spiral=source_record,
-                  gate=gate, source=source, network=network,
+                  gate=gate_figures, source=source_figures, network=network,
                   impedance=input_impedance(network, frequency),
                   resonance=resonance(network), noise=noise_terms(network, frequency),
                   textbook_ls=textbook_ls,
@@ -668,3 +709,157 @@ def with_resistivity(netlist_text, rho):
     if count == 0:
         raise SizingError("the netlist holds no inductor2 instance")
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Comparison with ngspice
+# ----------------------------------------------------------------------
+
+# Tolerances of the hand figures against the schematic's runs. A factor
+# of 2 in Re{Zin} or in F - 1 is 50 % or 100 % off, and a factor of 2 in
+# Lg + Ls or Cgs moves the resonance by 29 % or 41 %.
+RESISTANCE_TOLERANCE = 0.20
+RESONANCE_TOLERANCE  = 0.05
+EXCESS_TOLERANCE     = 0.30
+
+CORE_OP_FILE = "core_op.txt"
+CORE_OP_KEYS = ("ids", "vds", "vsource")
+
+
+def run_folder(bench, corner, temp, vdd, config=CONFIG, root=Path(".")):
+    """Folder where signoff sim left one run of a bench."""
+    name = Path(config).stem
+    folder = (Path(root) / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench
+              / f"{corner}_temp_{float(temp):.1f}_vdd_{vdd:g}")
+    if not folder.is_dir():
+        raise SizingError(f"no run folder {folder}")
+    return folder
+
+
+def simulated_input(folder, frequency=FREQUENCY):
+    """Zin at frequency from the run's S11, and where Im{Zin} crosses zero."""
+    from areprim.measure import sparams
+    data = sparams.read(Path(folder) / "sp.txt")
+    s11 = data.s[:, 0, 0]
+    impedance = SOURCE_OHM * (1 + s11) / (1 - s11)
+    centre = complex(SOURCE_OHM * (1 + sparams.at(data, frequency)[0, 0])
+                     / (1 - sparams.at(data, frequency)[0, 0]))
+    reactance = impedance.imag
+    crossings = [index for index in range(len(reactance) - 1)
+                 if reactance[index] < 0 <= reactance[index + 1]]
+    if not crossings:
+        raise SizingError(f"Im{{Zin}} of {folder} does not cross zero")
+    found = []
+    for index in crossings:
+        low, high = data.frequency[index], data.frequency[index + 1]
+        share = -reactance[index] / (reactance[index + 1] - reactance[index])
+        found.append(low + share * (high - low))
+    return centre, min(found, key=lambda value: abs(value - frequency))
+
+
+def core_bias(folder, work):
+    """M1's drain current, drain and source voltage in the run's own deck."""
+    folder, work = Path(folder), Path(work)
+    deck = (folder / "run.sp").read_text()
+    control = re.compile(r"^\.control$.*?^\.endc$", re.M | re.S)
+    if len(control.findall(deck)) != 1:
+        raise SizingError(f"{folder / 'run.sp'} must hold one control block")
+    device = "@n.xdut.xm1.nsg13_lv_nmos"
+    lines = ["op",
+             f"let ids = {device}[ids]",
+             f"let vds = {device}[vds]",
+             "let vsource = v(xdut.source)",
+             f'echo "* written by areprim.sizing" > {CORE_OP_FILE}']
+    lines += [f'echo "{key} = $&{key}" >> {CORE_OP_FILE}' for key in CORE_OP_KEYS]
+    deck = control.sub(lambda match: ".control\n" + "\n".join(lines) + "\n.endc", deck)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "cells.spice").write_text((folder / "cells.spice").read_text())
+    (work / CORE_OP_FILE).unlink(missing_ok=True)
+    ngspice.run_deck(deck, "core operating point", work, "core_op")
+    values = {}
+    path = work / CORE_OP_FILE
+    if not path.is_file():
+        raise OperatingPointError(f"operating-point file missing: {path}")
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match and match.group(1) in CORE_OP_KEYS:
+            values[match.group(1)] = float(match.group(2))
+    if set(values) != set(CORE_OP_KEYS):
+        raise OperatingPointError(f"{path} lacks {set(CORE_OP_KEYS) - set(values)}")
+    return values
+
+
+def record_network(record, op, frequency=FREQUENCY, rho=None):
+    """The hand model of an LnaRecord's input at M1's operating point.
+
+    The load is Ld, any tank capacitor and the series capacitor into
+    50 ohm.
+    """
+    from areprim.primitives import cmim_array, rppd
+    capacitors = cmim_array.model_parameters()
+    omega = 2 * math.pi * frequency
+    block = cmim_array.hand_capacitance(record.input_block, capacitors)
+    bias = rppd.hand_resistance(record.gate_resistor, rppd.model_parameters())
+    output = cmim_array.hand_capacitance(record.output_series, capacitors)
+    load_spiral = spiral_parts(record.load_spiral, frequency, rho)
+    load = (1 / load_spiral.series + load_spiral.shunt
+            + 1 / (SOURCE_OHM + 1 / (1j * omega * output)))
+    if record.tank is not None:
+        load += 1j * omega * cmim_array.hand_capacitance(record.tank, capacitors)
+    return InputNetwork(op, spiral_parts(record.gate_spiral, frequency, rho),
+                        spiral_parts(record.source_spiral, frequency, rho), block, bias,
+                        complex(load))
+
+
+@dataclass(frozen=True)
+class Comparison:
+    """Hand figures beside the schematic's at one point."""
+
+    hand_resistance:      float
+    simulated_resistance: float
+    hand_resonance:       float
+    simulated_resonance:  float
+    hand_nf_db:           float
+    simulated_nf_db:      float
+
+    @property
+    def resistance_error(self):
+        return self.hand_resistance / self.simulated_resistance - 1
+
+    @property
+    def resonance_error(self):
+        return self.hand_resonance / self.simulated_resonance - 1
+
+    @property
+    def excess_error(self):
+        hand = 10 ** (self.hand_nf_db / 10) - 1
+        simulated = 10 ** (self.simulated_nf_db / 10) - 1
+        return hand / simulated - 1
+
+    def faults(self):
+        found = []
+        for name, error, tolerance in (
+                ("Re{Zin}", self.resistance_error, RESISTANCE_TOLERANCE),
+                ("resonance", self.resonance_error, RESONANCE_TOLERANCE),
+                ("F - 1", self.excess_error, EXCESS_TOLERANCE)):
+            if not abs(error) <= tolerance:
+                found.append(f"{name} is {error:+.1%} off, beyond {tolerance:.0%}")
+        return found
+
+
+def compare(record, sp_folder, nf_db, work, corner="tt", temp=27.0):
+    """Hand Re{Zin}, resonance and NF of record against one sp and noise run."""
+    bias = core_bias(sp_folder, Path(work) / "core")
+    device = Device(record.input_device.width, record.input_device.fingers,
+                    record.input_device.l)
+    op = operating_point(device, Path(work) / "m1", drain_current=bias["ids"],
+                         drain_voltage=bias["vds"], source_voltage=bias["vsource"],
+                         corner=corner, temp=temp)
+    network = record_network(record, op)
+    impedance, crossing = simulated_input(sp_folder)
+    return Comparison(hand_resistance=input_impedance(network).real,
+                      simulated_resistance=impedance.real,
+                      hand_resonance=resonance(network),
+                      simulated_resonance=crossing,
+                      hand_nf_db=noise_terms(network, temp=temp).nf_db,
+                      simulated_nf_db=nf_db)

@@ -10,7 +10,7 @@ import pytest
 from areprim import sizing
 from areprim.primitives import spiral
 from areprim.sizing import (InputNetwork, OperatingPoint, OperatingPointError, Point,
-                            SizingError)
+                            SizingError, SpiralParts)
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"
@@ -39,7 +39,7 @@ def plain_point(**values):
     """An operating point of round numbers, at 290 K, gamma = alpha = 1."""
     temp = sizing.T0 - sizing.ZERO_C
     base = dict(ids=4.5e-3, vgs=0.55, vds=0.6, vth=0.42, gm=0.05, gmb=0.0, gds=1e-12,
-                gd0=0.05, cgs=200e-15, cgd=1e-21, cgb=0.0, rg=0.5,
+                gd0=0.05, cgs=200e-15, cgd=1e-21, cgb=0.0, csb=0.0, cdb=0.0, rg=0.5,
                 sid=4 * sizing.BOLTZMANN * sizing.T0 * 0.05, temp=temp)
     base.update(values)
     return OperatingPoint(**base)
@@ -116,7 +116,8 @@ def test_operating_point_deck_sets_drain_current(tmp_path):
 def test_textbook_input_at_one_point():
     op = plain_point()
     gate_l, source_l = 10e-9, 0.4e-9
-    network = InputNetwork(op, 1j * OMEGA * gate_l, 1j * OMEGA * source_l)
+    network = InputNetwork(op, SpiralParts.ideal(1j * OMEGA * gate_l),
+                           SpiralParts.ideal(1j * OMEGA * source_l))
 
     # omegaT = 0.05 / 200 fF = 2.5e11 rad/s, so omegaT Ls = 100 ohm
     impedance = sizing.input_impedance(network)
@@ -131,7 +132,8 @@ def test_textbook_input_at_one_point():
 
 def test_noise_terms_at_one_point():
     op = plain_point()
-    network = InputNetwork(op, complex(10.0, 100.0), complex(1.0, 5.0), bias=10e3)
+    network = InputNetwork(op, SpiralParts.ideal(complex(10.0, 100.0)),
+                           SpiralParts.ideal(complex(1.0, 5.0)), bias=10e3)
     terms = sizing.noise_terms(network)
 
     # (omega0 / omegaT)^2 = (1.49540e10 / 2.5e11)^2 = 3.57799e-3, gm Rs = 2.5
@@ -139,13 +141,14 @@ def test_noise_terms_at_one_point():
     assert terms.middle == pytest.approx(3.57799e-3 * 2 / 20, rel=1e-4)
     assert terms.gate == pytest.approx(2 / (20 * 2.5), rel=1e-6)
     assert terms.series == pytest.approx((10 + 1 + 0.5) / 50, rel=1e-9)
-    assert terms.bias == pytest.approx((60 ** 2 + 100 ** 2) / (50 * 10e3), rel=1e-9)
+    assert terms.shunt == pytest.approx((60 ** 2 + 100 ** 2) / (50 * 10e3), rel=1e-9)
     assert terms.nf_db == pytest.approx(10 * math.log10(1.306503), abs=1e-4)
 
 
 def test_cgd_lowers_the_real_part():
     op = plain_point(cgd=100e-15, gds=3e-3, gmb=5e-3)
-    network = InputNetwork(op, 1j * OMEGA * 8e-9, 1j * OMEGA * 0.5e-9)
+    network = InputNetwork(op, SpiralParts.ideal(1j * OMEGA * 8e-9),
+                           SpiralParts.ideal(1j * OMEGA * 0.5e-9))
     assert sizing.input_impedance(network).real < 0.7 * sizing.textbook_resistance(op, 0.5e-9)
 
 
