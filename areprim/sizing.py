@@ -622,7 +622,7 @@ def parse_sim(text, bench):
         if not match or match.group(1) != bench:
             continue
         figures = {}
-        for item in match.group(5).split():
+        for item in match.group(5).replace(",", " ").split():
             key, _, value = item.partition("=")
             try:
                 figures[key] = float(value)
@@ -648,7 +648,8 @@ def simulate(bench, corner, temps, vdds, config=CONFIG, root=Path(".")):
                              timeout=SIM_TIMEOUT)
     except FileNotFoundError as error:
         raise SizingError("signoff is not on PATH") from error
-    if run.returncode != 0:
+    # signoff sim exits with 1 when a row misses, which is a result here.
+    if run.returncode not in (0, 1):
         raise SizingError(f"{' '.join(command)} failed:\n{(run.stdout + run.stderr)[-2000:]}")
     points = parse_sim(run.stdout, bench)
     if len(points) != len(temps) * len(vdds):
@@ -863,3 +864,206 @@ def compare(record, sp_folder, nf_db, work, corner="tt", temp=27.0):
                       simulated_resonance=crossing,
                       hand_nf_db=noise_terms(network, temp=temp).nf_db,
                       simulated_nf_db=nf_db)
+
+
+# ----------------------------------------------------------------------
+# Operating points of the schematic
+# ----------------------------------------------------------------------
+
+# Release 0.3 adds the sensor (PTAT core, Vth monitor, start-up and
+# cascode bias, near 50 uA at 50 C), the supply divider (13 uA at
+# 1.32 V) and the trim DAC's reference branch (up to 20 uA), so idd
+# must leave 0.1 mA below the row's 5.7 mA.
+RELEASE_ALLOWANCE_MA = 0.1
+
+POINTS = {
+    "typical":      (27.0, 1.2),
+    "least gain":   (50.0, 1.08),
+    "most current": (50.0, 1.32),
+}
+
+LEAST_GAIN_S21  = 16.5
+LEAST_GAIN_NF   = 2.5
+MOST_CURRENT_MA = 5.7
+CAP_CORNERS     = ("ss_rwcs_cwcs", "ss_rbcs_cbcs", "ff_rbcs_cbcs", "ff_rwcs_cwcs",
+                   "tt_rwcs_cbcs", "tt_rbcs_cwcs")
+ALL_TEMPS       = (0.0, 50.0)
+ALL_VDDS        = (1.08, 1.2, 1.32)
+RHO_TYPICAL     = 0.5        # ohm m, the model's default
+
+
+def point_tables(corners, config=CONFIG, root=Path(".")):
+    """sp and noise at every corner under the conditions of each point."""
+    return {name: sweep(corners, [temp], [vdd], config=config, root=root)
+            for name, (temp, vdd) in POINTS.items()}
+
+
+def pick_points(tables):
+    """The typical point, the least-gain point and the most-current point."""
+    typical = [point for point in tables["typical"] if point.corner == "tt"]
+    if len(typical) != 1:
+        raise SizingError("the typical table must hold tt once")
+    return {"typical": typical[0], "least gain": least_gain(tables["least gain"]),
+            "most current": most_current(tables["most current"])}
+
+
+def point_faults(points):
+    """What each point misses, as lines naming the figure."""
+    faults = []
+    low = points["least gain"]
+    if low.figure("s21_db") < LEAST_GAIN_S21:
+        faults.append(f"least gain at {low.where}: S21 {low.figure('s21_db'):.2f} dB "
+                      f"under {LEAST_GAIN_S21} dB")
+    if low.figure("nf_db") > LEAST_GAIN_NF:
+        faults.append(f"least gain at {low.where}: NF {low.figure('nf_db'):.2f} dB "
+                      f"over {LEAST_GAIN_NF} dB")
+    high = points["most current"]
+    counted = high.figure("idd_ma") + RELEASE_ALLOWANCE_MA
+    if counted > MOST_CURRENT_MA:
+        faults.append(f"most current at {high.where}: idd {counted:.3f} mA with the "
+                      f"release 0.3 allowance, over {MOST_CURRENT_MA} mA")
+    return faults
+
+
+def doubled_source(record, candidates=None):
+    """The record with Ls sized to twice its effective inductance."""
+    figures = spiral_figures(record.source_spiral)
+    source, _ = pick_spiral(2 * figures.inductance, candidates=candidates)
+    return replace(record, source_spiral=source)
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def _row(point, *names):
+    return "  ".join(f"{name} {point.figure(name):8.3f}" for name in names)
+
+
+def report(record, config=CONFIG, root=Path("."), work=VARIANTS / "work"):
+    """Run every sizing study of the record and return the report's lines."""
+    from areprim import netlist
+    from areprim.blocks import lna
+
+    root = Path(root)
+    lines = []
+    corners = corner_names(root / LIMITS)
+
+    # hand sizing at tt
+    simulate("sp", "tt", [27.0], [1.2], config, root)
+    noise = simulate("noise", "tt", [27.0], [1.2], config, root)[0]
+    folder = run_folder("sp", "tt", 27.0, 1.2, config, root)
+    bias = core_bias(folder, root / work / "core")
+    device = Device(record.input_device.width, record.input_device.fingers,
+                    record.input_device.l)
+    op = operating_point(device, root / work / "m1", drain_current=bias["ids"],
+                         drain_voltage=bias["vds"], source_voltage=bias["vsource"])
+    hand = record_network(record, op)
+    terms = noise_terms(hand, temp=27.0)
+    lines += ["hand sizing at tt, 27 C, 1.2 V",
+              f"  M1 {device.width:g} um x {device.length:g} um, {device.fingers} fingers, "
+              f"ids {op.ids * 1e3:.3f} mA, vgs {op.vgs:.3f} V, vds {op.vds:.3f} V",
+              f"  gm {op.gm * 1e3:.2f} mS, gds {op.gds * 1e3:.3f} mS, gd0 {op.gd0 * 1e3:.2f} mS,"
+              f" Cgs {op.cgs * 1e15:.1f} fF, Cgd {op.cgd * 1e15:.1f} fF,"
+              f" Cgb {op.cgb * 1e15:.1f} fF, Vth {op.vth:.3f} V",
+              f"  fT = gm / (2 pi Cgs) {op.omega_t / (2 * math.pi) / 1e9:.2f} GHz,"
+              f" gamma {op.gamma:.3f}, alpha {op.alpha:.3f}",
+              f"  textbook: Ls for {MATCH_TARGET:g} ohm {MATCH_TARGET / op.omega_t * 1e9:.3f} nH,"
+              f" omegaT Ls of the record's Ls "
+              f"{textbook_resistance(op, spiral_figures(record.source_spiral).inductance):.1f}"
+              f" ohm",
+              f"  Lg {spiral_figures(record.gate_spiral).inductance * 1e9:.3f} nH eff, Q "
+              f"{spiral_figures(record.gate_spiral).quality:.2f};  Ls "
+              f"{spiral_figures(record.source_spiral).inductance * 1e9:.3f} nH eff, Q "
+              f"{spiral_figures(record.source_spiral).quality:.2f}",
+              f"  hand Zin {input_impedance(hand):.2f} ohm, resonance "
+              f"{resonance(hand) / 1e9:.4f} GHz",
+              f"  hand NF {terms.nf_db:.3f} dB: drain {terms.drain:.4f}, middle "
+              f"{terms.middle:.5f}, gate {terms.gate:.4f}, series {terms.series:.4f}, "
+              f"shunt {terms.shunt:.4f}"]
+    sized = size_input(op, block=hand.block, bias=hand.bias)
+    lines += [f"  size_input at this op: Lg {sized.gate_spiral}, "
+              f"{sized.gate.inductance * 1e9:.3f} nH Q {sized.gate.quality:.2f}; "
+              f"Ls {sized.source_spiral}, {sized.source.inductance * 1e9:.3f} nH; "
+              f"Zin {sized.impedance:.1f}; NF {sized.noise.nf_db:.3f} dB (no load)"]
+
+    # comparison
+    comparison = compare(record, folder, noise.figure("nf_db"), root / work)
+    lines += ["comparison with the schematic at tt, 27 C, 1.2 V",
+              f"  Re{{Zin}} hand {comparison.hand_resistance:.2f} ohm, ngspice "
+              f"{comparison.simulated_resistance:.2f} ohm ({comparison.resistance_error:+.1%},"
+              f" tolerance {RESISTANCE_TOLERANCE:.0%})",
+              f"  resonance hand {comparison.hand_resonance / 1e9:.4f} GHz, ngspice "
+              f"{comparison.simulated_resonance / 1e9:.4f} GHz "
+              f"({comparison.resonance_error:+.2%}, tolerance {RESONANCE_TOLERANCE:.0%})",
+              f"  NF hand {comparison.hand_nf_db:.3f} dB, ngspice "
+              f"{comparison.simulated_nf_db:.3f} dB (F - 1 {comparison.excess_error:+.1%},"
+              f" tolerance {EXCESS_TOLERANCE:.0%})"]
+    lines += [f"  MISS {fault}" for fault in comparison.faults()]
+
+    # three points
+    tables = point_tables(corners, config, root)
+    for name, table in tables.items():
+        temp, vdd = POINTS[name]
+        lines.append(f"{name} conditions, {temp:g} C, {vdd:g} V, every corner")
+        for point in sorted(table, key=lambda item: corners.index(item.corner)):
+            lines.append(f"  {point.corner:14s} " + _row(point, "s21_db", "nf_db", "s11_db",
+                                                         "s22_db", "idd_ma", "mu_min"))
+    points = pick_points(tables)
+    lines.append("three points")
+    for name, point in points.items():
+        lines.append(f"  {name:13s} {point.where}: " + _row(point, "s21_db", "nf_db",
+                                                            "s11_db", "s22_db", "idd_ma"))
+    lines += [f"  MISS {fault}" for fault in point_faults(points)]
+
+    # 2 Ls at every corner
+    doubled = doubled_source(record)
+    text = netlist.spice_text(lna.schematic(doubled, CELL), "areprim.sizing")
+    config_ls = variant_config("ls2", text, config, root)
+    ls_points = []
+    for corner in corners:
+        ls_points += simulate("sp", corner, ALL_TEMPS, ALL_VDDS, config_ls, root)
+    worst = max(ls_points, key=lambda point: point.figure("s11_db"))
+    best = min(ls_points, key=lambda point: point.figure("s11_db"))
+    failing = [point for point in ls_points if point.figure("s11_db") > -10]
+    lines += [f"2 Ls: Ls {doubled.source_spiral}, "
+              f"{spiral_figures(doubled.source_spiral).inductance * 1e9:.3f} nH eff",
+              f"  S11 from {best.figure('s11_db'):.2f} dB ({best.where}) to "
+              f"{worst.figure('s11_db'):.2f} dB ({worst.where}); "
+              f"{len(failing)} of {len(ls_points)} points above -10 dB"]
+    for point in sorted(ls_points, key=lambda item: (corners.index(item.corner),
+                                                     item.temp, item.vdd)):
+        lines.append(f"  {point.corner:14s} {point.temp:4g} C {point.vdd:5g} V  "
+                     + _row(point, "s11_db", "s21_db"))
+
+    # substrate resistivity
+    base = netlist.spice_text(lna.schematic(record, CELL), "areprim.sizing")
+    lines.append("NF with the spirals' rho scaled")
+    for label, scale in (("third", 1 / 3), ("triple", 3.0)):
+        config_rho = variant_config(f"rho_{label}", with_resistivity(base, RHO_TYPICAL * scale),
+                                    config, root)
+        for name in ("typical", "least gain"):
+            point = points[name]
+            found = simulate("noise", point.corner, [point.temp], [point.vdd], config_rho,
+                             root)[0]
+            lines.append(f"  rho x {scale:.3g} at {name} ({point.where}): NF "
+                         f"{found.figure('nf_db'):.3f} dB against {point.figure('nf_db'):.3f}")
+    return lines
+
+
+def main(argv=None):
+    from areprim.blocks import lna
+    parser = argparse.ArgumentParser(prog="python -m areprim.sizing")
+    parser.add_argument("--config", default=str(CONFIG), type=Path)
+    args = parser.parse_args(argv)
+    try:
+        lines = report(lna.TEST_RECORD, args.config)
+    except (SizingError, ngspice.MeasureError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -167,3 +167,51 @@ def test_spiral_pick_takes_best_q_within_tolerance():
     assert record == pool[2]
     with pytest.raises(SizingError):
         sizing.pick_spiral(20e-9, candidates=pool)
+
+
+# ----------------------------------------------------------------------
+# Runs of the schematic
+# ----------------------------------------------------------------------
+
+def test_comparison_catches_a_factor_of_two():
+    good = sizing.Comparison(50.0, 48.0, 2.40e9, 2.38e9, 1.60, 1.70)
+    assert good.faults() == []
+    assert sizing.Comparison(96.0, 48.0, 2.40e9, 2.38e9, 1.60, 1.70).faults()
+    assert sizing.Comparison(50.0, 48.0, 2.38e9 * 2 ** 0.5, 2.38e9, 1.60, 1.70).faults()
+    double = 10 * math.log10(1 + 2 * (10 ** 0.17 - 1))
+    assert sizing.Comparison(50.0, 48.0, 2.40e9, 2.38e9, double, 1.70).faults()
+    half = 10 * math.log10(1 + (10 ** 0.17 - 1) / 2)
+    assert sizing.Comparison(50.0, 48.0, 2.40e9, 2.38e9, half, 1.70).faults()
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return sizing.point_tables(sizing.corner_names(ROOT / sizing.LIMITS), root=ROOT)
+
+
+def test_hand_figures_match_the_schematic(tmp_path):
+    from areprim.blocks import lna
+    noise = sizing.simulate("noise", "tt", [27.0], [1.2], root=ROOT)[0]
+    sizing.simulate("sp", "tt", [27.0], [1.2], root=ROOT)
+    folder = sizing.run_folder("sp", "tt", 27.0, 1.2, root=ROOT)
+    comparison = sizing.compare(lna.TEST_RECORD, folder, noise.figure("nf_db"), tmp_path)
+    assert comparison.faults() == []
+
+
+def test_most_current_point(tables):
+    point = sizing.pick_points(tables)["most current"]
+    assert point.figure("idd_ma") + sizing.RELEASE_ALLOWANCE_MA <= sizing.MOST_CURRENT_MA
+
+
+def test_least_gain_point(tables):
+    point = sizing.pick_points(tables)["least gain"]
+    assert point.figure("s21_db") >= sizing.LEAST_GAIN_S21
+    assert point.figure("nf_db") <= sizing.LEAST_GAIN_NF
+
+
+def test_cap_corners(tables):
+    for name in sizing.POINTS:
+        for point in tables[name]:
+            if point.corner in sizing.CAP_CORNERS:
+                assert point.figure("s21_db") >= 15, point.where
+                assert point.figure("s22_db") <= -10, point.where
