@@ -3,13 +3,14 @@ Cascode LNA core S-parameter and supply current bench
 * sp.sp                  S-parameters, stability and idd of lna_core
 * ======================================================================
 
-.param ibias_ref = 215u
+.param ibias_ref = 245u
 
 * ----------------------------------------------------------------------
 * Supply and bias mirror
 * ----------------------------------------------------------------------
 * The mirror has a supply of its own, so that its reference branch,
 * which belongs to the bench and not to the LNA, stays out of idd.
+* IBIAS itself is counted in idd through vbias.
 vsupply vdd    0      {vdd}
 vmirror vddm   0      {vdd}
 iref    ref    0      {ibias_ref}
