@@ -408,11 +408,293 @@ above the oxide's reactance, so a lower resistance loads the spirals more. The
 ring's factor of 0.69 lies inside this range, and even a third of the
 resistance keeps NF 0.18 dB under 2.5 dB at the least-gain point.
 
-8 Bias study
-============
+8 Bias of the input device
+==========================
 
-The bias is chosen and shown by its own study, which is kept in its own
-section of the documentation.
+8.1 Design
+----------
+
+The bias of lna_core is a cascoded replica of M1 and M2 with a small amplifier
+that drives the gate line. It is made by ``areprim.blocks.bias`` and its record
+is ``bias.TEST_RECORD``. The replica of M1 has the finger width and length of M1
+and 1/N of its fingers (2 fingers of 10 um at L = 0.13 um against 40 fingers,
+so N = 20). The replica of M2 is the same device, and its gate is VC, which is
+M2's gate line. IBIAS flows into the drain of the replica cascode, and the gate
+of the replica of M1 is the gate line VG.
+
+The amplifier holds the top of the replica stack (the IBIAS node) at 0.7 VDD.
+M1's drain sits at VC less the Vgs of M2. The replica cascode shares VC and
+carries the same current density, so the replica's drain follows M1's drain as
+long as the replica cascode stays in saturation. In the typical run the two
+drains were 25 mV apart (0.611 V against 0.635 V). The IBIAS node can't be held
+at VDD, where M2's drain sits, because the PMOS source that feeds IBIAS needs
+its saturation voltage. It must also stay above VC less the threshold of the
+replica cascode. The value of 0.7 VDD lies between these limits at every
+corner that was run (section 8.6).
+
+The reference (REF) is made on chip by a divider of equal rppd segments from
+VDD, 3 above and 7 below. Its ratio doesn't depend on the sheet resistance, so
+it is the same at every resistor corner. The amplifier is a current-mirror OTA.
+Its NMOS pair compares the IBIAS node (sense device) with REF, and both PMOS
+loads are diodes. The sense side is mirrored 1:1 into VG as a source, and the
+reference side is mirrored through an NMOS mirror into VG as a sink, so VG can
+swing to within a saturation voltage of either rail. The tail current is set by
+an rppd of 8 segments from VDD into an NMOS diode, which the tail device
+mirrors 1:1. Nothing in the bias is fed from an ideal source.
+
+A five-transistor OTA or a source follower can't be used as the driver. Its
+output can't fall much below REF less a threshold, and at ff, 50 C, 1.32 V the
+gate line needs 0.427 V while REF is at 0.924 V.
+
+The loop runs from VG through the replica to the IBIAS node and through the
+amplifier back to VG. A rise of VG pulls the IBIAS node down, and the
+amplifier then lowers VG, so the feedback is negative. The IBIAS node has a
+high resistance (the replica cascode in parallel with the feed's output) and is
+made the dominant node by a shunt cmim array of 4.1 pF to VSS. A Miller cmim of
+0.6 pF from VG to the IBIAS node keeps the resistive load of the core's gate
+line from setting the crossover.
+
+The plain diode replica remains available as a second form of the same record.
+It is a diode-connected replica of M1 at the IBIAS node, joined to VG through a
+short rppd of about 400 ohm (Hdl21 can't join two ports of a module directly).
+It is not used in lna_core.
+
+8.2 Ports
+---------
+
+The bias has the ports below. The core connects them to its own nets.
+
+======  =========  ============================================================
+Port    Direction  Function
+======  =========  ============================================================
+VDD     supply     Supply of the amplifier, its divider and its tail feed
+VSS     supply     Ground and substrate
+IBIAS   input      Bias current into the replica cascode's drain, from a PMOS
+                   source at VDD. It carries the 4.1 pF shunt capacitor.
+VG      output     Gate line of M1. The core feeds M1's gate from it through
+                   its own rppd.
+VC      input      Cascode gate line. It drives only the replica cascode's gate.
+======  =========  ============================================================
+
+8.3 Parameters
+--------------
+
+The record ``BiasRecord`` holds the fields below. A record holds either a link
+resistor (plain replica) or an amplifier (cascoded replica), and never both.
+
+=========  =======================  ===========================================
+Field      Value in TEST_RECORD     Meaning
+=========  =======================  ===========================================
+w          10 um                    Finger width of M1 and of its replicas
+l          0.13 um                  Length of M1 and of its replicas
+fingers    40                       Fingers of M1
+ratio      20                       N, which must divide the fingers
+link       none                     rppd from the diode to VG (plain replica)
+amplifier  AmplifierRecord          Amplifier of the cascoded replica
+=========  =======================  ===========================================
+
+The amplifier record of TEST_RECORD holds the devices below. The widths are
+finger widths, and each rppd segment is 0.5 um wide.
+
+==========  =================================  ================================
+Field       Value                              Used for
+==========  =================================  ================================
+sense       2 fingers of 5 um, L 0.5 um        NMOS pair (sense and reference)
+load        2 fingers of 5 um, L 0.5 um        PMOS diodes and their mirrors
+turn        2 fingers of 2 um, L 0.5 um        NMOS mirror into VG
+tail        2 fingers of 2 um, L 1 um          Tail device and its diode
+feed        rppd, 8 segments of 27 um          Tail current from VDD
+upper       rppd, 3 segments of 27 um          Divider from VDD to REF
+lower       rppd, 7 segments of 27 um          Divider from REF to VSS
+miller      cmim, 1 unit of 20 um x 20 um      VG to IBIAS
+shunt       cmim, 2 x 2 units of 26 um x 26 um IBIAS to VSS
+==========  =================================  ================================
+
+8.4 Study set-up
+----------------
+
+Every figure in sections 4.5 to 4.8 comes from ``python -m
+areprim.blocks.bias_study`` (ngspice 45, 2026-12-24), which netlists the bias
+with its generator and runs it in a stand-in of the core. The stand-in has M1
+and M2 of 400 um (40 fingers of 10 um, L = 0.13 um), Ls as a 0.5 ohm resistor,
+Ld as a 5 ohm resistor to VDD, the gate-line rppd (0.5 um x 10 um, about
+5.2 kohm) from VG to M1's gate, a 5 pF input block to a 50 ohm port, and VC
+taken from VDD through the same rppd with 2 pF to ground. IBIAS is fed by a
+1:1 PMOS mirror from VDD (sg13_lv_pmos, 8 fingers of 10 um, L = 0.5 um) with
+an ideal 220 uA into its diode. The copy ratio is M1's drain current over the
+current that the mirror's output device delivers, both read from zero-volt
+meters in their supply lines. The C2 replica is the circuit of
+benches/studies/replica_bias.sp at the core's size, fed by the same mirror.
+
+8.5 Copy ratio
+--------------
+
+The table below gives the copy ratio of the three biases and M1's current at
+every condition that was run. The two last rows repeat the least-gain
+condition at the resistor corners.
+
+==========================  =======  =======  ========  =======  ========
+Condition                   C2       Plain    Cascoded  Plain    Cascoded
+                            ratio    ratio    ratio     M1, mA   M1, mA
+==========================  =======  =======  ========  =======  ========
+tt, 27 C, 1.2 V             21.38    20.98    19.72     4.69     4.20
+tt, 0 C, 1.08 V             20.12    19.12    19.66     4.21     4.13
+tt, 0 C, 1.2 V              20.99    20.55    19.68     4.59     4.18
+tt, 0 C, 1.32 V             22.15    21.90    19.69     4.95     4.22
+tt, 50 C, 1.08 V            20.62    19.86    19.74     4.39     4.17
+tt, 50 C, 1.2 V             21.74    21.36    19.76     4.79     4.21
+tt, 50 C, 1.32 V            23.03    22.78    19.78     5.16     4.25
+ss, 0 C, 1.08 V             19.78    17.94    19.61     3.90     4.10
+ss, 0 C, 1.2 V              20.11    19.31    19.62     4.26     4.14
+ss, 0 C, 1.32 V             20.96    20.60    19.63     4.61     4.18
+ss, 50 C, 1.08 V            19.99    18.51    19.69     4.05     4.13
+ss, 50 C, 1.2 V             20.58    19.95    19.70     4.42     4.18
+ss, 50 C, 1.32 V            21.64    21.31    19.72     4.78     4.21
+ff, 0 C, 1.08 V             20.94    20.45    19.66     4.57     4.17
+ff, 0 C, 1.2 V              22.16    21.88    19.68     4.95     4.21
+ff, 0 C, 1.32 V             23.42    23.23    19.70     5.32     4.25
+ff, 50 C, 1.08 V            21.71    21.28    19.74     4.77     4.20
+ff, 50 C, 1.2 V             23.05    22.77    19.77     5.16     4.25
+ff, 50 C, 1.32 V            24.40    24.19    19.80     5.54     4.28
+sf, 0 C, 1.08 V             19.89    18.50    19.63     4.07     4.14
+sf, 0 C, 1.2 V              20.47    19.89    19.64     4.45     4.19
+sf, 0 C, 1.32 V             21.50    21.21    19.66     4.80     4.22
+sf, 50 C, 1.08 V            20.21    19.15    19.71     4.24     4.18
+sf, 50 C, 1.2 V             21.09    20.61    19.73     4.62     4.22
+sf, 50 C, 1.32 V            22.28    22.00    19.75     4.99     4.26
+fs, 0 C, 1.08 V             20.47    19.80    19.67     4.36     4.12
+fs, 0 C, 1.2 V              21.56    21.22    19.68     4.74     4.17
+fs, 0 C, 1.32 V             22.80    22.58    19.70     5.10     4.20
+fs, 50 C, 1.08 V            21.13    20.58    19.74     4.55     4.16
+fs, 50 C, 1.2 V             22.40    22.08    19.77     4.95     4.20
+fs, 50 C, 1.32 V            23.73    23.50    19.79     5.32     4.24
+ss, 50 C, 1.08 V, res_wcs   19.99    18.51    19.69     4.05     4.13
+ss, 50 C, 1.08 V, res_bcs   19.99    18.51    19.69     4.05     4.13
+==========================  =======  =======  ========  =======  ========
+
+The cascoded replica holds the ratio between 19.61 and 19.80 over all 33
+conditions. The plain replica moves from 17.94 to 24.19 and the C2 replica
+from 19.78 to 24.40, mostly with the supply, because M1's drain moves from
+0.47 V to 0.79 V while their replica's drain stays near the gate line. The
+cascoded ratio lies about 1.4 % under N at the typical point. The replica's
+drain is 25 mV under M1's drain (+1.8 %), and M1's source resistor lowers its
+current (-2.7 %). The resistor corners don't move any ratio, because no
+resistor of the bias or the gate line carries current of the ratio path.
+
+The ratio at the typical point is held by tests/test_bias.py against the hand
+value N (1 + (gds/Id) dVd) (1 - (gm/Id) Id Rs). Here dVd is M1's drain less
+the replica's drain, Rs is the stand-in's source resistor, and gds/Id and gm/Id
+are read from the replica's operating point. The cascoded replica gave 19.72
+against 19.80 and the plain replica 20.98 against 21.10. The test allows 3 %,
+and a replica of twice the width gives a ratio near 10, which it rejects.
+
+8.6 Least-gain and most-current points
+--------------------------------------
+
+The table below gives the supply current of the bias path at the two points
+that bound the sizing, with the same 220 uA reference. The sum counts M1,
+IBIAS and the bias's own current, but no branch of release 0.3.
+
+=========================  ===========  ========  ========  ==========  ========
+Bias, point                M1, mA       IBIAS,    Own, uA   Sum, mA     Ratio
+                                        uA
+=========================  ===========  ========  ========  ==========  ========
+Cascoded, ss, 50 C, 1.08   4.134        210.0     27.7      4.372       19.69
+Cascoded, ff, 50 C, 1.32   4.285        216.4     40.9      4.542       19.80
+Plain, ss, 50 C, 1.08      4.046        218.5     0         4.264       18.51
+Plain, ff, 50 C, 1.32      5.540        229.0     0         5.769       24.19
+C2, ss, 50 C, 1.08         4.363        218.3     0         4.582       19.99
+C2, ff, 50 C, 1.32         5.586        229.0     0         5.815       24.40
+=========================  ===========  ========  ========  ==========  ========
+
+With the cascoded replica, M1's current at the most-current point is 1.036
+times its current at the least-gain point. With the plain replica it is 1.37
+times. If M1's current at the most-current point is fixed, the plain replica
+leaves M1 73 % of it at the least-gain point and the cascoded replica 97 %.
+The plain replica at this reference already exceeds 5.7 mA before any branch of
+release 0.3 is counted. The bias's own current lies between 25 uA and 41 uA
+over the grid and must be counted in idd.
+
+Note that IBIAS itself differs between the biases (210 uA to 216 uA with the
+cascoded replica, 218 uA to 229 uA with the plain one) although the reference
+is the same. The feed's output device sits at 0.7 VDD in the first case and
+near 0.5 V in the second, and its own output conductance moves its current.
+
+8.7 Headroom and output range
+-----------------------------
+
+The table below gives the IBIAS node and the amplifier's output at the two
+ends of the range. The headroom is the feed's source-drain voltage less its
+saturation voltage (vdss of the model). The output range is the span of VG
+over which the amplifier's two output devices keep their own vdss.
+
+============================  =================  =================
+Figure                        ss, 0 C, 1.08 V    ff, 50 C, 1.32 V
+============================  =================  =================
+IBIAS node                    0.765 V            0.932 V
+Feed, source-drain voltage    0.315 V            0.388 V
+Feed, vdss                    0.180 V            0.199 V
+Headroom                      0.135 V            0.189 V
+Gate line needed (VG)         0.581 V            0.427 V
+Output range of VG            0.107 to 0.967 V   0.135 to 1.179 V
+Replica drain                 0.449 V            0.772 V
+M1 drain                      0.466 V            0.805 V
+============================  =================  =================
+
+The least headroom over the grid is 0.112 V, at ss, 50 C, 1.08 V. The gate
+line needed lies at least 0.29 V inside the output range at both ends. The
+replica's drain stays 17 mV and 33 mV under M1's drain at the two ends,
+because the replica cascode works at a lower drain-source voltage than M2.
+
+8.8 Loop stability
+------------------
+
+The loop is broken at the gate line, between VG and the gate of the replica of
+M1, with Middlebrook's double injection. A voltage injection and a current
+injection are run in turn, and the loop gain is formed from both, so the
+loading of either side at the break is taken into account. The table below
+gives the loop gain's figures.
+
+=================  ===========  ===========  ===========  ======================
+Condition          Gain at      Crossing     Phase        Least phase margin
+                   1 kHz                     margin       below the crossing
+=================  ===========  ===========  ===========  ======================
+tt, 27 C, 1.2 V    60.2 dB      59.6 MHz     111.0 deg    62.7 deg
+ss, 0 C, 1.08 V    60.4 dB      64.6 MHz     117.5 deg    67.2 deg
+ff, 50 C, 1.32 V   59.8 dB      59.8 MHz     106.1 deg    61.0 deg
+=================  ===========  ===========  ===========  ======================
+
+The least phase margin below the crossing is reached near 3 MHz, where the
+core's gate line (its rppd and the 5 pF input block) adds a pole and a zero.
+The phase recovers from there to the crossing.
+
+8.9 Choice
+----------
+
+The cascoded replica is chosen. It holds M1's current at the least-gain point
+within 3.6 % of its current at the most-current point, against 37 % for the
+plain replica and 28 % for the C2 replica. With the 220 uA reference the bias
+path draws 4.54 mA at ff, 50 C, 1.32 V, so 1.16 mA of the 5.7 mA remains for
+the branches of release 0.3, and M1 still has 4.13 mA at ss, 50 C, 1.08 V. The
+plain replica draws 5.77 mA at the most-current point with the same reference.
+Scaled down to meet 5.7 mA with room for the sensor and the DAC, it would
+leave M1 near 3.9 mA or less at the least-gain point. Whether that current
+gives an S21 of 16.5 dB is a question of the sizing (sections 3 and 5), which the
+cascoded replica does not need to answer. The cost of the choice is 25 uA to
+41 uA of the bias's own current, 4.7 pF of cmim, and a loop whose phase margin
+must be shown again on the extracted core.
+
+8.10 Limits
+-----------
+
+The study runs on a stand-in of the core with ideal capacitors for the input
+block and the cascode decoupling, and resistors for Ls and Ld. The ratio
+depends on M1's source resistance, which the stand-in takes as 0.5 ohm. The
+study has no mismatch run, so the copy error of a 2-finger replica against a
+40-finger device is not shown. The loop was run only in the small signal, and
+no start-up transient of the amplifier was made. The feed is the study's own
+PMOS mirror, and a bench mirror with a higher saturation voltage leaves less
+headroom than section 8.7 shows.
 
 9 Runs
 ======
