@@ -18,23 +18,23 @@ The table below keeps each finding of the plan's design review with its failing 
    * - R1
      - A plain 1:20 diode mirror at 250 uA with a 300 um M1 draws 6.05 to 6.22 mA at ff and fs, 50 C, 1.32 V, because M1's drain follows VDD while the diode stays near 0.5 V.
      - high
-     - Replica bias, M1 near 4.2 to 4.6 mA at tt, a most-current point at most 5.7 mA. Case C2 below shows that the plain replica fed from IBIAS does not copy the drain voltage either, so the fix is not yet a design.
-     - Not covered yet: the LNA core and sizing.py are not built (pending rows lna:spec:idd and unbuilt:study:hand_sizing).
+     - Replica bias, M1 near 4.2 to 4.6 mA at tt, a most-current point at most 5.7 mA. The bias is a cascoded replica whose cascode shares M2's gate line, with an amplifier that holds the IBIAS node at 0.7 VDD (doc/sizing.rst, section 8), so the copy ratio stays within 19.61 to 19.80 over every condition of its study.
+     - The most-current point of ``python -m areprim.sizing`` (ff_rbcs_cbcs, 50 C, 1.32 V) draws 4.742 mA, 4.84 mA with an allowance of 0.1 mA for the branches of release 0.3 (doc/sizing.rst, section 5.1), held by tests/test_sizing.py (test_most_current_point). The row idd on the schematic in ``signoff run signoff/lna.toml`` is met at all 66 points (worst 4.742 mA). The extracted core is not built yet (lna:spec:idd).
    * - R2
      - The padded gate of the first plan gives 16.8 dB at tt and 15.99 dB at tt_rbcs_cwcs, 50 C, 1.08 V; at Q = 8 S21 is 14.4 dB.
      - high
      - No added gate-source capacitor, a least-gain point that must show 16.5 dB before layout, and each spiral's Q stated from its geometry.
-     - The spiral model's Q test against a conductor-loss hand calculation (tests/test_spiral.py); spiral_test's Q is stated at 13.3 in the primitives datasheet. The least-gain point is not covered yet (unbuilt:study:hand_sizing).
+     - The spiral model's Q test against a conductor-loss hand calculation (tests/test_spiral.py). The least-gain point of ``python -m areprim.sizing`` (ff_rwcs_cwcs, 50 C, 1.08 V) gives S21 17.00 dB and NF 1.78 dB on the schematic, held by tests/test_sizing.py (test_least_gain_point), with NF 2.32 dB there when the substrate resistance is a third of the model's (doc/sizing.rst, sections 5 and 7). The extracted core is not built yet (lna:spec:s21, lna:spec:nf).
    * - R3
      - 66 points at 15, 15, 40 and 40 s per run is about 110 minutes of CI on 2 cores.
      - high
      - Per-run budgets of 4, 3, 8 and 8 s, to be measured on the extracted LNA.
-     - Not covered yet: the LNA benches are not built (unbuilt:bench:sp and the other bench rows).
+     - Partly. On the schematic one run of the sp bench took about 0.74 s and of the noise bench about 0.67 s at tt, 0 C, 1.2 V (ngspice and post script, one thread, run folders of ``signoff sim signoff/lna.toml --schematic``), and the spec check of ``signoff run signoff/lna.toml`` took 10 to 14 s for 132 runs. The budgets are to be measured on the extracted core (release 0.2), and the compress and twotone benches are not built yet.
    * - R4
      - Doubling Ls does not fail S11 when the match is centred at 46 ohm.
      - high
      - Lower Lg loss, a centre a little above 50 ohm, a 2 Ls sweep in sizing.py, and the fault ls_doubled kept as a miss where no equally strong design catches it.
-     - Not covered yet (unbuilt:study:hand_sizing, unbuilt:fault:ls_doubled).
+     - The doubled-Ls sweep of ``python -m areprim.sizing``: with Ls at 1.611 nH against 0.799 nH, 9 of 66 points fail S11, worst -9.34 dB at ss_rwcs_cwcs, 0 C, 1.32 V (doc/sizing.rst, section 6). The match is centred at about 54 ohm at tt. The planted fault itself is not built yet (unbuilt:fault:ls_doubled) and must be run at ss_rwcs_cwcs.
    * - R5
      - A spiral drawn by the kit's inductor2 PCell is matched by the kit's LVS deck but fails on d (124.02 um measured against 100 um given) and fails DRC on the grid and on 45 degree edges.
      - high
@@ -43,8 +43,8 @@ The table below keeps each finding of the plan's design review with its failing 
    * - R6
      - With 70 % of the output tank in cmim, S22 is near -9.7 dB and S21 0.35 to 0.6 dB lower at the cap corners.
      - medium
-     - Tank capacitance mostly from the drain and the spiral, tuning centred between the cap corners.
-     - Not covered yet: the LNA core is not built (lna:spec:s21, lna:spec:s11 and the stretch row s22).
+     - Tank capacitance from the drain and the spiral alone (the core has no tank cmim), and the output match a series cmim of 0.49 pF.
+     - The cap corners of ``python -m areprim.sizing`` give S21 of at least 17.00 dB and S22 of at most -13.03 dB at the three points' conditions (doc/sizing.rst, section 5.2), held by tests/test_sizing.py (test_cap_corners). On the schematic at 66 points the stretch row s22 is met (worst -12.76 dB at ss_rwcs_cwcs, 0 C, 1.32 V). The extracted core is not built yet.
    * - R7
      - ff at 1.32 V and ff_rwcs_cwcs at 1.08 V get one code but differ by about 1.45 dB.
      - medium
@@ -73,8 +73,8 @@ The table below keeps each finding of the plan's design review with its failing 
    * - R12
      - A source follower as the level shift of the cascoded replica puts the IBIAS node above VDD at mos_ss, 0 C, 1.08 V and leaves the replica cascode in triode at mos_ff, 50 C, 1.32 V.
      - high
-     - The follower is ruled out. The bias is chosen in the sizing step between an amplifier-driven cascoded replica and a plain diode replica whose copy error is carried in the most-current point, and every LNA bench feeds IBIAS through a PMOS mirror from VDD.
-     - Not covered yet: the LNA core and its bias study are not built (unbuilt:study:hand_sizing, lna:spec:idd).
+     - The follower is ruled out. The amplifier-driven cascoded replica is chosen. Its current-mirror OTA reaches 0.107 to 0.967 V at mos_ss, 0 C, 1.08 V and 0.135 to 1.179 V at mos_ff, 50 C, 1.32 V, where the gate line needs 0.581 V and 0.427 V, and the IBIAS mirror keeps 135 mV and 189 mV above its saturation voltage there. The loop's phase margin is 117.5 and 106.1 degrees at those points, least 61 degrees near 3 MHz. Every LNA bench feeds IBIAS through a PMOS mirror from a supply at VDD.
+     - The bias study (``python -m areprim.blocks.bias_study``, doc/sizing.rst, sections 8.6 to 8.8) on a stand-in of the core. tests/test_bias.py holds the ratio at tt, 27 C, 1.2 V to a hand value (19.72 against 19.80). Start-up, mismatch and the loop on the extracted core are not covered yet.
    * - R13
      - A sensor whose PMOS loop alone is cascoded reads 9.0 C low at 1.08 V and 8.1 C high at 1.32 V after a 1.2 V calibration, because the supply error comes from the NMOS device whose drain follows VDD.
      - medium
@@ -109,7 +109,7 @@ The second review found the cases below by reading the plan. Each is kept with t
      - The replica of M1 fed from IBIAS can't copy M1's drain voltage: its gate line is the top of the replica stack, near 0.49 V, while M1's drain is at 0.54 to 0.75 V.
      - high
      - Shown by benches/studies/replica_bias.sp (ngspice 45, mos_ff, 50 C): the replica's drain sits at 0.44 to 0.47 V, M1's at 0.54 to 0.75 V, and the current ratio moves from 21.5 to 23.9 against 20 from 1.08 to 1.32 V. The core must drive the gate line through a level shift or an amplifier so that the replica's drain can follow M1's. The LNA core is not built yet.
-     - Not covered yet (lna:spec:idd). The study deck is kept for the core's design.
+     - The bias study compares the C2 replica (19.78 to 24.40), the plain diode replica (17.94 to 24.19) and the chosen cascoded replica (19.61 to 19.80) over 33 conditions, IBIAS fed through a PMOS mirror in every run (doc/sizing.rst, section 8.5), and tests/test_bias.py holds the ratio of the plain and cascoded biases at one point to hand values.
    * - C3
      - A sensor trimmed at 27 C and the bench's own supply shows no supply error at 27 C by construction.
      - medium
@@ -169,7 +169,7 @@ The spiral, its model, the project's extraction and the unit mirror were reviewe
      - The resistance is fixed at its 2.38 GHz value, which overstates the loss at low frequency. mu_min at 0.1 GHz stayed above 1 with the resistance at DC in the study LNA, so no verdict flips.
      - low
      - None needed now. The sp bench must print mu_min to six significant digits.
-     - Not covered yet (unbuilt:bench:sp).
+     - The sp post script prints k_min and mu_min to six significant digits (doc/measure.rst, section 1.2). On the schematic core mu_min is 1.00003 at 0.1 GHz, where the blocked input is nearly lossless (``signoff run signoff/lna.toml``), so the low-frequency margin is thin and stays open on lna:spec:mu.
    * - B9
      - The extraction counted the lead pads twice, once with the spiral and once with the top cell's pins: 322.5 fF against 316.48 fF for Magic on the whole cell.
      - low
@@ -178,13 +178,13 @@ The spiral, its model, the project's extraction and the unit mirror were reviewe
    * - B10
      - The unit mirror's ratio depends on its output voltage (0.987 to 1.002 at 0.45 V, 1.05 to 1.07 at 0.9 V). Feeding the replica bias, whose top must follow M1's drain (case C2), it would add 3 to 5 % to IBIAS.
      - medium
-     - Not fixed yet: the mirror that feeds the LNA must be cascoded or see a node held at its input's voltage.
-     - Not covered yet (lna:spec:idd).
+     - Fixed by the choice of bias. The amplifier holds the IBIAS node at 0.7 VDD, so the feeding mirror sees a held node (doc/sizing.rst, section 8.1). The trim DAC of release 0.3 must still be checked at that node.
+     - The bias study's headroom table (doc/sizing.rst, section 8.7). The DAC's own output is not covered yet (unbuilt:block:trim_dac).
    * - B11
      - The mirror record refuses odd finger counts, so M1's replica for N = 20 (3 fingers of 5 um) can't be drawn by it, and the L = 3 um unit of mirror_test can't serve as M1's replica.
      - medium
-     - Not fixed yet: the LNA generator must draw the replica as a unit of M1, or N must be 15 or 30.
-     - Not covered yet (unbuilt:study:hand_sizing).
+     - Fixed in the schematic. The bias draws its replica as a unit of M1 (2 fingers of 10 um at L 0.13 um against M1's 40, N = 20) from its own record, not from the mirror record. The layout of release 0.2 must draw it so.
+     - tests/test_bias.py checks the replica's devices against its record. The layout is not covered yet (the rows lna:spec:*, open until the layout of release 0.2).
    * - B12
      - The jumpers and their eight extra via pads add 0.58 ohm, so Q is 13.3 against about 14.05 for a continuous spiral.
      - low
@@ -279,7 +279,7 @@ The spiral model's substrate branch, the extraction that keeps it, the measureme
      - The half-space return is optimistic. A p-tap ring 27 um past the footprint's edge lowers the branch resistance to 0.687 of the half-space value, and because that resistance lies above the oxide's reactance the loss rises. The effective Q of spiral_test falls from 6.69 to 5.92 and an ideal LNA input's NF rises from 1.61 to 1.74 dB (1.79 to 1.93 dB at the kit's least resistivity).
      - medium
      - Not fixed in the model, which has no knowledge of where a block puts its rings. The datasheet states the effect (doc/primitives.rst, section 1.7), and the LNA's sizing must show its NF with the substrate resistance scaled by a factor of 3 either way, which covers the ring's 0.687.
-     - Not covered yet: the NF sensitivity study of the sizing step (unbuilt:study:hand_sizing, lna:spec:nf).
+     - The substrate sweep of ``python -m areprim.sizing`` (doc/sizing.rst, section 7): a third of the substrate resistance raises the core's NF by 0.51 to 0.54 dB, to 2.32 dB at the least-gain point, 0.18 dB under the 2.5 dB of that point. The extracted core is not built yet (lna:spec:nf).
    * - V2
      - A port source used as the noise input puts the port's own 50 ohm in series without noise, and the source check still passes. A deck at 50 C with a 50 ohm shunt and a VCCS printed 7.37 dB where 3.25 dB is right (the closed form 10 log10(1 + T / T0) of a 50 ohm source into a 50 ohm shunt at 50 C).
      - medium
