@@ -123,6 +123,7 @@ OTHER = replace(
     tank           = ArrayRecord(w=12.0, l=10.0, columns=3, rows=1),
     gate_resistor  = RppdRecord(w=0.5, l=8.0, segments=3),
     input_block    = ArrayRecord(w=40.0, l=35.0, columns=1, rows=3),
+    bias           = replace(lna.TEST_RECORD.bias, w=5.0, l=0.13, fingers=60, ratio=15),
 )
 
 RECORDS = [("test_record", lna.TEST_RECORD), ("other", OTHER)]
@@ -396,3 +397,14 @@ def test_idd_counts_ibias_and_leaves_the_reference_out(tmp_path):
     assert figures["idd_ma"] == pytest.approx(figures["core_ma"] + figures["feed_ma"],
                                               rel=1e-5)
     assert 0.15 < figures["feed_ma"] < 0.3
+
+
+@pytest.mark.parametrize("change", [{"w": 5.0}, {"l": 0.15}, {"fingers": 20, "ratio": 10}])
+def test_bias_replica_unlike_m1_fails(change):
+    with pytest.raises(lna.LnaError, match="replica"):
+        replace(lna.TEST_RECORD, bias=replace(lna.TEST_RECORD.bias, **change))
+
+
+def test_m1_halved_without_its_replica_fails():
+    with pytest.raises(lna.LnaError, match="replica"):
+        replace(lna.TEST_RECORD, input_device=DeviceRecord(w=5.0, l=0.13, fingers=40))

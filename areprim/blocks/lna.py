@@ -77,6 +77,14 @@ class LnaRecord:
         if self.tank is not None and not isinstance(self.tank, ArrayRecord):
             raise LnaError(f"tank must be an ArrayRecord or None, not {self.tank!r}")
 
+        # The bias holds M1's size again for its replica, so the two must agree.
+        device = self.input_device
+        if (abs(self.bias.w - device.w) > 1e-9 or abs(self.bias.l - device.l) > 1e-9
+                or self.bias.fingers != device.fingers):
+            raise LnaError(f"the bias's replica is a unit of {self.bias.fingers} fingers of "
+                           f"{self.bias.w} um x {self.bias.l} um, but M1 has "
+                           f"{device.fingers} fingers of {device.w} um x {device.l} um")
+
     @property
     def cascode(self):
         """M2's device, which is M1's unless the record names another."""
