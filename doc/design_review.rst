@@ -169,7 +169,7 @@ The spiral, its model, the project's extraction and the unit mirror were reviewe
      - The resistance is fixed at its 2.38 GHz value, which overstates the loss at low frequency. mu_min at 0.1 GHz stayed above 1 with the resistance at DC in the study LNA, so no verdict flips.
      - low
      - None needed now. The sp bench must print mu_min to six significant digits.
-     - The sp post script prints k_min and mu_min to six significant digits (doc/measure.rst, section 1.2). On the schematic core mu_min is 1.00003 at 0.1 GHz, where the blocked input is nearly lossless (``signoff run signoff/lna.toml``), so the low-frequency margin is thin and stays open on lna:spec:mu.
+     - The sp post script prints k_min and mu_min to six significant digits (doc/measure.rst, section 1.2). On the schematic core mu_min is 1.00003 at 0.1 GHz, where the output port is nearly lossless and mu tends to 1/abs(S22) (``signoff run signoff/lna.toml``, finding L5), so the low-frequency margin is thin but real, and stays open on lna:spec:mu.
    * - B9
      - The extraction counted the lead pads twice, once with the spiral and once with the top cell's pins: 322.5 fF against 316.48 fF for Magic on the whole cell.
      - low
@@ -300,3 +300,58 @@ The spiral model's substrate branch, the extraction that keeps it, the measureme
      - low
      - None needed. Both err the safe way, and an unstable two-port still fails (K of 1.35 with abs(Delta) of 2.25 gives mu of 0.44). doc/measure.rst states the limit.
      - The stability tests of tests/test_measure_sparams.py.
+
+6 Review of the LNA core, its bias and its sizing
+-------------------------------------------------
+
+The bias, the schematic-level LNA core, its benches and the sizing code were new, so one fresh reviewer examined them as built at commit ce96264. It ran VDD ramps from 0 V with every node discharged, operating points from four initial guesses, 40 mismatch samples of the sp bench, the planted faults of the plan as edited netlists at 66 points, a stability sweep from 1 MHz to 20 GHz and the bias loop by double injection on the real core. It did not review the noise bench and post scripts beyond K and mu, the spiral picker in detail, the substrate study, start-up with IBIAS arriving after VDD, or the process crossings. Its findings are kept below, with figures from the review's runs. The start-up runs, a single stable state and the faults cascode_gate_shorted (S21 -117 to 7.6 dB at all 66 points) and a removed cascode decoupling (mu 0.88 to 0.99) came out clean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The record held M1's size twice, in the input device and in the bias's replica, and nothing checked that they agree. M1 halved alone halves its current and fails S21 at 33 of 66 points (NF passes, at most 2.57 dB). M1 halved with its replica keeps its current (idd 4.69 to 4.89 mA), so neither S21 (17.39 to 18.06 dB) nor NF (at most 2.10 dB) fails, while S11 fails at every point (-4.0 to -5.5 dB).
+     - high
+     - Fixed in the record. LnaRecord refuses a bias whose replica is not a unit of M1. The plan's fault input_width_halved names spec:nf or spec:s21, which the consistent fault does not fail, so the fault must be listed against spec:s11 or kept as a miss when it is built.
+     - tests/test_lna_core.py (test_bias_replica_unlike_m1_fails, test_m1_halved_without_its_replica_fails). The fault is open (unbuilt:fault:input_width_halved, whose reason carries the figures).
+   * - L2
+     - The doubled Ls fails S11 by at most 0.66 dB, at 9 of 66 points. A patch that doubles the turns at the same d fails S11 everywhere (-5.8 to -7.3 dB), so the outcome depends on how the patch doubles Ls, and extraction may remove the margin. S21 fails at every point (14.18 to 14.84 dB).
+     - medium
+     - Not fixed here: the fault is built in release 0.2. Its patch must use the spiral of twice the effective inductance and be run on the extracted core.
+     - Not covered yet (unbuilt:fault:ls_doubled, whose reason carries the figures).
+   * - L3
+     - The replica's mismatch is left out of the most-current point. Over 40 samples idd at ff_rbcs_cbcs, 50 C, 1.32 V spans 4.29 to 5.24 mA (sigma 0.231 mA), about 5.5 mA at 3 sigma with the 0.1 mA allowance, and the least-gain S21 falls to 16.69 dB.
+     - medium
+     - Not fixed yet. A replica of 4 to 8 fingers (N of 10 or 5) would narrow the spread at more current in the bias, which the next sizing must weigh. The spread is stated in the pending reason of lna:spec:idd.
+     - Not covered yet (lna:spec:idd). No mismatch row on idd exists in the specification.
+   * - L4
+     - The most-current point holds only for the bench's 245 uA. idd moves by 17.5 uA per uA of IBIAS reference at ff, 50 C, 1.32 V (5.697 mA at 300 uA), and the bench mirror delivers 93.8 % of its reference at ss, 1.08 V.
+     - medium
+     - Not fixed here: the trim DAC's highest code must keep the most-current point under 5.7 mA. The rule stands in the pending reason of unbuilt:block:trim_dac.
+     - Not covered yet (unbuilt:block:trim_dac).
+   * - L5
+     - The margin of mu at 0.1 GHz is set by the output port (abs(S22) 0.99996), not the input, and is the port's own loss, five orders above round-off. Above 1 GHz mu is at least 1.0064 and K at least 2.1.
+     - low
+     - The pending reason and row B8 now name the output port.
+     - ``signoff run signoff/lna.toml`` (mu on the schematic at 66 points).
+   * - L6
+     - The K and mu rows can't see the bias loop, whose crossing lies near 65 MHz. On the real core its phase margin is 104, 110 and 99 degrees at tt, ss 0 C 1.08 V and ff 50 C 1.32 V, least 69 to 78 degrees near 3.5 MHz, and no bench holds it.
+     - medium
+     - A start-up bench (benches/startup.sp) with the project's own row in signoff/lna.toml holds the settled current of a VDD ramp from 0 V to the operating point at every corner and condition. The loop's phase margin on the extracted core is not held by a bench yet.
+     - The own row of the start-up bench in ``signoff run signoff/lna.toml``. The phase margin is not covered yet.
+   * - L7
+     - The reasoning for kappa = 20 in the noise expression is wrong. A full derivation for the series-matched input gives the uncorrelated induced gate noise as alpha delta (1 + 1/(4 Q^2)) / (5 gm Rs), which is kappa near 4.8, and hand F - 1 of 0.489 against 0.474 from ngspice, so the present agreement within 30 % rests partly on the wrong kappa.
+     - low
+     - The datasheet now states kappa = 20 as the value used, names the derivation's 4.8, and gives the hand figure with it (doc/sizing.rst, section 3).
+     - tests/test_sizing.py (test_noise_terms_at_one_point) holds the expression as written in the reference paper, section 5.3.
+   * - L8
+     - The bias study cited its own subsections by their old numbers.
+     - low
+     - Fixed in doc/sizing.rst.
+     - None needed.
