@@ -19,12 +19,12 @@ The table below keeps each finding of the plan's design review with its failing 
      - A plain 1:20 diode mirror at 250 uA with a 300 um M1 draws 6.05 to 6.22 mA at ff and fs, 50 C, 1.32 V, because M1's drain follows VDD while the diode stays near 0.5 V.
      - high
      - Replica bias, M1 near 4.2 to 4.6 mA at tt, a most-current point at most 5.7 mA. The bias is a cascoded replica whose cascode shares M2's gate line, with an amplifier that holds the IBIAS node at 0.7 VDD (doc/sizing.rst, section 8), so the copy ratio stays within 19.61 to 19.80 over every condition of its study.
-     - The most-current point of ``python -m areprim.sizing`` (ff_rbcs_cbcs, 50 C, 1.32 V) draws 4.742 mA, 4.84 mA with an allowance of 0.1 mA for the branches of release 0.3 (doc/sizing.rst, section 5.1), held by tests/test_sizing.py (test_most_current_point). The row idd on the schematic in ``signoff run signoff/lna.toml`` is met at all 66 points (worst 4.742 mA). The extracted core is not built yet (lna:spec:idd).
+     - The most-current point of ``python -m areprim.sizing`` (ff_rbcs_cbcs, 50 C, 1.32 V) draws 4.712 mA, 4.81 mA with an allowance of 0.1 mA for the branches of release 0.3 (doc/sizing.rst, section 5.1), held by tests/test_sizing.py (test_most_current_point). The row idd on the schematic in ``signoff run signoff/lna.toml`` is met at all 66 points (worst 4.738 mA, at ff_rbcs_cbcs, 0 C, 1.32 V). The extracted core is not built yet (lna:spec:idd).
    * - R2
      - The padded gate of the first plan gives 16.8 dB at tt and 15.99 dB at tt_rbcs_cwcs, 50 C, 1.08 V; at Q = 8 S21 is 14.4 dB.
      - high
      - No added gate-source capacitor, a least-gain point that must show 16.5 dB before layout, and each spiral's Q stated from its geometry.
-     - The spiral model's Q test against a conductor-loss hand calculation (tests/test_spiral.py). The least-gain point of ``python -m areprim.sizing`` (ff_rwcs_cwcs, 50 C, 1.08 V) gives S21 17.00 dB and NF 1.78 dB on the schematic, held by tests/test_sizing.py (test_least_gain_point), with NF 2.32 dB there when the substrate resistance is a third of the model's (doc/sizing.rst, sections 5 and 7). The extracted core is not built yet (lna:spec:s21, lna:spec:nf).
+     - The spiral model's Q test against a conductor-loss hand calculation (tests/test_spiral.py). The least-gain point of ``python -m areprim.sizing`` (ff_rwcs_cwcs, 50 C, 1.08 V) gives S21 16.82 dB and NF 1.83 dB on the schematic, held by tests/test_sizing.py (test_least_gain_point), with NF 2.37 dB there when the substrate resistance is a third of the model's (doc/sizing.rst, sections 5 and 7). The extracted core is not built yet (lna:spec:s21, lna:spec:nf).
    * - R3
      - 66 points at 15, 15, 40 and 40 s per run is about 110 minutes of CI on 2 cores.
      - high
@@ -44,7 +44,7 @@ The table below keeps each finding of the plan's design review with its failing 
      - With 70 % of the output tank in cmim, S22 is near -9.7 dB and S21 0.35 to 0.6 dB lower at the cap corners.
      - medium
      - Tank capacitance from the drain and the spiral alone (the core has no tank cmim), and the output match a series cmim of 0.49 pF.
-     - The cap corners of ``python -m areprim.sizing`` give S21 of at least 17.00 dB and S22 of at most -13.03 dB at the three points' conditions (doc/sizing.rst, section 5.2), held by tests/test_sizing.py (test_cap_corners). On the schematic at 66 points the stretch row s22 is met (worst -12.76 dB at ss_rwcs_cwcs, 0 C, 1.32 V). The extracted core is not built yet.
+     - The cap corners of ``python -m areprim.sizing`` give S21 of at least 16.82 dB and S22 of at most -13.03 dB at the three points' conditions (doc/sizing.rst, section 5.2), held by tests/test_sizing.py (test_cap_corners). On the schematic at 66 points the stretch row s22 is met (worst -12.19 dB at ss_rwcs_cwcs, 0 C, 1.32 V). The extracted core is not built yet.
    * - R7
      - ff at 1.32 V and ff_rwcs_cwcs at 1.08 V get one code but differ by about 1.45 dB.
      - medium
@@ -153,8 +153,8 @@ The spiral, its model, the project's extraction and the unit mirror were reviewe
    * - B5
      - The model's resistance has no temperature coefficient. An assumed 0.35 %/K lowers S21 by 0.32 dB at 50 C in the study LNA.
      - medium
-     - Not fixed yet: no coefficient for TopMetal2 was found in the kit. It must be found or bounded before the LNA is sized.
-     - Not covered yet (unbuilt:study:hand_sizing).
+     - Fixed. The coefficient comes from the kit's process specification ("SG13G2 Process Specification", section 2.13): 3800 ppm/K for TopMetal2 and 3700 ppm/K for TopMetal1, referred to 27 C. The model's series resistance carries TopMetal2's coefficient as tc1, referred to 27 C by a model of its own whatever tnom a deck sets, so on spiral_test R is 10.27 ohm at 0 C, 11.45 ohm at 27 C and 12.45 ohm at 50 C (doc/primitives.rst, section 1.4). In the LNA's sizing it lowers S21 at the least-gain point by about 0.18 dB, to 16.82 dB.
+     - The temperature tests of tests/test_spiral.py (ngspice .ac of the model file at 0, 27 and 50 C against the closed form, R at 50 C against 1.0874 times R at 27 C, garbled coefficients) and the rerun of ``python -m areprim.sizing`` and ``signoff run signoff/lna.toml`` on the new model (doc/sizing.rst, sections 5 and 9).
    * - B6
      - The modified Wheeler expression is 5 to 6 % above a partial-inductance sum of the drawn turns (10.21 against 9.68 nH on spiral_test). A 4 % change of Lg moved S11 by 2.4 dB in the study LNA.
      - medium
@@ -279,7 +279,7 @@ The spiral model's substrate branch, the extraction that keeps it, the measureme
      - The half-space return is optimistic. A p-tap ring 27 um past the footprint's edge lowers the branch resistance to 0.687 of the half-space value, and because that resistance lies above the oxide's reactance the loss rises. The effective Q of spiral_test falls from 6.69 to 5.92 and an ideal LNA input's NF rises from 1.61 to 1.74 dB (1.79 to 1.93 dB at the kit's least resistivity).
      - medium
      - Not fixed in the model, which has no knowledge of where a block puts its rings. The datasheet states the effect (doc/primitives.rst, section 1.7), and the LNA's sizing must show its NF with the substrate resistance scaled by a factor of 3 either way, which covers the ring's 0.687.
-     - The substrate sweep of ``python -m areprim.sizing`` (doc/sizing.rst, section 7): a third of the substrate resistance raises the core's NF by 0.51 to 0.54 dB, to 2.32 dB at the least-gain point, 0.18 dB under the 2.5 dB of that point. The extracted core is not built yet (lna:spec:nf).
+     - The substrate sweep of ``python -m areprim.sizing`` (doc/sizing.rst, section 7): a third of the substrate resistance raises the core's NF by 0.51 to 0.54 dB, to 2.37 dB at the least-gain point, 0.13 dB under the 2.5 dB of that point. The extracted core is not built yet (lna:spec:nf).
    * - V2
      - A port source used as the noise input puts the port's own 50 ohm in series without noise, and the source check still passes. A deck at 50 C with a 50 ohm shunt and a VCCS printed 7.37 dB where 3.25 dB is right (the closed form 10 log10(1 + T / T0) of a 50 ohm source into a 50 ohm shunt at 50 C).
      - medium

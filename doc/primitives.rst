@@ -132,7 +132,8 @@ are listed below, with bp and bm the branch nodes of the two ports.
 Element  Nodes                 Value
 =======  ====================  =====================================================
 l1       p, mid                L, modified Wheeler expression
-r1       mid, m                ω0 L / Q at 2.38 GHz, with Q the conductor-loss Q
+r1       mid, m                ω0 L / Q at 2.38 GHz and 27 C, with Q the
+                               conductor-loss Q, times 1 + tc1 (T - 27 C)
 c1, c2   p, bp and m, bm       Half of the oxide capacitance each, times cox
 r2, r3   bp, sub and bm, sub   Rsub = ρ / (2 a)
 c3, c4   bp, sub and bm, sub   Csub = 2 ε0 εr a, times cox
@@ -176,6 +177,21 @@ above it. The substrate loss stays in the substrate branch. Neither the branch
 nor the effective Q below is ever fed back into the series resistance, which
 is the same for any resistivity, so no loss is counted twice.
 
+The series resistance follows the circuit temperature T. The stated Q and the
+resistance ω0 L / Q hold at 27 C, and r1 carries the first-order coefficient
+tc1 of TopMetal2's sheet resistance, 3800 ppm/K, so that R(T) = R(27 C)
+(1 + tc1 (T - 27 C)). The kit's process specification refers its coefficients
+to 27 C. A resistor's tc1 in ngspice 45 is otherwise referred to the deck's
+tnom, which the option tnom can move, so r1 takes a model of its own in the
+subcircuit whose tnom is 27. With ``.options tnom=20`` in a deck, the
+resistance at 50 C is still 1.0874 times that at 27 C (tests/test_spiral.py).
+One coefficient is used for the whole resistance. TopMetal1 (3700 ppm/K) is
+2.9 to 4.1 % of the track length in spiral_test and in the LNA's three
+spirals, and the length-weighted mix of the two metals, which the report prints
+as tempco_length_mix, lies between 3795.9 and 3797.1 ppm/K in them, at most
+4.2 ppm/K under TopMetal2's value (``--report --record`` of each spiral,
+2026-12-24).
+
 The oxide capacitance is the capacitance to substrate that the nominal style of
 the kit's Magic extraction rules gives, an area term plus a fringe term, which
 the model writer reads when it writes the model file. It covers the metal
@@ -190,7 +206,12 @@ turns and to the underpass and jumpers. Magic 8.3.629 keeps the whole fringe of
 a 45 degree edge even where another turn faces it, and the model follows it,
 so that the schematic carries the same capacitance as the extracted netlist.
 
-The process data come from the kit, as listed in the table below.
+The process data come from the kit, as listed in the table below. The model
+writer reads the temperature coefficients from the data file
+areprim/spiral_model/metal.toml. A missing file, a missing key, an unknown key,
+a unit other than ppm/K, a coefficient that is garbled or not positive, or a
+reference temperature that is garbled or not above absolute zero stops the
+model writer with an error.
 
 =============================  ==================  =============================================
 Quantity                       Value               Source in the kit
@@ -206,6 +227,11 @@ TopMetal2 fringe capacitance   31.175 aF/um        Magic's extraction rules, nom
 TopMetal1 area capacitance     5.649 aF/um2        Magic's extraction rules, nominal style
 TopMetal1 fringe capacitance   37.383 aF/um        Magic's extraction rules, nominal style
 Side halo                      8 um                Magic's extraction rules
+TopMetal2 temperature          3800 ppm/K,         SG13G2 Process Specification, section 2.13
+coefficient                    referred to 27 C    (Resistances, line width deltas, temperature
+                                                   coefficients)
+TopMetal1 temperature          3700 ppm/K,         SG13G2 Process Specification, section 2.13
+coefficient                    referred to 27 C
 =============================  ==================  =============================================
 
 The substrate branch is estimated from the spiral's footprint and the bulk
@@ -249,7 +275,12 @@ Both come from the package's closed-form impedance
 resistivity. The tests hold the model file, simulated by ngspice .ac at
 2.38 GHz, to this impedance within 1 % in magnitude and 1 degree in phase, for
 spiral_test at ρ, ρ / 3 and 3 ρ and for two other spirals. They hold the
-self-resonance of an ngspice sweep to it within 0.1 %.
+self-resonance of an ngspice sweep to it within 0.1 %. The closed form takes
+the temperature as well, and the tests hold the model file to it in the same
+way at 0, 27 and 50 C for spiral_test and one other spiral. They hold the
+resistance that ngspice gives at 0 and 50 C to (1 + tc1 (T - 27 C)) times the
+one at 27 C within 1e-6. A model file whose coefficient or reference is
+garbled, or whose coefficient parameter is lost, fails its check deck.
 
 1.5 The spiral_test spiral
 --------------------------
@@ -286,6 +317,8 @@ Skin depth in TopMetal2             1.87 um      --report
 Skin depth in TopMetal1             1.96 um      --report
 R at DC (conductor estimate)        6.07 ohm     --report
 R at 2.38 GHz, in the model         11.45 ohm    --report, and ngspice on the model file
+R at 0 C and at 50 C                10.27 ohm,   --report, and ngspice on the model file
+                                    12.45 ohm
 Q, conductor loss (stated)          13.34        --report
 Oxide C, area term                  128.45 fF    --report
 Oxide C, fringe term                183.25 fF    --report
@@ -298,6 +331,7 @@ Footprint disc radius               159.19 um    --report
 Rsub, each port                     1570.5 ohm   --report
 Csub, each port                     33.55 fF     --report
 Effective Q at 2.38 GHz             6.69         --report, and ngspice on the model file
+Effective Q at 0 C and at 50 C      7.08, 6.38   --report, and ngspice on the model file
 Effective Q, 37.5 and 62.5 ohm cm   5.85, 7.34   --report
 Effective Q, oxide grounded         8.57         --report (ρ = 0)
 Self-resonance                      9.41 GHz     --report, and an ngspice sweep of the
@@ -313,11 +347,14 @@ the sum gives 9.6623 nH and 9.6626 nH.
 
 The ngspice figures come from ``spiral_model.simulate_model`` and
 ``spiral_model.simulate_impedance`` run on build/models/inductor2.lib
-(2026-12-24), the calls that the tests make. They gave 11.4458 ohm and
-10.2084 nH at 2.38 GHz with cox = 0, and 311.697 fF at 1 MHz. The one-port
-impedance at 2.38 GHz was 24.3482 + j162.776 ohm into p and into m alike, and
-the sweep gave a self-resonance of 9.40908 GHz. The closed form gives
-24.3482 + j162.776 ohm and 9.40907 GHz.
+(2026-12-24), the calls that the tests make, at 27 C unless a temperature is
+named. They gave 11.4458 ohm and 10.2084 nH at 2.38 GHz with cox = 0, and
+311.697 fF at 1 MHz. The one-port impedance at 2.38 GHz was
+24.3482 + j162.776 ohm into p and into m alike, and the sweep gave a
+self-resonance of 9.40908 GHz. The closed form gives 24.3482 + j162.776 ohm
+and 9.40907 GHz. The same calls at 0 C and 50 C gave a series resistance of
+10.27147 and 12.44617 ohm and a one-port impedance of 23.0046 + j162.975 and
+25.4914 + j162.606 ohm, which the closed form gives to the digits shown.
 
 The effective Q lies at half the conductor-loss Q. With the oxide grounded
 (ρ = 0) the whole oxide capacitance resonates with L near 4 GHz, which alone
@@ -325,7 +362,8 @@ brings the one-port Q down to 8.57 at 2.38 GHz. The substrate branch adds its
 loss, which lowers Q to 6.69. It also puts Csub in series with each half of the
 oxide capacitance, which leaves less capacitance across the spiral and moves
 the self-resonance up to 9.41 GHz. A higher resistivity gives less loss and a
-higher effective Q over the kit's range.
+higher effective Q over the kit's range. From 0 to 50 C the series resistance
+rises by 21 %, and the effective Q falls from 7.08 to 6.38.
 
 The cell was clean in the kit's DRC and matched in LVS through the kit's deck
 in the run ``signoff run signoff/primitives.toml -v``, which ended SIGNOFF PASS
@@ -344,7 +382,9 @@ a branch node of its own. From that node the port's Rsub and Csub go to the
 instance's sub net as explicit R and C elements, with the values that the
 model computes for the instance's own w, s, d, nr_r and rho. The inductor2
 instance is written with cox = 0, so its own capacitors and branch carry
-nothing and no capacitance is counted twice. An instance whose schematic sets
+nothing and no capacitance is counted twice. Its series L and R are the
+model's own, so the extracted spiral's R follows the temperature as the
+schematic's does. An instance whose schematic sets
 cox to a value other than 1 is refused, because Magic's whole capacitance
 takes the place of the model's. For spiral_test the extraction writes the
 elements below (``python -m areprim.extract --out build/extracted spiral_test
@@ -414,7 +454,17 @@ proximity effects at 2.38 GHz, and no figure was made for them.
 The model holds typical values only, and its R does not follow the cornerRES
 corners. Magic's rules give 7.5 to 14.5 mohm/sq for TopMetal2 at the low and
 high corners, so R can move by about a third either way. The R is fixed at its
-2.38 GHz value, so the model overstates the loss at low frequency. Proximity
+2.38 GHz value, so the model overstates the loss at low frequency. Its
+temperature dependence is the first-order coefficient of TopMetal2 alone,
+applied to the whole R at 2.38 GHz. The TopMetal1 share of the track, whose
+coefficient is 100 ppm/K lower, and the TopVia2 cuts (5.4 % of R on
+spiral_test), for which no coefficient was taken from the kit, follow the same
+coefficient. The skin factor is kept at its 27 C value, although the skin
+depth grows with the resistivity. With the resistivity scaled by the same
+coefficient, TopMetal2's skin factor would be 2.4 % lower at 50 C and 3.3 %
+higher at 0 C, so the model overstates R at 50 C and understates it at 0 C by
+about that much. The second-order term and any temperature dependence of the
+substrate branch are left out. Proximity
 effect, the capacitance between turns and the overlap of the underpass under
 the turns are left out, so the real Q can be lower than the stated one. The
 self-resonance that the model shows comes from its oxide capacitance and

@@ -37,8 +37,36 @@ The record sized here is ``areprim.blocks.lna.TEST_RECORD``.
    * - Gate-line resistor
      - rppd w 0.5 um, l 10 um, 5.22 kohm
 
-Effective values are those of the spiral's one-port at 2.38 GHz, with the
-substrate branches of the model included (``spiral_model.one_port_impedance``).
+Effective values are those of the spiral's one-port at 2.38 GHz and 27 C, with
+the substrate branches of the model included (``spiral_model.one_port_impedance``).
+The model's series resistance follows the circuit temperature with TopMetal2's
+coefficient of 3800 ppm/K (doc/primitives.rst, section 1.4), so every bench at
+0 C or 50 C runs the spirals at their resistance for that temperature. The
+hand sizing, the comparison and the typical point are at 27 C, where the
+resistance is the stated one. The table below gives the spirals' series
+resistance and effective Q at the three temperatures
+(``python -m areprim.spiral_model --report --record W S D TURNS``, 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Spiral
+     - 0 C
+     - 27 C
+     - 50 C
+   * - Lg
+     - 5.359 ohm, Q 9.77
+     - 5.971 ohm, Q 9.17
+     - 6.493 ohm, Q 8.71
+   * - Ls
+     - 1.229 ohm, Q 9.31
+     - 1.370 ohm, Q 8.38
+     - 1.489 ohm, Q 7.72
+   * - Ld
+     - 3.851 ohm, Q 10.09
+     - 4.291 ohm, Q 9.56
+     - 4.666 ohm, Q 9.15
 
 2 Operating point of M1
 =======================
@@ -290,26 +318,35 @@ The table below gives the three points.
      - 4.637
    * - least gain
      - ff_rwcs_cwcs, 50 C, 1.08 V
-     - 17.00
-     - 1.78
-     - -24.07
-     - -14.03
-     - 4.618
+     - 16.82
+     - 1.83
+     - -23.22
+     - -14.49
+     - 4.588
    * - most current
      - ff_rbcs_cbcs, 50 C, 1.32 V
-     - 17.20
-     - 1.82
-     - -24.61
-     - -18.80
-     - 4.742
+     - 17.01
+     - 1.87
+     - -23.87
+     - -18.93
+     - 4.712
 
 Every point holds. At the typical point the match is centred (S11 of
 -22.6 dB) and every LNA row is met on the schematic. The least-gain point holds
-S21 0.50 dB above 16.5 dB and NF 0.72 dB under 2.5 dB. With the allowance the
-most-current point draws 4.84 mA, 0.86 mA under 5.7 mA. The least-gain corner is a
-passive corner at mos_ff, not ss, because the cascoded replica holds M1's current
-within 4.55 to 4.74 mA over every corner, and ss then has the higher gain.
-Likewise the most-current corner is ff_rbcs_cbcs and not ff by 5 uA.
+S21 0.32 dB above 16.5 dB and NF 0.67 dB under 2.5 dB. With the allowance the
+most-current point draws 4.81 mA, 0.89 mA under 5.7 mA. The least-gain corner is a
+passive corner at mos_ff, not ss, because the cascoded replica holds the supply
+current within 4.52 to 4.71 mA over every corner of the three points, and ss then
+has the higher gain. Likewise the most-current corner is ff_rbcs_cbcs and not ff
+by 5 uA.
+
+The spirals' temperature coefficient moved the two points at 50 C. Before it,
+with the spirals' resistance at its 27 C value at every temperature, the
+least-gain point gave S21 17.00 dB, NF 1.78 dB, S11 -24.07 dB, S22 -14.03 dB
+and 4.618 mA, and the most-current point S21 17.20 dB, NF 1.82 dB, S11
+-24.61 dB, S22 -18.80 dB and 4.742 mA (this datasheet at commit b64f0c8).
+The 8.7 % higher resistance at 50 C costs 0.18 to 0.19 dB of S21 and adds
+0.05 dB of NF at the two points. The typical point is unchanged.
 
 5.2 Cap corners
 ---------------
@@ -328,32 +365,32 @@ the conditions of the three points (same runs as section 5.1).
      - 50 C, 1.32 V
    * - ss_rwcs_cwcs
      - 17.61 dB, -13.03 dB
-     - 17.37 dB, -13.23 dB
-     - 17.50 dB, -13.13 dB
+     - 17.19 dB, -13.74 dB
+     - 17.33 dB, -13.63 dB
    * - ss_rbcs_cbcs
      - 17.58 dB, -14.47 dB
-     - 17.35 dB, -15.06 dB
-     - 17.49 dB, -15.07 dB
+     - 17.16 dB, -15.32 dB
+     - 17.30 dB, -15.35 dB
    * - ff_rbcs_cbcs
      - 17.26 dB, -17.79 dB
-     - 17.03 dB, -18.48 dB
-     - 17.20 dB, -18.80 dB
+     - 16.84 dB, -18.58 dB
+     - 17.01 dB, -18.93 dB
    * - ff_rwcs_cwcs
      - 17.23 dB, -13.86 dB
-     - 17.00 dB, -14.03 dB
-     - 17.16 dB, -13.78 dB
+     - 16.82 dB, -14.49 dB
+     - 16.99 dB, -14.23 dB
    * - tt_rwcs_cbcs
      - 17.35 dB, -16.46 dB
-     - 17.12 dB, -17.11 dB
-     - 17.28 dB, -17.32 dB
+     - 16.93 dB, -17.31 dB
+     - 17.08 dB, -17.53 dB
    * - tt_rbcs_cwcs
      - 17.28 dB, -13.61 dB
-     - 17.05 dB, -13.80 dB
-     - 17.19 dB, -13.62 dB
+     - 16.87 dB, -14.29 dB
+     - 17.02 dB, -14.09 dB
 
-Each cell gives S21 and S22. S21 is at least 17.00 dB and S22 at most -13.03
+Each cell gives S21 and S22. S21 is at least 16.82 dB and S22 at most -13.03
 dB at every cap corner, so both hold the rows (15 dB and -10 dB) with more than
-2 dB and 3 dB of margin. At tt the cap corners move S21 by 0.06 to 0.13 dB from
+1.8 dB and 3 dB of margin. At tt the cap corners move S21 by 0.06 to 0.13 dB from
 cap_typ.
 
 6 Doubled Ls
@@ -365,9 +402,9 @@ at every corner at 0 and 50 C and 1.08, 1.2 and 1.32 V (66 points,
 ``python -m areprim.sizing``).
 
 The doubled Ls is w 20 um, s 2.1 um, d 190 um, 2 turns, 1.611 nH effective
-against 0.799 nH. S11 lies from -12.21 dB (ff_rbcs_cbcs, 50 C, 1.08 V) to
--9.34 dB (ss_rwcs_cwcs, 0 C, 1.32 V), and 9 of the 66 points fail S11 (above
--10 dB). They are all at ss and ss_rwcs_cwcs, the corners of least gm, where the
+against 0.799 nH, both at 27 C. S11 lies from -12.07 dB (ff_rbcs_cbcs, 50 C,
+1.08 V) to -9.39 dB (ss_rwcs_cwcs, 0 C, 1.32 V), and 9 of the 66 points fail
+S11 (above -10 dB). They are all at ss and ss_rwcs_cwcs, the corners of least gm, where the
 real part rises most above 50 ohm. A doubled Ls is therefore caught by the S11
 row, at a few corners only, so the fault ls_doubled must be run at ss_rwcs_cwcs.
 
@@ -398,15 +435,15 @@ least-gain point (``python -m areprim.sizing``).
      - 1.683 dB
      - 1.382 dB
    * - least gain (ff_rwcs_cwcs, 50 C, 1.08 V)
-     - 2.317 dB
-     - 1.776 dB
-     - 1.454 dB
+     - 2.370 dB
+     - 1.828 dB
+     - 1.508 dB
 
 A third of the substrate resistance raises NF by 0.51 to 0.54 dB, and three
 times the resistance lowers it by 0.30 to 0.32 dB. The branch resistance lies
 above the oxide's reactance, so a lower resistance loads the spirals more. The
 ring's factor of 0.69 lies inside this range, and even a third of the
-resistance keeps NF 0.18 dB under 2.5 dB at the least-gain point.
+resistance keeps NF 0.13 dB under 2.5 dB at the least-gain point.
 
 8 Bias of the input device
 ==========================
@@ -699,11 +736,62 @@ headroom than section 8.7 shows.
 9 Runs
 ======
 
-Every figure above comes from ``.venv/bin/python -m areprim.sizing`` on the
-sized record (ngspice 45, the kit's models, build/models/inductor2.lib), run
-from the project's root after ``make all``. It prints the hand sizing, the
-comparison, every corner of the three points, the 66 points of the doubled Ls
-and the NF with rho scaled.
+Every figure of sections 2 to 7 comes from ``.venv/bin/python -m
+areprim.sizing`` on the sized record (ngspice 45, the kit's models,
+build/models/inductor2.lib with the series resistance's temperature
+coefficient), run from the project's root after ``make all`` on 2026-12-24,
+unless another run is named. It prints the hand sizing, the comparison, every
+corner of the three points, the 66 points of the doubled Ls and the NF with rho
+scaled. Where the printout's third decimal is a 5 (S22 of ff_rbcs_cbcs at
+50 C and 1.32 V, and S21 and S22 of tt_rwcs_cbcs at 50 C), the figure in
+sections 5.1 and 5.2 was rounded from the post script's four decimals in a
+rerun of that point (``signoff sim signoff/lna.toml sp --schematic``,
+2026-12-24).
+
+``signoff run signoff/lna.toml -v`` on the same model (2026-12-24) ended
+SIGNOFF OPEN, with every schematic item of the LNA rows passing at all 66
+points. The table below gives the worst value of each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Row
+     - Limit
+     - Worst value
+     - Where
+   * - s21
+     - at least 15 dB
+     - 16.824 dB
+     - ff_rwcs_cwcs, 50 C, 1.08 V
+   * - nf
+     - at most 3 dB
+     - 1.881 dB
+     - tt_rbcs_cwcs, 50 C, 1.32 V
+   * - s11
+     - at most -10 dB
+     - -17.644 dB
+     - ss_rwcs_cwcs, 50 C, 1.32 V
+   * - idd
+     - at most 6 mA
+     - 4.738 mA
+     - ff_rbcs_cbcs, 0 C, 1.32 V
+   * - mu
+     - at least 1
+     - 1.00003
+     - ss_rbcs_cbcs, 0 C, 1.08 V
+   * - k
+     - at least 1
+     - 2.160
+     - ff_rbcs_cbcs, 0 C, 1.32 V
+   * - s22 (stretch)
+     - at most -10 dB
+     - -12.186 dB
+     - ss_rwcs_cwcs, 0 C, 1.32 V
+   * - s12 (stretch)
+     - at most -25 dB
+     - -29.451 dB
+     - ff_rbcs_cbcs, 50 C, 1.32 V
 
 10 Refinement of the record
 ===========================
@@ -713,7 +801,7 @@ The record was refined from the core's values by changing Ls alone, from d
 made to the TEST_RECORD block of ``areprim/blocks/lna.py``. With the plain
 replica bias this moved the centre of the match from 48.7 ohm to about 54 ohm
 at tt, 27 C, 1.2 V, lowered S21 there from 17.92 dB to 17.41 dB, and made the
-doubled Ls fail S11 (-9.34 dB at ss_rwcs_cwcs, 0 C, 1.32 V). The figures of
+doubled Ls fail S11 (section 6). The figures of
 sections 2 to 7 are those of the refined record with the cascoded replica bias.
 
 ``sizing.size_input`` at the same operating point with no load would pick a

@@ -565,6 +565,193 @@ def test_model_impedance_against_the_formula(case, model_file, tmp_path):
 
 
 # ----------------------------------------------------------------------
+# Temperature of the series resistance
+# ----------------------------------------------------------------------
+
+METAL_CASES = CASES / "generated" / "metal"
+METAL_TEXT = spiral_model.METAL_DATA.read_text()
+TEMPERATURES = [0.0, 27.0, 50.0]
+
+
+def metal_file(name, text):
+    METAL_CASES.mkdir(parents=True, exist_ok=True)
+    path = METAL_CASES / name
+    path.write_text(text)
+    return path
+
+
+def test_metal_data_are_the_kit_values():
+    metal = spiral_model.METAL
+    assert (metal.tempco_tm2, metal.tempco_tm1) == pytest.approx((3800e-6, 3700e-6),
+                                                                 rel=1e-12, abs=0)
+    assert metal.reference == 27.0
+    assert "SG13G2 Process Specification" in metal.source
+    assert "2.13" in metal.source
+    assert spiral_model.tempco() == metal.tempco_tm2
+
+
+# TopMetal1 is at most 9 % of the track length of these spirals, so the
+# length-weighted coefficient lies within 10 ppm/K of TopMetal2's.
+@pytest.mark.parametrize("record", [spiral.SPIRAL_TEST] + OTHER_RECORDS,
+                         ids=lambda record: record.cell_name)
+def test_topmetal2_coefficient_stands_for_the_length_mix(record):
+    g = spiral_model.geometry(record)
+    assert spiral_model.tempco_mix(g) == pytest.approx(spiral_model.tempco(), rel=0,
+                                                       abs=10e-6)
+    assert spiral_model.tempco_mix(g) < spiral_model.tempco()
+
+
+def test_series_resistance_against_hand_values_over_temperature():
+    # 11.4458 ohm at 27 C times 1 + 0.0038 (50 - 27) = 1.0874 is 12.4462 ohm,
+    # and times 1 - 0.0038 * 27 = 0.8974 is 10.2715 ohm.
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    assert spiral_model.series_resistance(g, 27.0) == spiral_model.series_resistance(g)
+    assert spiral_model.series_resistance(g, 50.0) == pytest.approx(12.4462, rel=1e-5)
+    assert spiral_model.series_resistance(g, 0.0) == pytest.approx(10.2715, rel=1e-5)
+    assert spiral_model.quality(g) == pytest.approx(13.337, rel=1e-4)
+
+
+def test_temperature_moves_the_series_resistance_alone():
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    typical, hot = spiral_model.network(g), spiral_model.network(g, temperature=50.0)
+    assert hot.resistance == pytest.approx(typical.resistance * 1.0874, rel=1e-12, abs=0)
+    assert (hot.inductance, hot.oxide, hot.rsub, hot.csub) == (
+        typical.inductance, typical.oxide, typical.rsub, typical.csub)
+
+
+def test_temperature_just_above_the_coefficient_range_is_taken(model_file, tmp_path):
+    # 1 + 0.0038 (T - 27) reaches zero at 27 - 263.158 = -236.158 C
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    assert spiral_model.series_resistance(g, -236.15) > 0
+    with pytest.raises(ValueError, match="not be positive"):
+        spiral_model.series_resistance(g, -236.17)
+    with pytest.raises(ValueError, match="not be positive"):
+        spiral_model.simulate_model(model_file, g, tmp_path, temperature=-236.17)
+
+
+@pytest.mark.parametrize("temperature", ["50", True, math.nan, math.inf, [50.0]])
+def test_garbled_temperature_fails(temperature, model_file, tmp_path):
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    with pytest.raises(ValueError, match="temperature"):
+        spiral_model.one_port_impedance(g, temperature=temperature)
+    with pytest.raises(ValueError, match="temperature"):
+        spiral_model.simulate_impedance(model_file, g, tmp_path, temperature=temperature)
+
+
+@pytest.mark.parametrize("temperature", TEMPERATURES)
+def test_model_resistance_follows_the_coefficient(temperature, model_file, tmp_path):
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    reference = spiral_model.simulate_model(model_file, g, tmp_path / "reference")
+    figures = spiral_model.simulate_model(model_file, g, tmp_path, temperature=temperature)
+    factor = 1 + spiral_model.tempco() * (temperature - 27.0)
+    assert figures["resistance"] == pytest.approx(reference["resistance"] * factor,
+                                                  rel=1e-6, abs=0)
+    assert figures["resistance"] == pytest.approx(
+        spiral_model.series_resistance(g, temperature), rel=1e-6, abs=0)
+    assert figures["inductance"] == pytest.approx(reference["inductance"], rel=1e-9, abs=0)
+
+
+def test_coefficient_is_referred_to_27c_whatever_tnom_a_deck_sets(model_file, tmp_path):
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    library = tmp_path / "tnom_20.lib"
+    library.write_text(f".options tnom=20\n.include {model_file.resolve()}\n")
+    hot = spiral_model.simulate_model(library, g, tmp_path, temperature=50.0)
+    assert hot["resistance"] == pytest.approx(spiral_model.series_resistance(g, 50.0),
+                                              rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("temperature", TEMPERATURES)
+@pytest.mark.parametrize("record", [spiral.SPIRAL_TEST, OTHER_RECORDS[0]],
+                         ids=lambda record: record.cell_name)
+def test_model_impedance_against_the_formula_over_temperature(record, temperature,
+                                                              model_file, tmp_path):
+    g = spiral_model.geometry(record)
+    figures = spiral_model.simulate_impedance(model_file, g, tmp_path,
+                                              temperature=temperature)
+    formula = spiral_model.one_port_impedance(g, temperature=temperature)
+    assert spiral_model.impedance_faults(figures["p"], formula) == []
+    assert spiral_model.impedance_faults(figures["m"], formula) == []
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("garbled_tempco.lib", ".param tcr    = 0.0038", ".param tcr    = 0.0o38"),
+    ("lost_tempco.lib",    ".param tcr    = 0.0038\n", ""),
+    ("garbled_tnom.lib",   "tnom=27", "tnom=twenty"),
+])
+def test_model_file_with_a_garbled_coefficient_fails(name, old, new, tmp_path):
+    text = spiral_model.model_text()
+    assert text.count(old) == 1
+    library = tmp_path / name
+    library.write_text(text.replace(old, new))
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    with pytest.raises(spiral_model.ModelCheckError):
+        spiral_model.simulate_model(library, g, tmp_path, temperature=50.0)
+
+
+def test_model_file_without_the_coefficient_misses_the_hot_resistance(tmp_path):
+    text = spiral_model.model_text()
+    library = tmp_path / "no_tc1.lib"
+    library.write_text(text.replace(" tc1={tcr}", "", 1))
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    hot = spiral_model.simulate_model(library, g, tmp_path, temperature=50.0)
+    assert hot["resistance"] == pytest.approx(spiral_model.series_resistance(g), rel=1e-6)
+    assert hot["resistance"] != pytest.approx(spiral_model.series_resistance(g, 50.0),
+                                              rel=1e-6)
+
+
+def test_metal_file_as_shipped_is_read():
+    assert spiral_model.read_metal(metal_file("shipped.toml", METAL_TEXT)) == (
+        spiral_model.METAL)
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("garbled.toml",   "topmetal2 = 3800.0", "topmetal2 = 3800,0", "unreadable"),
+    ("text.toml",      "topmetal2 = 3800.0", 'topmetal2 = "3800"', "positive number"),
+    ("flag.toml",      "topmetal1 = 3700.0", "topmetal1 = true", "positive number"),
+    ("zero.toml",      "topmetal2 = 3800.0", "topmetal2 = 0.0", "positive number"),
+    ("negative.toml",  "topmetal1 = 3700.0", "topmetal1 = -3700.0", "positive number"),
+    ("nan.toml",       "topmetal2 = 3800.0", "topmetal2 = nan", "positive number"),
+    ("no_tm2.toml",    "topmetal2 = 3800.0\n", "", "lacks topmetal2"),
+    ("unit.toml",      'unit      = "ppm/K"', 'unit      = "1/K"', "unit"),
+    ("reference.toml", "reference = 27.0", 'reference = "27 C"', "reference must be"),
+    ("cold.toml",      "reference = 27.0", "reference = -273.15", "absolute zero"),
+    ("source.toml",    'source    = "SG13G2', 'source    = " "\nnote      = "SG13G2',
+     "source"),
+    ("unknown.toml",   "topmetal1 = 3700.0", "topmetal1 = 3700.0\nmetal5    = 3500.0",
+     "unknown metal5"),
+    ("no_table.toml",  "[temperature_coefficient]", "[temperature_coefficients]",
+     "no \\[temperature_coefficient\\]"),
+])
+def test_garbled_metal_data_fails(name, old, new, message):
+    assert old in METAL_TEXT
+    with pytest.raises(spiral_model.MetalError, match=message):
+        spiral_model.read_metal(metal_file(name, METAL_TEXT.replace(old, new, 1)))
+
+
+def test_reference_just_above_absolute_zero_is_read():
+    text = METAL_TEXT.replace("reference = 27.0", "reference = -273.14", 1)
+    assert spiral_model.read_metal(metal_file("coldest.toml", text)).reference == -273.14
+
+
+def test_missing_metal_data_fails():
+    with pytest.raises(spiral_model.MetalError, match="missing"):
+        spiral_model.read_metal(METAL_CASES / "nokit.toml")
+
+
+def test_report_prints_resistance_and_effective_q_over_temperature(tmp_path):
+    figures = report_figures(tmp_path)
+    g = spiral_model.geometry(spiral.SPIRAL_TEST)
+    for suffix, temperature in (("_0C", 0.0), ("", 27.0), ("_50C", 50.0)):
+        assert figures[f"R_series{suffix}"] == pytest.approx(
+            spiral_model.series_resistance(g, temperature), rel=1e-4)
+        assert figures[f"Q_effective{suffix}"] == pytest.approx(
+            spiral_model.effective_quality(g, temperature=temperature), rel=1e-4)
+    assert figures["Q_effective_50C"] < figures["Q_effective"] < figures["Q_effective_0C"]
+    assert figures["tempco_R"] == 3800
+    assert figures["tempco_length_mix"] == pytest.approx(3797.1, abs=0.1)
+
+
+# ----------------------------------------------------------------------
 # Impedance comparison
 # ----------------------------------------------------------------------
 

@@ -18,9 +18,11 @@ from areprim.spiral_model.inductance import (FILAMENTS, SHEET_C1, SHEET_C2, SHEE
                                              inductance_current_sheet, inductance_partial,
                                              pair_gmd, path_inductance, rectangle_gmd,
                                              spiral_track)
-from areprim.spiral_model.resistance import (quality, quality_estimate, resistance_ac,
-                                             resistance_dc, series_resistance, skin_depth,
-                                             skin_factor)
+from areprim.spiral_model.resistance import (METAL, METAL_DATA, Metal, MetalError,
+                                             quality, quality_estimate, read_metal,
+                                             resistance_ac, resistance_dc,
+                                             series_resistance, skin_depth, skin_factor,
+                                             tempco, tempco_mix, temperature_factor)
 from areprim.spiral_model.capacitance import (MAGIC_TECH, SHIELD_FACTOR, SUBSTRATE,
                                               RulesError, SubstrateRules, area_capacitance,
                                               area_tm1, area_tm2, edges_tm1, edges_tm2,

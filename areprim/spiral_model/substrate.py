@@ -133,8 +133,11 @@ def _resistivity(rho, bulk):
     return float(rho)
 
 
-def network(g, rho=None, cox=1.0, bulk=BULK):
+def network(g, rho=None, cox=1.0, bulk=BULK, temperature=None):
     """The model's elements for resistivity rho in ohm m (the typical one by default).
+
+    The series resistance is taken at temperature in C, by default at the
+    reference of the metals' coefficient (27 C).
 
     The footprint is taken as a disc of radius a on a uniform half-space,
     whose spreading resistance rho / (4 a) and capacitance 4 eps a are
@@ -149,7 +152,7 @@ def network(g, rho=None, cox=1.0, bulk=BULK):
         raise ValueError(f"cox must be a number of at least 0, not {cox!r}")
     radius = footprint_radius(g)
     return Network(inductance=inductance(g),
-                   resistance=series_resistance(g),
+                   resistance=series_resistance(g, temperature),
                    oxide=cox * substrate_capacitance(g) / 2,
                    rsub=rho / (2 * radius),
                    csub=cox * 2 * EPS0 * bulk.permittivity * radius)
@@ -167,7 +170,8 @@ def branch_admittance(elements, frequency):
     return oxide / (1 + oxide * bulk)
 
 
-def one_port_impedance(g, frequency=FREQUENCY, rho=None, cox=1.0, bulk=BULK):
+def one_port_impedance(g, frequency=FREQUENCY, rho=None, cox=1.0, bulk=BULK,
+                       temperature=None):
     """Impedance into p with m and sub grounded, at one or many frequencies.
 
     The network is symmetric, so the impedance into m with p grounded is
@@ -176,16 +180,16 @@ def one_port_impedance(g, frequency=FREQUENCY, rho=None, cox=1.0, bulk=BULK):
     frequency = np.asarray(frequency, dtype=float)
     if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
         raise ValueError(f"frequencies must be positive, not {frequency!r}")
-    elements = network(g, rho, cox, bulk)
+    elements = network(g, rho, cox, bulk, temperature)
     omega = 2 * np.pi * frequency
     series = 1 / (elements.resistance + 1j * omega * elements.inductance)
     impedance = np.asarray(1 / (series + branch_admittance(elements, frequency)))
     return complex(impedance) if impedance.ndim == 0 else impedance
 
 
-def effective_quality(g, frequency=FREQUENCY, rho=None, bulk=BULK):
+def effective_quality(g, frequency=FREQUENCY, rho=None, bulk=BULK, temperature=None):
     """Im Z / Re Z of the one-port at one frequency."""
-    impedance = one_port_impedance(g, frequency, rho, 1.0, bulk)
+    impedance = one_port_impedance(g, frequency, rho, 1.0, bulk, temperature)
     return impedance.imag / impedance.real
 
 
@@ -230,9 +234,10 @@ def lowest_fall(value, low=RESONANCE_LOW, high=RESONANCE_HIGH, points=RESONANCE_
     return math.sqrt(below * above)
 
 
-def self_resonance(g, rho=None, bulk=BULK):
+def self_resonance(g, rho=None, bulk=BULK, temperature=None):
     """Lowest frequency in Hz where Im Z of the one-port falls through zero."""
-    return lowest_fall(lambda frequency: one_port_impedance(g, frequency, rho, 1.0, bulk).imag)
+    return lowest_fall(lambda frequency: one_port_impedance(g, frequency, rho, 1.0, bulk,
+                                                            temperature).imag)
 
 
 # ----------------------------------------------------------------------

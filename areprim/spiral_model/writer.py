@@ -21,8 +21,9 @@ from areprim.spiral_model.geometry import (FREQUENCY, KEEPOUT, MU0, TAN_EIGHTH,
 from areprim.spiral_model.inductance import (FILAMENTS, WHEELER_K1, WHEELER_K2,
                                              inductance, inductance_current_sheet,
                                              inductance_partial)
-from areprim.spiral_model.resistance import (quality, quality_estimate, resistance_dc,
-                                             series_resistance, skin_depth)
+from areprim.spiral_model.resistance import (METAL, PPM, quality, quality_estimate,
+                                             resistance_dc, series_resistance, skin_depth,
+                                             tempco, tempco_mix, temperature_factor)
 from areprim.spiral_model.substrate import (BULK, EPS0, OHM_CM, effective_quality,
                                             footprint_radius, network, self_resonance)
 
@@ -63,6 +64,10 @@ def report_lines(record):
         ("skin_depth_tm1",         skin_depth(TM1_SHEET, TM1_THICK) * 1e6,         "um"),
         ("R_dc",                   resistance_dc(g),                               "ohm"),
         ("R_series",               series_resistance(g),                           "ohm"),
+        ("R_series_0C",            series_resistance(g, 0.0),                      "ohm"),
+        ("R_series_50C",           series_resistance(g, 50.0),                     "ohm"),
+        ("tempco_R",               tempco() / PPM,                                 "ppm/K"),
+        ("tempco_length_mix",      tempco_mix(g) / PPM,                            "ppm/K"),
         ("Q_estimate",             quality_estimate(g),                            ""),
         ("Q_stated",               quality(g),                                     ""),
         ("C_area",                 area_capacitance(g) * 1e15,                     "fF"),
@@ -76,6 +81,8 @@ def report_lines(record):
         ("R_sub_per_port",         branch.rsub,                                    "ohm"),
         ("C_sub_per_port",         branch.csub * 1e15,                             "fF"),
         ("Q_effective",            effective_quality(g),                           ""),
+        ("Q_effective_0C",         effective_quality(g, temperature=0.0),          ""),
+        ("Q_effective_50C",        effective_quality(g, temperature=50.0),         ""),
         ("Q_effective_rho_min",    effective_quality(g, rho=BULK.resistivity_min), ""),
         ("Q_effective_rho_max",    effective_quality(g, rho=BULK.resistivity_max), ""),
         ("Q_effective_rho_0",      effective_quality(g, rho=0.0),                  ""),
@@ -102,7 +109,7 @@ def model_text(default=None):
         ("k1",    WHEELER_K1),    ("k2",    WHEELER_K2),    ("tanq",  TAN_EIGHTH),
         ("rsh2",  TM2_SHEET),     ("t2",    TM2_THICK),
         ("rsh1",  TM1_SHEET),     ("t1",    TM1_THICK),
-        ("rvia",  TV2_OHM),       ("keep",  KEEPOUT),
+        ("rvia",  TV2_OHM),       ("keep",  KEEPOUT),       ("tcr",   tempco()),
         ("vsize", TV2_SIZE),      ("vspace", TV2_SPACE),    ("vencl", TV2_ENCL),
         ("ca2",   rules.area2),   ("cf2",   rules.fringe2),
         ("ca1",   rules.area1),   ("cf1",   rules.fringe1),
@@ -116,6 +123,8 @@ def model_text(default=None):
         "* Oxide C: area and fringe rules of the kit's Magic tech file, nominal style",
         "* Substrate branch: the outer octagon as a disc on a half-space of resistivity",
         "* rho (ohm m), split between the ports; cox scales every capacitor",
+        f"* Series R: stated at {METAL.reference:g} C, first-order coefficient tcr of "
+        "TopMetal2",
         "",
         f".subckt inductor2 p m sub w={_number(g.w)} s={_number(g.s)} "
         f"d={_number(g.d)} nr_r={g.nr_r} cox=1 rho={_number(BULK.resistivity)}",
@@ -165,8 +174,11 @@ def model_text(default=None):
         ".param rsub   = {rho/(2*foot)}",
         ".param csub   = {cox*2*eps0*epsr*foot}",
         "",
+        "* the reference of tc1 is pinned here, whatever tnom a deck sets",
+        f".model rmetal r tnom={_number(METAL.reference)}",
+        "",
         "l1 p  mid {lval}",
-        "r1 mid m  {rval}",
+        "r1 mid m  rmetal r={rval} tc1={tcr}",
         "c1 p  bp  {cval/2}",
         "c2 m  bm  {cval/2}",
         "r2 bp sub {rsub}",
@@ -196,6 +208,7 @@ class ModelCheckError(RuntimeError):
 
 CHECK_DECK = """* inductor2 model check
 .include {library}
+.temp {temperature}
 i1 0 p ac 1
 x1 p 0 0 inductor2 w={w} s={s} d={d} nr_r={nr_r} cox=0
 i2 0 q ac 1
@@ -204,16 +217,17 @@ i3 0 r ac 1
 x3 r 0 0 inductor2 cox=0
 .control
 set num_threads=1
+set numdgt=12
 ac lin 1 {frequency} {frequency}
-let rval = real(v(p))
-echo "resistance = $&rval"
-let lval = imag(v(p))/(2*pi*{frequency})
-echo "inductance = $&lval"
-let ldefault = imag(v(r))/(2*pi*{frequency})
-echo "default_inductance = $&ldefault"
+let resistance = real(v(p))
+print resistance
+let inductance = imag(v(p))/(2*pi*{frequency})
+print inductance
+let default_inductance = imag(v(r))/(2*pi*{frequency})
+print default_inductance
 ac lin 1 1e6 1e6
-let cval = imag(1/v(q))/(2*pi*1e6)
-echo "capacitance = $&cval"
+let capacitance = imag(1/v(q))/(2*pi*1e6)
+print capacitance
 .endc
 .end
 """
@@ -221,9 +235,10 @@ echo "capacitance = $&cval"
 CHECK_FIGURES = ("resistance", "inductance", "capacitance", "default_inductance")
 
 
-def simulate_model(library, g, folder, timeout=120):
+def simulate_model(library, g, folder, temperature=None, timeout=120):
     """R and L at 2.38 GHz and C at 1 MHz, as ngspice reads the model file.
 
+    The deck runs at temperature in C, the metals' reference by default.
     A third instance takes the defaults of w, s, d and nr_r from the
     subcircuit line, so a garbled default fails here too.
     """
@@ -232,13 +247,15 @@ def simulate_model(library, g, folder, timeout=120):
         raise ModelCheckError(f"no model file {library}")
     deck = CHECK_DECK.format(library=library.resolve(), w=_number(g.w),
                              s=_number(g.s), d=_number(g.d), nr_r=g.nr_r,
-                             frequency=_number(FREQUENCY))
+                             frequency=_number(FREQUENCY),
+                             temperature=_temperature(temperature))
     printed = _run(deck, library, folder, "inductor2_check", timeout)
     return _figures(printed, CHECK_FIGURES)
 
 
 IMPEDANCE_DECK = """* inductor2 impedance check
 .include {library}
+.temp {temperature}
 i1 0 p ac 1
 x1 p 0 0 inductor2 w={w} s={s} d={d} nr_r={nr_r}{rho}
 i2 0 q ac 1
@@ -268,12 +285,14 @@ SWEEP_LOW         = 1e8             # Hz
 SWEEP_HIGH        = 1e12
 
 
-def simulate_impedance(library, g, folder, rho=None, timeout=120):
+def simulate_impedance(library, g, folder, rho=None, temperature=None, timeout=120):
     """One-port impedances at 2.38 GHz and the self-resonance, by ngspice.
 
     The impedance into p is taken with m and sub grounded, the one into m
     with p and sub grounded, and the self-resonance from a sweep of the
-    first. Where rho (ohm m) is None the instance takes the model's own.
+    first. Where rho (ohm m) is None the instance takes the model's own,
+    and where temperature (C) is None the deck runs at the metals'
+    reference.
     """
     library = Path(library)
     if not library.is_file():
@@ -282,6 +301,7 @@ def simulate_impedance(library, g, folder, rho=None, timeout=120):
                                  s=_number(g.s), d=_number(g.d), nr_r=g.nr_r,
                                  rho="" if rho is None else f" rho={_number(rho)}",
                                  frequency=_number(FREQUENCY),
+                                 temperature=_temperature(temperature),
                                  per_decade=SWEEP_PER_DECADE,
                                  low=_number(SWEEP_LOW), high=_number(SWEEP_HIGH))
     printed = _run(deck, library, folder, "inductor2_impedance", timeout)
@@ -289,6 +309,13 @@ def simulate_impedance(library, g, folder, rho=None, timeout=120):
     return {"p": complex(figures["p_real"], figures["p_imag"]),
             "m": complex(figures["m_real"], figures["m_imag"]),
             "resonance": figures["resonance"]}
+
+
+def _temperature(temperature):
+    if temperature is None:
+        return _number(METAL.reference)
+    temperature_factor(temperature)
+    return _number(temperature)
 
 
 def _run(deck, library, folder, stem, timeout):
