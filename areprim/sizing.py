@@ -30,8 +30,9 @@ T0           = 290.0
 ZERO_C       = 273.15
 
 # Noise expression constants: delta is taken as twice gamma, the
-# long-channel ratio, and kappa = 20 makes the last term of the
-# expression the uncorrelated induced gate noise of a matched input.
+# long-channel ratio. The reference paper leaves kappa undefined, and 20
+# is the value used here; a full derivation of the matched input gives
+# about 4.8, which the datasheet states beside it.
 DELTA_PER_GAMMA = 2.0
 KAPPA           = 20.0
 

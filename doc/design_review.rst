@@ -34,7 +34,7 @@ The table below keeps each finding of the plan's design review with its failing 
      - Doubling Ls does not fail S11 when the match is centred at 46 ohm.
      - high
      - Lower Lg loss, a centre a little above 50 ohm, a 2 Ls sweep in sizing.py, and the fault ls_doubled kept as a miss where no equally strong design catches it.
-     - The doubled-Ls sweep of ``python -m areprim.sizing``: with Ls at 1.611 nH against 0.799 nH, 9 of 66 points fail S11, worst -9.34 dB at ss_rwcs_cwcs, 0 C, 1.32 V (doc/sizing.rst, section 6). The match is centred at about 54 ohm at tt. The planted fault itself is not built yet (unbuilt:fault:ls_doubled) and must be run at ss_rwcs_cwcs.
+     - The doubled-Ls sweep of ``python -m areprim.sizing``: with Ls at 1.611 nH against 0.799 nH, 9 of 66 points fail S11, worst -9.39 dB at ss_rwcs_cwcs, 0 C, 1.32 V (doc/sizing.rst, section 6, with the spiral's temperature coefficient). The match is centred at about 54 ohm at tt. The planted fault itself is not built yet (unbuilt:fault:ls_doubled) and must be run at ss_rwcs_cwcs.
    * - R5
      - A spiral drawn by the kit's inductor2 PCell is matched by the kit's LVS deck but fails on d (124.02 um measured against 100 um given) and fails DRC on the grid and on 45 degree edges.
      - high
@@ -348,7 +348,7 @@ The bias, the schematic-level LNA core, its benches and the sizing code were new
    * - L7
      - The reasoning for kappa = 20 in the noise expression is wrong. A full derivation for the series-matched input gives the uncorrelated induced gate noise as alpha delta (1 + 1/(4 Q^2)) / (5 gm Rs), which is kappa near 4.8, and hand F - 1 of 0.489 against 0.474 from ngspice, so the present agreement within 30 % rests partly on the wrong kappa.
      - low
-     - The datasheet now states kappa = 20 as the value used, names the derivation's 4.8, and gives the hand figure with it (doc/sizing.rst, section 3).
+     - Not fixed in the code. The datasheet now states kappa = 20 as the value used, names the derivation's 4.8 and the review's hand figure with it (doc/sizing.rst, section 3.2).
      - tests/test_sizing.py (test_noise_terms_at_one_point) holds the expression as written in the reference paper, section 5.3.
    * - L8
      - The bias study cited its own subsections by their old numbers.

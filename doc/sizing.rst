@@ -196,9 +196,13 @@ plus the loss of the input. Its symbols are used as follows.
    * - delta
      - Induced gate noise coefficient, taken as 2 gamma, the long-channel ratio.
    * - kappa
-     - 20. With this value the last term equals the uncorrelated induced gate
-       noise of a series-matched input, whose Q is 1 / (2 omega0 Cgs Rs). The
-       middle term is then below 0.002 dB.
+     - 20, the value used. The reference paper does not define kappa. A full
+       derivation of the series-matched input (finding L7 of the design
+       review) gives the uncorrelated induced gate noise as
+       alpha delta (1 + 1 / (4 Q^2)) / (5 gm Rs), which is kappa near 4.8 and a
+       last term of 0.165 rather than 0.040. The review's run of that form gave
+       F - 1 of 0.489 against 0.474 from ngspice, so the agreement of section 4
+       with kappa = 20 rests partly on this choice.
    * - Req
      - The source resistance, 50 ohm.
    * - omega0, omegaT
@@ -550,7 +554,7 @@ shunt       cmim, 2 x 2 units of 26 um x 26 um IBIAS to VSS
 8.4 Study set-up
 ----------------
 
-Every figure in sections 4.5 to 4.8 comes from ``python -m
+Every figure in sections 8.5 to 8.8 comes from ``python -m
 areprim.blocks.bias_study`` (ngspice 45, 2026-12-24), which netlists the bias
 with its generator and runs it in a stand-in of the core. The stand-in has M1
 and M2 of 400 um (40 fingers of 10 um, L = 0.13 um), Ls as a 0.5 ohm resistor,
