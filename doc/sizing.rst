@@ -732,10 +732,124 @@ The study runs on a stand-in of the core with ideal capacitors for the input
 block and the cascode decoupling, and resistors for Ls and Ld. The ratio
 depends on M1's source resistance, which the stand-in takes as 0.5 ohm. The
 study has no mismatch run, so the copy error of a 2-finger replica against a
-40-finger device is not shown. The loop was run only in the small signal, and
-no start-up transient of the amplifier was made. The feed is the study's own
+40-finger device is not shown. The study's loop was run only in the small signal.
+The start-up transient of the core is held by the bench of section 8.11, and
+the loop's phase margin on the real core was shown by the review of the core
+(doc/design_review.rst, finding L6), not by a bench of the project. Mismatch
+of the replica spreads the most-current point (finding L3). The feed is the study's own
 PMOS mirror, and a bench mirror with a higher saturation voltage leaves less
 headroom than section 8.7 shows.
+
+8.11 Start-up
+-------------
+
+The loop of section 8.8 crosses near 60 MHz, below the band of the sp bench,
+so the K and mu rows do not see it. A loop that failed to start, or that
+settled in a state other than the operating point, would pass every other row
+of the core. Start-up is therefore held by a bench and a row of the project's
+own.
+
+The bench ``benches/startup.sp`` instantiates lna_core by name and feeds it
+as ``benches/sp.sp`` does. A PMOS mirror on a supply of its own copies a
+245 uA reference into IBIAS through a zero-volt meter, so idd counts the
+supply and IBIAS together. Both RF ports are terminated in 50 ohm resistors.
+The supply, the mirror's supply and the reference rise together as linear
+ramps from 0. Each transient is started with ``uic``, so every node starts at
+0 V and every inductor without current. The deck makes the three analyses
+below, in one run, with a time step of 2 ns.
+
+==================  ============  ===========================================
+Analysis            Ramp          Length
+==================  ============  ===========================================
+Fast start          10 ns         5.01 us
+Slow start          10 us         15.01 us
+Operating point     none          Sources at their full values
+==================  ============  ===========================================
+
+Each transient thus settles for 5 us after its ramp. In runs of the deck at
+ss, 0 C, 1.08 V, at ff, 50 C, 1.32 V and at tt, 0 C, 1.2 V with the waveform
+written out, idd came within 0.1 % of its final value at most 0.59 us after
+the fast ramp and 0.12 us after the slow one. The settling time is therefore
+more than eight times the longest seen. One run of the deck took 3.6 s to
+3.7 s on one thread at these three points (ngspice 45).
+
+The deck prints the figures below. The tail of a run is its last microsecond.
+
+==================  ======  ==================================================
+Figure              Unit    Meaning
+==================  ======  ==================================================
+fast_idd_ma         mA      idd at the end of the fast start
+fast_tail_min_ma    mA      Least idd in the tail of the fast start
+fast_tail_max_ma    mA      Largest idd in the tail of the fast start
+slow_idd_ma         mA      idd at the end of the slow start
+slow_tail_min_ma    mA      Least idd in the tail of the slow start
+slow_tail_max_ma    mA      Largest idd in the tail of the slow start
+idd_op_ma           mA      idd at the operating point
+startup_deviation   none    Largest abs(idd / idd_op_ma - 1) in both tails
+==================  ======  ==================================================
+
+A state other than the operating point moves the tail's current away from
+idd_op_ma, and an oscillation that does not die out spreads the tail's least
+and largest values apart, so both raise startup_deviation.
+
+The row below is entered in ``signoff/lna.toml`` among the project's own rows.
+It is judged at every corner of the specification, at 0 C and 50 C and at
+1.08 V, 1.2 V and 1.32 V, which makes 66 points. The core has no layout yet,
+so the row is judged on the schematic as item startup/schematic. Until the
+layout exists the row is entered as a stretch row: its layout item would fail
+as having no layout, and only rows about a fault of the sign-off tool may join
+the pending list. ``signoff run`` therefore prints the row at all 66 points
+without gating on it, and tests/test_startup_bench.py holds its schematic item
+at three points in pytest.
+
+=========  ===========================  =========  ============================
+Row        Figure                       Limit      Points
+=========  ===========================  =========  ============================
+startup    startup.startup_deviation    max 0.01   66
+=========  ===========================  =========  ============================
+
+The table below gives the figures at the points of interest of the run of
+``signoff run signoff/lna.toml`` at commit 68dc724 (ngspice 45), before the
+spiral model's temperature coefficient was merged. The run after it gave a
+largest deviation of 4.3e-5 (fs, 0 C, 1.32 V). The first
+row is the point of the largest deviation. The slow start's largest deviation
+over the grid, 1.1e-7, was found at sf, 0 C, 1.08 V.
+
+================================  =======  =======  =======  ===========
+Point                             idd at   idd      idd      Deviation
+                                  op, mA   fast,    slow,
+                                           mA       mA
+================================  =======  =======  =======  ===========
+ff_rbcs_cbcs, 0 C, 1.32 V         4.7005   4.7003   4.7005   5.2e-5
+ss_rwcs_cwcs, 0 C, 1.08 V         4.5145   4.5145   4.5145   1.9e-6
+ff_rbcs_cbcs, 50 C, 1.32 V        4.7417   4.7415   4.7417   3.2e-5
+ss, 0 C, 1.08 V                   4.5169   4.5170   4.5169   8.0e-6
+ff, 50 C, 1.32 V                  4.7374   4.7374   4.7374   7.1e-6
+================================  =======  =======  =======  ===========
+
+The second and third rows are the least and the largest operating current of
+the grid. At ss, 0 C, 1.08 V and ff, 50 C, 1.32 V the settled currents agree
+with those of finding L6 to within 1 uA. Every point settled to its operating
+point, and the largest deviation lies about 190 times under the limit. At the
+two ff_rbcs_cbcs points of the table, the least and largest idd of the fast
+start's tail both fall in its last 3 ns, where idd swings by a few parts in
+1e5 about the operating point.
+
+``tests/test_startup_bench.py`` runs the row under ``signoff`` in a small
+project at tt, 27 C, 1.2 V, ss, 0 C, 1.08 V and ff, 50 C, 1.32 V. The core as
+built passes, and its operating current lies between 4 mA and 5.5 mA at each
+point. A copy of the core's netlist with the amplifier's tail feed opened
+fails. Without tail current the amplifier can't lift the gate line from 0 V,
+so idd stays under 0.1 mA, while the operating point still finds the loop
+closed at leakage currents. The operating point taken with a reference 1.2 %
+high fails the row just past its limit, and 0.8 % high passes. A deck that
+omits startup_deviation, a fast start cut short before its tail, and an
+operating point at zero supply all fail.
+
+The row compares each start with the operating point that ngspice finds, and
+not with a target current. A bias that is wrong in both alike passes it and is
+left to the other rows of the core. The bench runs on the schematic, without
+mismatch, and only with the two ramps above.
 
 9 Runs
 ======
