@@ -343,8 +343,8 @@ The bias, the schematic-level LNA core, its benches and the sizing code were new
    * - L6
      - The K and mu rows can't see the bias loop, whose crossing lies near 65 MHz. On the real core its phase margin is 104, 110 and 99 degrees at tt, ss 0 C 1.08 V and ff 50 C 1.32 V, least 69 to 78 degrees near 3.5 MHz, and no bench holds it.
      - medium
-     - A start-up bench (benches/startup.sp) with the project's own row in signoff/lna.toml holds the settled current of a VDD ramp from 0 V to the operating point at every corner and condition. The loop's phase margin on the extracted core is not held by a bench yet.
-     - The own row of the start-up bench in ``signoff run signoff/lna.toml``. The phase margin is not covered yet.
+     - A start-up bench (benches/startup.sp) holds the settled current after a 10 ns and a 10 us VDD ramp from 0 V to the operating point within 1 %. Its own row in signoff/lna.toml is a stretch row until the core has a layout, because its layout item would fail and only tool rows may join the pending list. The loop's phase margin is not held by a bench yet.
+     - tests/test_startup_bench.py gates the row at tt, ss and ff (an opened tail feed must fail it), and ``signoff run signoff/lna.toml`` prints it at 66 points (largest deviation 4.3e-5). The phase margin is not covered yet.
    * - L7
      - The reasoning for kappa = 20 in the noise expression is wrong. A full derivation for the series-matched input gives the uncorrelated induced gate noise as alpha delta (1 + 1/(4 Q^2)) / (5 gm Rs), which is kappa near 4.8, and hand F - 1 of 0.489 against 0.474 from ngspice, so the present agreement within 30 % rests partly on the wrong kappa.
      - low
