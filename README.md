@@ -11,6 +11,8 @@ make all
 make test
 ```
 
+Two reports are printed on demand after `make all`: `.venv/bin/python -m areprim.spiral_model --report` gives a spiral's model figures (doc/primitives.rst, section 1), and `.venv/bin/python -m areprim.sizing` gives the LNA's hand sizing, its three operating points and the doubled-Ls and substrate sweeps (doc/sizing.rst). The sizing report runs `signoff sim` at every corner and takes a few minutes.
+
 `make test` runs pytest, the project's own rule script and layout check on every layout in build/gds (`make rules` and `make layoutcheck`), and then `signoff run` on every configuration in signoff/. The CI job, `bash .ci/run`, installs what it needs, runs both commands and prints the open items of signoff/pending.
 
 ## 2 Tools the project needs
@@ -29,6 +31,6 @@ The folders hold the following.
 | benches/ | ngspice decks |
 | signoff/ | Sign-off configurations, the locked specification tables and the pending list |
 | tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere, tests/faults planted faults |
-| doc/ | Datasheets and the design review table |
+| doc/ | Datasheets (primitives, measurement code, LNA sizing), own checks and the design review table |
 
 The specification tables signoff/*.limits.toml are copies of the locked tables and are never edited. `make lock` copies them again for developers; CI never runs it.
