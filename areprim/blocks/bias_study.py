@@ -116,16 +116,22 @@ xbias    vdd       0    ibias vg vc {cell}
 """
 
 
-def deck(kind, record, condition, control):
+def header(title, condition):
+    """Title, models and conditions of one study deck."""
     kit = models_dir()
-    cells, cell = cells_text(kind, record)
     return f"""\
-* bias_study {kind} at {condition.label}
+* bias_study {title} at {condition.label}
 .lib {kit}/cornerMOSlv.lib mos_{condition.corner}
 .lib {kit}/cornerRES.lib {condition.resistor}
 .lib {kit}/cornerCAP.lib cap_typ
 .temp {condition.temperature:g}
 .param vdd={condition.supply:g}
+"""
+
+
+def deck(kind, record, condition, control):
+    cells, cell = cells_text(kind, record)
+    return header(kind, condition) + f"""\
 {cells}
 {core_text(record, cell)}
 .control
@@ -234,14 +240,7 @@ def loop(record, condition, folder):
         raise MeasureError(f"found {count} replica gates to break, not 1")
     cells = cells.replace("xreplica\n", "vloop loop_gate VG dc 0 ac 1\n"
                           "iloop 0 loop_gate dc 0 ac 0\nxreplica\n", 1)
-    kit = models_dir()
-    text = f"""\
-* bias_study loop at {condition.label}
-.lib {kit}/cornerMOSlv.lib mos_{condition.corner}
-.lib {kit}/cornerRES.lib {condition.resistor}
-.lib {kit}/cornerCAP.lib cap_typ
-.temp {condition.temperature:g}
-.param vdd={condition.supply:g}
+    text = header("loop", condition) + f"""\
 {cells}
 {core_text(record, cell)}
 .control
