@@ -911,6 +911,23 @@ points. The table below gives the worst value of each row.
      - -29.451 dB
      - ff_rbcs_cbcs, 50 C, 1.32 V
 
+One run of each bench at one point on the schematic was timed from the run
+folders of ``signoff sim signoff/lna.toml BENCH --schematic --corner tt``
+(tt, 0 C, 1.2 V, one thread, 2026-12-24), to start the CI budget. The table
+below gives the times.
+
+=========  ===========  ============  =========  ==================
+Bench      ngspice      Post script   Total      Budget (extracted)
+=========  ===========  ============  =========  ==================
+sp         0.43 s       0.31 s        0.74 s     4 s
+noise      0.36 s       0.30 s        0.67 s     3 s
+startup    3.6 to 3.7 s none          3.7 s      none set
+=========  ===========  ============  =========  ==================
+
+The spec check of ``signoff run signoff/lna.toml`` took 38 s for the three
+benches at 66 points each in the CI run on 8 cores (2026-12-24). The budgets
+are for the extracted core and are measured again when it exists.
+
 10 Refinement of the record
 ===========================
 
