@@ -61,27 +61,6 @@ class OperatingPointError(SizingError):
 # ----------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Device:
-    """sg13_lv_nmos size: total width and length in um, gate fingers."""
-
-    width:   float
-    fingers: int
-    length:  float = 0.13
-
-    def __post_init__(self):
-        for key in ("width", "length"):
-            value = getattr(self, key)
-            if (isinstance(value, bool) or not isinstance(value, (int, float))
-                    or not math.isfinite(value) or value <= 0):
-                raise ValueError(f"device {key} must be a positive length in um, "
-                                 f"not {value!r}")
-        if (isinstance(self.fingers, bool) or not isinstance(self.fingers, int)
-                or self.fingers < 1):
-            raise ValueError(f"device fingers must be a whole number of at least 1, "
-                             f"not {self.fingers!r}")
-
-
-@dataclass(frozen=True)
 class OperatingPoint:
     """M1's small-signal values in SI units.
 
@@ -151,7 +130,7 @@ def operating_point_deck(device, drain_current=None, gate_voltage=None, drain_vo
     if (drain_current is None) == (gate_voltage is None):
         raise ValueError("give exactly one of drain_current and gate_voltage")
     models = ngspice.models_dir() / "cornerMOSlv.lib"
-    size = f"w={device.width:g}u l={device.length:g}u ng={device.fingers}"
+    size = f"w={device.width:g}u l={device.l:g}u ng={device.fingers}"
     lines = ["* M1 operating point written by areprim.sizing",
              f".lib {models} {mos_section(corner)}",
              f".temp {temp:g}",
@@ -852,8 +831,7 @@ class Comparison:
 def compare(record, sp_folder, nf_db, work, corner="tt", temp=27.0):
     """Hand Re{Zin}, resonance and NF of record against one sp and noise run."""
     bias = core_bias(sp_folder, Path(work) / "core")
-    device = Device(record.input_device.width, record.input_device.fingers,
-                    record.input_device.l)
+    device = record.input_device
     op = operating_point(device, Path(work) / "m1", drain_current=bias["ids"],
                          drain_voltage=bias["vds"], source_voltage=bias["vsource"],
                          corner=corner, temp=temp)
@@ -955,14 +933,13 @@ def report(record, config=CONFIG, root=Path("."), work=VARIANTS / "work"):
     noise = simulate("noise", "tt", [27.0], [1.2], config, root)[0]
     folder = run_folder("sp", "tt", 27.0, 1.2, config, root)
     bias = core_bias(folder, root / work / "core")
-    device = Device(record.input_device.width, record.input_device.fingers,
-                    record.input_device.l)
+    device = record.input_device
     op = operating_point(device, root / work / "m1", drain_current=bias["ids"],
                          drain_voltage=bias["vds"], source_voltage=bias["vsource"])
     hand = record_network(record, op)
     terms = noise_terms(hand, temp=27.0)
     lines += ["hand sizing at tt, 27 C, 1.2 V",
-              f"  M1 {device.width:g} um x {device.length:g} um, {device.fingers} fingers, "
+              f"  M1 {device.width:g} um x {device.l:g} um, {device.fingers} fingers, "
               f"ids {op.ids * 1e3:.3f} mA, vgs {op.vgs:.3f} V, vds {op.vds:.3f} V",
               f"  gm {op.gm * 1e3:.2f} mS, gds {op.gds * 1e3:.3f} mS, gd0 {op.gd0 * 1e3:.2f} mS,"
               f" Cgs {op.cgs * 1e15:.1f} fF, Cgd {op.cgd * 1e15:.1f} fF,"

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from areprim import sizing
+from areprim.blocks.lna import DeviceRecord
 from areprim.primitives import spiral
 from areprim.sizing import (InputNetwork, OperatingPoint, OperatingPointError, Point,
                             SizingError, SpiralParts)
@@ -101,7 +102,7 @@ def test_garbled_operating_point_file_fails(tmp_path, old, new):
 
 
 def test_operating_point_deck_sets_drain_current(tmp_path):
-    op = sizing.operating_point(sizing.Device(300.0, 30), tmp_path, drain_current=4.5e-3)
+    op = sizing.operating_point(DeviceRecord(w=10.0, l=0.13, fingers=30), tmp_path, drain_current=4.5e-3)
     assert op.ids == pytest.approx(4.5e-3, rel=1e-3)
     assert op.vds == pytest.approx(0.6)
     assert 0.4 < op.vgs < 0.7
