@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from areprim.measure import MeasureError, columns
+from areprim.measure import MeasureError, columns, operating_point
 
 # ----------------------------------------------------------------------
 # File and figures
@@ -196,9 +196,12 @@ def main(argv=None, environ=None):
         description="Print the S-parameter figures of a bench and write its Touchstone file.")
     parser.add_argument("--data", type=Path, help=f"wrdata file (default $SIGNOFF_DIR/{DATA_NAME})")
     parser.add_argument("--touchstone", type=Path, help="Touchstone file to write (.s2p)")
+    operating_point.add_arguments(parser, required=False)
     args = parser.parse_args(argv)
 
     try:
+        if args.op is not None:
+            operating_point.verify_run(args.op, args.vdd, environ)
         data = read(args.data or columns.run_file(environ, DATA_NAME))
         values = figures(data)
         path = write_touchstone(data, args.touchstone or touchstone_path(environ))
