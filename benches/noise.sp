@@ -23,9 +23,24 @@ xdut    rfin   rfout  vdd  0    ibias lna_core
 rload   rfout  0      50
 
 * ----------------------------------------------------------------------
+* Solver
+* ----------------------------------------------------------------------
+* ngspice's first Newton pass from its zero start can settle on a root of
+* the device models far outside the rails. In one mismatch sample it put
+* the cascode gate line, held at VDD only through an rppd whose model
+* current saturates, at -1.3e14 V. Gmin stepping first keeps every node
+* anchored while the operating point is found.
+.option noopiter
+
+* ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
+* The operating point is written for the post script's rail check, and
+* the noise analysis solves the same point with the same options.
 .control
+op
+set filetype=ascii
+write op.raw
 noise v(rfout) vsource lin 1 2.38e9 2.38e9 1
 setplot noise1
 set wr_singlescale

@@ -26,11 +26,24 @@ vport2  rfout  0      dc 0 ac 1 portnum 2 z0 50
 xdut    rfin   rfout  vdd  0    ibias lna_core
 
 * ----------------------------------------------------------------------
+* Solver
+* ----------------------------------------------------------------------
+* ngspice's first Newton pass from its zero start can settle on a root of
+* the device models far outside the rails. In one mismatch sample it put
+* the cascode gate line, held at VDD only through an rppd whose model
+* current saturates, at -1.3e14 V. Gmin stepping first keeps every node
+* anchored while the operating point is found.
+.option noopiter
+
+* ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
-* The sweep steps by 60 MHz from 0.1 GHz, so 2.38 GHz is a point of it.
+* The operating point is written for the post script's rail check. The
+* sweep steps by 60 MHz from 0.1 GHz, so 2.38 GHz is a point of it.
 .control
 op
+set filetype=ascii
+write op.raw
 let idd_ma = (-i(vsupply) + i(vbias)) * 1e3
 print idd_ma
 sp lin 166 100e6 10e9

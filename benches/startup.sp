@@ -28,6 +28,16 @@ rport2  rfout  0      50
 xdut    rfin   rfout  vdd  0    ibias lna_core
 
 * ----------------------------------------------------------------------
+* Solver
+* ----------------------------------------------------------------------
+* ngspice's first Newton pass from its zero start can settle on a root of
+* the device models far outside the rails. In one mismatch sample it put
+* the cascode gate line, held at VDD only through an rppd whose model
+* current saturates, at -1.3e14 V. Gmin stepping first keeps every node
+* anchored while the operating point is found.
+.option noopiter
+
+* ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
 * Each run starts from every node at 0 V and settles for 5 us after its
@@ -55,6 +65,8 @@ meas tran slow_tail_max_ma max  idd from=14.01u to=15.01u
 alterparam base = 1
 reset
 op
+set filetype=ascii
+write op.raw
 let idd_op_ma = (-i(vsupply) + i(vbias)) * 1e3
 print idd_op_ma
 

@@ -569,3 +569,105 @@ Post script on a run at 50 C told 16.85 C             exit 1, as the source's
                                                       noise shows the mismatch
 Post script on the 75 ohm pad                         exit 1, verdict fail
 ====================================================  ===========================
+
+5 Operating-point check
+=======================
+
+5.1 Design
+----------
+
+``areprim.measure.operating_point`` holds every net of a bench's DC operating
+point within the rails, 0 V to the supply, with a margin of 10 mV. A circuit
+fed from 0 V and VDD through MOS devices, resistors, capacitors and spirals has
+no DC path to a voltage outside the rails, so a net beyond them marks a
+solution that the circuit can't reach. The margin lies far above the solver's
+tolerance and far below a junction's forward voltage.
+
+The check reads the ASCII raw file of the operating point. A net is a vector of
+type voltage named ``v(...)`` without a ``#``. The unknowns that the kit's
+compiled models add inside a device (``#gp``, ``#flow(...)`` and the like) and
+every branch current are not nets and are not held. The supply is
+``$SIGNOFF_VDD`` under signoff, or ``--vdd``.
+
+The check runs in two ways. The sp and noise post scripts run it first when
+they are given ``--op`` and print no figure when it fails, and the post script
+``python -m areprim.measure.operating_point`` runs it alone, for the start-up
+bench. signoff voids every figure of a run whose post script exits non-zero,
+the figures that the deck prints included, so a nonphysical operating point
+gives no figure to any row.
+
+The check fails for any of the cases below.
+
+- A net more than 10 mV below 0 V or above the supply. The message names the
+  net farthest outside, its voltage and the distance.
+- A missing or unreadable file, a plot other than ``Operating Point``, more
+  than one point, a variable count unlike the list, a missing Variables or
+  Values section, or a value that is not a finite number.
+- No net at all, or a supply that is missing, garbled or not positive.
+
+5.2 What a bench must write
+---------------------------
+
+The bench writes the operating point before any other analysis.
+
+.. code-block:: text
+
+   .control
+   op
+   set filetype=ascii
+   write op.raw
+
+The LNA core's benches (sp, noise and startup) also set ``.option noopiter``.
+ngspice's first Newton pass from its zero start settled, in one mismatch
+sample, on a root of the device models with the cascode gate line at
+-1.35e14 V. That line is held at VDD only through an rppd, whose model current
+saturates at a large voltage. The pass gave idd 1722.7 mA. Gmin stepping first
+gives the physical point, 4.447 mA. The noise analysis solves its own operating
+point with the same options as the ``op`` before it.
+
+5.3 The kept sample
+-------------------
+
+The sample is number 194 of the draw ``signoff sim signoff/lna.toml sp
+--samples 300 --seed 20261224`` at ff_rbcs_cbcs, 50 C, 1.32 V, seed
+612240194. It is kept in tests/cases/lna/sample_612240194 with the core's
+netlist and spiral model of release 0.1 and the sp bench as it stood before the
+solver option (``old_sp.sp``, which differs from it only in writing op.raw).
+The core is kept because another netlist draws other values from the same
+seed, and the present core solves to a physical point at that seed under
+either deck. tests/test_nonphysical_sample.py runs both decks on the sample's
+run-deck header, which signoff writes at that point, and the present core under
+the bench. The table below gives the outcome on the kept core (pytest,
+2026-12-24).
+
+=====================  ==========  ======================================
+Deck                   idd         Rail check
+=====================  ==========  ======================================
+old_sp.sp              1722.7 mA   fails, net xdut.casgate at -1.35e14 V
+benches/sp.sp          4.447 mA    passes, every net within the rails
+=====================  ==========  ======================================
+
+5.4 Tests of the check
+----------------------
+
+tests/test_operating_point.py holds the cases below (pytest, 2026-12-24).
+
+====================================================  ===========================
+Case                                                  Result
+====================================================  ===========================
+Divider written by ngspice at 1.2 V                   pass, 2 nets
+The same divider at 1.25 V held to 1.2 V              fail, names net top
+A net 1 uV inside the margin, above and below         pass
+A net 1 uV past the margin, above and below           fail
+Two nets outside, in both orders, above and below     names the farther net
+Device unknowns at -50 V and a branch current         not held, pass
+The kept sample's cascode gate at -1.35e14 V          fail, names xdut.casgate
+Missing file, garbled or infinite value, a value      MeasureError
+short, a wrong count, an AC plot, two points, no
+Values section
+No net, or a supply of 0, -1.2 V, NaN or text         MeasureError
+Post script inside and outside the rails              exit 0 and exit 1
+Post script without op.raw                            exit 1
+sp and noise post scripts with ``--op`` outside the   exit 1, no figure
+rails or without op.raw
+====================================================  ===========================
