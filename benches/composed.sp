@@ -31,8 +31,11 @@ xdut    vdd 0 inp inn outp outn idref idac code code code code prim_composed
 * The DAC's reference feed has a source of its own, so the supply carries
 * the reference resistor's current alone. With every bit on the DAC passes
 * 15 steps of half its reference each, because its reference is two units.
+* The operating point is written for the post script's rail check.
 .control
 op
+set filetype=ascii
+write op.raw
 let iref_ua  = -i(vsupply) * 1e6
 let tail_ua  = -(i(voutp) + i(voutn)) * 1e6
 let idac_ua  = -i(vdac) * 1e6

@@ -25,8 +25,11 @@ vsense  hold iout 0
 * ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
+* The operating point is written for the post script's rail check.
 .control
 op
+set filetype=ascii
+write op.raw
 let ratio = i(vsense) / i(vfeed)
 print ratio
 let gds = @n.xdut.xoutput_0.nsg13_lv_nmos[gds]
