@@ -12,7 +12,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: venv all cells models extracted test pytest rules layoutcheck signoff lock clean
+.PHONY: venv all cells models extracted test pytest rules layoutcheck signoff mc lock clean
 
 # ----------------------------------------------------------------------
 # Environment
@@ -64,6 +64,12 @@ signoff:
 	    signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# Every row with samples, at 300 samples in place of the configuration's
+# 40. Each run's last lines give the rows' figures; CI does not run it.
+mc: all
+	signoff sim signoff/primitives.toml mirror --samples 300 --out $(BUILD)/mc/primitives
+	signoff sim signoff/lna.toml sp --samples 300 --out $(BUILD)/mc/lna
 
 # Developers copy the locked tables by hand, never CI. The pending list
 # is taken once, because met rows are dropped from the project's copy.

@@ -13,6 +13,8 @@ make test
 
 Two reports are printed on demand after `make all`: `.venv/bin/python -m areprim.spiral_model --report` gives a spiral's model figures (doc/primitives.rst, section 1), and `.venv/bin/python -m areprim.sizing` gives the LNA's hand sizing, its three operating points and the doubled-Ls and substrate sweeps (doc/sizing.rst). The sizing report runs `signoff sim` at every corner and takes a few minutes.
 
+`make mc` runs every specification row that has mismatch samples at 300 samples in place of the configuration's 40, and prints each row's figure. It takes several minutes and is not part of CI.
+
 `make test` runs pytest, the project's own rule script and layout check on every layout in build/gds (`make rules` and `make layoutcheck`), and then `signoff run` on every configuration in signoff/. The CI job, `bash .ci/run`, installs what it needs, runs both commands and prints the open items of signoff/pending.
 
 ## 2 Tools the project needs
