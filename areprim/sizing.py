@@ -24,17 +24,13 @@ from areprim.spiral_model.substrate import branch_admittance
 
 FREQUENCY    = 2.38e9      # Hz
 SOURCE_OHM   = 50.0
-MATCH_TARGET = 55.0        # ohm, Re{Zin} aimed a little above the source
+MATCH_CENTRE = 50.0        # ohm, Re{Zin} at 2.38 GHz
 BOLTZMANN    = 1.380649e-23
 T0           = 290.0
 ZERO_C       = 273.15
 
-# Noise expression constants: delta is taken as twice gamma, the
-# long-channel ratio. The reference paper leaves kappa undefined, and 20
-# is the value used here; a full derivation of the matched input gives
-# about 4.8, which the datasheet states beside it.
+# delta is taken as twice gamma, the long-channel ratio.
 DELTA_PER_GAMMA = 2.0
-KAPPA           = 20.0
 
 L_TOLERANCE = 0.03         # relative error of a picked spiral's effective L
 
@@ -408,14 +404,30 @@ class NoiseTerms:
         return 10 * math.log10(self.factor)
 
 
+def induced_gate_kappa(op, frequency=FREQUENCY, source=SOURCE_OHM):
+    """kappa of the noise expression for the series-matched input.
+
+    With Lg + Ls resonant with Cgs and gm Ls / Cgs = Rs, the induced gate
+    noise adds alpha delta (1 + (omega0 Cgs Rs)^2) / (5 gm Rs) to F, its
+    correlation with the drain noise left out.
+    """
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise SizingError(f"kappa needs a positive frequency, not {frequency}")
+    if not (math.isfinite(source) and source > 0):
+        raise SizingError(f"kappa needs a positive source resistance, not {source}")
+    product = 2 * math.pi * frequency * op.cgs * source
+    return 5 / (1 + product ** 2)
+
+
 def noise_terms(network, frequency=FREQUENCY, source=SOURCE_OHM, temp=None):
     """The reference paper's noise expression plus the input's own loss.
 
-    The device terms take Req as the source resistance, omegaT = gm / Cgs
-    and omega0 = 2 pi frequency. The series loss of Lg and Ls and M1's
-    gate resistance add R / Rs. A shunt conductance G (the gate-line
-    resistor, Lg's substrate branches) adds |Z|^2 G / Rs, where Z is the
-    series impedance from the source to its node.
+    The device terms take Req as the source resistance, omegaT = gm / Cgs,
+    omega0 = 2 pi frequency and kappa from induced_gate_kappa. The series
+    loss of Lg and Ls and M1's gate resistance add R / Rs. A shunt
+    conductance G (the gate-line resistor, Lg's substrate branches) adds
+    |Z|^2 G / Rs, where Z is the series impedance from the source to its
+    node.
     """
     op = network.op
     omega = 2 * math.pi * frequency
@@ -423,6 +435,7 @@ def noise_terms(network, frequency=FREQUENCY, source=SOURCE_OHM, temp=None):
     gamma, alpha = op.gamma, op.alpha
     delta = DELTA_PER_GAMMA * gamma
     gm_req = op.gm * source
+    kappa = induced_gate_kappa(op, frequency, source)
 
     block = 0.0 if network.block <= 0 else 1 / (1j * omega * network.block)
     entry = source + block
@@ -437,8 +450,8 @@ def noise_terms(network, frequency=FREQUENCY, source=SOURCE_OHM, temp=None):
     # A temperature other than T0 scales the circuit's own noise.
     scale = 1.0 if temp is None else (temp + ZERO_C) / T0
     return NoiseTerms(drain=scale * ratio * gamma / alpha * gm_req,
-                      middle=scale * ratio * gamma / alpha * 2 / KAPPA,
-                      gate=scale * alpha * delta / (KAPPA * gm_req),
+                      middle=scale * ratio * gamma / alpha * 2 / kappa,
+                      gate=scale * alpha * delta / (kappa * gm_req),
                       series=scale * loss / source,
                       shunt=scale * shunt)
 
@@ -482,31 +495,39 @@ def _bisect(function, low, high, steps=60):
     return (low + high) / 2
 
 
-def size_input(op, target=MATCH_TARGET, block=0.0, bias=math.inf, candidates=None,
-               frequency=FREQUENCY, passes=6):
+def size_input(op, target=MATCH_CENTRE, block=0.0, bias=math.inf, load=None,
+               candidates=None, frequency=FREQUENCY, passes=6, settle=4):
     """Ls for Re{Zin} = target and Lg for Im{Zin} = 0, as picked spirals.
 
-    Each pass sizes an ideal Ls at the Q of the last pass's pick, adds
-    the remaining reactance to Lg's effective inductance, and picks both
-    spirals again. The textbook figures use Cgs alone.
+    load is the admittance at M2's drain, as in InputNetwork. Each pass
+    sizes an ideal Ls at the Q of the last pass's pick, adds the
+    remaining reactance to Lg's effective inductance, and picks both
+    spirals again. The first settle passes keep Lg an ideal inductor and
+    pick nothing. The textbook figures use Cgs alone.
     """
     omega = 2 * math.pi * frequency
     pool = spiral_candidates() if candidates is None else candidates
     source_q = 6.0
     gate_l = 1 / (omega ** 2 * op.cgs)
-    gate = SpiralParts.ideal(complex(omega * gate_l / 7, omega * gate_l))
+    gate = SpiralParts.ideal(1j * omega * gate_l)
 
-    for _ in range(passes):
+    # The first passes keep Lg lossless. Lg from Cgs alone is about twice
+    # what the gate needs once Cgd is seen, and its loss would leave too
+    # little Re{Zin} for any Ls.
+    for step in range(settle + passes):
         def ideal_source(inductance):
             return SpiralParts.ideal(complex(omega * inductance / source_q, omega * inductance))
 
         def excess(inductance):
-            trial = InputNetwork(op, gate, ideal_source(inductance), block, bias)
+            trial = InputNetwork(op, gate, ideal_source(inductance), block, bias, load)
             return input_impedance(trial, frequency).real - target
 
         source_l = _bisect(excess, 1e-12, 5e-9)
-        trial = InputNetwork(op, gate, ideal_source(source_l), block, bias)
+        trial = InputNetwork(op, gate, ideal_source(source_l), block, bias, load)
         gate_l -= input_impedance(trial, frequency).imag / omega
+        if step < settle:
+            gate = SpiralParts.ideal(1j * omega * gate_l)
+            continue
 
         gate_record, gate_figures = pick_spiral(gate_l, candidates=pool, frequency=frequency)
         source_record, source_figures = pick_spiral(source_l, candidates=pool,
@@ -515,7 +536,8 @@ def size_input(op, target=MATCH_TARGET, block=0.0, bias=math.inf, candidates=Non
         source_q = source_figures.quality
         gate_l = gate_figures.inductance
 
-    network = InputNetwork(op, gate, spiral_parts(source_record, frequency), block, bias)
+    network = InputNetwork(op, gate, spiral_parts(source_record, frequency), block, bias,
+                           load)
     textbook_ls = target / op.omega_t
     return Sizing(op=op, gate_spiral=gate_record, source_spiral=source_record,
                   gate=gate_figures, source=source_figures, network=network,
@@ -581,6 +603,7 @@ LIMITS      = Path("signoff/lna.limits.toml")
 CELL        = "lna_core"
 VARIANTS    = Path("build/sizing")
 SIM_TIMEOUT = 900
+SIM_CORES   = 4
 
 SIM_LINE = re.compile(r"^(\w+) (\w+) temp=([-0-9.]+) vdd=([-0-9.]+): (.*)$")
 
@@ -617,12 +640,25 @@ def parse_sim(text, bench):
     return points
 
 
-def simulate(bench, corner, temps, vdds, config=CONFIG, root=Path(".")):
-    """Run one bench at one corner over temperatures and supplies on the schematic."""
+def run_root(bench, config=CONFIG):
+    """Folder, under the sizing's own, where signoff sim leaves a bench's runs."""
+    return VARIANTS / "runs" / f"{Path(config).stem}.{bench}"
+
+
+def simulate(bench, corners, temps, vdds, config=CONFIG, root=Path(".")):
+    """Run one bench at one or more corners over temperatures and supplies.
+
+    corners is a name or a list of names. The runs are on the schematic,
+    without mismatch samples, in the bench's own folder under the sizing's.
+    """
     import subprocess
-    command = ["signoff", "sim", str(config), bench, "--schematic", "--corner", corner,
+    corners = [corners] if isinstance(corners, str) else list(corners)
+    command = ["signoff", "sim", str(config), bench, "--schematic",
+               "--corner", ",".join(corners),
                "--at", "temp=" + ",".join(f"{t:g}" for t in temps),
-               "--at", "vdd=" + ",".join(f"{v:g}" for v in vdds)]
+               "--at", "vdd=" + ",".join(f"{v:g}" for v in vdds),
+               "--samples", "0", "-j", str(SIM_CORES),
+               "--out", run_root(bench, config).as_posix()]
     try:
         run = subprocess.run(command, cwd=root, capture_output=True, text=True,
                              timeout=SIM_TIMEOUT)
@@ -632,9 +668,10 @@ def simulate(bench, corner, temps, vdds, config=CONFIG, root=Path(".")):
     if run.returncode not in (0, 1):
         raise SizingError(f"{' '.join(command)} failed:\n{(run.stdout + run.stderr)[-2000:]}")
     points = parse_sim(run.stdout, bench)
-    if len(points) != len(temps) * len(vdds):
+    expected = len(corners) * len(temps) * len(vdds)
+    if len(points) != expected:
         raise SizingError(f"{' '.join(command)} printed {len(points)} points, "
-                          f"not {len(temps) * len(vdds)}")
+                          f"not {expected}")
     return points
 
 
@@ -654,8 +691,7 @@ def merge(*groups):
 
 
 def sweep(corners, temps, vdds, benches=("sp", "noise"), config=CONFIG, root=Path(".")):
-    groups = [simulate(bench, corner, temps, vdds, config, root)
-              for corner in corners for bench in benches]
+    groups = [simulate(bench, corners, temps, vdds, config, root) for bench in benches]
     return merge(*groups)
 
 
@@ -709,8 +745,7 @@ CORE_OP_KEYS = ("ids", "vds", "vsource")
 
 def run_folder(bench, corner, temp, vdd, config=CONFIG, root=Path(".")):
     """Folder where signoff sim left one run of a bench."""
-    name = Path(config).stem
-    folder = (Path(root) / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench
+    folder = (Path(root) / run_root(bench, config) / "spec" / bench
               / f"{corner}_temp_{float(temp):.1f}_vdd_{vdd:g}")
     if not folder.is_dir():
         raise SizingError(f"no run folder {folder}")
@@ -912,6 +947,135 @@ def doubled_source(record, candidates=None):
 
 
 # ----------------------------------------------------------------------
+# Centre of the input match
+# ----------------------------------------------------------------------
+
+CENTRES = (45.0, 50.0, 55.0, 60.0)     # ohm
+
+
+@dataclass(frozen=True)
+class CentreFigures:
+    """Worst S11, NF and S21 in dB over the table for one centre."""
+
+    centre: float
+    s11_db: float
+    nf_db:  float
+    s21_db: float
+
+    def __post_init__(self):
+        for name in ("centre", "s11_db", "nf_db", "s21_db"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise SizingError(f"centre figure {name} = {value!r} is not a number")
+
+
+def row_limit(name, bound, limits=LIMITS):
+    """The min or max of a row of the limits file."""
+    import tomllib
+    table = tomllib.loads(Path(limits).read_text())
+    rows = [row for row in table.get("spec", []) if row.get("name") == name]
+    if len(rows) != 1 or bound not in rows[0]:
+        raise SizingError(f"{limits} must hold row {name} once, with a {bound}")
+    return float(rows[0][bound])
+
+
+def centre_shares(rows, s11_max, nf_max, least_s21=LEAST_GAIN_S21):
+    """Each centre's lesser share of the best margin to the S11 and NF rows.
+
+    A centre holds the gain when its worst S21 is at least least_s21.
+    Its margins to the S11 and NF rows are each divided by the best
+    margin of any centre that holds the gain and meets both rows. A
+    centre that does not gets None.
+    """
+    rows = list(rows)
+    if not rows:
+        raise SizingError("no centres to pick from")
+    fits = [row for row in rows
+            if row.s21_db >= least_s21 and row.s11_db < s11_max and row.nf_db < nf_max]
+    if not fits:
+        raise SizingError(f"no centre holds S21 of {least_s21} dB at every point "
+                          f"and meets the S11 and NF rows")
+    best_s11 = max(s11_max - row.s11_db for row in fits)
+    best_nf = max(nf_max - row.nf_db for row in fits)
+    return [(row, min((s11_max - row.s11_db) / best_s11, (nf_max - row.nf_db) / best_nf)
+             if row in fits else None) for row in rows]
+
+
+def pick_centre(rows, s11_max, nf_max, least_s21=LEAST_GAIN_S21):
+    """The centre of greatest share; equal shares go to the one nearer the source."""
+    shares = [(row, share) for row, share
+              in centre_shares(rows, s11_max, nf_max, least_s21) if share is not None]
+    return max(shares, key=lambda item: (item[1], -abs(item[0].centre - SOURCE_OHM)))[0]
+
+
+@dataclass(frozen=True)
+class CentreRun:
+    """A record's sp and noise figures at every point, and with Ls doubled.
+
+    impedance is Zin at 2.38 GHz in the sp run at tt, 27 C, 1.2 V.
+    """
+
+    label:          str
+    record:         object
+    sizing:         object
+    points:         list
+    impedance:      complex
+    doubled:        object
+    doubled_points: list
+
+    def worst(self, name, pick):
+        return _extreme(self.points, name, pick)
+
+    def figures(self, centre):
+        return CentreFigures(centre, self.worst("s11_db", max).figure("s11_db"),
+                             self.worst("nf_db", max).figure("nf_db"),
+                             self.worst("s21_db", min).figure("s21_db"))
+
+    @property
+    def doubled_failing(self):
+        return [point for point in self.doubled_points if point.figure("s11_db") > -10]
+
+    @property
+    def doubled_worst(self):
+        return _extreme(self.doubled_points, "s11_db", max)
+
+
+def run_record(label, record, sizing=None, corners=None, config=CONFIG, root=Path(".")):
+    """sp and noise of record at all 66 points, and sp with its Ls doubled."""
+    from areprim import netlist
+    from areprim.blocks import lna
+
+    root = Path(root)
+    corners = corner_names(root / LIMITS) if corners is None else corners
+    text = netlist.spice_text(lna.schematic(record, CELL), "areprim.sizing")
+    own = variant_config(label, text, config, root)
+    points = sweep(corners, ALL_TEMPS, ALL_VDDS, config=own, root=root)
+    simulate("sp", "tt", [27.0], [1.2], own, root)
+    impedance, _ = simulated_input(run_folder("sp", "tt", 27.0, 1.2, own, root))
+
+    doubled = doubled_source(record)
+    text = netlist.spice_text(lna.schematic(doubled, CELL), "areprim.sizing")
+    doubled_points = simulate("sp", corners, ALL_TEMPS, ALL_VDDS,
+                              variant_config(f"{label}_ls2", text, config, root), root)
+    return CentreRun(label, record, sizing, points, impedance, doubled, doubled_points)
+
+
+def centre_sweep(record, op, centres=CENTRES, config=CONFIG, root=Path(".")):
+    """Each centre sized at op with the record's load and run, then the record."""
+    hand = record_network(record, op)
+    runs = {}
+    for centre in centres:
+        sized = size_input(op, centre, block=hand.block, bias=hand.bias, load=hand.load)
+        variant = replace(record, gate_spiral=sized.gate_spiral,
+                          source_spiral=sized.source_spiral)
+        runs[centre] = run_record(f"centre_{centre:g}", variant, sized, config=config,
+                                  root=root)
+    runs["record"] = run_record("centre_record", record, config=config, root=root)
+    return runs
+
+
+# ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
 
@@ -946,7 +1110,7 @@ def report(record, config=CONFIG, root=Path("."), work=VARIANTS / "work"):
               f" Cgb {op.cgb * 1e15:.1f} fF, Vth {op.vth:.3f} V",
               f"  fT = gm / (2 pi Cgs) {op.omega_t / (2 * math.pi) / 1e9:.2f} GHz,"
               f" gamma {op.gamma:.3f}, alpha {op.alpha:.3f}",
-              f"  textbook: Ls for {MATCH_TARGET:g} ohm {MATCH_TARGET / op.omega_t * 1e9:.3f} nH,"
+              f"  textbook: Ls for {MATCH_CENTRE:g} ohm {MATCH_CENTRE / op.omega_t * 1e9:.3f} nH,"
               f" omegaT Ls of the record's Ls "
               f"{textbook_resistance(op, spiral_figures(record.source_spiral).inductance):.1f}"
               f" ohm",
@@ -956,14 +1120,15 @@ def report(record, config=CONFIG, root=Path("."), work=VARIANTS / "work"):
               f"{spiral_figures(record.source_spiral).quality:.2f}",
               f"  hand Zin {input_impedance(hand):.2f} ohm, resonance "
               f"{resonance(hand) / 1e9:.4f} GHz",
+              f"  kappa {induced_gate_kappa(op):.3f}",
               f"  hand NF {terms.nf_db:.3f} dB: drain {terms.drain:.4f}, middle "
               f"{terms.middle:.5f}, gate {terms.gate:.4f}, series {terms.series:.4f}, "
               f"shunt {terms.shunt:.4f}"]
-    sized = size_input(op, block=hand.block, bias=hand.bias)
-    lines += [f"  size_input at this op: Lg {sized.gate_spiral}, "
+    sized = size_input(op, block=hand.block, bias=hand.bias, load=hand.load)
+    lines += [f"  size_input at this op for {MATCH_CENTRE:g} ohm: Lg {sized.gate_spiral}, "
               f"{sized.gate.inductance * 1e9:.3f} nH Q {sized.gate.quality:.2f}; "
               f"Ls {sized.source_spiral}, {sized.source.inductance * 1e9:.3f} nH; "
-              f"Zin {sized.impedance:.1f}; NF {sized.noise.nf_db:.3f} dB (no load)"]
+              f"Zin {sized.impedance:.1f}; NF {sized.noise.nf_db:.3f} dB"]
 
     # comparison
     comparison = compare(record, folder, noise.figure("nf_db"), root / work)
@@ -998,9 +1163,7 @@ def report(record, config=CONFIG, root=Path("."), work=VARIANTS / "work"):
     doubled = doubled_source(record)
     text = netlist.spice_text(lna.schematic(doubled, CELL), "areprim.sizing")
     config_ls = variant_config("ls2", text, config, root)
-    ls_points = []
-    for corner in corners:
-        ls_points += simulate("sp", corner, ALL_TEMPS, ALL_VDDS, config_ls, root)
+    ls_points = simulate("sp", corners, ALL_TEMPS, ALL_VDDS, config_ls, root)
     worst = max(ls_points, key=lambda point: point.figure("s11_db"))
     best = min(ls_points, key=lambda point: point.figure("s11_db"))
     failing = [point for point in ls_points if point.figure("s11_db") > -10]
@@ -1013,6 +1176,35 @@ def report(record, config=CONFIG, root=Path("."), work=VARIANTS / "work"):
                                                      item.temp, item.vdd)):
         lines.append(f"  {point.corner:14s} {point.temp:4g} C {point.vdd:5g} V  "
                      + _row(point, "s11_db", "s21_db"))
+
+    # centre of the match
+    runs = centre_sweep(record, op, config=config, root=root)
+    figures = [runs[centre].figures(centre) for centre in CENTRES]
+    limits = (row_limit("s11", "max", root / LIMITS), row_limit("nf", "max", root / LIMITS))
+    shares = dict(zip(CENTRES, [share for _, share in centre_shares(figures, *limits)]))
+    chosen = pick_centre(figures, *limits)
+    lines.append("centre of the match at every corner, 0 and 50 C, 1.08, 1.2 and 1.32 V")
+    for key, run in runs.items():
+        label = "record" if key == "record" else f"{key:g} ohm"
+        s11, nf, s21 = (run.worst("s11_db", max), run.worst("nf_db", max),
+                        run.worst("s21_db", min))
+        doubled = run.doubled_worst
+        lines += [f"  {label}: Lg {run.record.gate_spiral}, Ls {run.record.source_spiral}, "
+                  f"Zin at tt {run.impedance:.1f}",
+                  f"    worst S11 {s11.figure('s11_db'):.3f} dB ({s11.where}), "
+                  f"NF {nf.figure('nf_db'):.3f} dB ({nf.where}), "
+                  f"S21 {s21.figure('s21_db'):.3f} dB ({s21.where})",
+                  f"    2 Ls {run.doubled.source_spiral}: {len(run.doubled_failing)} of "
+                  f"{len(run.doubled_points)} points above -10 dB, worst S11 "
+                  f"{doubled.figure('s11_db'):.3f} dB ({doubled.where})"]
+        if run.sizing is not None:
+            sized = run.sizing
+            share = "none" if shares[key] is None else f"{shares[key]:.3f}"
+            lines.append(f"    hand Lg {sized.gate.inductance * 1e9:.3f} nH Q "
+                         f"{sized.gate.quality:.2f}, Ls {sized.source.inductance * 1e9:.3f} nH"
+                         f" Q {sized.source.quality:.2f}, Zin {sized.impedance:.1f}, "
+                         f"NF {sized.noise.nf_db:.3f} dB; share {share}")
+    lines.append(f"  chosen centre {chosen.centre:g} ohm")
 
     # substrate resistivity
     base = netlist.spice_text(lna.schematic(record, CELL), "areprim.sizing")

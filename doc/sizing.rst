@@ -29,9 +29,9 @@ The record sized here is ``areprim.blocks.lna.TEST_RECORD``.
    * - M1 and M2
      - 400 um (40 fingers of 10 um), L = 0.13 um
    * - Lg
-     - w 14 um, s 2.1 um, d 200 um, 4 turns, 6.73 nH effective, Q 9.17
+     - w 16 um, s 2.1 um, d 220 um, 4 turns, 7.46 nH effective, Q 8.81
    * - Ls
-     - w 20 um, s 2.1 um, d 320 um, 1 turn, 0.80 nH effective, Q 8.38
+     - w 20 um, s 2.1 um, d 270 um, 1 turn, 0.66 nH effective, Q 8.10
    * - Input block
      - two cmim units of 41 um by 41 um, 5.06 pF
    * - Gate-line resistor
@@ -56,13 +56,13 @@ resistance and effective Q at the three temperatures
      - 27 C
      - 50 C
    * - Lg
-     - 5.359 ohm, Q 9.77
-     - 5.971 ohm, Q 9.17
-     - 6.493 ohm, Q 8.71
+     - 5.159 ohm, Q 9.30
+     - 5.749 ohm, Q 8.81
+     - 6.251 ohm, Q 8.43
    * - Ls
-     - 1.229 ohm, Q 9.31
-     - 1.370 ohm, Q 8.38
-     - 1.489 ohm, Q 7.72
+     - 1.065 ohm, Q 9.00
+     - 1.187 ohm, Q 8.10
+     - 1.291 ohm, Q 7.46
    * - Ld
      - 3.851 ohm, Q 10.09
      - 4.291 ohm, Q 9.56
@@ -92,7 +92,7 @@ gamma.
 
 The table below holds M1 in the core at tt, 27 C, 1.2 V, at the drain current,
 drain and source voltage of the core's own operating point
-(``python -m areprim.sizing``).
+(``python -m areprim.sizing``, 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -103,31 +103,31 @@ drain and source voltage of the core's own operating point
      - Value
    * - Drain current
      - Id
-     - 4.37 mA
+     - 4.42 mA
    * - Transconductance
      - gm
-     - 55.98 mS
+     - 56.37 mS
    * - Output conductance
      - gds
-     - 3.06 mS
+     - 3.08 mS
    * - Channel conductance at no drain voltage
      - gd0
-     - 48.96 mS
+     - 49.42 mS
    * - Gate-source capacitance
      - Cgs
-     - 278.9 fF
+     - 279.4 fF
    * - Gate-drain capacitance
      - Cgd
      - 161.4 fF
    * - Transit frequency, gm / (2 pi Cgs)
      - fT
-     - 31.94 GHz
+     - 32.12 GHz
    * - Channel noise coefficient, sid / (4 k T gd0)
      - gamma
-     - 0.938
+     - 0.935
    * - gm / gd0
      - alpha
-     - 1.143
+     - 1.141
 
 Note that alpha is above 1 in this model, because gm is taken in saturation
 and gd0 at no drain voltage, where the PSP model's drain-induced barrier
@@ -147,10 +147,10 @@ The textbook input of the reference paper (section 3, equations 1 and 2) is
    \qquad \omega_0 = \frac{1}{\sqrt{(L_s + L_g) C_{gs}}},
 
 with omegaT = gm / Cgs. Cgd is left out of omegaT because M1's drain is the
-cascode's source, not its own source. The textbook real part is 160 ohm for
-the record's 0.80 nH Ls, against 53.6 ohm from ngspice, because
-Cgd (58 % of Cgs) lies from the gate to a drain node that swings against the
-gate. The textbook form is therefore used only as a start.
+cascode's source, not its own source. The textbook real part is 133 ohm for
+the record's 0.66 nH Ls, against 48.0 ohm from ngspice, because Cgd (58 % of
+Cgs) lies from the gate to a drain node that swings against the gate. The
+textbook form is therefore used only as a start.
 
 The hand model that sizes the match is the small-signal circuit of M1 with its
 Cgs, Cgd, Cgb, source and drain junction capacitance, gm, gmb and gds, M2 taken
@@ -162,9 +162,13 @@ be included because M2's gds lifts M2's source impedance with the load, and so
 sets the share of Cgd that the gate sees. Without it the hand resonance of the
 core's first record was 13.7 % above ngspice.
 
-``sizing.size_input`` sizes Ls for Re{Zin} = 55 ohm, a little above 50 ohm so
-that a doubled Ls can fail S11, and Lg for Im{Zin} = 0 at 2.38 GHz. Each pass
-takes the remaining reactance into Lg and picks both spirals again.
+``sizing.size_input`` sizes Ls for Re{Zin} equal to the centre of the match,
+50 ohm (section 3.3), and Lg for Im{Zin} = 0 at 2.38 GHz, with the record's
+DC block, gate-line resistor and load in place. Each pass sizes an ideal Ls at
+the Q of the last pick, takes the remaining reactance into Lg, and picks both
+spirals again. The first four passes keep Lg a lossless inductor and pick
+nothing. An Lg sized for Cgs alone is about twice the Lg that the gate needs
+once Cgd is seen, and its loss would leave too little real part for any Ls.
 ``sizing.pick_spiral`` picks, from every record that the spiral generator
 accepts on a grid of w from 6 to 20 um, s of 2.1 um, d from 60 to 360 um and 1
 to 6 turns, the one of best effective Q whose effective L is within 3 % of the
@@ -181,7 +185,25 @@ The noise factor is the reference paper's expression (section 5.3, equation 5)
    g_m R_{eq} + \left(\frac{\omega_0}{\omega_T}\right)^2 \frac{\gamma}{\alpha}
    \frac{2}{\kappa} + \frac{\alpha \delta}{\kappa g_m R_{eq}}
 
-plus the loss of the input. Its symbols are used as follows.
+plus the loss of the input. The reference paper does not define kappa. It is
+taken from the series-matched input, with Lg + Ls resonant with Cgs at omega0
+and gm Ls / Cgs = Rs. The induced gate noise is a current of density
+4 k T delta omega^2 Cgs^2 / (5 gd0) across Cgs. It gives M1 the gate-source
+voltage i_ng (Rs + j / (omega0 Cgs)) / (j omega0 Cgs 2 Rs), and the source's
+noise gives v_s / (j omega0 Cgs 2 Rs). The ratio of their powers is the last
+term, and so
+
+.. math::
+
+   \frac{\alpha \delta \left(1 + (\omega_0 C_{gs} R_s)^2\right)}{5 g_m R_s}
+   = \frac{\alpha \delta}{\kappa g_m R_s},
+   \qquad \kappa = \frac{5}{1 + (\omega_0 C_{gs} R_s)^2}.
+
+With the input Q = 1 / (2 omega0 Cgs Rs) the last term is
+alpha delta (1 + 1 / (4 Q^2)) / (5 gm Rs), the form of the design review
+(finding L7). ``sizing.induced_gate_kappa`` computes kappa from M1's Cgs, the
+frequency and the source resistance, and the same kappa is used in the middle
+term. The symbols are used as follows.
 
 .. list-table::
    :header-rows: 1
@@ -196,14 +218,9 @@ plus the loss of the input. Its symbols are used as follows.
    * - delta
      - Induced gate noise coefficient, taken as 2 gamma, the long-channel ratio.
    * - kappa
-     - 20, the value used. The reference paper does not define kappa. A full
-       derivation of the series-matched input (finding L7 of the design
-       review) gives the uncorrelated induced gate noise as
-       alpha delta (1 + 1 / (4 Q^2)) / (5 gm Rs), which is kappa near 4.8 and a
-       last term of 0.165 rather than 0.040. The review's run of that form gave
-       F - 1 of 0.489 against 0.474 from ngspice, so the agreement of section 4
-       with kappa = 20 rests partly on this choice.
-   * - Req
+     - 5 / (1 + (omega0 Cgs Rs)^2) at M1's operating point, 4.791 for the
+       record at tt, 27 C, 1.2 V (Cgs of 279.4 fF).
+   * - Req, Rs
      - The source resistance, 50 ohm.
    * - omega0, omegaT
      - 2 pi times 2.38 GHz, and gm / Cgs.
@@ -216,7 +233,8 @@ temperature over 290 K. The expression leaves out the correlation of gate and
 drain noise, the noise of M2, Ld and the bias line, and the loss of the DC
 block.
 
-The table below gives the terms for the sized record at tt, 27 C, 1.2 V.
+The table below gives the terms for the record at tt, 27 C, 1.2 V
+(``python -m areprim.sizing``, 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -225,20 +243,175 @@ The table below gives the terms for the sized record at tt, 27 C, 1.2 V.
    * - Term
      - Value
    * - Drain noise (first term)
-     - 0.0132
+     - 0.0131
    * - Middle term
-     - 0.0005
+     - 0.0020
    * - Induced gate noise (last term)
-     - 0.0396
+     - 0.1635
    * - Series loss of Lg, Ls and the gate resistance
-     - 0.1571
+     - 0.1488
    * - Shunt loss (gate-line resistor and Lg's substrate branches)
-     - 0.1527
+     - 0.1916
    * - NF
-     - 1.345 dB
+     - 1.815 dB
 
-The input's own loss is most of the noise. The device terms together add less
-than 0.05 to F.
+The input's own loss is about two thirds of F - 1, and the induced gate noise
+is most of the rest.
+
+3.3 Centre of the match
+-----------------------
+
+The centre of the match is the real part of Zin at 2.38 GHz that Ls is sized
+for. It was chosen from a sweep over 45, 50, 55 and 60 ohm. At each centre
+``sizing.size_input`` sized both spirals at M1's operating point in the core at
+tt, 27 C, 1.2 V, with the record's load. The record with those spirals then ran
+the sp and noise benches at all 66 points, which are the eleven corners of
+signoff/lna.limits.toml at 0 C and 50 C and at 1.08 V, 1.2 V and 1.32 V. The sp bench
+also ran at the 66 points with Ls replaced by the spiral that the picker gives
+for twice its effective inductance (``sizing.doubled_source``). The record
+before the sweep (Lg of w 14 um, d 200 um, 4 turns, and Ls of w 20 um, d 320
+um, 1 turn) ran alike as a reference. The sweep is part of
+``python -m areprim.sizing``, and every figure of this section comes from its
+run of 2026-12-24, except the row of the earlier record. That row comes from
+``sizing.centre_sweep`` and ``sizing.record_network`` run on the earlier record
+before it was replaced (2026-12-24), and its doubled-Ls figures equal those of
+the report before the sweep.
+
+The table below gives the spirals of each centre, their effective L and Q, and
+Zin at tt, 27 C, 1.2 V from the hand model and from the sp bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Centre
+     - Lg
+     - Ls
+     - Hand Zin
+     - ngspice Zin
+   * - 45 ohm
+     - w 16, d 220, 4 turns, 7.459 nH, Q 8.81
+     - w 20, d 230, 1 turn, 0.552 nH, Q 7.77
+     - 44.8 - j1.1 ohm
+     - 43.2 + j6.1 ohm
+   * - 50 ohm
+     - w 16, d 220, 4 turns, 7.459 nH, Q 8.81
+     - w 20, d 270, 1 turn, 0.661 nH, Q 8.10
+     - 49.8 - j2.5 ohm
+     - 48.0 + j4.8 ohm
+   * - 55 ohm
+     - w 16, d 230, 4 turns, 7.870 nH, Q 8.50
+     - w 20, d 310, 1 turn, 0.772 nH, Q 8.33
+     - 55.2 + j1.0 ohm
+     - 53.2 + j8.5 ohm
+   * - 60 ohm
+     - w 16, d 230, 4 turns, 7.870 nH, Q 8.50
+     - w 20, d 360, 1 turn, 0.911 nH, Q 8.53
+     - 61.0 - j1.7 ohm
+     - 58.7 + j6.1 ohm
+   * - Earlier record
+     - w 14, d 200, 4 turns, 6.73 nH, Q 9.17
+     - w 20, d 320, 1 turn, 0.799 nH, Q 8.38
+     - 55.6 - j14.5 ohm
+     - 53.6 - j6.8 ohm
+
+Widths and diameters are in um, and every space is 2.1 um. The sizing ran
+first at M1's operating point in the earlier record and again at the
+operating point of the present record (section 2), and both runs gave the
+same spirals at every centre.
+
+The table below gives the worst S11, NF and S21 over the 66 points for each
+centre, with the point where each lies, and the share defined below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 23 23 23 19
+
+   * - Centre
+     - Worst S11
+     - Worst NF
+     - Worst S21
+     - Share
+   * - 45 ohm
+     - -15.585 dB (ff_rbcs_cbcs, 0 C, 1.08 V)
+     - 1.937 dB (tt_rbcs_cwcs, 50 C, 1.32 V)
+     - 17.861 dB (ff_rwcs_cwcs, 50 C, 1.08 V)
+     - 0.626
+   * - 50 ohm
+     - -18.924 dB (ff_rbcs_cbcs, 0 C, 1.08 V)
+     - 1.948 dB (tt_rbcs_cwcs, 50 C, 1.32 V)
+     - 17.359 dB (ff_rwcs_cwcs, 50 C, 1.08 V)
+     - 0.989
+   * - 55 ohm
+     - -18.104 dB (ff, 0 C, 1.08 V)
+     - 2.022 dB (tt_rbcs_cwcs, 50 C, 1.32 V)
+     - 16.804 dB (ff_rwcs_cwcs, 50 C, 1.08 V)
+     - 0.908
+   * - 60 ohm
+     - -17.936 dB (ff_rwcs_cwcs, 0 C, 1.08 V)
+     - 2.038 dB (tt_rbcs_cwcs, 50 C, 1.32 V)
+     - 16.246 dB (ff_rbcs_cbcs, 50 C, 1.08 V)
+     - gain not held
+   * - Earlier record
+     - -17.644 dB (ss_rwcs_cwcs, 50 C, 1.32 V)
+     - 1.881 dB (tt_rbcs_cwcs, 50 C, 1.32 V)
+     - 16.824 dB (ff_rwcs_cwcs, 50 C, 1.08 V)
+     - not a centre
+
+The centre is chosen by ``sizing.pick_centre`` from these three figures
+alone. A centre holds the gain when its worst S21 is at least 16.5 dB, the
+least-gain target of section 5.1, and it must meet the S11 and NF rows. For
+each such centre the margin to the S11 row (-10 dB) and the margin to the NF
+row (3 dB) are divided by the best margin that any such centre reaches on the
+same row. The lesser of the two ratios is the centre's share, and the centre
+of greatest share is chosen. Equal shares go to the centre nearer 50 ohm. A
+centre that is best on both rows has a share of 1 and is always chosen. The
+share weighs a dB of S11 and a dB of NF by the room that the sweep leaves on
+each row, so that neither a large gain in one figure bought with a little of
+the other, nor the reverse, decides alone.
+
+The 60 ohm centre does not hold the gain. The 50 ohm centre has the greatest
+share and is chosen. The 45 ohm centre has 0.011 dB less worst NF, but its
+worst S11 is 3.3 dB higher, and the 55 ohm centre is worse than 50 ohm in all
+three figures. The record takes the spirals of the 50 ohm row.
+
+The earlier record has the least worst NF of the table. Its Lg is 10 % smaller
+than the hand model asks for Im{Zin} = 0, so it loses less in Lg's series
+resistance, and its match lies above the band (Im{Zin} of -6.8 ohm at
+2.38 GHz in ngspice, resonance at 2.47 GHz). It was not sized for any centre
+and is not a candidate of the sweep.
+
+The table below gives the result of the doubled Ls for each centre. It follows
+from the spirals and plays no part in the choice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 35 20 30
+
+   * - Centre
+     - Doubled Ls
+     - Points over -10 dB
+     - Worst S11
+   * - 45 ohm
+     - w 16, d 130, 2 turns
+     - 0 of 66
+     - -15.329 dB (ss_rwcs_cwcs, 0 C, 1.32 V)
+   * - 50 ohm
+     - w 20, d 160, 2 turns
+     - 0 of 66
+     - -12.346 dB (ss_rwcs_cwcs, 0 C, 1.32 V)
+   * - 55 ohm
+     - w 20, d 180, 2 turns
+     - 0 of 66
+     - -11.276 dB (ss_rwcs_cwcs, 0 C, 1.32 V)
+   * - 60 ohm
+     - w 20, d 210, 2 turns
+     - 3 of 66
+     - -9.744 dB (ss_rwcs_cwcs, 0 C, 1.32 V)
+   * - Earlier record
+     - w 20, d 190, 2 turns
+     - 9 of 66
+     - -9.393 dB (ss_rwcs_cwcs, 0 C, 1.32 V)
 
 4 Comparison with the schematic
 ===============================
@@ -250,7 +423,8 @@ resonance is where Im{Zin} rises through zero in the sp sweep. The tolerances
 are 20 % on Re{Zin}, 5 % on the resonance and 30 % on F - 1. A factor of 2 in
 Re{Zin} or in F - 1 is 50 % or 100 % off, and a factor of 2 in Lg + Ls or in Cgs
 moves the resonance by 29 % or 41 %, so each tolerance catches a factor of 2.
-The test ``test_hand_figures_match_the_schematic`` holds the figures below.
+The test ``test_hand_figures_match_the_schematic`` holds the figures below,
+which come from ``python -m areprim.sizing`` (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -262,23 +436,28 @@ The test ``test_hand_figures_match_the_schematic`` holds the figures below.
      - Error
      - Tolerance
    * - Re{Zin} at 2.38 GHz
-     - 55.64 ohm
-     - 53.57 ohm
-     - +3.9 %
+     - 49.83 ohm
+     - 48.04 ohm
+     - +3.7 %
      - 20 %
    * - Resonance
-     - 2.566 GHz
-     - 2.468 GHz
-     - +4.0 %
+     - 2.409 GHz
+     - 2.332 GHz
+     - +3.3 %
      - 5 %
    * - NF (F - 1)
-     - 1.345 dB (0.363)
-     - 1.683 dB (0.474)
-     - -23.3 %
+     - 1.815 dB (0.519)
+     - 1.750 dB (0.496)
+     - +4.6 %
      - 30 %
 
-The hand NF is low because the noise of M2, Ld, the bias line and the gate-line
-node's AC swing are not in the expression.
+Every figure lies within its tolerance. The expression leaves out the
+correlation of gate and drain noise, which lowers F of the series-matched
+input, and the noise of M2, Ld and the bias line, which raises it. With the
+earlier kappa of 20 and the earlier record, the hand F - 1 was 0.363 against
+0.474 from ngspice (-23.3 %). The computed kappa raises the induced gate noise
+term about fourfold, and the same record then gives a hand F - 1 of 0.490
+(+3.6 %, ``sizing.noise_terms`` at that record's operating point, 2026-12-24).
 
 5 Operating points
 ==================
@@ -287,11 +466,11 @@ node's AC swing are not in the expression.
 --------------------
 
 The sp and noise benches ran at all eleven corners of signoff/lna.limits.toml
-under the conditions of each point (``python -m areprim.sizing``, which calls
-``signoff sim signoff/lna.toml BENCH --schematic --corner X --at temp=..
---at vdd=..``). The typical point is tt at 27 C and 1.2 V. The least-gain point
-is the corner of least S21 at 50 C and 1.08 V, and the most-current point the
-corner of greatest idd at 50 C and 1.32 V.
+under the conditions of each point (``python -m areprim.sizing``, 2026-12-24,
+which calls ``signoff sim signoff/lna.toml BENCH --schematic --corner X,Y,..
+--at temp=.. --at vdd=.. --samples 0 -j 4``). The typical point is tt at 27 C
+and 1.2 V. The least-gain point is the corner of least S21 at 50 C and 1.08 V,
+and the most-current point the corner of greatest idd at 50 C and 1.32 V.
 
 The most-current point must hold 5.7 mA with every branch of release 0.3. The
 sp bench counts the supply and IBIAS. Release 0.3 adds the sensor (PTAT core,
@@ -315,42 +494,40 @@ The table below gives the three points.
      - idd (mA)
    * - typical
      - tt, 27 C, 1.2 V
-     - 17.41
-     - 1.68
-     - -22.57
-     - -19.00
-     - 4.637
+     - 17.991
+     - 1.750
+     - -25.572
+     - -21.831
+     - 4.683
    * - least gain
      - ff_rwcs_cwcs, 50 C, 1.08 V
-     - 16.82
-     - 1.83
-     - -23.22
-     - -14.49
-     - 4.588
+     - 17.359
+     - 1.896
+     - -23.849
+     - -15.100
+     - 4.637
    * - most current
      - ff_rbcs_cbcs, 50 C, 1.32 V
-     - 17.01
-     - 1.87
-     - -23.87
-     - -18.93
-     - 4.712
+     - 17.591
+     - 1.931
+     - -22.125
+     - -20.820
+     - 4.761
 
 Every point holds. At the typical point the match is centred (S11 of
--22.6 dB) and every LNA row is met on the schematic. The least-gain point holds
-S21 0.32 dB above 16.5 dB and NF 0.67 dB under 2.5 dB. With the allowance the
-most-current point draws 4.81 mA, 0.89 mA under 5.7 mA. The least-gain corner is a
-passive corner at mos_ff, not ss, because the cascoded replica holds the supply
-current within 4.52 to 4.71 mA over every corner of the three points, and ss then
-has the higher gain. Likewise the most-current corner is ff_rbcs_cbcs and not ff
-by 5 uA.
+-25.6 dB) and every LNA row is met on the schematic. The least-gain point holds
+S21 0.86 dB above 16.5 dB and NF 0.60 dB under 2.5 dB. With the allowance the
+most-current point draws 4.86 mA, 0.84 mA under 5.7 mA. The least-gain corner
+is a passive corner at mos_ff, not ss, because the cascoded replica holds the
+supply current within 4.57 to 4.76 mA over every corner of the three points,
+and ss then has the higher gain. Likewise the most-current corner is
+ff_rbcs_cbcs and not ff by 4 uA.
 
-The spirals' temperature coefficient moved the two points at 50 C. Before it,
-with the spirals' resistance at its 27 C value at every temperature, the
-least-gain point gave S21 17.00 dB, NF 1.78 dB, S11 -24.07 dB, S22 -14.03 dB
-and 4.618 mA, and the most-current point S21 17.20 dB, NF 1.82 dB, S11
--24.61 dB, S22 -18.80 dB and 4.742 mA (this datasheet at commit b64f0c8).
-The 8.7 % higher resistance at 50 C costs 0.18 to 0.19 dB of S21 and adds
-0.05 dB of NF at the two points. The typical point is unchanged.
+The spirals' temperature coefficient costs gain and noise at 50 C. For the
+earlier record of section 3.3, the 8.7 % higher series resistance at 50 C cost
+0.18 to 0.19 dB of S21 and added 0.05 dB of NF at the two points at 50 C
+(this datasheet at commit b64f0c8 against the run of the earlier record with
+the coefficient).
 
 5.2 Cap corners
 ---------------
@@ -368,49 +545,50 @@ the conditions of the three points (same runs as section 5.1).
      - 50 C, 1.08 V
      - 50 C, 1.32 V
    * - ss_rwcs_cwcs
-     - 17.61 dB, -13.03 dB
-     - 17.19 dB, -13.74 dB
-     - 17.33 dB, -13.63 dB
+     - 18.237 dB, -13.844 dB
+     - 17.804 dB, -14.532 dB
+     - 17.957 dB, -14.365 dB
    * - ss_rbcs_cbcs
-     - 17.58 dB, -14.47 dB
-     - 17.16 dB, -15.32 dB
-     - 17.30 dB, -15.35 dB
+     - 18.235 dB, -16.106 dB
+     - 17.794 dB, -16.930 dB
+     - 17.956 dB, -17.108 dB
    * - ff_rbcs_cbcs
-     - 17.26 dB, -17.79 dB
-     - 16.84 dB, -18.58 dB
-     - 17.01 dB, -18.93 dB
+     - 17.825 dB, -19.829 dB
+     - 17.386 dB, -20.088 dB
+     - 17.591 dB, -20.820 dB
    * - ff_rwcs_cwcs
-     - 17.23 dB, -13.86 dB
-     - 16.82 dB, -14.49 dB
-     - 16.99 dB, -14.23 dB
+     - 17.782 dB, -14.570 dB
+     - 17.359 dB, -15.100 dB
+     - 17.547 dB, -14.739 dB
    * - tt_rwcs_cbcs
-     - 17.35 dB, -16.46 dB
-     - 16.93 dB, -17.31 dB
-     - 17.08 dB, -17.53 dB
+     - 17.950 dB, -18.442 dB
+     - 17.515 dB, -19.028 dB
+     - 17.697 dB, -19.555 dB
    * - tt_rbcs_cwcs
-     - 17.28 dB, -13.61 dB
-     - 16.87 dB, -14.29 dB
-     - 17.02 dB, -14.09 dB
+     - 17.856 dB, -14.382 dB
+     - 17.433 dB, -14.985 dB
+     - 17.599 dB, -14.703 dB
 
-Each cell gives S21 and S22. S21 is at least 16.82 dB and S22 at most -13.03
-dB at every cap corner, so both hold the rows (15 dB and -10 dB) with more than
-1.8 dB and 3 dB of margin. At tt the cap corners move S21 by 0.06 to 0.13 dB from
-cap_typ.
+Each cell gives S21 and S22. S21 is at least 17.359 dB and S22 at most
+-13.844 dB at every cap corner, so both hold the rows (15 dB and -10 dB) with
+more than 2.3 dB and 3.8 dB of margin. At tt the cap corners move S21 by 0.04
+to 0.14 dB from cap_typ.
 
 6 Doubled Ls
 ============
 
-To show that a doubled Ls is seen, the record's Ls was replaced by the spiral
-that the picker gives for twice its effective inductance, and the sp bench ran
-at every corner at 0 and 50 C and 1.08, 1.2 and 1.32 V (66 points,
-``python -m areprim.sizing``).
+The record's Ls was replaced by the spiral that the picker gives for twice its
+effective inductance, and the sp bench ran at every corner at 0 and 50 C and
+1.08, 1.2 and 1.32 V (66 points, ``python -m areprim.sizing``, 2026-12-24).
 
-The doubled Ls is w 20 um, s 2.1 um, d 190 um, 2 turns, 1.611 nH effective
-against 0.799 nH, both at 27 C. S11 lies from -12.07 dB (ff_rbcs_cbcs, 50 C,
-1.08 V) to -9.39 dB (ss_rwcs_cwcs, 0 C, 1.32 V), and 9 of the 66 points fail
-S11 (above -10 dB). They are all at ss and ss_rwcs_cwcs, the corners of least gm, where the
-real part rises most above 50 ohm. A doubled Ls is therefore caught by the S11
-row, at a few corners only, so the fault ls_doubled must be run at ss_rwcs_cwcs.
+The doubled Ls is w 20 um, s 2.1 um, d 160 um, 2 turns, 1.323 nH effective
+against 0.661 nH, both at 27 C. S11 lies from -16.54 dB (ff_rbcs_cbcs, 50 C,
+1.08 V) to -12.35 dB (ss_rwcs_cwcs, 0 C, 1.32 V), so no point of the 66 fails
+S11. S21 falls under 15 dB at 6 points, all at 50 C (ff_rbcs_cbcs and
+ff_rwcs_cwcs at 1.08 V and 1.2 V, tt_rwcs_cbcs and tt_rbcs_cwcs at 1.08 V),
+and is least at ff_rbcs_cbcs, 50 C, 1.08 V with 14.90 dB. A doubled Ls is
+therefore not caught by the S11 row of this record, and the S21 row catches it
+at 6 points. Section 3.3 gives the same result for every centre of the sweep.
 
 With the core's first record (Ls of d 280 um, 0.689 nH effective) and the plain
 replica bias of the core's first commit, the match was centred at 48.7 ohm and
@@ -424,7 +602,7 @@ The spiral model takes the substrate as a half-space of 0.5 ohm m. A p-tap
 ring near the spiral lowers the branch resistance to about 0.69 of that value
 (finding V1 of doc/design_review.rst). The noise bench ran with the rho of
 every spiral instance scaled by 1/3 and by 3, at the typical and the
-least-gain point (``python -m areprim.sizing``).
+least-gain point (``python -m areprim.sizing``, 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -435,19 +613,20 @@ least-gain point (``python -m areprim.sizing``).
      - rho x 1
      - rho x 3
    * - typical (tt, 27 C, 1.2 V)
-     - 2.194 dB
-     - 1.683 dB
-     - 1.382 dB
+     - 2.413 dB
+     - 1.750 dB
+     - 1.375 dB
    * - least gain (ff_rwcs_cwcs, 50 C, 1.08 V)
-     - 2.370 dB
-     - 1.828 dB
-     - 1.508 dB
+     - 2.598 dB
+     - 1.896 dB
+     - 1.498 dB
 
-A third of the substrate resistance raises NF by 0.51 to 0.54 dB, and three
-times the resistance lowers it by 0.30 to 0.32 dB. The branch resistance lies
-above the oxide's reactance, so a lower resistance loads the spirals more. The
-ring's factor of 0.69 lies inside this range, and even a third of the
-resistance keeps NF 0.13 dB under 2.5 dB at the least-gain point.
+A third of the substrate resistance raises NF by 0.66 to 0.70 dB, and three
+times the resistance lowers it by 0.38 to 0.40 dB. The branch resistance lies
+above the oxide's reactance, so a lower resistance loads the spirals more. At a
+third of the resistance the least-gain point gives 2.60 dB, 0.10 dB over its
+2.5 dB target, while the NF row (3 dB) still holds. The ring's factor of 0.69
+lies inside this range, and no run was made at that factor.
 
 8 Bias of the input device
 ==========================
@@ -537,19 +716,19 @@ amplifier  AmplifierRecord          Amplifier of the cascoded replica
 The amplifier record of TEST_RECORD holds the devices below. The widths are
 finger widths, and each rppd segment is 0.5 um wide.
 
-==========  =================================  ================================
-Field       Value                              Used for
-==========  =================================  ================================
-sense       2 fingers of 5 um, L 0.5 um        NMOS pair (sense and reference)
-load        2 fingers of 5 um, L 0.5 um        PMOS diodes and their mirrors
-turn        2 fingers of 2 um, L 0.5 um        NMOS mirror into VG
-tail        2 fingers of 2 um, L 1 um          Tail device and its diode
-feed        rppd, 8 segments of 27 um          Tail current from VDD
-upper       rppd, 3 segments of 27 um          Divider from VDD to REF
-lower       rppd, 7 segments of 27 um          Divider from REF to VSS
-miller      cmim, 1 unit of 20 um x 20 um      VG to IBIAS
-shunt       cmim, 2 x 2 units of 26 um x 26 um IBIAS to VSS
-==========  =================================  ================================
+==========  ==================================  ================================
+Field       Value                               Used for
+==========  ==================================  ================================
+sense       2 fingers of 5 um, L 0.5 um         NMOS pair (sense and reference)
+load        2 fingers of 5 um, L 0.5 um         PMOS diodes and their mirrors
+turn        2 fingers of 2 um, L 0.5 um         NMOS mirror into VG
+tail        2 fingers of 2 um, L 1 um           Tail device and its diode
+feed        rppd, 8 segments of 27 um           Tail current from VDD
+upper       rppd, 3 segments of 27 um           Divider from VDD to REF
+lower       rppd, 7 segments of 27 um           Divider from REF to VSS
+miller      cmim, 1 unit of 20 um x 20 um       VG to IBIAS
+shunt       cmim, 2 x 2 units of 26 um x 26 um  IBIAS to VSS
+==========  ==================================  ================================
 
 8.4 Study set-up
 ----------------
@@ -855,20 +1034,19 @@ mismatch, and only with the two ramps above.
 ======
 
 Every figure of sections 2 to 7 comes from ``.venv/bin/python -m
-areprim.sizing`` on the sized record (ngspice 45, the kit's models,
+areprim.sizing`` on the record (ngspice 45, the kit's models,
 build/models/inductor2.lib with the series resistance's temperature
 coefficient), run from the project's root after ``make all`` on 2026-12-24,
 unless another run is named. It prints the hand sizing, the comparison, every
-corner of the three points, the 66 points of the doubled Ls and the NF with rho
-scaled. Where the printout's third decimal is a 5 (S22 of ff_rbcs_cbcs at
-50 C and 1.32 V, and S21 and S22 of tt_rwcs_cbcs at 50 C), the figure in
-sections 5.1 and 5.2 was rounded from the post script's four decimals in a
-rerun of that point (``signoff sim signoff/lna.toml sp --schematic``,
-2026-12-24).
+corner of the three points, the 66 points of the doubled Ls, the centre sweep
+and the NF with rho scaled. Its runs of ``signoff sim`` use 4 cores, leave the
+mismatch samples out, and are kept under build/sizing/runs. One report took
+3.5 minutes.
 
-``signoff run signoff/lna.toml -v`` on the same model (2026-12-24) ended
-SIGNOFF OPEN, with every schematic item of the LNA rows passing at all 66
-points. The table below gives the worst value of each row.
+``signoff sim signoff/lna.toml sp noise --schematic --samples 0 -j 4`` on the
+same model (2026-12-24) met every schematic item of the LNA rows at all 66
+points. ``signoff run`` was not repeated for the present record. The table
+below gives the worst value of each row.
 
 .. list-table::
    :header-rows: 1
@@ -880,19 +1058,19 @@ points. The table below gives the worst value of each row.
      - Where
    * - s21
      - at least 15 dB
-     - 16.824 dB
+     - 17.359 dB
      - ff_rwcs_cwcs, 50 C, 1.08 V
    * - nf
      - at most 3 dB
-     - 1.881 dB
+     - 1.948 dB
      - tt_rbcs_cwcs, 50 C, 1.32 V
    * - s11
      - at most -10 dB
-     - -17.644 dB
-     - ss_rwcs_cwcs, 50 C, 1.32 V
+     - -18.924 dB
+     - ff_rbcs_cbcs, 0 C, 1.08 V
    * - idd
      - at most 6 mA
-     - 4.738 mA
+     - 4.782 mA
      - ff_rbcs_cbcs, 0 C, 1.32 V
    * - mu
      - at least 1
@@ -900,46 +1078,48 @@ points. The table below gives the worst value of each row.
      - ss_rbcs_cbcs, 0 C, 1.08 V
    * - k
      - at least 1
-     - 2.160
+     - 2.030
      - ff_rbcs_cbcs, 0 C, 1.32 V
    * - s22 (stretch)
      - at most -10 dB
-     - -12.186 dB
+     - -13.013 dB
      - ss_rwcs_cwcs, 0 C, 1.32 V
    * - s12 (stretch)
      - at most -25 dB
-     - -29.451 dB
+     - -29.480 dB
      - ff_rbcs_cbcs, 50 C, 1.32 V
 
 One run of each bench at one point on the schematic was timed from the run
 folders of ``signoff sim signoff/lna.toml BENCH --schematic --corner tt``
-(tt, 0 C, 1.2 V, one thread, 2026-12-24), to start the CI budget. The table
-below gives the times.
+(tt, 0 C, 1.2 V, one thread, 2026-12-24, on the earlier record of section
+3.3), to start the CI budget. The table below gives the times.
 
-=========  ===========  ============  =========  ==================
-Bench      ngspice      Post script   Total      Budget (extracted)
-=========  ===========  ============  =========  ==================
-sp         0.43 s       0.31 s        0.74 s     4 s
-noise      0.36 s       0.30 s        0.67 s     3 s
-startup    3.6 to 3.7 s none          3.7 s      none set
-=========  ===========  ============  =========  ==================
+=========  ============  ============  =========  ==================
+Bench      ngspice       Post script   Total      Budget (extracted)
+=========  ============  ============  =========  ==================
+sp         0.43 s        0.31 s        0.74 s     4 s
+noise      0.36 s        0.30 s        0.67 s     3 s
+startup    3.6 to 3.7 s  none          3.7 s      none set
+=========  ============  ============  =========  ==================
 
 The spec check of ``signoff run signoff/lna.toml`` took 38 s for the three
 benches at 66 points each in the CI run on 8 cores (2026-12-24). The budgets
 are for the extracted core and are measured again when it exists.
 
-10 Refinement of the record
-===========================
+10 History of the record
+========================
 
-The record was refined from the core's values by changing Ls alone, from d
-280 um (0.689 nH effective) to d 320 um (0.799 nH effective), which is the edit
-made to the TEST_RECORD block of ``areprim/blocks/lna.py``. With the plain
-replica bias this moved the centre of the match from 48.7 ohm to about 54 ohm
-at tt, 27 C, 1.2 V, lowered S21 there from 17.92 dB to 17.41 dB, and made the
-doubled Ls fail S11 (section 6). The figures of
-sections 2 to 7 are those of the refined record with the cascoded replica bias.
+The core's first record had Lg of w 14 um, d 200 um, 4 turns (6.73 nH
+effective) and Ls of w 20 um, d 280 um, 1 turn (0.689 nH effective). With the
+plain replica bias its match was centred at 48.7 ohm. Ls was then raised to
+d 320 um (0.799 nH effective) so that a doubled Ls would fail S11. This
+centred the match at about 54 ohm at tt, 27 C, 1.2 V and lowered S21 there
+from 17.92 dB to 17.41 dB. That Ls was chosen for a planted fault and not from
+the design's own figures, and the centre sweep of section 3.3 replaced both
+spirals with those of the 50 ohm centre.
 
-``sizing.size_input`` at the same operating point with no load would pick a
-larger Lg (8.72 nH, Q 7.89). The record keeps the 6.73 nH Lg of better Q,
-because the Miller share of Cgd that the load sets lowers the Lg that the gate
-needs.
+Over the 66 points the present record has 0.54 dB more worst S21 than the
+earlier one (17.359 dB against 16.824 dB), 1.28 dB lower worst S11 (-18.924 dB
+against -17.644 dB) and 0.067 dB more worst NF (1.948 dB against 1.881 dB).
+At the typical point S21 rose from 17.41 dB to 17.99 dB and NF from 1.683 dB
+to 1.750 dB.

@@ -131,6 +131,26 @@ def test_textbook_input_at_one_point():
     assert sizing.resonance(network) == pytest.approx(3.4900e9, rel=1e-4)
 
 
+def test_kappa_at_one_point():
+    op = plain_point()
+
+    # omega0 Cgs Rs = 1.49540e10 x 200 fF x 50 ohm = 0.149540, so
+    # kappa = 5 / 1.0223622 = 4.89063
+    assert sizing.induced_gate_kappa(op) == pytest.approx(4.89063, rel=1e-4)
+
+    # omega0 Cgs Rs = 1 halves the 5 of the derivation
+    assert sizing.induced_gate_kappa(op, source=1 / (OMEGA * op.cgs)) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("bias", [dict(frequency=0.0), dict(frequency=math.nan),
+                                  dict(source=-50.0), dict(source=math.inf)],
+                         ids=["no frequency", "nan frequency", "negative source",
+                              "infinite source"])
+def test_kappa_refuses_a_bad_input(bias):
+    with pytest.raises(SizingError):
+        sizing.induced_gate_kappa(plain_point(), **bias)
+
+
 def test_noise_terms_at_one_point():
     op = plain_point()
     network = InputNetwork(op, SpiralParts.ideal(complex(10.0, 100.0)),
@@ -139,11 +159,23 @@ def test_noise_terms_at_one_point():
 
     # (omega0 / omegaT)^2 = (1.49540e10 / 2.5e11)^2 = 3.57799e-3, gm Rs = 2.5
     assert terms.drain == pytest.approx(3.57799e-3 * 2.5, rel=1e-4)
-    assert terms.middle == pytest.approx(3.57799e-3 * 2 / 20, rel=1e-4)
-    assert terms.gate == pytest.approx(2 / (20 * 2.5), rel=1e-6)
+    assert terms.middle == pytest.approx(3.57799e-3 * 2 / 4.89063, rel=1e-4)
+    assert terms.gate == pytest.approx(2 / (4.89063 * 2.5), rel=1e-4)
     assert terms.series == pytest.approx((10 + 1 + 0.5) / 50, rel=1e-9)
     assert terms.shunt == pytest.approx((60 ** 2 + 100 ** 2) / (50 * 10e3), rel=1e-9)
-    assert terms.nf_db == pytest.approx(10 * math.log10(1.306503), abs=1e-4)
+    assert terms.nf_db == pytest.approx(10 * math.log10(1.431186), abs=1e-4)
+
+
+def test_gate_term_is_the_series_matched_form():
+    op = plain_point(cgs=280e-15, gm=0.056, gd0=0.049)
+    network = InputNetwork(op, SpiralParts.ideal(1j * 50.0), SpiralParts.ideal(1j * 5.0))
+    terms = sizing.noise_terms(network)
+
+    # alpha delta (1 + 1 / (4 Q^2)) / (5 gm Rs), Q = 1 / (2 omega0 Cgs Rs)
+    quality = 1 / (2 * OMEGA * op.cgs * 50)
+    delta = 2 * op.gamma
+    expected = op.alpha * delta * (1 + 1 / (4 * quality ** 2)) / (5 * op.gm * 50)
+    assert terms.gate == pytest.approx(expected, rel=1e-9)
 
 
 def test_cgd_lowers_the_real_part():
@@ -151,6 +183,120 @@ def test_cgd_lowers_the_real_part():
     network = InputNetwork(op, SpiralParts.ideal(1j * OMEGA * 8e-9),
                            SpiralParts.ideal(1j * OMEGA * 0.5e-9))
     assert sizing.input_impedance(network).real < 0.7 * sizing.textbook_resistance(op, 0.5e-9)
+
+
+def test_size_input_carries_the_load():
+    op = sizing.read_operating_point(GOOD)
+    load = complex(3.5e-3, -4.6e-3)
+    loaded = sizing.size_input(op, 50.0, load=load)
+    plain = sizing.size_input(op, 50.0)
+    assert loaded.network.load == load and plain.network.load is None
+    assert loaded.impedance == sizing.input_impedance(loaded.network)
+    assert loaded.impedance.real == pytest.approx(50.0, rel=0.05)
+    assert abs(loaded.impedance.imag) < 5.0
+
+    # the load's Miller share of Cgd lowers the Lg that the gate needs
+    assert loaded.gate.inductance < 0.9 * plain.gate.inductance
+
+
+# ----------------------------------------------------------------------
+# Centre of the match
+# ----------------------------------------------------------------------
+
+def centre(value, s11, nf, s21=17.0):
+    return sizing.CentreFigures(value, s11, nf, s21)
+
+
+def pick(rows):
+    return sizing.pick_centre(rows, s11_max=-10.0, nf_max=3.0).centre
+
+
+def test_centre_best_in_both_is_taken():
+    rows = [centre(45.0, -20.0, 1.80), centre(55.0, -18.0, 1.90)]
+    assert pick(rows) == 45.0
+    assert pick(rows[::-1]) == 45.0
+
+
+def test_centre_of_greatest_lesser_share_wins_a_trade():
+    # margins 10 and 1.0 against 7 and 1.2: shares 0.833 and 0.7
+    rows = [centre(45.0, -20.0, 2.00), centre(55.0, -17.0, 1.80)]
+    assert pick(rows) == 45.0
+    assert pick(rows[::-1]) == 45.0
+
+    # margins 10 and 1.0 against 9 and 1.2: shares 0.833 and 0.9
+    rows = [centre(45.0, -20.0, 2.00), centre(55.0, -19.0, 1.80)]
+    assert pick(rows) == 55.0
+    assert pick(rows[::-1]) == 55.0
+
+
+def test_centre_shares_at_one_sweep():
+    rows = [centre(45.0, -15.0, 1.95), centre(50.0, -19.0, 1.96),
+            centre(60.0, -18.0, 2.05, s21=16.0)]
+    shares = [share for _, share in sizing.centre_shares(rows, -10.0, 3.0)]
+    assert shares[0] == pytest.approx(5 / 9)
+    assert shares[1] == pytest.approx(1.04 / 1.05)
+    assert shares[2] is None
+
+
+def test_equal_shares_go_to_the_centre_nearer_the_source():
+    rows = [centre(45.0, -20.0, 2.0), centre(52.0, -20.0, 2.0)]
+    assert pick(rows) == 52.0
+    assert pick(rows[::-1]) == 52.0
+
+
+def test_centre_must_hold_the_gain():
+    limit = sizing.LEAST_GAIN_S21
+    rows = [centre(45.0, -20.0, 1.80, s21=limit - 0.01), centre(55.0, -18.0, 1.90)]
+    assert pick(rows) == 55.0
+    assert pick(rows[::-1]) == 55.0
+    rows[0] = centre(45.0, -20.0, 1.80, s21=limit)
+    assert pick(rows) == 45.0
+    with pytest.raises(SizingError, match="holds S21"):
+        pick([centre(45.0, -20.0, 1.80, s21=limit - 0.01)])
+
+
+def test_centre_must_meet_the_rows():
+    rows = [centre(45.0, -9.99, 1.80), centre(55.0, -18.0, 1.90)]
+    assert pick(rows) == 55.0
+    assert pick(rows[::-1]) == 55.0
+    rows = [centre(45.0, -20.0, 3.01), centre(55.0, -18.0, 2.99)]
+    assert pick(rows) == 55.0
+    assert pick(rows[::-1]) == 55.0
+
+
+def test_centre_pick_refuses_no_rows_and_garbled_figures():
+    with pytest.raises(SizingError):
+        pick([])
+    for bad in (math.nan, None, "1.8", True):
+        with pytest.raises(SizingError):
+            centre(45.0, -20.0, bad)
+
+
+def test_row_limits_are_read_from_the_limits_file(tmp_path):
+    assert sizing.row_limit("s11", "max", ROOT / sizing.LIMITS) == -10
+    assert sizing.row_limit("nf", "max", ROOT / sizing.LIMITS) == 3.0
+    with pytest.raises(SizingError):
+        sizing.row_limit("s11", "min", ROOT / sizing.LIMITS)
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "nf"\nmax = 3\n[[spec]]\nname = "nf"\nmax = 2\n')
+    with pytest.raises(SizingError):
+        sizing.row_limit("nf", "max", path)
+
+
+def sweep_point(corner, s11, nf, s21):
+    return Point(corner, 0.0, 1.2, {"s11_db": s11, "nf_db": nf, "s21_db": s21})
+
+
+def test_centre_run_takes_the_worst_of_each_figure():
+    points = [sweep_point("ss", -18.0, 1.70, 17.2), sweep_point("ff", -22.0, 1.90, 16.8)]
+    doubled = [sweep_point("ss", -9.99, 1.0, 17.0), sweep_point("ff", -10.0, 1.0, 17.0)]
+    for order in (1, -1):
+        run = sizing.CentreRun("centre_50", None, None, points[::order], 50j, None,
+                               doubled[::order])
+        figures = run.figures(50.0)
+        assert (figures.s11_db, figures.nf_db, figures.s21_db) == (-18.0, 1.90, 16.8)
+        assert [point.corner for point in run.doubled_failing] == ["ss"]
+        assert run.doubled_worst.corner == "ss"
 
 
 # ----------------------------------------------------------------------

@@ -158,8 +158,8 @@ def schematic(record, name):
 
 TEST_RECORD = LnaRecord(
     input_device       = DeviceRecord(w=10.0, l=0.13, fingers=40),
-    gate_spiral        = SpiralRecord(w=14.0, s=2.1, d=200.0, turns=4),
-    source_spiral      = SpiralRecord(w=20.0, s=2.1, d=320.0, turns=1),
+    gate_spiral        = SpiralRecord(w=16.0, s=2.1, d=220.0, turns=4),
+    source_spiral      = SpiralRecord(w=20.0, s=2.1, d=270.0, turns=1),
     load_spiral        = SpiralRecord(w=20.0, s=2.1, d=300.0, turns=3),
     input_block        = ArrayRecord(w=41.0, l=41.0, columns=2, rows=1),
     output_series      = ArrayRecord(w=18.0, l=18.0, columns=1, rows=1),
