@@ -905,6 +905,10 @@ ALL_TEMPS       = (0.0, 50.0)
 ALL_VDDS        = (1.08, 1.2, 1.32)
 RHO_TYPICAL     = 0.5        # ohm m, the model's default
 
+# A p-tap ring 27 um past a spiral's footprint lowers its substrate branch
+# resistance to this share of the half-space value (finding V1).
+RING_SHARE      = 0.687
+
 
 def point_tables(corners, config=CONFIG, root=Path(".")):
     """sp and noise at every corner under the conditions of each point."""
@@ -1209,7 +1213,7 @@ def report(record, config=CONFIG, root=Path("."), work=VARIANTS / "work"):
     # substrate resistivity
     base = netlist.spice_text(lna.schematic(record, CELL), "areprim.sizing")
     lines.append("NF with the spirals' rho scaled")
-    for label, scale in (("third", 1 / 3), ("triple", 3.0)):
+    for label, scale in (("third", 1 / 3), ("ring", RING_SHARE), ("triple", 3.0)):
         config_rho = variant_config(f"rho_{label}", with_resistivity(base, RHO_TYPICAL * scale),
                                     config, root)
         for name in ("typical", "least gain"):

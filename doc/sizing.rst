@@ -574,6 +574,59 @@ Each cell gives S21 and S22. S21 is at least 17.359 dB and S22 at most
 more than 2.3 dB and 3.8 dB of margin. At tt the cap corners move S21 by 0.04
 to 0.14 dB from cap_typ.
 
+5.3 Mismatch at the most-current point
+--------------------------------------
+
+The bias replica is 2 fingers against M1's 40, so its mismatch moves the
+supply current by about 4 % (one sigma). The own row idd_mc of signoff/lna.toml
+holds idd at the specification's 6 mA on every mismatch sample at
+ff_rbcs_cbcs, 50 C, 1.32 V, the most-current point. Until the core has a layout
+the row is printed as a stretch row. Every sample's operating point is held
+within the rails (doc/measure.rst, section 5). The table below gives the row's
+figures on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 13 13 13 13
+
+   * - Run (2026-12-24)
+     - Samples
+     - Least
+     - Mean
+     - Sigma
+     - Greatest
+   * - ``signoff run signoff/lna.toml``
+     - 40
+     - 4.305 mA
+     -
+     -
+     - 5.259 mA
+   * - ``make mc`` (``signoff sim signoff/lna.toml sp --samples 300``)
+     - 300
+     - 4.242 mA
+     - 4.737 mA
+     - 0.199 mA
+     - 5.260 mA
+   * - ``signoff sim signoff/lna.toml sp --samples 300 --seed 20261224``
+     - 300
+     - 4.157 mA
+     - 4.746 mA
+     - 0.203 mA
+     - 5.284 mA
+
+The greatest sample, with the 0.1 mA allowance for the branches of release 0.3,
+draws 5.38 mA, 0.32 mA under the most-current point's 5.7 mA. The mean and
+sigma come from the runs' logs. The third draw is the one in which release 0.1
+found a nonphysical operating point (sample 612240194, doc/measure.rst,
+section 5.3).
+
+Under mismatch the most current is not drawn at 50 C. A study of 40 samples at
+each of the 66 points (``signoff sim benches/studies/op_stress/op_stress.toml
+op_new``, 2026-12-24) gives idd from 4.095 to 5.322 mA, greatest at
+ff_rbcs_cbcs, 0 C, 1.32 V, where the row's own 40 samples reach 5.259 mA at
+50 C. With the allowance 5.322 mA is 5.42 mA, still under 5.7 mA. The own row
+stays at the point that the sizing named.
+
 6 Doubled Ls
 ============
 
@@ -601,23 +654,26 @@ no point of the 66 failed S11 with Ls doubled (worst -10.47 dB at ss_rwcs_cwcs,
 The spiral model takes the substrate as a half-space of 0.5 ohm m. A p-tap
 ring near the spiral lowers the branch resistance to about 0.69 of that value
 (finding V1 of doc/design_review.rst). The noise bench ran with the rho of
-every spiral instance scaled by 1/3 and by 3, at the typical and the
-least-gain point (``python -m areprim.sizing``, 2026-12-24).
+every spiral instance scaled by 1/3, by the ring's 0.687 and by 3, at the
+typical and the least-gain point (``python -m areprim.sizing``, 2026-12-24).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 32 17 17 17 17
 
    * - Point
      - rho x 1/3
+     - rho x 0.687
      - rho x 1
      - rho x 3
    * - typical (tt, 27 C, 1.2 V)
      - 2.413 dB
+     - 1.965 dB
      - 1.750 dB
      - 1.375 dB
    * - least gain (ff_rwcs_cwcs, 50 C, 1.08 V)
      - 2.598 dB
+     - 2.125 dB
      - 1.896 dB
      - 1.498 dB
 
@@ -625,8 +681,10 @@ A third of the substrate resistance raises NF by 0.66 to 0.70 dB, and three
 times the resistance lowers it by 0.38 to 0.40 dB. The branch resistance lies
 above the oxide's reactance, so a lower resistance loads the spirals more. At a
 third of the resistance the least-gain point gives 2.60 dB, 0.10 dB over its
-2.5 dB target, while the NF row (3 dB) still holds. The ring's factor of 0.69
-lies inside this range, and no run was made at that factor.
+2.5 dB target, while the NF row (3 dB) still holds. At the ring's factor of
+0.687 the least-gain point gives 2.13 dB, 0.37 dB under its target. Where the
+layout puts the rings decides between these figures, so release 0.2 must give
+each spiral's distance to its nearest tie.
 
 8 Bias of the input device
 ==========================
