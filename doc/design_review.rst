@@ -4,7 +4,7 @@ Design review
 1 Findings of the plan review
 -----------------------------
 
-The table below keeps each finding of the plan's design review with its failing case, its severity, the fix or the reason for none, and the test or run that covers it in the project. Findings R1 to R10 come from the first review of the plan, and R11 to R14 from the review of its changed sections after the first primitives landed. A finding that nothing covers yet says so.
+The table below keeps each finding of the plan's design review with its failing case, its severity, the fix or the reason for none, and the test or run that covers it in the project. Findings R1 to R10 come from the first review of the plan, R11 to R14 from the review of its changed sections after the first primitives landed, and R15 and R16 from the review of release 0.1. A finding that nothing covers yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -19,12 +19,12 @@ The table below keeps each finding of the plan's design review with its failing 
      - A plain 1:20 diode mirror at 250 uA with a 300 um M1 draws 6.05 to 6.22 mA at ff and fs, 50 C, 1.32 V, because M1's drain follows VDD while the diode stays near 0.5 V.
      - high
      - Replica bias, M1 near 4.2 to 4.6 mA at tt, a most-current point at most 5.7 mA. The bias is a cascoded replica whose cascode shares M2's gate line, with an amplifier that holds the IBIAS node at 0.7 VDD (doc/sizing.rst, section 8), so the copy ratio stays within 19.61 to 19.80 over every condition of its study.
-     - The most-current point of ``python -m areprim.sizing`` (ff_rbcs_cbcs, 50 C, 1.32 V) draws 4.712 mA, 4.81 mA with an allowance of 0.1 mA for the branches of release 0.3 (doc/sizing.rst, section 5.1), held by tests/test_sizing.py (test_most_current_point). The row idd on the schematic in ``signoff run signoff/lna.toml`` is met at all 66 points (worst 4.738 mA, at ff_rbcs_cbcs, 0 C, 1.32 V). The extracted core is not built yet (lna:spec:idd).
+     - The most-current point of ``python -m areprim.sizing`` (ff_rbcs_cbcs, 50 C, 1.32 V) draws 4.761 mA, 4.861 mA with an allowance of 0.1 mA for the branches of release 0.3 (doc/sizing.rst, section 5.1), held by tests/test_sizing.py (test_most_current_point). The row idd on the schematic in ``signoff run signoff/lna.toml`` is met at all 66 points (worst 4.782 mA, at ff_rbcs_cbcs, 0 C, 1.32 V). Mismatch is held by the own row idd_mc (R16, L3). The extracted core is not built yet (lna:spec:idd).
    * - R2
      - The padded gate of the first plan gives 16.8 dB at tt and 15.99 dB at tt_rbcs_cwcs, 50 C, 1.08 V; at Q = 8 S21 is 14.4 dB.
      - high
      - No added gate-source capacitor, a least-gain point that must show 16.5 dB before layout, and each spiral's Q stated from its geometry.
-     - The spiral model's Q test against a conductor-loss hand calculation (tests/test_spiral.py). The least-gain point of ``python -m areprim.sizing`` (ff_rwcs_cwcs, 50 C, 1.08 V) gives S21 16.82 dB and NF 1.83 dB on the schematic, held by tests/test_sizing.py (test_least_gain_point), with NF 2.37 dB there when the substrate resistance is a third of the model's (doc/sizing.rst, sections 5 and 7). The extracted core is not built yet (lna:spec:s21, lna:spec:nf).
+     - The spiral model's Q test against a conductor-loss hand calculation (tests/test_spiral.py). The least-gain point of ``python -m areprim.sizing`` (ff_rwcs_cwcs, 50 C, 1.08 V) gives S21 17.36 dB and NF 1.90 dB on the schematic, held by tests/test_sizing.py (test_least_gain_point), with NF 2.60 dB there when the substrate resistance is a third of the model's and 2.13 dB at a ring's 0.687 of it (doc/sizing.rst, sections 5 and 7). The extracted core is not built yet (lna:spec:s21, lna:spec:nf).
    * - R3
      - 66 points at 15, 15, 40 and 40 s per run is about 110 minutes of CI on 2 cores.
      - high
@@ -33,8 +33,8 @@ The table below keeps each finding of the plan's design review with its failing 
    * - R4
      - Doubling Ls does not fail S11 when the match is centred at 46 ohm.
      - high
-     - Lower Lg loss, a centre a little above 50 ohm, a 2 Ls sweep in sizing.py, and the fault ls_doubled kept as a miss where no equally strong design catches it.
-     - The doubled-Ls sweep of ``python -m areprim.sizing``: with Ls at 1.611 nH against 0.799 nH, 9 of 66 points fail S11, worst -9.39 dB at ss_rwcs_cwcs, 0 C, 1.32 V (doc/sizing.rst, section 6, with the spiral's temperature coefficient). The match is centred at about 54 ohm at tt. The planted fault itself is not built yet (unbuilt:fault:ls_doubled) and must be run at ss_rwcs_cwcs.
+     - Lower Lg loss, a 2 Ls sweep in sizing.py, and the fault ls_doubled kept as a miss where no equally strong design catches it. The centre a little above 50 ohm was withdrawn (R15).
+     - The doubled-Ls sweep of ``python -m areprim.sizing``: with Ls at 1.323 nH against 0.661 nH no point of the 66 fails S11, worst -12.35 dB at ss_rwcs_cwcs, 0 C, 1.32 V, while S21 falls under 15 dB at 6 points, least 14.90 dB at ff_rbcs_cbcs, 50 C, 1.08 V (doc/sizing.rst, section 6). The match is centred at 48.0 ohm at tt (section 3.3), and every centre of the sweep gives the same result. The planted fault is not built yet (unbuilt:fault:ls_doubled, whose reason carries the figures).
    * - R5
      - A spiral drawn by the kit's inductor2 PCell is matched by the kit's LVS deck but fails on d (124.02 um measured against 100 um given) and fails DRC on the grid and on 45 degree edges.
      - high
@@ -44,7 +44,7 @@ The table below keeps each finding of the plan's design review with its failing 
      - With 70 % of the output tank in cmim, S22 is near -9.7 dB and S21 0.35 to 0.6 dB lower at the cap corners.
      - medium
      - Tank capacitance from the drain and the spiral alone (the core has no tank cmim), and the output match a series cmim of 0.49 pF.
-     - The cap corners of ``python -m areprim.sizing`` give S21 of at least 16.82 dB and S22 of at most -13.03 dB at the three points' conditions (doc/sizing.rst, section 5.2), held by tests/test_sizing.py (test_cap_corners). On the schematic at 66 points the stretch row s22 is met (worst -12.19 dB at ss_rwcs_cwcs, 0 C, 1.32 V). The extracted core is not built yet.
+     - The cap corners of ``python -m areprim.sizing`` give S21 of at least 17.36 dB and S22 of at most -13.84 dB at the three points' conditions (doc/sizing.rst, section 5.2), held by tests/test_sizing.py (test_cap_corners). On the schematic at 66 points the stretch row s22 is met (worst -13.01 dB at ss_rwcs_cwcs, 0 C, 1.32 V). The extracted core is not built yet.
    * - R7
      - ff at 1.32 V and ff_rwcs_cwcs at 1.08 V get one code but differ by about 1.45 dB.
      - medium
@@ -85,6 +85,16 @@ The table below keeps each finding of the plan's design review with its failing 
      - medium
      - Fixed. The series R is ω0 L / Q with Q the conductor-loss Q (13.34 for spiral_test). All substrate loss lies in the substrate branch. The effective Q at 2.38 GHz (6.69) and the self-resonance (9.41 GHz) are printed apart by ``python -m areprim.spiral_model --report`` and never fed back.
      - tests/test_spiral.py holds the model file's impedance from ngspice .ac at 2.38 GHz to the package's closed form within 1 % and 1 degree (spiral_test at three resistivities and two other spirals), the series R the same for any resistivity, and the effective Q below the conductor-loss Q. The figures stand in doc/primitives.rst, section 1.5.
+   * - R15
+     - The sizing code sized Re{Zin} for 55 ohm so that a doubled Ls could fail S11, and the record's Ls had been raised to 0.8 nH for the same reason. A design choice made for a planted fault's sake breaks the rule that a design is never made weaker for a fault.
+     - medium
+     - Fixed. The centre is chosen by ``sizing.pick_centre`` from a sweep over 45, 50, 55 and 60 ohm on the worst S11, NF and S21 over the 66 points alone (doc/sizing.rst, section 3.3). 50 ohm is chosen, and the record takes its spirals (Lg w 16 um, d 220 um, 4 turns; Ls w 20 um, d 270 um, 1 turn). The rule was written after the sweep's figures were seen. Least worst NF alone would pick 45 ohm, which is 0.011 dB better in NF and 3.3 dB worse in S11. The doubled-Ls result follows the choice, and S11 then fails at none of the 66 points.
+     - The centre sweep of ``python -m areprim.sizing``. tests/test_sizing.py holds the rule (unequal figures in both orders, a centre 0.01 dB short of the gain or of each row, equal shares, garbled figures). The pending row unbuilt:fault:ls_doubled carries the doubled-Ls figures.
+   * - R16
+     - The sp bench's operating point is not always the physical one. Sample 612240194 of a 300-sample draw (``signoff sim signoff/lna.toml sp --samples 300 --seed 20261224``) at ff_rbcs_cbcs, 50 C, 1.32 V solved to idd 1722.7 mA with the cascode gate line near -1.35e14 V and IBIAS at 0 V, and a nonphysical point that gave plausible figures would pass a row unseen.
+     - high
+     - Fixed. ngspice's first Newton pass from its zero start settled on a root of the device models far outside the rails. The cascode gate line is held at VDD only through an rppd, whose model current saturates at a large voltage, so the line can balance there against the gates' model currents. The sp, noise and startup benches set ``.option noopiter``, which runs gmin stepping first. Every bench of the core writes its operating point, and the post script holds each net within 0 V to VDD with a 10 mV margin before it prints any figure (doc/measure.rst, section 5). signoff voids every figure of a run whose post script fails. The mirror and composed benches of the primitives carry the same check.
+     - tests/test_nonphysical_sample.py keeps the sample (tests/cases/lna/sample_612240194): under the bench of release 0.1 it gives 1722.7 mA and fails the check on xdut.casgate, under the bench 4.447 mA and passes. tests/test_operating_point.py holds the check's limits and inputs. The own row idd_mc (40 samples at ff_rbcs_cbcs, 50 C, 1.32 V) in ``signoff run signoff/lna.toml``, printed as a stretch row until the core has a layout. The same draw rerun on the benches gives 300 physical samples from 4.118 to 5.224 mA.
 
 2 Cases of the second plan review
 ---------------------------------
@@ -184,7 +194,7 @@ The spiral, its model, the project's extraction and the unit mirror were reviewe
      - The mirror record refuses odd finger counts, so M1's replica for N = 20 (3 fingers of 5 um) can't be drawn by it, and the L = 3 um unit of mirror_test can't serve as M1's replica.
      - medium
      - Fixed in the schematic. The bias draws its replica as a unit of M1 (2 fingers of 10 um at L 0.13 um against M1's 40, N = 20) from its own record, not from the mirror record. The layout of release 0.2 must draw it so.
-     - tests/test_bias.py checks the replica's devices against its record. The layout is not covered yet (the rows lna:spec:*, open until the layout of release 0.2).
+     - tests/test_bias.py checks the replica's devices against its record. The layout is not covered yet (the rows ``lna:spec:*``, open until the layout of release 0.2).
    * - B12
      - The jumpers and their eight extra via pads add 0.58 ohm, so Q is 13.3 against about 14.05 for a continuous spiral.
      - low
@@ -279,7 +289,7 @@ The spiral model's substrate branch, the extraction that keeps it, the measureme
      - The half-space return is optimistic. A p-tap ring 27 um past the footprint's edge lowers the branch resistance to 0.687 of the half-space value, and because that resistance lies above the oxide's reactance the loss rises. The effective Q of spiral_test falls from 6.69 to 5.92 and an ideal LNA input's NF rises from 1.61 to 1.74 dB (1.79 to 1.93 dB at the kit's least resistivity).
      - medium
      - Not fixed in the model, which has no knowledge of where a block puts its rings. The datasheet states the effect (doc/primitives.rst, section 1.7), and the LNA's sizing must show its NF with the substrate resistance scaled by a factor of 3 either way, which covers the ring's 0.687.
-     - The substrate sweep of ``python -m areprim.sizing`` (doc/sizing.rst, section 7): a third of the substrate resistance raises the core's NF by 0.51 to 0.54 dB, to 2.37 dB at the least-gain point, 0.13 dB under the 2.5 dB of that point. The extracted core is not built yet (lna:spec:nf).
+     - The substrate sweep of ``python -m areprim.sizing`` (doc/sizing.rst, section 7): a third of the substrate resistance raises the core's NF by 0.66 to 0.70 dB, to 2.60 dB at the least-gain point, 0.10 dB over the 2.5 dB of that point and 0.40 dB under the NF row. At the ring's 0.687 the least-gain point gives 2.13 dB. The larger Lg of the centred match (R15) raised the third's figure from 2.37 dB. The extracted core is not built yet (lna:spec:nf).
    * - V2
      - A port source used as the noise input puts the port's own 50 ohm in series without noise, and the source check still passes. A deck at 50 C with a 50 ohm shunt and a VCCS printed 7.37 dB where 3.25 dB is right (the closed form 10 log10(1 + T / T0) of a 50 ohm source into a 50 ohm shunt at 50 C).
      - medium
@@ -323,13 +333,13 @@ The bias, the schematic-level LNA core, its benches and the sizing code were new
    * - L2
      - The doubled Ls fails S11 by at most 0.66 dB, at 9 of 66 points. A patch that doubles the turns at the same d fails S11 everywhere (-5.8 to -7.3 dB), so the outcome depends on how the patch doubles Ls, and extraction may remove the margin. S21 fails at every point (14.18 to 14.84 dB).
      - medium
-     - Not fixed here: the fault is built in release 0.2. Its patch must use the spiral of twice the effective inductance and be run on the extracted core.
+     - Not fixed here: the fault is built in release 0.2. Its patch must use the spiral of twice the effective inductance and be run on the extracted core. On the record centred at 50 ohm (R15) the doubled Ls fails S11 at none of the 66 points (worst -12.35 dB) and S21 at 6 (least 14.90 dB), so the fault must be listed against spec:s21 or kept as a miss.
      - Not covered yet (unbuilt:fault:ls_doubled, whose reason carries the figures).
    * - L3
      - The replica's mismatch is left out of the most-current point. Over 40 samples idd at ff_rbcs_cbcs, 50 C, 1.32 V spans 4.29 to 5.24 mA (sigma 0.231 mA), about 5.5 mA at 3 sigma with the 0.1 mA allowance, and the least-gain S21 falls to 16.69 dB.
      - medium
      - Not fixed yet. A replica of 4 to 8 fingers (N of 10 or 5) would narrow the spread at more current in the bias, which the next sizing must weigh. The spread is stated in the pending reason of lna:spec:idd.
-     - Not covered yet (lna:spec:idd). No mismatch row on idd exists in the specification.
+     - The own row idd_mc in signoff/lna.toml holds idd at the specification's 6 mA on 40 samples at ff_rbcs_cbcs, 50 C, 1.32 V, printed as a stretch row until the core has a layout (R16). Its figures stand in doc/sizing.rst, section 5.3.
    * - L4
      - The most-current point holds only for the bench's 245 uA. idd moves by 17.5 uA per uA of IBIAS reference at ff, 50 C, 1.32 V (5.697 mA at 300 uA), and the bench mirror delivers 93.8 % of its reference at ss, 1.08 V.
      - medium
@@ -348,8 +358,8 @@ The bias, the schematic-level LNA core, its benches and the sizing code were new
    * - L7
      - The reasoning for kappa = 20 in the noise expression is wrong. A full derivation for the series-matched input gives the uncorrelated induced gate noise as alpha delta (1 + 1/(4 Q^2)) / (5 gm Rs), which is kappa near 4.8, and hand F - 1 of 0.489 against 0.474 from ngspice, so the present agreement within 30 % rests partly on the wrong kappa.
      - low
-     - Not fixed in the code. The datasheet now states kappa = 20 as the value used, names the derivation's 4.8 and the review's hand figure with it (doc/sizing.rst, section 3.2).
-     - tests/test_sizing.py (test_noise_terms_at_one_point) holds the expression as written in the reference paper, section 5.3.
+     - Fixed. kappa is computed as 5 / (1 + (omega0 Cgs Rs)^2) from M1's operating point (``sizing.induced_gate_kappa``), which is 4.791 at the record's point. The hand F - 1 is 0.519 against 0.496 from ngspice at tt, 27 C, 1.2 V, +4.6 % against the tolerance of 30 % (doc/sizing.rst, sections 3.2 and 4).
+     - tests/test_sizing.py (test_kappa_at_one_point, test_gate_term_is_the_series_matched_form, test_noise_terms_at_one_point) and the comparison of ``python -m areprim.sizing``.
    * - L8
      - The bias study cited its own subsections by their old numbers.
      - low
