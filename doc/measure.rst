@@ -625,6 +625,13 @@ saturates at a large voltage. The pass gave idd 1722.7 mA. Gmin stepping first
 gives the physical point, 4.447 mA. The noise analysis solves its own operating
 point with the same options as the ``op`` before it.
 
+A study of the operating point alone (benches/studies/op_stress, 40 mismatch
+samples at each of the 66 points of the LNA's table, ``signoff sim
+benches/studies/op_stress/op_stress.toml op_new op_old``, 2026-12-24) ran the
+core with and without the option. Both solvers left all 2,640 samples within
+the rails and agreed to within 1.1e-5 mA. The failure is therefore rare, one
+in the 300 samples of one draw, and the option changes no physical figure.
+
 5.3 The kept sample
 -------------------
 
