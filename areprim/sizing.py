@@ -1013,6 +1013,14 @@ def pick_centre(rows, s11_max, nf_max, least_s21=LEAST_GAIN_S21):
     return max(shares, key=lambda item: (item[1], -abs(item[0].centre - SOURCE_OHM)))[0]
 
 
+def centre_faults(record, picked, centre):
+    """Lines naming each input spiral of record that the chosen centre's differs from."""
+    return [f"the record's {name} {getattr(record, field)} is not the {centre:g} ohm "
+            f"centre's {getattr(picked, field)}"
+            for name, field in (("Lg", "gate_spiral"), ("Ls", "source_spiral"))
+            if getattr(record, field) != getattr(picked, field)]
+
+
 @dataclass(frozen=True)
 class CentreRun:
     """A record's sp and noise figures at every point, and with Ls doubled.
@@ -1209,6 +1217,8 @@ def report(record, config=CONFIG, root=Path("."), work=VARIANTS / "work"):
                          f" Q {sized.source.quality:.2f}, Zin {sized.impedance:.1f}, "
                          f"NF {sized.noise.nf_db:.3f} dB; share {share}")
     lines.append(f"  chosen centre {chosen.centre:g} ohm")
+    lines += [f"  MISS {fault}" for fault in centre_faults(record, runs[chosen.centre].record,
+                                                          chosen.centre)]
 
     # substrate resistivity
     base = netlist.spice_text(lna.schematic(record, CELL), "areprim.sizing")

@@ -3,11 +3,13 @@
 # ======================================================================
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from areprim import sizing
+from areprim.blocks import lna
 from areprim.blocks.lna import DeviceRecord
 from areprim.primitives import spiral
 from areprim.sizing import (InputNetwork, OperatingPoint, OperatingPointError, Point,
@@ -362,3 +364,14 @@ def test_cap_corners(tables):
             if point.corner in sizing.CAP_CORNERS:
                 assert point.figure("s21_db") >= 15, point.where
                 assert point.figure("s22_db") <= -10, point.where
+
+
+def test_record_off_its_chosen_centre_is_named():
+    record = lna.TEST_RECORD
+    assert sizing.centre_faults(record, record, 50.0) == []
+    other = spiral.SpiralRecord(w=16.0, s=2.1, d=230.0, turns=4)
+    for field, name in (("gate_spiral", "Lg"), ("source_spiral", "Ls")):
+        picked = replace(record, **{field: other})
+        faults = sizing.centre_faults(record, picked, 50.0)
+        assert len(faults) == 1 and faults[0].startswith(f"the record's {name} ")
+        assert len(sizing.centre_faults(picked, record, 50.0)) == 1
