@@ -248,3 +248,13 @@ def test_figure_scripts_fail_without_the_operating_point_asked(tmp_path, module)
     code, figures, output = post_script(module, "--op", environ=environ)
     assert code == 1 and figures == {}
     assert "no operating-point file" in output
+
+
+def test_post_script_outside_signoff_takes_its_file_and_supply(tmp_path):
+    path = written(tmp_path, nets(a=1.25))
+    code, _, output = post_script("areprim.measure.operating_point",
+                                  "--op", str(path), "--vdd", "1.32")
+    assert code == 0, output
+    code, _, output = post_script("areprim.measure.operating_point",
+                                  "--op", str(path), "--vdd", "1.2")
+    assert code == 1 and "net a at 1.25 V" in output

@@ -316,12 +316,12 @@ def main(argv=None, environ=None):
                         help=f"bench deck (default $SIGNOFF_DIR/{DECK_NAME})")
     parser.add_argument("--temp",
                         help="circuit temperature in C (default $SIGNOFF_TEMP)")
-    operating_point.add_arguments(parser, required=False)
+    operating_point.add_flag(parser)
     args = parser.parse_args(argv)
 
     try:
-        if args.op is not None:
-            operating_point.verify_run(args.op, args.vdd, environ)
+        if args.op:
+            operating_point.verify_run(None, args.vdd, environ)
         data = read(args.data or columns.run_file(environ, DATA_NAME))
         temperature = circuit_temperature(args.temp, environ)
         check_deck(deck_file(args.deck, environ))

@@ -28,9 +28,6 @@ MARGIN_V = 0.01
 
 VARIABLE = re.compile(r"(\d+)\s+(\S+)\s+(\S+)")
 
-# --op given without a path names signoff's run folder.
-DEFAULT = Path("$SIGNOFF_DIR") / DATA_NAME
-
 
 # ----------------------------------------------------------------------
 # Reading
@@ -148,13 +145,11 @@ def check_rails(vectors, vdd, margin=MARGIN_V):
     if not nets:
         raise MeasureError("the operating point holds no circuit net")
 
-    # Each net's distance outside the rails; the greatest is reported.
-    worst, excess = None, -math.inf
-    for vector in nets:
-        distance = max(-vector.value, vector.value - vdd, 0.0)
-        if distance > excess:
-            worst, excess = vector, distance
-    return RailCheck(vdd=vdd, nets=len(nets), worst=worst.label, excess=excess,
+    def outside(vector):
+        return max(-vector.value, vector.value - vdd, 0.0)
+
+    worst = max(nets, key=outside)
+    return RailCheck(vdd=vdd, nets=len(nets), worst=worst.label, excess=outside(worst),
                      value=worst.value, margin=margin)
 
 
@@ -184,20 +179,14 @@ def verify(path, vdd):
 
 def verify_run(given_path, given_vdd, environ):
     """verify() on the given file and supply, else on signoff's run folder and supply."""
-    path = given_path if given_path not in (None, DEFAULT) else columns.run_file(environ,
-                                                                                 DATA_NAME)
+    path = given_path or columns.run_file(environ, DATA_NAME)
     return verify(path, supply(given_vdd, environ))
 
 
-def add_arguments(parser, required):
-    """--op (and --vdd) on a post script; required makes the check run always."""
-    if required:
-        parser.add_argument("--op", type=Path, default=DEFAULT,
-                            help=f"operating-point raw file (default {DEFAULT})")
-    else:
-        parser.add_argument("--op", type=Path, nargs="?", const=DEFAULT,
-                            help=f"check the operating point in this raw file first "
-                                 f"(alone: {DEFAULT})")
+def add_flag(parser):
+    """--op on a figure's post script: check signoff's op.raw before any figure."""
+    parser.add_argument("--op", action="store_true",
+                        help=f"first hold $SIGNOFF_DIR/{DATA_NAME} within the rails")
     parser.add_argument("--vdd", help="supply in V for the check (default $SIGNOFF_VDD)")
 
 
@@ -210,7 +199,9 @@ def main(argv=None, environ=None):
     parser = argparse.ArgumentParser(
         prog="python -m areprim.measure.operating_point",
         description="Fail unless every net of a bench's operating point lies within the rails.")
-    add_arguments(parser, required=True)
+    parser.add_argument("--op", type=Path,
+                        help=f"operating-point raw file (default $SIGNOFF_DIR/{DATA_NAME})")
+    parser.add_argument("--vdd", help="supply in V (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
         result = verify_run(args.op, args.vdd, environ)

@@ -196,12 +196,12 @@ def main(argv=None, environ=None):
         description="Print the S-parameter figures of a bench and write its Touchstone file.")
     parser.add_argument("--data", type=Path, help=f"wrdata file (default $SIGNOFF_DIR/{DATA_NAME})")
     parser.add_argument("--touchstone", type=Path, help="Touchstone file to write (.s2p)")
-    operating_point.add_arguments(parser, required=False)
+    operating_point.add_flag(parser)
     args = parser.parse_args(argv)
 
     try:
-        if args.op is not None:
-            operating_point.verify_run(args.op, args.vdd, environ)
+        if args.op:
+            operating_point.verify_run(None, args.vdd, environ)
         data = read(args.data or columns.run_file(environ, DATA_NAME))
         values = figures(data)
         path = write_touchstone(data, args.touchstone or touchstone_path(environ))
