@@ -94,3 +94,40 @@ def on_grid(value):
     """Round a length in um to the manufacturing grid."""
     step = grid()
     return round(round(value / step) * step, 6)
+
+
+# ----------------------------------------------------------------------
+# Fill exclusions
+# ----------------------------------------------------------------------
+
+def poly_fill_slot():
+    """Width in um of the slots cut in a GatPoly fill exclusion over GFil.i.
+
+    A slot holds one row of the kit's 1.4 um GatPoly fillers with the
+    filler space GFil.c on each side.
+    """
+    return on_grid(rule("GFil_size_y") + 2 * rule("GFil_c"))
+
+
+def poly_fill_tiles(x1, y1, x2, y2):
+    """Boxes that tile a box with no piece over GFil.i, slots between them.
+
+    Returns [(x1, y1, x2, y2), ...] in um. A box within GFil.i is its own
+    single tile.
+    """
+    largest = rule("GFil_i")
+    slot = poly_fill_slot()
+
+    def spans(low, high):
+        count = 1
+        while (high - low - (count - 1) * slot) / count > largest + 1e-9:
+            count += 1
+        size = (high - low - (count - 1) * slot) / count
+        edges = []
+        for k in range(count):
+            start = on_grid(low + k * (size + slot))
+            end = high if k == count - 1 else on_grid(start + size)
+            edges.append((start, end))
+        return edges
+
+    return [(a, b, c, d) for a, c in spans(x1, x2) for b, d in spans(y1, y2)]

@@ -269,6 +269,26 @@ def test_keepout_without_a_fill_block_fails(generated):
     assert failure.reason == "keep-out not covered by Metal3 nofill"
 
 
+@pytest.mark.parametrize("name", ["big/spiral_big.gds", "big/spiral_poly_slot_limit.gds"])
+def test_large_spiral_passes_with_slots_in_its_poly_block(generated, name):
+    results = run(generated, name, table=generated / "tables" / "spiral_big.toml")
+    assert len(results) == 2
+    assert all(result.passed for result in results), [r.line() for r in results]
+
+
+@pytest.mark.parametrize("name, label", [("big/spiral_poly_slot_past.gds", "GatPoly"),
+                                         ("big/spiral_metal3_slot.gds", "Metal3")])
+def test_large_spiral_with_a_wider_or_other_slot_fails(generated, name, label):
+    failure = only_failure(run(generated, name,
+                               table=generated / "tables" / "spiral_big.toml"))
+    assert failure.reason == f"keep-out not covered by {label} nofill"
+
+
+def test_small_spiral_with_a_slot_in_its_poly_block_fails(generated):
+    failure = only_failure(run(generated, "spiral_poly_slot_small.gds"))
+    assert failure.reason == "keep-out not covered by GatPoly nofill"
+
+
 def test_lead_that_stops_in_the_keepout_fails(generated):
     failure = only_failure(run(generated, "spiral_lead_cut.gds"))
     assert "lead LA does not cross the keep-out" in failure.reason

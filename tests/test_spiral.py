@@ -1293,3 +1293,29 @@ def test_report_of_a_garbled_record_fails(record, tmp_path):
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "L_partial" not in run.stdout
+
+
+# ----------------------------------------------------------------------
+# GatPoly fill exclusion of a large spiral
+# ----------------------------------------------------------------------
+
+def _poly_block(record):
+    layout = pcells.new_layout()
+    cell = spiral.layout_cell(layout, record)
+    index = layout.find_layer(*tech.layer("GatPoly.nofill"))
+    return db.Region(cell.begin_shapes_rec(index)).merged(), layout.dbu
+
+
+@pytest.mark.parametrize("record, pieces", [
+    (spiral.SPIRAL_TEST, 1),
+    (spiral.SpiralRecord(w=16.0, s=2.1, d=220.0, turns=4), 4),
+    (spiral.SpiralRecord(w=20.0, s=2.1, d=300.0, turns=3), 4),
+])
+def test_poly_block_pieces_stay_within_the_rule(record, pieces):
+    region, dbu = _poly_block(record)
+    assert region.count() == pieces
+    for polygon in region.each():
+        box = polygon.bbox()
+        assert max(box.width(), box.height()) * dbu <= tech.rule("GFil_i") + 1e-9
+    marker = spiral.plan(record).marker
+    assert region.bbox().width() * dbu == pytest.approx(2 * marker, abs=0.006)

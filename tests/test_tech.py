@@ -128,3 +128,31 @@ def test_via_array_one_row_keeps_the_plain_space():
     columns, rows, pitch = _cut_grid(cell, "Via1.drawing")
     assert columns == 1 and rows > 3
     assert pitch - tech.rule("V1_a") == pytest.approx(tech.rule("V1_b"), abs=1e-6)
+
+
+# ----------------------------------------------------------------------
+# GatPoly fill exclusion tiles
+# ----------------------------------------------------------------------
+
+def test_poly_fill_slot_holds_one_filler_row():
+    assert tech.poly_fill_slot() == pytest.approx(
+        tech.rule("GFil_size_y") + 2 * tech.rule("GFil_c"), abs=1e-6)
+
+
+@pytest.mark.parametrize("size, count", [(400.0, 1), (400.01, 4), (800.0, 4), (803.0, 4),
+                                         (803.01, 9)])
+def test_poly_fill_tiles_stay_within_the_rule(size, count):
+    tiles = tech.poly_fill_tiles(-size / 2, -10.0, size / 2, size - 10.0)
+    assert len(tiles) == count
+    largest = tech.rule("GFil_i")
+    for x1, y1, x2, y2 in tiles:
+        assert x2 - x1 <= largest + 1e-9 and y2 - y1 <= largest + 1e-9
+    xs = sorted({(x1, x2) for x1, _, x2, _ in tiles})
+    assert xs[0][0] == pytest.approx(-size / 2) and xs[-1][1] == pytest.approx(size / 2)
+    for (_, end), (start, _) in zip(xs, xs[1:]):
+        assert start - end == pytest.approx(tech.poly_fill_slot(), abs=0.006)
+
+
+def test_poly_fill_tiles_of_a_narrow_tall_box_cut_it_one_way():
+    tiles = tech.poly_fill_tiles(0.0, 0.0, 100.0, 500.0)
+    assert [(x1, x2) for x1, _, x2, _ in tiles] == [(0.0, 100.0), (0.0, 100.0)]

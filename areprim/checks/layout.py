@@ -722,6 +722,21 @@ def _excluded(name):
             or name.endswith(".nofill") or name == "PWell.block")
 
 
+def _fill_gaps(flat, marker, bare, label):
+    """Parts of the keep-out that a fill exclusion leaves bare, slots aside.
+
+    Over a marker wider than GFil.i the GatPoly exclusion must leave slots
+    for the poly fill, so bare strips no wider than a slot are allowed there.
+    """
+    if label != "GatPoly.nofill":
+        return bare
+    box = marker.bbox()
+    if max(flat.um(box.width()), flat.um(box.height())) <= tech.rule("GFil_i") + 1e-6:
+        return bare
+    half = flat.to_dbu(tech.poly_fill_slot() / 2) + 1
+    return bare.sized(-half).sized(half) & bare
+
+
 def measure_spiral(flat, marker, row):
     """Faults and a summary of one spiral against its row."""
     faults = []
@@ -783,7 +798,7 @@ def measure_spiral(flat, marker, row):
     covered = outer_region.sized(max(keepout - slack, 0)) - outer_region
     bare = [label.split(".")[0] + " nofill" if label.endswith("nofill") else "IND"
             for label in ("IND.drawing",) + FILL_BLOCKS
-            if not (covered - flat.region(label)).is_empty()]
+            if not _fill_gaps(flat, marker, covered - flat.region(label), label).is_empty()]
     if bare:
         faults.append(f"keep-out not covered by {', '.join(bare)}")
 

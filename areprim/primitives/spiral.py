@@ -270,12 +270,31 @@ def layout_cell(layout, record):
     # marker, fill blocks and recognition texts
     marker = _mirror(octagon(geometry.marker, geometry.marker_corner))
     for label in MARKER_LAYERS:
-        shapes.polygon(cell, label, marker)
+        if label == "GatPoly.nofill":
+            _poly_exclusion(cell, marker)
+        else:
+            shapes.polygon(cell, label, marker)
     for name, (x1, x2) in (("LA", geometry.outer_lead), ("LB", geometry.underpass)):
         _box(cell, "IND.pin", x1, bottom - PIN_DEPTH, x2, bottom + PIN_DEPTH)
         shapes.text(cell, "IND.text", name, -(x1 + x2) / 2, bottom + PIN_DEPTH / 2)
     shapes.text(cell, "TEXT.drawing", "inductor2", 0, 0)
     return cell
+
+
+def _poly_exclusion(cell, marker):
+    """GatPoly fill exclusion over the marker, in tiles within GFil.i.
+
+    The kit limits a GatPoly exclusion to 400 um square, so a larger
+    marker is cut by slots in which the poly fill may be placed.
+    """
+    layout = cell.layout()
+    outline = db.Region(db.Polygon([db.Point(shapes.dbu(x), shapes.dbu(y))
+                                    for x, y in marker]))
+    box = outline.bbox().to_dtype(layout.dbu)
+    index = shapes.layer_index(layout, "GatPoly.nofill")
+    for x1, y1, x2, y2 in tech.poly_fill_tiles(box.left, box.bottom, box.right, box.top):
+        tile = db.Region(db.Box(shapes.dbu(x1), shapes.dbu(y1), shapes.dbu(x2), shapes.dbu(y2)))
+        cell.shapes(index).insert(outline & tile)
 
 
 def port_pads(record):

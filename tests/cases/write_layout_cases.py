@@ -199,6 +199,28 @@ def other_spiral(name):
     return spiral.make_test_cell(name, OTHER_SPIRALS[name]).layout
 
 
+# A spiral whose marker is wider than GFil.i, drawn with slots in its
+# GatPoly fill exclusion
+BIG_SPIRAL = spiral.SpiralRecord(w=20.0, s=2.1, d=300.0, turns=3)
+
+
+def big_spiral():
+    return spiral.make_test_cell("spiral_big", BIG_SPIRAL).layout
+
+
+def slotted(record, label, width):
+    """A fill exclusion cut by a vertical slot of a width in um through the centre."""
+    view = spiral.make_test_cell("spiral_big" if record is BIG_SPIRAL else "spiral_test",
+                                 record)
+    layout = view.layout
+    cell = layout.cell(record.cell_name)
+    region = region_of(cell, layout, label)
+    height = spiral.plan(record).marker_corner * 2
+    slot = db.Region(box(-width / 2, -height, width / 2, height))
+    replace(cell, layout, label, region - slot)
+    return layout
+
+
 def intruders(*places, label="Metal1.drawing"):
     """Boxes 2 um square in the keep-out, (side, um from the outer turn)."""
     layout, top, cell = spiral_view()
@@ -279,6 +301,8 @@ def other_row(name, turns, w, s, d):
             f"tolerance = 0.004\nkeepout_tolerance = 0.035\n")
 
 
+BIG_ROW = other_row("spiral_big", 3, 20.0, 2.1, 300.0)
+
 OTHER_ROWS = (other_row("spiral_three", 3, 8.0, 2.1, 100.0)
               + other_row("spiral_two", 2, 10.0, 3.0, 150.0)
               + other_row("spiral_one", 1, 6.0, 2.0, 80.0))
@@ -286,6 +310,7 @@ OTHER_ROWS = (other_row("spiral_three", 3, 8.0, 2.1, 100.0)
 TABLES = {
     "other_spirals.toml": OTHER_ROWS,
     "spiral_only.toml":   SPIRAL_ROW,
+    "spiral_big.toml":    BIG_ROW,
     "nwell.toml":         mirror_row('[{ kind = "nwell", encloses = ["nmos"] }]'),
     "ten_gates.toml":     mirror_row('[{ kind = "ptap", encloses = ["nmos"], gates = 10 }]'),
     "nine_gates.toml":    mirror_row('[{ kind = "ptap", encloses = ["nmos"], gates = 9 }]'),
@@ -412,6 +437,13 @@ def layouts():
         "spiral_marker_past_out.gds":  lambda: marker_grown(0.005),
         "spiral_no_metal3_block.gds":  lambda: without("Metal3.nofill"),
         "spiral_lead_cut.gds":         lead_cut,
+        "big/spiral_big.gds":          big_spiral,
+        "big/spiral_poly_slot_limit.gds": lambda: slotted(BIG_SPIRAL, "GatPoly.nofill",
+                                                          tech.poly_fill_slot()),
+        "big/spiral_poly_slot_past.gds": lambda: slotted(BIG_SPIRAL, "GatPoly.nofill",
+                                                         tech.poly_fill_slot() + 0.01),
+        "big/spiral_metal3_slot.gds":  lambda: slotted(BIG_SPIRAL, "Metal3.nofill", 1.0),
+        "spiral_poly_slot_small.gds":  lambda: slotted(RECORD, "GatPoly.nofill", 1.0),
         "spiral_metal3_loop.gds":      lambda: spiral_metal_inside("Metal3.drawing", 212.0, 4.0),
         "spiral_centre_plate.gds":     lambda: spiral_metal_inside("Metal1.drawing", 120.0, None),
         "spiral_loose_topmetal1.gds":  lambda: spiral_metal_inside("TopMetal1.drawing", 150.0, 4.0),
