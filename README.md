@@ -13,6 +13,8 @@ make test
 
 Two reports are printed on demand after `make all`: `.venv/bin/python -m areprim.spiral_model --report` gives a spiral's model figures (doc/primitives.rst, section 1), and `.venv/bin/python -m areprim.sizing` gives the LNA's hand sizing, the sweep that chooses the centre of its input match, its three operating points and the doubled-Ls and substrate sweeps (doc/sizing.rst). The sizing report runs `signoff sim` at every corner and takes a few minutes.
 
+Pictures of layouts for the datasheets are drawn with KLayout's renderer and the kit's layer colours by `.venv/bin/python -m areprim.render build/gds/spiral_test.gds spiral_test.png`. The picture is 900 pixels wide on a black background unless `--width` (100 to 4000) is given, `--cell` names the cell when the GDS has more than one top cell, and texts, fill exclusions and PWell.block are hidden. The PNG's text chunks name areprim.render and the cell.
+
 `make mc` runs every specification row that has mismatch samples at 300 samples in place of the configuration's 40, and prints each row's figure. It takes several minutes and is not part of CI.
 
 `make test` runs pytest, the project's own rule script and layout check on every layout in build/gds (`make rules` and `make layoutcheck`), and then `signoff run` on every configuration in signoff/. The CI job, `bash .ci/run`, installs what it needs, runs both commands and prints the open items of signoff/pending.
