@@ -17,7 +17,7 @@ from areprim.spiral_model.inductance import (FILAMENTS, SHEET_C1, SHEET_C2, SHEE
                                              filament_mutual, inductance,
                                              inductance_current_sheet, inductance_partial,
                                              pair_gmd, path_inductance, rectangle_gmd,
-                                             spiral_track)
+                                             spiral_track, track_filaments)
 from areprim.spiral_model.resistance import (METAL, METAL_DATA, Metal, MetalError,
                                              quality, quality_estimate, read_metal,
                                              resistance_ac, resistance_dc,

@@ -335,6 +335,27 @@ def _filament_points(track, fraction):
     return first, second
 
 
+def track_filaments(track, filaments):
+    """Start and end points in 3-D of equal filaments across every segment.
+
+    The rows hold the first filament of every segment, then the second,
+    and so on across the width.
+    """
+    if (isinstance(filaments, bool) or not isinstance(filaments, numbers.Integral)
+            or filaments < 1):
+        raise ValueError(f"filaments must be a whole number of at least 1, "
+                         f"not {filaments!r}")
+    if not isinstance(track, Track):
+        raise TypeError(f"expected a Track, not {type(track).__name__}")
+    fractions = (np.arange(filaments) + 0.5) / filaments - 0.5
+    starts, ends = [], []
+    for fraction in fractions:
+        first, second = _filament_points(track, fraction)
+        starts.append(np.column_stack([first, track.heights]))
+        ends.append(np.column_stack([second, track.heights]))
+    return np.concatenate(starts), np.concatenate(ends)
+
+
 def path_inductance(track, filaments=FILAMENTS):
     """DC inductance in H of a track by a partial-inductance sum.
 
@@ -343,21 +364,8 @@ def path_inductance(track, filaments=FILAMENTS):
     of its rectangle, and close side-by-side pairs in one plane the GMD of
     the two rectangles, so thick tracks are not taken as thin sheets.
     """
-    if (isinstance(filaments, bool) or not isinstance(filaments, numbers.Integral)
-            or filaments < 1):
-        raise ValueError(f"filaments must be a whole number of at least 1, "
-                         f"not {filaments!r}")
-    if not isinstance(track, Track):
-        raise TypeError(f"expected a Track, not {type(track).__name__}")
-
     # filaments of every segment
-    fractions = (np.arange(filaments) + 0.5) / filaments - 0.5
-    starts, ends = [], []
-    for fraction in fractions:
-        first, second = _filament_points(track, fraction)
-        starts.append(np.column_stack([first, track.heights]))
-        ends.append(np.column_stack([second, track.heights]))
-    starts, ends = np.concatenate(starts), np.concatenate(ends)
+    starts, ends = track_filaments(track, filaments)
     sizes = np.tile(np.column_stack([track.widths / filaments, track.thicknesses]),
                     (filaments, 1))
     heights = np.tile(track.heights, filaments)

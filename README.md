@@ -11,7 +11,7 @@ make all
 make test
 ```
 
-Two reports are printed on demand after `make all`: `.venv/bin/python -m areprim.spiral_model --report` gives a spiral's model figures (doc/primitives.rst, section 1), and `.venv/bin/python -m areprim.sizing` gives the LNA's hand sizing, the sweep that chooses the centre of its input match, its three operating points and the doubled-Ls and substrate sweeps (doc/sizing.rst). The sizing report runs `signoff sim` at every corner and takes a few minutes.
+Three reports are printed on demand after `make all`: `.venv/bin/python -m areprim.spiral_model --report` gives a spiral's model figures (doc/primitives.rst, section 1), `.venv/bin/python -m areprim.spiral_model.mutual` gives the self-inductance of the LNA core's spirals and the mutual inductance and coupling factor of every pair as areprim/blocks/lna_layout.py places them, and `.venv/bin/python -m areprim.sizing` gives the LNA's hand sizing, the sweep that chooses the centre of its input match, its three operating points and the doubled-Ls and substrate sweeps (doc/sizing.rst). The sizing report runs `signoff sim` at every corner and takes a few minutes.
 
 `make mc` runs every specification row that has mismatch samples at 300 samples in place of the configuration's 40, and prints each row's figure. It takes several minutes and is not part of CI.
 
