@@ -39,7 +39,7 @@ models: venv
 	$(PY) -m areprim.spiral_model --out $(BUILD)/models/inductor2.lib
 
 extracted: cells
-	$(PY) -m areprim.extract --out $(BUILD)/extracted spiral_test prim_composed
+	$(PY) -m areprim.extract --out $(BUILD)/extracted spiral_test prim_composed lna_core
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 from typing import Any, Callable
 
-from areprim.blocks import lna
+from areprim.blocks import lna, lna_layout
 from areprim.primitives import (binary_array, cc_pair, cmim_array, composed, mirror,
                                 nf_pad, nwell_ring, rf_row, rppd, spiral)
 from areprim.view import CellView
@@ -35,6 +35,7 @@ def registry():
         CellEntry("prim_composed", composed.TEST_RECORD, composed.make),
         CellEntry("nf_pad", nf_pad.TEST_RECORD, nf_pad.make),
         CellEntry("rf_row_test", rf_row.TEST_RECORD, rf_row.make_test),
+        CellEntry("lna_core", lna.TEST_RECORD, lna_layout.make),
     ]
     return {entry.name: entry for entry in entries}
 
@@ -52,7 +53,5 @@ class SchematicEntry:
 
 def schematics():
     """Every cell that `make all` writes as a netlist alone, by name."""
-    entries = [
-        SchematicEntry("lna_core", lna.TEST_RECORD, lna.schematic),
-    ]
+    entries = []
     return {entry.name: entry for entry in entries}

@@ -250,8 +250,25 @@ def test_strips_carry_two_fingers():
     vias = region(cell, "Via1.drawing")
     for polygon in band.each():
         count = vias.inside(db.Region(polygon)).count()
-        assert count == 24
+        assert count == 10
         assert rf_row.cut_current("Via1", count) >= rf_row.strip_current(RECORD)
+
+
+def test_source_and_drain_strips_never_run_side_by_side():
+    layout, cell, rails = core()
+    source, drain = rails["S"][1], rails["D"][1]
+    metal = region(cell, "Metal2.drawing")
+    dbu = cell.layout().dbu
+    finger = dbox(layout, (source[0], 0, source[2], RECORD.w))
+    strips = (metal & finger).merged()
+    sources = strips.interacting(metal.interacting(dbox(layout, source)) - finger)
+    drains = strips - sources
+    assert sources.count() == RECORD.fingers // 2 + 1 + 2 * RECORD.dummy_fingers
+    assert drains.count() == RECORD.fingers // 2
+    top_of_sources = max(p.bbox().top for p in sources.each()) * dbu
+    foot_of_drains = min(p.bbox().bottom for p in drains.each()) * dbu
+    assert foot_of_drains - top_of_sources == pytest.approx(
+        RECORD.w * (1 - 2 * rf_row.VIA_REACH), abs=0.01)
 
 
 @pytest.mark.parametrize("fingers, refused", [(20, False), (18, True)])

@@ -102,8 +102,19 @@ class LnaRecord:
 PORTS = ("RFIN", "RFOUT", "VDD", "VSS", "IBIAS")
 
 
+# Fingers of the dummy at each end of M1's and M2's rows
+DUMMY_FINGERS = 1
+
+
 def _nmos(device):
     return mos_row.kit_nmos(device.width, device.l, device.fingers)
+
+
+def _dummies(module, name, device, net):
+    """A shorted dummy at each end of a row, its every terminal on the row's source."""
+    dummy = mos_row.kit_nmos(device.w * DUMMY_FINGERS, device.l, DUMMY_FINGERS)
+    for side in range(2):
+        setattr(module, f"{name}_dummy_{side}", dummy(d=net, g=net, s=net, b=module.VSS))
 
 
 def schematic(record, name):
@@ -127,6 +138,8 @@ def schematic(record, name):
         p=module.SOURCE, m=module.VSS, sub=module.VSS)
     module.m2 = _nmos(record.cascode)(
         d=module.DRAIN, g=module.CASGATE, s=module.MID, b=module.VSS)
+    _dummies(module, "m1", record.input_device, module.SOURCE)
+    _dummies(module, "m2", record.cascode, module.MID)
 
     # load and output match
     module.ld = spiral.schematic(record.load_spiral)(

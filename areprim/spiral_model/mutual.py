@@ -286,9 +286,12 @@ def lna_placements(module=LAYOUT_MODULE):
     if not callable(function):
         raise PlacementError(f"{module} has no function spiral_placements(record)")
 
-    # The block is imported on use, so the model package does not depend on it
+    # The block is imported on use, so the model package does not depend on it.
+    # Run as a script, this module is __main__, whose Placement is another
+    # class than the one the block imports, so each placement is taken anew.
     from areprim.blocks import lna
-    return function(lna.TEST_RECORD)
+    return {name: (record, Placement(place.dx, place.dy, place.rotation))
+            for name, (record, place) in function(lna.TEST_RECORD).items()}
 
 
 def main(argv=None):
