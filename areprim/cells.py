@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 from typing import Any, Callable
 
-from areprim.blocks import lna
+from areprim.blocks import bias, bias_layout, lna
 from areprim.primitives import (binary_array, cc_pair, cmim_array, composed, mirror,
                                 nf_pad, nwell_ring, rppd, spiral)
 from areprim.view import CellView
@@ -34,6 +34,7 @@ def registry():
         CellEntry("binary_array_test", binary_array.TEST_RECORD, binary_array.make_test),
         CellEntry("prim_composed", composed.TEST_RECORD, composed.make),
         CellEntry("nf_pad", nf_pad.TEST_RECORD, nf_pad.make),
+        CellEntry("bias_test", bias.TEST_RECORD, bias_layout.make_test),
     ]
     return {entry.name: entry for entry in entries}
 
