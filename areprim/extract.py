@@ -621,6 +621,15 @@ def run_magic(layout, cell, work):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     gds = work / f"{cell}.gds"
+
+    # Read hierarchically, Magic gave the whole diffusion of abutted kit
+    # cells to one device and none to the rest, which the kit's model then
+    # fills with its own estimate, so a 40-finger row carried about twice
+    # its junction area. It is read flat, as the sign-off reads a cell.
+    top = layout.cell(cell)
+    if top is None:
+        raise ExtractError(f"no cell {cell} in the layout given to Magic")
+    top.flatten(-1, True)
     layout.write(str(gds))
     netlist = work / f"{cell}.magic.spice"
     script = work / "extract.tcl"
@@ -769,6 +778,11 @@ def node_name(node):
     return node.replace("/", "_")
 
 
+# The kit's MOS models count their own fringe and overlap capacitance
+# unless told that the netlist comes from a layout, whose wiring holds it.
+POST_LAYOUT = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+
 def element_line(element, rename):
     name = node_name(element.name)
     nodes = " ".join(rename[node] for node in element.nodes)
@@ -776,7 +790,10 @@ def element_line(element, rename):
         tail = element.value
     else:
         tail = element.model
-    params = " ".join(f"{key}={value}" for key, value in element.params)
+    pairs = list(element.params)
+    if element.model in POST_LAYOUT and "pre_layout" not in dict(pairs):
+        pairs.append(("pre_layout", "0"))
+    params = " ".join(f"{key}={value}" for key, value in pairs)
     return " ".join(part for part in (name, nodes, tail, params) if part)
 
 

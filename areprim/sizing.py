@@ -712,6 +712,14 @@ def variant_config(name, netlist_text, config=CONFIG, root=Path(".")):
     return path
 
 
+def record_config(record, config=CONFIG, root=Path(".")):
+    """A copy of the configuration whose schematic of the core is the record's."""
+    from areprim import netlist
+    from areprim.blocks import lna
+    text = netlist.spice_text(lna.schematic(record, CELL), "areprim.sizing")
+    return variant_config("sized", text, config, root)
+
+
 def with_resistivity(netlist_text, rho):
     """The netlist with every inductor2 instance given substrate resistivity rho."""
     pattern = re.compile(r"(nr_r='?\d+'?)")
@@ -1241,7 +1249,8 @@ def main(argv=None):
     parser.add_argument("--config", default=str(CONFIG), type=Path)
     args = parser.parse_args(argv)
     try:
-        lines = report(lna.TEST_RECORD, args.config)
+        config = record_config(lna.SIZED_RECORD, args.config)
+        lines = report(lna.SIZED_RECORD, config)
     except (SizingError, ngspice.MeasureError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

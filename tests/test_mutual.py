@@ -17,9 +17,9 @@ from areprim.primitives import spiral
 from areprim.spiral_model import mutual
 from areprim.spiral_model.mutual import Placement
 
-GATE   = lna.TEST_RECORD.gate_spiral
-SOURCE = lna.TEST_RECORD.source_spiral
-LOAD   = lna.TEST_RECORD.load_spiral
+GATE   = lna.SIZED_RECORD.gate_spiral
+SOURCE = lna.SIZED_RECORD.source_spiral
+LOAD   = lna.SIZED_RECORD.load_spiral
 
 UM = 1e-6
 

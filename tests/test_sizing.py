@@ -334,16 +334,21 @@ def test_comparison_catches_a_factor_of_two():
 
 
 @pytest.fixture(scope="module")
-def tables():
-    return sizing.point_tables(sizing.corner_names(ROOT / sizing.LIMITS), root=ROOT)
+def sized():
+    return sizing.record_config(lna.SIZED_RECORD, root=ROOT)
 
 
-def test_hand_figures_match_the_schematic(tmp_path):
-    from areprim.blocks import lna
-    noise = sizing.simulate("noise", "tt", [27.0], [1.2], root=ROOT)[0]
-    sizing.simulate("sp", "tt", [27.0], [1.2], root=ROOT)
-    folder = sizing.run_folder("sp", "tt", 27.0, 1.2, root=ROOT)
-    comparison = sizing.compare(lna.TEST_RECORD, folder, noise.figure("nf_db"), tmp_path)
+@pytest.fixture(scope="module")
+def tables(sized):
+    return sizing.point_tables(sizing.corner_names(ROOT / sizing.LIMITS), config=sized,
+                               root=ROOT)
+
+
+def test_hand_figures_match_the_schematic(sized, tmp_path):
+    noise = sizing.simulate("noise", "tt", [27.0], [1.2], sized, root=ROOT)[0]
+    sizing.simulate("sp", "tt", [27.0], [1.2], sized, root=ROOT)
+    folder = sizing.run_folder("sp", "tt", 27.0, 1.2, sized, root=ROOT)
+    comparison = sizing.compare(lna.SIZED_RECORD, folder, noise.figure("nf_db"), tmp_path)
     assert comparison.faults() == []
 
 
@@ -367,7 +372,7 @@ def test_cap_corners(tables):
 
 
 def test_record_off_its_chosen_centre_is_named():
-    record = lna.TEST_RECORD
+    record = lna.SIZED_RECORD
     assert sizing.centre_faults(record, record, 50.0) == []
     other = spiral.SpiralRecord(w=16.0, s=2.1, d=230.0, turns=4)
     for field, name in (("gate_spiral", "Lg"), ("source_spiral", "Ls")):

@@ -2,7 +2,7 @@
 # lna.py                 Cascode LNA core, schematic view
 # ======================================================================
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from typing import Optional
 
 import hdl21 as h
@@ -169,7 +169,8 @@ def schematic(record, name):
 # Sized design
 # ----------------------------------------------------------------------
 
-TEST_RECORD = LnaRecord(
+# The hand sizing's record, centred on the schematic (areprim.sizing)
+SIZED_RECORD = LnaRecord(
     input_device       = DeviceRecord(w=10.0, l=0.13, fingers=40),
     gate_spiral        = SpiralRecord(w=16.0, s=2.1, d=220.0, turns=4),
     source_spiral      = SpiralRecord(w=20.0, s=2.1, d=270.0, turns=1),
@@ -180,4 +181,14 @@ TEST_RECORD = LnaRecord(
     gate_resistor      = RppdRecord(w=0.5, l=10.0),
     cascode_resistor   = RppdRecord(w=0.5, l=10.0),
     bias               = bias.TEST_RECORD,
+)
+
+# The record drawn and signed off. The layout adds about 60 fF at M1's gate
+# and 80 fF at the drain, which pulled the input and the load below
+# 2.38 GHz on the extracted core, so Lg and Ld are smaller than the hand
+# sizing's.
+TEST_RECORD = replace(
+    SIZED_RECORD,
+    gate_spiral = SpiralRecord(w=14.0, s=2.1, d=190.0, turns=4),
+    load_spiral = SpiralRecord(w=20.0, s=2.1, d=280.0, turns=3),
 )

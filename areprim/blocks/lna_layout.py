@@ -149,7 +149,10 @@ def ringed(layout, core, name, ring=ptap_ring.RingRecord()):
 
 
 def ringed_resistor(layout, record, name):
-    """An rppd inside a p-tap ring; return the cell, its rails and the ring's edges."""
+    """An rppd inside a p-tap ring; return the cell, its rails and the ring's edges.
+
+    The rails hold the ring's left and right sides as RING_LEFT and RING_RIGHT.
+    """
     core, rails = rppd.draw(layout, record, f"{name}_body")
     box = core.dbbox()
     inset = ptap_ring.clearance() - tech.rule("pSD_c1")
@@ -158,6 +161,9 @@ def ringed_resistor(layout, record, name):
     cell = layout.create_cell(name)
     hole, outer = ptap_ring.enclose(cell, core, ptap_ring.RingRecord(), f"{name}_ring",
                                     inner)
+    rails = dict(rails)
+    rails["RING_LEFT"] = ("Metal1", (outer[0], outer[1], hole[0], outer[3]))
+    rails["RING_RIGHT"] = ("Metal1", (hole[2], outer[1], outer[2], outer[3]))
     return cell, rails, outer
 
 
@@ -361,6 +367,13 @@ def draw(layout, record, name, dummy_fingers):
                           _snap(resistor.box[3] + 2.0 + TAB / 2), "TopMetal2")
     vg_x = _centre(vg_landing)[0]
 
+    # its ring tied on Metal1 to the rows' ring
+    _, side = resistor.rails["RING_RIGHT"]
+    tie_y = _centre(side)[1]
+    if not outer[1] + TAB < tie_y < outer[3] - TAB:
+        raise FloorplanError("the gate resistor's ring is not beside the rows' ring")
+    horizontal(top, "Metal1", side[0], outer[0] + CORE_RING.width, tie_y, TAB)
+
     # cascode resistor above the output capacitor
     cas_res_cell, cas_res_rails, _ = ringed_resistor(layout, record.cascode_resistor,
                                                      f"{name}_rcas")
@@ -375,6 +388,12 @@ def draw(layout, record, name, dummy_fingers):
     vdd_x = _centre(pads["ld"]["LA"])[0]
     horizontal(top, "TopMetal2", landing[0], vdd_x, _centre(landing)[1], TAB)
 
+    # its ring tied to VSS by a riser off its left side
+    _, side = cas_res.rails["RING_LEFT"]
+    tie = square(_snap(side[0] - PART_GAP / 2), _centre(side)[1], TAB)
+    horizontal(top, "Metal1", tie[0], side[2], _centre(side)[1], TAB)
+    stack(top, "Metal1", "TopMetal2", tie)
+
     # channel of VSS, VG and VC tracks under the bias
     tops = [cas.box[3], resistor.box[3], cas_res.box[3], block.box[3]]
     channel_top = _snap(max(tops) + PART_GAP + TRACK_PITCH * len(CHANNEL))
@@ -383,7 +402,8 @@ def draw(layout, record, name, dummy_fingers):
     cas_landing = cap_tab(top, cas_minus, 2.0)
     vss_x = _snap(outer[0] - PART_GAP - RISER / 2)
     risers = {
-        "VSS": [(vss_x, lb[3], RISER), (_centre(cas_landing)[0], cas_landing[3], RISER)],
+        "VSS": [(vss_x, lb[3], RISER), (_centre(cas_landing)[0], cas_landing[3], RISER),
+                (_centre(tie)[0], tie[3], TAB)],
         "VG":  [(vg_x, vg_landing[3], RISER)],
         "VC":  [(_centre(cas_gate)[0], _centre(cas_gate)[1], cas_gate[2] - cas_gate[0])],
     }
