@@ -12,7 +12,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: venv all cells models extracted test pytest rules layoutcheck signoff mc lock clean
+.PHONY: venv all cells models extracted pictures test pytest rules layoutcheck signoff mc lock clean
 
 # ----------------------------------------------------------------------
 # Environment
@@ -40,6 +40,10 @@ models: venv
 
 extracted: cells
 	$(PY) -m areprim.extract --out $(BUILD)/extracted spiral_test prim_composed lna_core
+
+# The datasheet's picture of the core, committed with its generator
+pictures: cells
+	$(PY) -m areprim.render $(BUILD)/gds/lna_core.gds doc/lna_core.png
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

@@ -645,15 +645,17 @@ def run_root(bench, config=CONFIG):
     return VARIANTS / "runs" / f"{Path(config).stem}.{bench}"
 
 
-def simulate(bench, corners, temps, vdds, config=CONFIG, root=Path(".")):
+def simulate(bench, corners, temps, vdds, config=CONFIG, root=Path("."), schematic=True):
     """Run one bench at one or more corners over temperatures and supplies.
 
-    corners is a name or a list of names. The runs are on the schematic,
-    without mismatch samples, in the bench's own folder under the sizing's.
+    corners is a name or a list of names. The runs are on the schematic
+    unless schematic is false, without mismatch samples, in the bench's own
+    folder under the sizing's.
     """
     import subprocess
     corners = [corners] if isinstance(corners, str) else list(corners)
-    command = ["signoff", "sim", str(config), bench, "--schematic",
+    view = ["--schematic"] if schematic else []
+    command = ["signoff", "sim", str(config), bench, *view,
                "--corner", ",".join(corners),
                "--at", "temp=" + ",".join(f"{t:g}" for t in temps),
                "--at", "vdd=" + ",".join(f"{v:g}" for v in vdds),
@@ -690,8 +692,10 @@ def merge(*groups):
     return list(table.values())
 
 
-def sweep(corners, temps, vdds, benches=("sp", "noise"), config=CONFIG, root=Path(".")):
-    groups = [simulate(bench, corners, temps, vdds, config, root) for bench in benches]
+def sweep(corners, temps, vdds, benches=("sp", "noise"), config=CONFIG, root=Path("."),
+          schematic=True):
+    groups = [simulate(bench, corners, temps, vdds, config, root, schematic)
+              for bench in benches]
     return merge(*groups)
 
 

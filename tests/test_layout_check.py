@@ -487,3 +487,39 @@ def test_ring_row_naming_a_device_the_cell_lacks_fails(generated, tmp_path):
     results = layout.run(path, [generated / "build" / "gds" / "mirror_test.gds"])
     failed = [result for result in results if not result.passed]
     assert failed[0].reason == "the cell has no cmim device"
+
+
+# ----------------------------------------------------------------------
+# Distance from a spiral to the nearest substrate tie
+# ----------------------------------------------------------------------
+
+def tie_distances(taps):
+    """spiral_test with extra 3 um p+ taps, (side, um from the outer turn)."""
+    from areprim.primitives import ptap_ring, spiral
+    view = spiral.make_test_cell("spiral_test", spiral.SPIRAL_TEST)
+    outer = spiral.plan(spiral.SPIRAL_TEST).rings[-1].outer
+    for side, distance in taps:
+        x = outer + distance
+        box = (x, -1.5, x + 3, 1.5) if side == "right" else (-x - 3, -1.5, -x, 1.5)
+        ptap_ring.tap(view.cell, *box)
+    return layout.tie_distances(layout.Flat(view.layout, view.cell))
+
+
+def test_tie_distance_of_the_test_cell_by_hand():
+    from areprim.primitives import spiral
+    # the cell's own tap lies TAP_GAP beyond the marker, which is the keep-out out
+    assert tie_distances([]) == [pytest.approx(spiral.SPIRAL_TEST.keepout + spiral.TAP_GAP)]
+
+
+@pytest.mark.parametrize("taps", [[("left", 20.0), ("right", 25.0)],
+                                  [("left", 25.0), ("right", 20.0)]])
+def test_nearest_tie_is_taken_on_either_side(taps):
+    assert tie_distances(taps) == [pytest.approx(20.0)]
+
+
+def test_cell_without_a_tie_fails():
+    layout_, cell, _ = write_layout_cases.spiral_view()
+    for label in ("Activ.drawing", "pSD.drawing"):
+        write_layout_cases.replace(cell, layout_, label, db.Region())
+    with pytest.raises(layout.LayoutError, match="no p\\+ substrate tie"):
+        layout.tie_distances(layout.Flat(layout_, cell))

@@ -178,3 +178,32 @@ def params_text(record):
     values = spiral.deck_values(record)
     return (f"w={values['w']}u s={values['s']}u d={values['d']}u "
             f"nr_r={values['nr_r']}")
+
+
+# ----------------------------------------------------------------------
+# Current density of the RF path and the supply
+# ----------------------------------------------------------------------
+
+# The row's own current, 6 mA, bounds every line of the supply path
+CURRENT_MA = 6.0
+
+
+def test_leads_carry_the_supply_current():
+    from areprim.primitives import rf_row
+    for lead in lna_layout.floorplan(RECORD).leads:
+        assert rf_row.metal_current(lead.metal, lead.width) >= CURRENT_MA, lead
+
+
+def test_vdd_line_carries_the_supply_current():
+    from areprim.primitives import rf_row
+    assert rf_row.metal_current("TopMetal2", lna_layout.SUPPLY) >= CURRENT_MA
+
+
+def test_leads_are_the_lines_drawn(view):
+    plan = lna_layout.floorplan(RECORD)
+    leads = {(lead.spiral, lead.port): lead for lead in plan.leads}
+    assert set(leads) == {("lg", "p"), ("lg", "m"), ("ls", "p"), ("ld", "m")}
+    assert leads[("lg", "m")].metal == "TopMetal1"
+    assert leads[("ld", "m")].metal == "TopMetal2"
+    for lead in plan.leads:
+        assert 0 < lead.length < 250.0

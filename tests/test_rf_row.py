@@ -233,6 +233,8 @@ def test_bus_height_takes_the_greatest_in_either_order(current, height):
     ("Metal5",    3.0,   6.0),
     ("TopMetal1", 1.635, 0.0),
     ("TopMetal1", 1.64,  24.6),
+    ("TopMetal2", 1.995, 0.0),
+    ("TopMetal2", 2.0,   32.0),
 ])
 def test_metal_current_at_its_limits(metal, width, current):
     assert rf_row.metal_current(metal, width) == pytest.approx(current, abs=1e-9)
@@ -311,6 +313,11 @@ def test_garbled_stack_fails(change):
     rf_row.check_stack(**given)
     with pytest.raises(RfRowError):
         rf_row.check_stack(**{**given, **change})
+
+
+@pytest.mark.parametrize("cut, count, current", [("TopVia1", 5, 7.0), ("TopVia2", 1, 10.0)])
+def test_top_via_currents(cut, count, current):
+    assert rf_row.cut_current(cut, count) == pytest.approx(current)
 
 
 def test_unknown_levels_fail():

@@ -40,6 +40,29 @@ PADS_LEFT  = 3
 
 
 @dataclass(frozen=True)
+class Lead:
+    """A straight line of the RF path, drawn in series with a spiral's port.
+
+    spiral and port name the spiral terminal (p or m) whose net the line
+    carries; length and width are in um.
+    """
+
+    spiral: str
+    port:   str
+    metal:  str
+    length: float
+    width:  float
+
+
+@dataclass(frozen=True)
+class Floorplan:
+    """Where the core put its spirals, and the leads in series with them."""
+
+    spirals: dict
+    leads:   tuple
+
+
+@dataclass(frozen=True)
 class Placed:
     """A part placed in the top cell, with its rails in top coordinates."""
 
@@ -274,9 +297,10 @@ def place_part(top, cell, rails, x, y):
 
 
 def draw(layout, record, name, dummy_fingers):
-    """The whole core in a new cell; return the cell, its ports and its spirals.
+    """The whole core in a new cell; return the cell, its ports and its floorplan.
 
-    Ports map to (metal, box). Spirals map lg, ls and ld to (record, trans).
+    Ports map to (metal, box). The floorplan's spirals map lg, ls and ld to
+    (record, trans).
     """
     top = layout.create_cell(name)
     half = island_half_width(record)
@@ -311,6 +335,7 @@ def draw(layout, record, name, dummy_fingers):
     # source: Ls's LA pad up to the source bus
     _, (sx1, sy1, sx2, sy2) = rails["SOURCE"]
     wire(top, "TopMetal1", la[0], la[1], la[2], sy2)
+    leads = [Lead("ls", "p", "TopMetal1", _snap(sy1 - la[3]), _snap(la[2] - la[0]))]
 
     # VSS: Ls's LB pad down to Metal1 and up onto the ring
     stack(top, "Metal1", "TopMetal1", lb)
@@ -321,6 +346,7 @@ def draw(layout, record, name, dummy_fingers):
     _, gate_pad = rails["GATE"]
     lg_lb = pads["lg"]["LB"]
     horizontal(top, "TopMetal1", lg_lb[0], gate_pad[2], gate_y, LINE)
+    leads.append(Lead("lg", "m", "TopMetal1", _snap(gate_pad[0] - lg_lb[2]), LINE))
 
     # drain line: M2's drain bus out to the right, to Ld's LB pad
     # The line starts clear of the cascode gate's riser at the bus's left end.
@@ -329,6 +355,7 @@ def draw(layout, record, name, dummy_fingers):
     drain_bus = (_snap(drain_bus[0] + RISER), drain_bus[1], drain_bus[2], drain_bus[3])
     via_top(top, drain_bus)
     horizontal(top, "TopMetal2", drain_bus[0], ld_lb[2], drain_y, LINE)
+    leads.append(Lead("ld", "m", "TopMetal2", _snap(ld_lb[0] - drain_bus[0]), LINE))
     drain_top = _snap(drain_y + LINE / 2)
 
     # cascode decoupling above the rows, its top plate to the right
@@ -355,6 +382,8 @@ def draw(layout, record, name, dummy_fingers):
     riser_x = _centre(landing)[0]
     horizontal(top, "TopMetal2", lg_la[0], riser_x + TAB / 2, _centre(lg_la)[1], TAB)
     vertical(top, "TopMetal2", riser_x, _centre(lg_la)[1], landing[3], TAB)
+    leads.append(Lead("lg", "p", "TopMetal2",
+                      _snap(riser_x - lg_la[2] + landing[1] - _centre(lg_la)[1]), TAB))
     ports["RFIN"] = block.rails["PLUS"]
 
     # gate resistor between the input block and the rows, VG at its top
@@ -447,15 +476,20 @@ def draw(layout, record, name, dummy_fingers):
                            ("SOURCE", "ls", "LA"), ("DRAIN", "ld", "LB")):
         shapes.text(top, "TopMetal2.text", net, *_centre(pads[key][port]))
 
-    return top, ports, {key: (records[key], transforms[key]) for key in transforms}
+    spirals = {key: (records[key], transforms[key]) for key in transforms}
+    return top, ports, Floorplan(spirals, tuple(leads))
+
+
+def floorplan(record):
+    """The core's floorplan, drawn into a layout that is then dropped."""
+    _, _, plan = draw(pcells.new_layout(), record, "lna_core", lna.DUMMY_FINGERS)
+    return plan
 
 
 def spiral_placements(record):
     """Each spiral as (record, mutual.Placement) in the core's coordinates."""
-    layout = pcells.new_layout()
-    _, _, spirals = draw(layout, record, "lna_core", lna.DUMMY_FINGERS)
     return {key: (item, mutual.Placement(trans.disp.x, trans.disp.y, trans.rot * 90))
-            for key, (item, trans) in spirals.items()}
+            for key, (item, trans) in floorplan(record).spirals.items()}
 
 
 def make(name, record):

@@ -737,6 +737,50 @@ def _fill_gaps(flat, marker, bare, label):
     return bare.sized(-half).sized(half) & bare
 
 
+def _lanes(flat, marker):
+    """Each IND pin's name and the strip its lead runs in, or None unless two."""
+    ports = _ports(flat, marker)
+    if len(ports) != 2:
+        return None
+    return [(name, _corridor(flat, marker, box, crossed)) for name, box, crossed in ports]
+
+
+def _outer(flat, marker, corridors):
+    """The outer octagon: the hull of the turns inside the marker, leads aside."""
+    points = []
+    metal2 = flat.region("TopMetal2.drawing")
+    for polygon in ((metal2 & db.Region(marker)) - corridors).each():
+        points.extend(polygon.each_point_hull())
+    return convex_hull(points)
+
+
+def spiral_markers(flat):
+    """IND markers from left to right, as the table lists spirals."""
+    return sorted(flat.region("IND.drawing").each(),
+                  key=lambda polygon: (polygon.bbox().center().x,
+                                       polygon.bbox().center().y))
+
+
+def tie_distances(flat):
+    """Least distance in um from each spiral's outer octagon to a p+ substrate tie."""
+    ties = list(diffusion(flat, "ptap").each())
+    if not ties:
+        raise LayoutError("the cell has no p+ substrate tie")
+    found = []
+    for number, marker in enumerate(spiral_markers(flat), start=1):
+        lanes = _lanes(flat, marker)
+        if lanes is None:
+            raise LayoutError(f"spiral {number} has no two IND pins")
+        corridors = db.Region()
+        for _, lane in lanes:
+            corridors.insert(lane)
+        outer = _outer(flat, marker, corridors)
+        if outer is None:
+            raise LayoutError(f"spiral {number} has no TopMetal2 turn")
+        found.append(flat.um(min(polygon_distance(tie, outer) for tie in ties)))
+    return found
+
+
 def measure_spiral(flat, marker, row):
     """Faults and a summary of one spiral against its row."""
     faults = []
@@ -744,25 +788,19 @@ def measure_spiral(flat, marker, row):
     marker_region = db.Region(marker)
 
     # ports and the strips their leads run in
-    ports = _ports(flat, marker)
-    if len(ports) != 2:
-        return [f"{len(ports)} IND pins on the marker's outline, not 2"], ""
+    lanes = _lanes(flat, marker)
+    if lanes is None:
+        return [f"{len(_ports(flat, marker))} IND pins on the marker's outline, not 2"], ""
     corridors = db.Region()
-    lanes = []
-    for name, box, crossed in ports:
-        lane = _corridor(flat, marker, box, crossed)
+    for _, lane in lanes:
         corridors.insert(lane)
-        lanes.append((name, lane))
 
     # turns and the outer octagon
     metal2 = flat.region("TopMetal2.drawing")
     turns = (metal2 & marker_region).merged().count()
     if turns != row.turns:
         faults.append(f"{_count_of(turns, 'turn')}, the row says {row.turns}")
-    points = []
-    for polygon in ((metal2 & marker_region) - corridors).each():
-        points.extend(polygon.each_point_hull())
-    outer = convex_hull(points)
+    outer = _outer(flat, marker, corridors)
     if outer is None:
         return faults + ["no TopMetal2 turn inside the marker"], ""
     outer_region = db.Region(outer)
@@ -847,9 +885,7 @@ def measure_spiral(flat, marker, row):
 
 
 def check_spirals(flat, row):
-    markers = sorted(flat.region("IND.drawing").each(),
-                     key=lambda polygon: (polygon.bbox().center().x,
-                                          polygon.bbox().center().y))
+    markers = spiral_markers(flat)
     if len(markers) != len(row.spirals):
         return [Result(row.name, "spirals", False,
                        f"the row lists {_count_of(len(row.spirals), 'spiral')}, "

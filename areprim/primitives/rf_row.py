@@ -111,6 +111,7 @@ METAL_LIMITS = {
     "Metal4":    MetalLimit("Mn_a",  0.30, 0.60,  2.0),
     "Metal5":    MetalLimit("Mn_a",  0.30, 0.60,  2.0),
     "TopMetal1": MetalLimit("TM1_a", 0.0,  0.0,  15.0),
+    "TopMetal2": MetalLimit("TM2_a", 0.0,  0.0,  16.0),
 }
 
 # mA per cut
@@ -120,6 +121,7 @@ CUT_LIMITS = {
     "Via3":    0.4,
     "Via4":    0.4,
     "TopVia1": 1.4,
+    "TopVia2": 10.0,
 }
 
 
