@@ -38,10 +38,12 @@ def extracted_path(config=CONFIG, root=Path(".")):
     return Path(found[0])
 
 
-def variant_config(name, netlist_text, config=CONFIG, root=Path("."), decks=None):
+def variant_config(name, netlist_text, config=CONFIG, root=Path("."), decks=None,
+                   schematic=None):
     """A copy of the configuration whose extracted core is netlist_text.
 
-    decks maps a bench name to the text of a deck that replaces its own.
+    decks maps a bench name to the text of a deck that replaces its own, and
+    schematic, where given, is the text of the core's schematic netlist.
     """
     root = Path(root)
     folder = WORK / name
@@ -53,6 +55,14 @@ def variant_config(name, netlist_text, config=CONFIG, root=Path("."), decks=None
     if len(extracted.findall(text)) != 1:
         raise StudyError(f"{config} must name exactly one extracted netlist")
     text = extracted.sub(lambda match: f'{match.group(1)}"{netlist_path.as_posix()}"', text)
+    if schematic is not None:
+        library = re.compile(r'^(schematic\s*=\s*)"[^"]*"', re.M)
+        if len(library.findall(text)) != 1:
+            raise StudyError(f"{config} must hold exactly one schematic path")
+        (root / folder / "schematic").mkdir(exist_ok=True)
+        (root / folder / "schematic" / f"{CELL}.spice").write_text(schematic)
+        text = library.sub(lambda match: f'{match.group(1)}"{folder.as_posix()}'
+                                         f'/schematic/{{cell}}.spice"', text)
     for bench, deck in (decks or {}).items():
         deck_path = folder / f"{bench}.sp"
         (root / deck_path).write_text(deck)
@@ -105,38 +115,25 @@ def lead_inductance(lead):
 
 
 def with_leads(text, leads):
-    """The netlist with each lead as an inductor between its spiral and its net.
+    """The netlist with each lead's inductance added to its spiral's own.
 
-    The spiral's port and the capacitor of its substrate branch move to a
-    node of their own, and the lead joins that node to the net.
+    A sign-off netlist holds no ideal inductor, so the lead rides on the
+    spiral model's parameter lead, in series with its inductance.
     """
+    totals = {}
+    for lead in leads:
+        totals[lead.spiral] = totals.get(lead.spiral, 0.0) + lead_inductance(lead)
     lines = text.splitlines()
-    added = []
-    for index, lead in enumerate(leads):
-        name = f"x{lead.spiral}"
-        position = {"p": 0, "m": 1}[lead.port]
+    for spiral_name, value in totals.items():
+        name = f"x{spiral_name}"
         rows = [number for number, line in enumerate(lines)
                 if line.split() and line.split()[0] == name]
         if len(rows) != 1:
             raise StudyError(f"the netlist holds {len(rows)} instances {name}")
-        words = lines[rows[0]].split()
-        net = words[1 + position]
-        node = f"{name}_lead_{lead.port}"
-        words[1 + position] = node
-        lines[rows[0]] = " ".join(words)
-        branch = f"C{name}_{lead.port}"
-        rows = [number for number, line in enumerate(lines)
-                if line.split() and line.split()[0] == branch]
-        if len(rows) != 1 or lines[rows[0]].split()[1] != net:
-            raise StudyError(f"the netlist holds no capacitor {branch} on {net}")
-        words = lines[rows[0]].split()
-        words[1] = node
-        lines[rows[0]] = " ".join(words)
-        added.append(f"Llead{index} {node} {net} {lead_inductance(lead):.6g}")
-    ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".ends"]
-    if len(ends) != 1:
-        raise StudyError("the netlist must hold exactly one .ends")
-    lines[ends[0]:ends[0]] = ["* Leads of the floorplan (areprim.lna_study)"] + added
+        line = lines[rows[0]]
+        if "inductor2" not in line.split() or re.search(r"\blead=", line):
+            raise StudyError(f"{name} is no inductor2 instance free of a lead")
+        lines[rows[0]] = f"{line} lead={value:.6g}"
     return "\n".join(lines) + "\n"
 
 
@@ -205,9 +202,14 @@ def timed_run(bench, config, root):
     """Seconds of one ngspice run and its post script at tt, 27 C, 1.2 V."""
     sizing.simulate(bench, "tt", [27.0], [1.2], config, root, schematic=False)
     folder = sizing.run_folder(bench, "tt", 27.0, 1.2, config, root)
-    # The post script reads the run's folder and conditions as signoff sets them
+    # The rerun needs the kit's start-up file beside the deck, and the post
+    # script reads the run's folder and conditions as signoff sets them.
+    from areprim import ngspice, tech
+    (folder / ".spiceinit").write_text(ngspice.start_file().read_text()
+                                       + "\nset num_threads=1\n")
     environ = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_TEMP="27",
-                   SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt")
+                   SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt", OMP_NUM_THREADS="1",
+                   PDK_ROOT=str(tech.kit_root().parent), PDK=tech.KIT_NAME)
     seconds = 0.0
     for name in ("run.log.cmd", "post.log.cmd"):
         command = folder / name
@@ -292,19 +294,10 @@ def report(record, config=CONFIG, root=Path(".")):
 
 # Lg and Ld tried on the extracted core, as (Lg w, Lg d, Ld d) in um, every
 # other part as the record has it. The first is the hand sizing's.
-CANDIDATES = (
-    (16.0, 220.0, 300.0),
-    (16.0, 220.0, 280.0),
-    (16.0, 220.0, 270.0),
-    (16.0, 215.0, 280.0),
-    (16.0, 215.0, 270.0),
-    (15.0, 210.0, 275.0),
-    (15.0, 205.0, 280.0),
-    (14.0, 200.0, 280.0),
-    (14.0, 200.0, 270.0),
-    (14.0, 195.0, 275.0),
-    (14.0, 190.0, 280.0),
-)
+CANDIDATES = tuple((gate_w, gate_d, load_d)
+                   for gate_w, gate_d in ((16.0, 220.0), (16.0, 215.0), (15.0, 210.0),
+                                          (14.0, 200.0), (14.0, 190.0))
+                   for load_d in (300.0, 290.0, 280.0))
 
 
 def candidate(record, gate_w, gate_d, load_d):
@@ -314,25 +307,64 @@ def candidate(record, gate_w, gate_d, load_d):
                    load_spiral=replace(record.load_spiral, d=load_d))
 
 
-def extracted_text(record, name, root=Path(".")):
-    """Build one record's core and return its extracted netlist's text."""
+def built_texts(record, name, root=Path(".")):
+    """Build one record's core; return its schematic's and extracted netlist's text."""
     from areprim import build, cells, extract
     from areprim.blocks import lna_layout
-    folder = Path(root) / WORK / name
-    build.build_cell(cells.CellEntry(CELL, record, lna_layout.make), folder)
-    return extract.extract_cell(CELL, folder, folder / "extracted").read_text()
+    folder = Path(root) / WORK / name / "build"
+    _, schematic = build.build_cell(cells.CellEntry(CELL, record, lna_layout.make), folder)
+    extracted = extract.extract_cell(CELL, folder, folder / "extracted")
+    return schematic.read_text(), extracted.read_text()
 
 
 def centre_report(record, config=CONFIG, root=Path(".")):
-    """Worst binding figures of every candidate's extracted core at 66 points."""
+    """Worst binding figures of every candidate's extracted core at 66 points.
+
+    The candidate is chosen by the hand sizing's rule for its centre, with
+    the stretch row of S22 met as well: it must hold the least-gain S21 and
+    meet S22 at every point, and of its margins to the S11 and NF rows, each
+    over the best of any such candidate, the lesser is the greatest.
+    """
+    root = Path(root)
     lines = ["candidates for Lg and Ld on the extracted core, worst of 66 points"]
+    figures = []
     for gate_w, gate_d, load_d in CANDIDATES:
         name = f"lg_w{gate_w:g}_d{gate_d:g}_ld_d{load_d:g}"
-        text = extracted_text(candidate(record, gate_w, gate_d, load_d), name, root)
-        points = all_points(variant_config(name, text, config, root), root)
+        schematic, text = built_texts(candidate(record, gate_w, gate_d, load_d), name, root)
+        points = all_points(variant_config(name, text, config, root, schematic=schematic),
+                            root)
         s22 = sizing._extreme(points, "s22_db", max)
-        lines += worst_lines(f"Lg w {gate_w:g} d {gate_d:g}, Ld d {load_d:g}", points)
+        label = f"Lg w {gate_w:g} d {gate_d:g}, Ld d {load_d:g}"
+        lines += worst_lines(label, points)
         lines.append(f"    S22 {s22.figure('s22_db'):.3f} dB ({s22.where})")
+        figures.append((label, s22.figure("s22_db"), sizing.CentreFigures(
+            sizing.SOURCE_OHM, sizing._extreme(points, "s11_db", max).figure("s11_db"),
+            sizing._extreme(points, "nf_db", max).figure("nf_db"),
+            sizing.least_gain(points).figure("s21_db"))))
+    lines += choice_lines(figures, root)
+    return lines
+
+
+def choice_lines(figures, root=Path(".")):
+    """Each candidate's share and the one chosen, from (label, worst S22, figures)."""
+    limits = (sizing.row_limit("s11", "max", root / sizing.LIMITS),
+              sizing.row_limit("nf", "max", root / sizing.LIMITS))
+    s22_max = sizing.row_limit("s22", "max", root / sizing.LIMITS)
+    meeting = [(label, row) for label, s22, row in figures if s22 < s22_max]
+    if not meeting:
+        raise StudyError(f"no candidate meets S22 of {s22_max:g} dB at every point")
+    shares = dict(zip([label for label, _ in meeting],
+                      [share for _, share in
+                       sizing.centre_shares([row for _, row in meeting], *limits)]))
+    lines = []
+    for label, _, _ in figures:
+        share = shares.get(label)
+        lines.append(f"  share {label}: " + ("none" if share is None else f"{share:.3f}"))
+    if all(share is None for share in shares.values()):
+        raise StudyError("no candidate holds the gain and meets the rows")
+    chosen = max((label for label in shares if shares[label] is not None),
+                 key=lambda label: shares[label])
+    lines.append(f"  chosen {chosen}")
     return lines
 
 
@@ -345,7 +377,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.centre:
-            lines = centre_report(lna.SIZED_RECORD, args.config)
+            lines = centre_report(lna.TEST_RECORD, args.config)
         else:
             lines = report(lna.TEST_RECORD, args.config)
     except (StudyError, sizing.SizingError, OSError, ValueError) as error:

@@ -29,7 +29,7 @@ The table below keeps each finding of the plan's design review with its failing 
      - 66 points at 15, 15, 40 and 40 s per run is about 110 minutes of CI on 2 cores.
      - high
      - Per-run budgets of 4, 3, 8 and 8 s, to be measured on the extracted LNA.
-     - Partly. On the schematic one run of the sp bench took about 0.74 s and of the noise bench about 0.67 s at tt, 0 C, 1.2 V (ngspice and post script, one thread, run folders of ``signoff sim signoff/lna.toml --schematic``), and the spec check of ``signoff run signoff/lna.toml`` took 10 to 14 s for 132 runs. The budgets are to be measured on the extracted core (release 0.2), and the compress and twotone benches are not built yet.
+     - On the extracted core one run at tt, 27 C, 1.2 V took 1.05 s for sp, 0.99 s for noise and 12.0 s for startup (ngspice and post script, one thread, ``python -m areprim.lna_study``, with other runs on the machine), against budgets of 4 s and 3 s for sp and noise. ``signoff run signoff/lna.toml`` takes about 2 minutes on 8 cores with 66 points of sp, noise and startup and 40 mismatch samples of sp (doc/lna.rst, section 8). The compress and twotone benches are not built yet.
    * - R4
      - Doubling Ls does not fail S11 when the match is centred at 46 ohm.
      - high
@@ -69,7 +69,7 @@ The table below keeps each finding of the plan's design review with its failing 
      - The extraction wrote Magic's capacitance of each spiral port straight to VSS and set the model's oxide capacitance to zero, so a substrate branch in the model would hang off a zero capacitor and the extracted spiral would be lossless towards the substrate. With Rsub of 300 ohm to 3 kohm per port the schematic form gave Q of 3.3 to 8.3, the extracted form 8.6 in every case.
      - high
      - Fixed. The extraction writes Magic's half capacitance of each port in series with that port's substrate branch (Rsub parallel Csub to the instance's sub net) as explicit R and C elements, and writes the inductor2 instance with cox = 0, which removes its own capacitance and its branch. An instance that sets another cox is refused.
-     - tests/test_extract.py holds the extracted spiral_test's impedance at 2.38 GHz to the schematic model's within 1 % in magnitude and 0.25 degree in phase (it is 0.72 % and 0.06 degree off), and fails the old form (tests/cases/spiral_test_old_form.spice) by the same comparison, 46 % off. The pex item of spiral_test and prim_composed in ``signoff run signoff/primitives.toml``.
+     - tests/test_extract.py holds the extracted spiral_test's impedance at 2.38 GHz to the schematic model's within 1 % in magnitude and 0.25 degree in phase (0.72 % and 0.06 degree off), and fails the old form (tests/cases/spiral_test_old_form.spice) by the same comparison, 46 % off. tests/test_lna_layout.py holds each of Lg, Ls and Ld as placed in the extracted core to its schematic model within the same tolerance. The pex items of spiral_test, prim_composed and lna_core in ``signoff run``.
    * - R12
      - A source follower as the level shift of the cascoded replica puts the IBIAS node above VDD at mos_ss, 0 C, 1.08 V and leaves the replica cascode in triode at mos_ff, 50 C, 1.32 V.
      - high
@@ -94,7 +94,7 @@ The table below keeps each finding of the plan's design review with its failing 
      - The sp bench's operating point is not always the physical one. Sample 612240194 of a 300-sample draw (``signoff sim signoff/lna.toml sp --samples 300 --seed 20261224``) at ff_rbcs_cbcs, 50 C, 1.32 V solved to idd 1722.7 mA with the cascode gate line near -1.35e14 V and IBIAS at 0 V, and a nonphysical point that gave plausible figures would pass a row unseen.
      - high
      - Fixed. ngspice's first Newton pass from its zero start settled on a root of the device models far outside the rails. The cascode gate line is held at VDD only through an rppd, whose model current saturates at a large voltage, so the line can balance there against the gates' model currents. The sp, noise and startup benches set ``.option noopiter``, which runs gmin stepping first. Every bench of the core writes its operating point, and the post script holds each net within 0 V to VDD with a 10 mV margin before it prints any figure (doc/measure.rst, section 5). signoff voids every figure of a run whose post script fails. The mirror and composed benches of the primitives carry the same check.
-     - tests/test_nonphysical_sample.py keeps the sample (tests/cases/lna/sample_612240194): under the bench of release 0.1 it gives 1722.7 mA and fails the check on xdut.casgate, under the bench 4.447 mA and passes. tests/test_operating_point.py holds the check's limits and inputs. The own row idd_mc (40 samples at ff_rbcs_cbcs, 50 C, 1.32 V) in ``signoff run signoff/lna.toml``, printed as a stretch row until the core has a layout. The same draw rerun on the benches gives 300 physical samples from 4.118 to 5.224 mA.
+     - tests/test_nonphysical_sample.py keeps the sample (tests/cases/lna/sample_612240194): under the bench of release 0.1 it gives 1722.7 mA and fails the check on xdut.casgate, under the bench 4.447 mA and passes. tests/test_operating_point.py holds the check's limits and inputs. The own row idd_mc (40 samples at ff_rbcs_cbcs, 50 C, 1.32 V) binds on the extracted core in ``signoff run signoff/lna.toml``, and every run of the sp, noise and startup benches there passes the rail check. The same draw rerun on the schematic's benches gives 300 physical samples from 4.118 to 5.224 mA.
 
 2 Cases of the second plan review
 ---------------------------------
@@ -365,3 +365,98 @@ The bias, the schematic-level LNA core, its benches and the sizing code were new
      - low
      - Fixed in doc/sizing.rst.
      - None needed.
+
+7 Review of the core's layout and extraction
+--------------------------------------------
+
+Release 0.2 drew the core, extracted it with its spirals and ran the rows on the extracted netlist. Findings E1 to E6 and E8 came up while the layout was built and signed off. The layout, the extraction and the re-centring were then given to one fresh reviewer, whose findings stand as E7 and E9 to E16 with the figures of its runs (netlist edits of the extracted core at 66 points, the kit's antenna deck, an operating point of one 400 um device). Its runs were made on the layout before E9's fix, with each MOS finger a device of its own and pre_layout = 0 on every device. The reviewer did not review the bias block beyond its connectivity, and ran no start-up transient, mismatch or crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - M1's and M2's source and drain strips took Via1 over the whole finger, so their Metal2 strips ran side by side. The extracted netlist held 111 fF from M1's drain to its source and as much across M2, and K fell to -2.2 above 8 GHz.
+     - high
+     - Fixed. Sources take their vias on the lower 40 % of each finger and drains on the upper 40 %. The coupling is 47 fF, most of it the kit cell's own Metal1.
+     - tests/test_rf_row.py (test_source_and_drain_strips_never_run_side_by_side). The k row of ``signoff run signoff/lna.toml``.
+   * - E2
+     - Magic read the cut layout hierarchically and gave the whole diffusion of abutted kit cells to one device and none to the others, where the kit's model put its own estimate. The rows carried about twice their junction area and the extracted S21 fell by 2.5 dB.
+     - high
+     - Fixed. The cut layout is flattened before Magic, as the sign-off reads a cell.
+     - tests/test_extract.py (test_extracted_row_gate_capacitance_matches_the_schematic).
+   * - E3
+     - Magic writes each finger as a device of its own, and the kit's model counts part of its layout estimate once per device. A 40-finger row as 40 devices carries 622 fF of gate capacitance against 466 fF as one device of 40 fingers, and the extracted core lost 1.2 dB of S21 to it.
+     - high
+     - Fixed. The extraction merges fingers of one model and size on the same nets into one device with w and ng summed and each side's junctions added up, as the schematic writes the device.
+     - tests/test_extract.py (test_parallel_fingers_merge_into_one_device and the cases beside it, test_unmerged_fingers_carry_a_third_more_gate_capacitance).
+   * - E4
+     - GFil.i limits a GatPoly fill exclusion to 400 um square, and the markers of Lg and Ld are wider, so the kit's deck failed every large spiral.
+     - medium
+     - Fixed. A marker wider than GFil.i cuts its GatPoly exclusion into tiles with 3 um slots, one row of the kit's fillers wide. The layout check allows bare strips no wider than a slot in the GatPoly exclusion of such a marker only.
+     - tests/test_tech.py, tests/test_spiral.py and tests/test_layout_check.py (slots at the limit, one step wider, in Metal3, and in a small spiral). The drc item of lna_core.
+   * - E5
+     - The rings of the gate and cascode resistors were tied to VSS only through the substrate. LVS passed, because the substrate joins them, and the layout check failed both rings.
+     - medium
+     - Fixed. The gate resistor's ring is tied on Metal1 to the rows' ring and the cascode resistor's by a riser to the VSS track.
+     - ``make layoutcheck`` (lna_core rings 2 and 3 tied to VSS).
+   * - E6
+     - The extracted core of the hand sizing's record resonated near 2.2 GHz at input and output, with S22 over -10 dB at 18 of 66 points.
+     - medium
+     - Lg and Ld were re-sized on the extracted netlist by the hand sizing's rule for its centre (doc/lna.rst, section 5).
+     - ``python -m areprim.lna_study --centre``.
+   * - E7
+     - The antenna rule Ant.b failed at every gate of M1 (ratio of TopMetal2 to gate area 982 against 200) and of M2, because Lg and the cascode decoupling reach the gates with no diffusion on their nets.
+     - medium
+     - Fixed. Each gate carries the kit's dantenna diode, in the schematic and the layout, with a p+ tie beside M2's within LU.b.
+     - The kit's antenna deck (``run_drc.py --antenna_only``) on lna_core finds no violation. It is not run in CI, because ``signoff`` runs no antenna rules.
+   * - E8
+     - The input block's cmim was two units side by side and took the room the cascode decoupling needed beside M2's gate (E9).
+     - low
+     - The drawn record stacks the two units in one column. The capacitance and the schematic are unchanged.
+     - tests/test_lna_core.py (the devices asked of the record).
+   * - E9
+     - The cascode decoupling sat above the rows and reached M2's gate through a riser, a channel track and its top-plate rail, and VSS through another riser and the channel, about 0.47 nH and 3.1 ohm that the extraction leaves out. With 0.1 nH added in series, mu fell below 1 at 14 of 66 points, with 0.47 nH at all 66 (least mu 0.764 at 10 GHz).
+     - high
+     - Fixed. The decoupling sits beside the rows' ring, its top-plate rail strapped to M2's gate pad over 9 um of TopMetal1 and its bottom plate tied on Metal5 to the ring beside it, which joins Ls's LB pad on Metal1.
+     - The floorplan (doc/lna.rst, section 4.1). No bench adds the path's inductance.
+   * - E10
+     - The extraction wrote pre_layout = 0, as the sign-off's own Magic extraction does, which removes the kit's layout estimate (Cgs with overlap of a 400 um device from 287 to 195 fF, its gate-drain overlap from 163 to 114 fF), while Magic extracts only about 9 fF of it. With pre_layout = 1 the same netlist failed S21 at 3 points.
+     - high
+     - Fixed. The extraction keeps the model's own estimate (pre_layout = 1) and merges fingers (E3), so that the estimate counts once. The sign-off's own extractions of the primitives still carry pre_layout = 0, which no row of theirs depends on.
+     - tests/test_extract.py (the extracted row's gate capacitance lies 0 to 10 % above the schematic's).
+   * - E11
+     - A shorted dummy (drain, gate and source on one net) got the leftover diffusion of its net a second time from Magic, 41.8 um2 on M1's source and 77.8 um2 on the middle node, and the other dummy got none, where the kit's model put its own estimate.
+     - medium
+     - Fixed. A shorted device's junctions are left to the kit's estimate from its size.
+     - tests/test_extract.py (test_shorted_device_leaves_its_junctions_to_the_kit).
+   * - E12
+     - The spirals' coupling is not in the extracted netlist. Added as mutual inductors (k -0.0108, -0.0090 and -0.0009), it moved S11 by -1.1 to +1.3 dB and lowered K by up to 0.3, every row still met.
+     - medium
+     - The sign-off refuses elements of an extracted netlist that are not kit devices, resistors or capacitors, so the coupling is carried in a study of the benches.
+     - The coupling study of ``python -m areprim.lna_study`` (doc/lna.rst, section 7).
+   * - E13
+     - M1's gate resistance is modelled nowhere: the kit's model leaves it out with rfmode = 0 and the extraction has no resistance. A hand estimate is 2.2 ohm, which raised NF by 0.13 dB at tt, 0 C, 1.2 V.
+     - low
+     - Not fixed. The NF row keeps over 1 dB of margin. The gate bars are fed from the left end only.
+     - Not covered.
+   * - E14
+     - The gate line, the drain line and the input lead carry no inductance in the extracted netlist.
+     - low
+     - Their partial inductance is added to the spirals' in a study, and every row holds.
+     - The lead study of ``python -m areprim.lna_study`` (doc/lna.rst, sections 4.3 and 7).
+   * - E15
+     - The core has no supply decoupling of its own, so Ld's supply end is AC ground only through the bench's ideal source. With 1 nH in series with the supply S21 fell by 0.9 dB and S22 rose to -5.9 dB at tt, 0 C, 1.2 V.
+     - low
+     - Not fixed. The datasheet states that VDD must be decoupled at the pin (doc/lna.rst, section 2).
+     - Not covered.
+   * - E16
+     - The least mu lies at 0.1 GHz at every point (1.00003 to 1.0001), where both ports are nearly lossless, so the mu row shows nothing of the margin at high frequency.
+     - low
+     - Not fixed. The row is the specification's and stays. The least K (1.9 and more) and the coupling study show the margin.
+     - Not covered by an own figure.

@@ -759,3 +759,131 @@ def test_floating_node_of_zero_capacitance_is_dropped():
                 capacitor("C1", "F", "A", 0.0),
                 capacitor("C2", "F", "B", 0.0)]
     assert pair_values(extract.eliminate_floating(elements, keep=set())) == {}
+
+
+# ----------------------------------------------------------------------
+# MOS devices as Magic writes them
+# ----------------------------------------------------------------------
+
+def finger(name, drain, source, gate="G", w="10u", **junctions):
+    params = [("w", w), ("l", "0.13u")]
+    params += [(key, value) for key, value in junctions.items()]
+    return extract.Element(name, [drain, gate, source, "VSS"], "sg13_lv_nmos", params)
+
+
+SIDES = dict(ad="1.9p", pd="10.38u", as_="1.9p", ps="10.38u")
+
+
+def sides(**values):
+    found = dict(SIDES, **values)
+    return {"ad": found["ad"], "pd": found["pd"], "as": found["as_"], "ps": found["ps"]}
+
+
+def test_parallel_fingers_merge_into_one_device():
+    fingers = [finger("X1", "D", "S", **sides(ad="3.4p", pd="20.68u")),
+               finger("X2", "S", "D", **sides()),
+               finger("X3", "D", "S", **sides()),
+               finger("X4", "S", "D", **sides(as_="3.4p", ps="20.68u"))]
+    merged = extract.merge_fingers(fingers)
+    assert len(merged) == 1
+    device = merged[0]
+    assert device.nodes == ["D", "G", "S", "VSS"]
+    params = dict(device.params)
+    assert (params["w"], params["l"], params["ng"]) == ("40u", "0.13u", "4")
+    # drain sides: X1 ad 3.4, X2 as 1.9, X3 ad 1.9, X4 as 3.4
+    assert extract.spice_number(params["ad"]) == pytest.approx(10.6e-12)
+    assert extract.spice_number(params["as"]) == pytest.approx(7.6e-12)
+    assert extract.spice_number(params["pd"]) == pytest.approx(62.12e-6)
+    assert extract.spice_number(params["ps"]) == pytest.approx(41.52e-6)
+
+
+@pytest.mark.parametrize("other", [
+    finger("X2", "D", "S", gate="H", **sides()),
+    finger("X2", "D", "T", **sides()),
+    finger("X2", "D", "S", w="5u", **sides()),
+])
+def test_fingers_unlike_in_nets_or_size_stay_apart(other):
+    first = finger("X1", "D", "S", **sides())
+    for order in ([first, other], [other, first]):
+        merged = extract.merge_fingers(order)
+        assert [element.name for element in merged] == [element.name for element in order]
+
+
+def test_other_elements_keep_their_place():
+    capacitor = extract.Element("C1", ["D", "VSS"], "C", value="1f")
+    fingers = [finger("X1", "D", "S", **sides()), capacitor, finger("X2", "S", "D", **sides())]
+    merged = extract.merge_fingers(fingers)
+    assert [element.name for element in merged] == ["X1", "C1"]
+
+
+def test_finger_without_junctions_leaves_them_to_the_kit():
+    merged = extract.merge_fingers([finger("X1", "D", "S", **sides()), finger("X2", "S", "D")])
+    assert set(dict(merged[0].params)) == {"w", "l", "ng"}
+
+
+def test_shorted_device_leaves_its_junctions_to_the_kit():
+    shorted = finger("X1", "S", "S", gate="S", **sides(as_="41.832p", ps="473.74u"))
+    assert set(dict(extract.junctions_estimated(shorted).params)) == {"w", "l"}
+    plain = finger("X2", "D", "S", **sides())
+    assert extract.junctions_estimated(plain) is plain
+
+
+# The gate capacitance of the extracted RF row against its schematic at one
+# bias, both with the kit's own layout estimate (pre_layout = 1). Magic's
+# wiring adds the row's gate bars and pad, 7.4 % when this case was written,
+# which the bound of 10 % keeps well apart from unmerged fingers' 35 %.
+GATE_DECK = """* {name} gate capacitance
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.include {netlist}
+xdut d g s vss {cell}
+vg g 0 dc 0.52 ac 1
+vd d 0 dc 0.55
+vs s 0 0
+vb vss 0 0
+.control
+set num_threads=1
+ac lin 1 2.38e9 2.38e9
+let cgg = -imag(i(vg)) / (2 * pi * 2.38e9)
+echo "cgg = $&cgg"
+.endc
+.end
+"""
+
+
+def gate_capacitance(folder, netlist_path, cell, stem):
+    deck = GATE_DECK.format(name=stem, models=ngspice.models_dir(), cell=cell,
+                            netlist=Path(netlist_path).resolve())
+    printed = ngspice.run_deck(deck, stem, folder, stem)
+    found = re.search(r"^cgg = (\S+)$", printed, re.M)
+    assert found, printed
+    return float(found.group(1))
+
+
+@pytest.fixture(scope="module")
+def row_build(tmp_path_factory):
+    from areprim import build, cells
+    folder = tmp_path_factory.mktemp("rf_row")
+    build.build_cell(cells.registry()["rf_row_test"], folder)
+    return folder
+
+
+def test_extracted_row_gate_capacitance_matches_the_schematic(row_build):
+    ports = extract.read_spice((row_build / "netlist" / "rf_row_test.spice").read_text(),
+                               "schematic")["rf_row_test"].ports
+    assert ports == ["D", "G", "S", "VSS"]
+    target = extract.extract_cell("rf_row_test", row_build, row_build / "extracted")
+    schematic = gate_capacitance(row_build / "ac", row_build / "netlist" / "rf_row_test.spice",
+                                 "rf_row_test", "schematic")
+    extracted = gate_capacitance(row_build / "ac", target, "rf_row_test", "extracted")
+    assert 0 < extracted / schematic - 1 < 0.10
+
+
+def test_unmerged_fingers_carry_a_third_more_gate_capacitance(row_build, monkeypatch):
+    monkeypatch.setattr(extract, "merge_fingers", lambda elements: elements)
+    target = extract.extract_cell("rf_row_test", row_build, row_build / "unmerged")
+    schematic = gate_capacitance(row_build / "ac", row_build / "netlist" / "rf_row_test.spice",
+                                 "rf_row_test", "schematic_2")
+    unmerged = gate_capacitance(row_build / "ac", target, "rf_row_test", "unmerged")
+    assert unmerged / schematic - 1 > 0.25

@@ -16,7 +16,7 @@ from areprim import build, cells, netlist, spiral_model, tech
 from areprim.blocks import bias, lna
 from areprim.blocks.lna import DeviceRecord, LnaError, LnaRecord
 from areprim.draw import pcells
-from areprim.primitives import spiral, spiral_deck
+from areprim.primitives import antenna, spiral, spiral_deck
 from areprim.primitives.cmim_array import ArrayRecord, CmimError
 from areprim.primitives.rppd import RppdError, RppdRecord
 from areprim.primitives.spiral import SpiralRecord
@@ -108,6 +108,7 @@ def asked(record):
         found += [("cap_cmim", (um(array.w), um(array.l)))] * (array.columns * array.rows)
     for resistor in (record.gate_resistor, record.cascode_resistor):
         found += [("rppd", (um(resistor.w), um(resistor.l), 0))] * resistor.segments
+    found += [("sg13_lv_nmos", (um(antenna.WIDTH), um(antenna.LENGTH), 1))] * 2
     replica = netlist.spice_text(bias.schematic(record.bias, "replica"), ORIGIN)
     found += [(model, found_size) for model, _, _, found_size
               in flat_devices(replica, "replica")]
@@ -187,6 +188,8 @@ def test_cascode_topology():
     assert nets["xm2"] == ("DRAIN", "CASGATE", "MID", "VSS")
     assert nets["xm1_dummy_0"] == nets["xm1_dummy_1"] == ("SOURCE",) * 3 + ("VSS",)
     assert nets["xm2_dummy_0"] == nets["xm2_dummy_1"] == ("MID",) * 3 + ("VSS",)
+    assert nets["xprotect_gate"] == ("GATE",) * 3 + ("VSS",)
+    assert nets["xprotect_cas"] == ("CASGATE",) * 3 + ("VSS",)
     assert nets["xlg"] == ("LGIN", "GATE", "VSS")
     assert nets["xls"] == ("SOURCE", "VSS", "VSS")
     assert nets["xld"] == ("VDD", "DRAIN", "VSS")

@@ -64,6 +64,17 @@ def test_netlist_carries_drawn_devices(view, text):
     assert drawn == Counter(netlisted)
 
 
+def test_both_gates_carry_their_protection(view, text):
+    lines, _ = views.instance_lines(text)
+    nets = {name: wires for name, wires, _, _ in lines}
+    assert nets["xprotect_gate"] == ["GATE"] * 3 + ["VSS"]
+    assert nets["xprotect_cas"] == ["CASGATE"] * 3 + ["VSS"]
+    drawn = [inst for inst in view.cell.each_inst()
+             if view.layout.cell(inst.cell_index).name.startswith(
+                 ("lna_core_protect_gate", "lna_core_protect_cas"))]
+    assert len(drawn) == 2
+
+
 def test_rows_carry_a_shorted_dummy_at_each_end(text):
     lines, _ = views.instance_lines(text)
     nets = {name: wires for name, wires, _, _ in lines}

@@ -4,6 +4,7 @@
 
 import math
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -66,28 +67,28 @@ def test_netlist_without_branches_fails():
 # Leads
 # ----------------------------------------------------------------------
 
-def test_lead_moves_the_port_and_its_branch_to_a_node_of_their_own():
+def test_lead_rides_on_its_spiral():
     text = lna_study.with_leads(EXTRACTED, [lead()])
-    assert "xlg LGIN xlg_lead_m VSS inductor2" in text
-    assert "Cxlg_m xlg_lead_m xlg_bm 150f" in text
-    assert "C0 GATE VSS 40f" in text
-    found = re.search(r"^Llead0 xlg_lead_m GATE (\S+)$", text, re.M)
+    found = re.search(r"^xlg LGIN GATE VSS inductor2 .* cox=0 lead=(\S+)$", text, re.M)
     assert found
     hand = mutual.line_inductance(180.0, 8.0, lna_study.THICKNESS["TopMetal1"])
     assert float(found.group(1)) == pytest.approx(hand, rel=1e-5)
+    assert text.replace(f" lead={found.group(1)}", "") == EXTRACTED
 
 
-def test_lead_on_the_other_port():
-    text = lna_study.with_leads(EXTRACTED, [lead(port="p", metal="TopMetal2")])
-    assert "xlg xlg_lead_p GATE VSS inductor2" in text
-    assert "Cxlg_p xlg_lead_p xlg_bp 150f" in text
-    assert re.search(r"^Llead0 xlg_lead_p LGIN ", text, re.M)
+def test_leads_of_one_spiral_add_up():
+    leads = [lead(), lead(port="p", metal="TopMetal2", length=90.0, width=3.0)]
+    text = lna_study.with_leads(EXTRACTED, leads)
+    value = float(re.search(r" lead=(\S+)$", text, re.M).group(1))
+    hand = (mutual.line_inductance(180.0, 8.0, lna_study.THICKNESS["TopMetal1"])
+            + mutual.line_inductance(90.0, 3.0, lna_study.THICKNESS["TopMetal2"]))
+    assert value == pytest.approx(hand, rel=1e-5)
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("xlg LGIN", "xlh LGIN"), "0 instances xlg"),
-    (lambda text: text.replace("Cxlg_m GATE", "Cxlg_m MID"), "no capacitor Cxlg_m"),
-    (lambda text: text.replace(".ends\n", ""), "one .ends"),
+    (lambda text: text.replace("VSS inductor2", "VSS coil"), "no inductor2"),
+    (lambda text: text.replace("cox=0", "cox=0 lead=1n"), "free of a lead"),
 ])
 def test_garbled_netlist_for_leads_fails(change, message):
     with pytest.raises(StudyError, match=message):
@@ -115,9 +116,11 @@ echo "z_imag = $&z_imag"
 .end
 """
 
+OMEGA = 2 * math.pi * 2.38e9
+
 
 def gate_impedance(text, stem):
-    """Impedance into the lead's far end, with the spiral's other port grounded."""
+    """Impedance into GATE, with the spiral's other port grounded."""
     cells = (text.replace(".subckt lna_core RFIN RFOUT VDD VSS IBIAS",
                           ".subckt lna_core RFIN RFOUT VDD VSS IBIAS GATE")
              .replace("LGIN", "VSS"))
@@ -129,15 +132,17 @@ def gate_impedance(text, stem):
     return complex(float(values["z_real"]), float(values["z_imag"]))
 
 
-def test_lead_adds_its_reactance_in_series():
+def test_lead_adds_its_reactance_to_the_spiral():
     plain = gate_impedance(EXTRACTED, "plain")
     led = gate_impedance(lna_study.with_leads(EXTRACTED, [lead()]), "lead")
     inductance = mutual.line_inductance(180.0, 8.0, lna_study.THICKNESS["TopMetal1"])
-    shunt = 1 / (2j * math.pi * 2.38e9 * 40e-15)
-    # The extracted wiring capacitor stays on GATE, ahead of the lead.
-    behind = 1 / (1 / led - 1 / shunt) - 1 / (1 / plain - 1 / shunt)
-    assert behind.real == pytest.approx(0.0, abs=1e-3)
-    assert behind.imag == pytest.approx(2 * math.pi * 2.38e9 * inductance, rel=1e-4)
+
+    # the wiring capacitor and the port's substrate branch stay across GATE
+    branch = 1 / (1 / 1500 + 1j * OMEGA * 35e-15)
+    shunt = 1j * OMEGA * 40e-15 + 1 / (1 / (1j * OMEGA * 150e-15) + branch)
+    series = 1 / (1 / led - shunt) - 1 / (1 / plain - shunt)
+    assert series.real == pytest.approx(0.0, abs=1e-3)
+    assert series.imag == pytest.approx(OMEGA * inductance, rel=1e-3)
 
 
 # ----------------------------------------------------------------------
@@ -207,3 +212,62 @@ def test_variant_of_an_unknown_bench_fails(tmp_path):
     with pytest.raises(StudyError, match="no bench twotone"):
         lna_study.variant_config("probe", EXTRACTED, Path("lna.toml"), tmp_path,
                                  {"twotone": "title\n.end\n"})
+
+
+def test_variant_can_carry_its_own_schematic(tmp_path):
+    config = tmp_path / "lna.toml"
+    config.write_text((ROOT / "signoff" / "lna.toml").read_text())
+    path = lna_study.variant_config("probe", EXTRACTED, Path("lna.toml"), tmp_path,
+                                    schematic="* schematic\n")
+    text = (tmp_path / path).read_text()
+    folder = lna_study.WORK / "probe"
+    assert f'schematic = "{folder.as_posix()}/schematic/{{cell}}.spice"' in text
+    assert (tmp_path / folder / "schematic" / "lna_core.spice").read_text() == "* schematic\n"
+
+
+def test_candidate_changes_only_lg_and_ld():
+    gate, load = lna.TEST_RECORD.gate_spiral, lna.TEST_RECORD.load_spiral
+    record = lna_study.candidate(lna.TEST_RECORD, 16.0, 220.0, 300.0)
+    assert record == replace(lna.TEST_RECORD, gate_spiral=lna.SIZED_RECORD.gate_spiral,
+                             load_spiral=lna.SIZED_RECORD.load_spiral)
+    assert lna_study.candidate(record, gate.w, gate.d, load.d) == lna.TEST_RECORD
+    assert lna_study.CANDIDATES[0] == (lna.SIZED_RECORD.gate_spiral.w,
+                                       lna.SIZED_RECORD.gate_spiral.d,
+                                       lna.SIZED_RECORD.load_spiral.d)
+
+
+# ----------------------------------------------------------------------
+# Choice of the candidate
+# ----------------------------------------------------------------------
+
+def figures(label, s22, s11, nf, s21):
+    from areprim import sizing
+    return (label, s22, sizing.CentreFigures(50.0, s11, nf, s21))
+
+
+def chosen(rows):
+    return lna_study.choice_lines(rows, ROOT)[-1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_candidate_of_greatest_lesser_share_is_chosen(order):
+    rows = [figures("a", -12.0, -17.0, 1.90, 17.0), figures("b", -12.0, -15.0, 1.80, 17.0)]
+    # a: S11 share 1, NF share 1.10/1.20; b: S11 share 5/7, NF share 1
+    assert chosen(rows[::order]) == "  chosen a"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_candidate_missing_s22_is_passed_over(order):
+    rows = [figures("a", -9.99, -19.0, 1.70, 17.0), figures("b", -10.01, -15.0, 1.80, 17.0)]
+    lines = lna_study.choice_lines(rows[::order], ROOT)
+    assert "  share a: none" in lines and lines[-1] == "  chosen b"
+
+
+def test_candidate_short_of_the_gain_is_passed_over():
+    rows = [figures("a", -12.0, -19.0, 1.70, 16.49), figures("b", -12.0, -15.0, 1.80, 16.5)]
+    assert chosen(rows) == "  chosen b"
+
+
+def test_no_candidate_meeting_s22_fails():
+    with pytest.raises(StudyError, match="S22"):
+        lna_study.choice_lines([figures("a", -9.0, -19.0, 1.7, 17.0)], ROOT)

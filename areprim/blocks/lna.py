@@ -8,7 +8,7 @@ from typing import Optional
 import hdl21 as h
 
 from areprim.blocks import bias
-from areprim.primitives import cmim_array, mos_row, rppd, spiral
+from areprim.primitives import antenna, cmim_array, mos_row, rppd, spiral
 from areprim.primitives.cmim_array import ArrayRecord
 from areprim.primitives.rppd import RppdRecord
 from areprim.primitives.spiral import SpiralRecord
@@ -162,6 +162,11 @@ def schematic(record, name):
                           VG=module.VG, VC=module.CASGATE)
     resistor = rppd.schematic(record.gate_resistor, f"{name}_rgate")
     module.rgate = resistor(A=module.VG, B=module.GATE, VSS=module.VSS)
+
+    # M1's and M2's gates reach only metal and poly, so each has a junction
+    # that drains the charge of the spirals' and capacitors' metal.
+    for device, net in (("protect_gate", module.GATE), ("protect_cas", module.CASGATE)):
+        setattr(module, device, antenna.schematic()(d=net, g=net, s=net, b=module.VSS))
     return module
 
 
@@ -183,12 +188,14 @@ SIZED_RECORD = LnaRecord(
     bias               = bias.TEST_RECORD,
 )
 
-# The record drawn and signed off. The layout adds about 60 fF at M1's gate
-# and 80 fF at the drain, which pulled the input and the load below
-# 2.38 GHz on the extracted core, so Lg and Ld are smaller than the hand
-# sizing's.
+# The record drawn and signed off. The layout adds capacitance at M1's gate
+# and at the drain, which pulled the input and the load below 2.38 GHz on
+# the extracted core, so Lg and Ld are smaller than the hand sizing's
+# (python -m areprim.lna_study --centre). The input block's two units stand
+# in one column, which leaves room for the decoupling beside M2's gate.
 TEST_RECORD = replace(
     SIZED_RECORD,
-    gate_spiral = SpiralRecord(w=14.0, s=2.1, d=190.0, turns=4),
-    load_spiral = SpiralRecord(w=20.0, s=2.1, d=280.0, turns=3),
+    gate_spiral = SpiralRecord(w=14.0, s=2.1, d=200.0, turns=4),
+    load_spiral = SpiralRecord(w=20.0, s=2.1, d=290.0, turns=3),
+    input_block = ArrayRecord(w=41.0, l=41.0, columns=1, rows=2),
 )

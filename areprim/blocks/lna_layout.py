@@ -10,7 +10,7 @@ from areprim import tech
 from areprim.blocks import bias_layout, lna
 from areprim.draw import pcells, shapes
 from areprim.view import CellView
-from areprim.primitives import cmim_array, ptap_ring, rf_row, rppd, spiral
+from areprim.primitives import antenna, cmim_array, ptap_ring, rf_row, rppd, spiral
 from areprim.spiral_model import mutual
 
 
@@ -25,7 +25,7 @@ class FloorplanError(ValueError):
 # The island between the gate and load spirals holds every device. It is
 # wider than the source spiral's marker, so that the gate and load
 # spirals can reach down beside it.
-ISLAND_MARGIN = 5.0       # um from the source spiral's marker to the island's sides
+ISLAND_MARGIN = 30.0      # um from the source spiral's marker to the island's sides
 PAD_GAP       = 4.0       # um from a spiral's pads to the ring of the rows
 RING_GAP      = 6.0       # um between a ring and the next part
 LINE          = 8.0       # um, width of the RF lines on the top metals
@@ -263,20 +263,40 @@ TRACK_PITCH = 7.0         # um between channel tracks
 RISER       = 4.0         # um, width of a riser to a track
 TAB         = 3.0         # um square landing of a stack under a capacitor's plate rail
 PIN         = 6.0         # um, side of a pin square on a line
+CAS_GAP     = 2.0         # um from the decoupling to the rows' ring
+DIODE_GAP   = 3.0         # um from a gate diode's landing to its neighbours
+OUT_GAP     = 40.0        # um from the rows' ring to the output capacitor
+RING_TIE_MARGIN = 0.5     # um inside the overlap of the decoupling and the ring
 CHANNEL     = ("VSS", "VG", "VC")
 
 
-def cap_tab(cell, rail, below):
-    """Metal5 tab off the bottom of a plate rail, with a stack up to TopMetal2.
+def cap_tab(cell, rail, beyond, end="bottom"):
+    """Metal5 tab off one end of a plate rail, with a stack up to TopMetal2.
 
     The stack lands clear of the capacitor's TopMetal1 plates, so that a
     TopMetal2 line can meet the bottom plate. Returns the landing box.
     """
     x1, y1, x2, y2 = rail
-    landing = (x1, _snap(y1 - below - TAB), _snap(x1 + TAB), _snap(y1 - below))
-    wire(cell, "Metal5", x1, landing[1], landing[2], y1)
+    if end == "bottom":
+        landing = (x1, _snap(y1 - beyond - TAB), _snap(x1 + TAB), _snap(y1 - beyond))
+        wire(cell, "Metal5", x1, landing[1], landing[2], y1)
+    else:
+        landing = (x1, _snap(y2 + beyond), _snap(x1 + TAB), _snap(y2 + beyond + TAB))
+        wire(cell, "Metal5", x1, y2, landing[2], landing[3])
     stack(cell, "Metal5", "TopMetal2", landing)
     return landing
+
+
+def layer_box(top, placed, cell, label):
+    """Bounding box of one layer of a placed part, in the top cell's um."""
+    layout = cell.layout()
+    index = layout.find_layer(*tech.layer(label))
+    if index is None:
+        raise FloorplanError(f"{cell.name} has no {label}")
+    box = cell.dbbox_per_layer(index)
+    whole = cell.dbbox()
+    dx, dy = placed.box[0] - whole.left, placed.box[1] - whole.bottom
+    return _box(box.moved(dx, dy))
 
 
 def lead_out(cell, head, y, metal):
@@ -358,21 +378,44 @@ def draw(layout, record, name, dummy_fingers):
     leads.append(Lead("ld", "m", "TopMetal2", _snap(ld_lb[0] - drain_bus[0]), LINE))
     drain_top = _snap(drain_y + LINE / 2)
 
-    # cascode decoupling above the rows, its top plate to the right
+    # M1's gate protection left of the ring, its landing under the gate line
+    guard, guard_rails = antenna.draw(layout, f"{name}_protect_gate", mirrored=True)
+    _, pad = guard_rails["C"]
+    box = guard.dbbox()
+    shift = db.DTrans(_snap(outer[0] - DIODE_GAP - box.right), _snap(gate_y - _centre(pad)[1]))
+    landing = _place(top, guard, shift, guard_rails).rails["C"][1]
+    stack(top, "Metal1", "TopMetal1", landing)
+
+    # Cascode decoupling left of the rows, its top plate strapped to M2's gate
+    # pad and its bottom plate tied to the rows' ring beside it, so that the
+    # cascode's gate is grounded within a few microns at every frequency.
     cas_cell, cas_rails = cmim_array.draw(layout, record.cascode_decoupling,
                                           f"{name}_ccas")
-    cas = place_part(top, cas_cell, cas_rails, _snap(outer[0] + RISER + PART_GAP),
-                     _snap(max(outer[3], drain_top) + PART_GAP + TAB + 2))
-    # output series capacitor right of it, its bottom plate down to the drain line
+    width = cas_cell.dbbox().width()
+    cas = place_part(top, cas_cell, cas_rails, _snap(outer[0] - CAS_GAP - width),
+                     _snap(gate_y + LINE / 2 + tech.rule("TM1_b") + CAS_GAP))
+    _, plus = cas.rails["PLUS"]
+    _, cas_gate = rails["CASGATE"]
+    strap_y = _centre(cas_gate)[1]
+    if not plus[1] + TAB < strap_y < plus[3] - TAB:
+        raise FloorplanError("the cascode decoupling's top plate is not beside M2's gate")
+    horizontal(top, "TopMetal1", plus[0], cas_gate[2], strap_y, TAB)
+    sheet = layer_box(top, cas, cas_cell, "Metal5.drawing")
+    tie_y1 = _snap(max(cas.box[1], outer[1]) + RING_TIE_MARGIN)
+    tie_y2 = _snap(min(cas.box[3], outer[3]) - RING_TIE_MARGIN)
+    wire(top, "Metal5", sheet[2] - RING_TIE_MARGIN, tie_y1, hole[0], tie_y2)
+    stack(top, "Metal1", "Metal5", (outer[0], tie_y1, hole[0], tie_y2))
+
+    # output series capacitor right of the rows, its bottom plate to the drain line
     out_cell, out_rails = cmim_array.draw(layout, record.output_series, f"{name}_cout")
-    out = place_part(top, out_cell, out_rails, _snap(cas.box[2] + PART_GAP),
+    out = place_part(top, out_cell, out_rails, _snap(outer[2] + OUT_GAP),
                      _snap(drain_top + PART_GAP + TAB + 2))
     _, minus = out.rails["MINUS"]
     landing = cap_tab(top, minus, 2.0)
     vertical(top, "TopMetal2", _centre(landing)[0], drain_y, landing[3], TAB)
     ports["RFOUT"] = out.rails["PLUS"]
 
-    # input block left of the rows, its bottom plate to Lg's LA pad
+    # input block at the island's left, its bottom plate to Lg's LA pad
     in_cell, in_rails = cmim_array.draw(layout, record.input_block, f"{name}_cin")
     lg_la = pads["lg"]["LA"]
     block = place_part(top, in_cell, in_rails, _snap(lg_la[2] + PART_GAP + TAB),
@@ -386,32 +429,61 @@ def draw(layout, record, name, dummy_fingers):
                       _snap(riser_x - lg_la[2] + landing[1] - _centre(lg_la)[1]), TAB))
     ports["RFIN"] = block.rails["PLUS"]
 
-    # gate resistor between the input block and the rows, VG at its top
+    # gate resistor between the input block and the decoupling, VG at its top
     gate_cell, gate_rails, gate_ring = ringed_resistor(layout, record.gate_resistor,
                                                        f"{name}_rgate")
-    resistor = place_part(top, gate_cell, gate_rails, _snap(block.box[2] + PART_GAP),
+    resistor = place_part(top, gate_cell, gate_rails,
+                          _snap((block.box[2] + cas.box[0] - gate_cell.dbbox().width()) / 2),
                           _snap(gate_y + LINE / 2 + PART_GAP))
+    if resistor.box[0] < block.box[2] + RISER or resistor.box[2] > cas.box[0] - 2 * RISER:
+        raise FloorplanError("no room for the gate resistor beside the input block")
     lead_out(top, resistor.rails["B"][1], gate_y, "TopMetal1")
     vg_landing = lead_out(top, resistor.rails["A"][1],
                           _snap(resistor.box[3] + 2.0 + TAB / 2), "TopMetal2")
     vg_x = _centre(vg_landing)[0]
 
-    # its ring tied on Metal1 to the rows' ring
+    # its ring tied on Metal1, under the decoupling, to the rows' ring
     _, side = resistor.rails["RING_RIGHT"]
     tie_y = _centre(side)[1]
     if not outer[1] + TAB < tie_y < outer[3] - TAB:
         raise FloorplanError("the gate resistor's ring is not beside the rows' ring")
     horizontal(top, "Metal1", side[0], outer[0] + CORE_RING.width, tie_y, TAB)
 
-    # cascode resistor above the output capacitor
+    # cascode resistor above the output capacitor, to the decoupling's top plate
     cas_res_cell, cas_res_rails, _ = ringed_resistor(layout, record.cascode_resistor,
                                                      f"{name}_rcas")
+    # It sits high enough that its line to the top plate passes over the
+    # capacitor, leaving room for M2's gate diode on the plate's line.
+    lead_drop = 2.0 + TAB
+    above_diode = (cas.box[3] + DIODE_GAP + antenna.LANDING + tech.rule("TM1_b")
+                   + TAB / 2 + lead_drop)
     cas_res = place_part(top, cas_res_cell, cas_res_rails, out.box[0],
-                         _snap(out.box[3] + PART_GAP))
-    _, plus = cas.rails["PLUS"]
+                         _snap(max(out.box[3] + PART_GAP, above_diode)))
     landing = lead_out(top, cas_res.rails["B"][1], _snap(cas_res.box[1] - 2.0 - TAB / 2),
                        "TopMetal1")
-    horizontal(top, "TopMetal1", plus[0], landing[2], _centre(landing)[1], TAB)
+    cas_line_y = _centre(landing)[1]
+    if not plus[1] + TAB < cas_line_y:
+        raise FloorplanError("the cascode resistor's line passes under the decoupling")
+    horizontal(top, "TopMetal1", plus[0], landing[2], cas_line_y, TAB)
+    wire(top, "TopMetal1", plus[0], plus[3], plus[2], cas_line_y)
+    # M2's gate protection on the decoupling's top-plate line above the
+    # capacitor, with a p+ tie of its own, which latch-up asks within 20 um
+    # of its n+ diffusion, joined to the capacitor's bottom plate
+    guard, guard_rails = antenna.draw(layout, f"{name}_protect_cas")
+    _, pad = guard_rails["C"]
+    shift = db.DTrans(_snap(plus[0] - pad[0]), _snap(cas.box[3] + DIODE_GAP - pad[1]))
+    placed = _place(top, guard, shift, guard_rails)
+    _, landing = placed.rails["C"]
+    if landing[3] + tech.rule("TM1_b") > cas_line_y - TAB / 2:
+        raise FloorplanError("no room for M2's gate protection under the cascode line")
+    stack(top, "Metal1", "TopMetal1", landing)
+    x2 = _snap(placed.box[0] - DIODE_GAP)
+    centre_y = _centre(placed.box)[1]
+    tap = (_snap(x2 - TAB), _snap(centre_y - TAB / 2), x2, _snap(centre_y + TAB / 2))
+    ptap_ring.tap(top, *tap)
+    stack(top, "Metal1", "Metal5", tap)
+    wire(top, "Metal5", tap[0], sheet[3] - RING_TIE_MARGIN, tap[2], tap[3])
+
     landing = lead_out(top, cas_res.rails["A"][1], _snap(cas_res.box[3] + 2.0 + TAB / 2),
                        "TopMetal2")
     vdd_x = _centre(pads["ld"]["LA"])[0]
@@ -424,17 +496,15 @@ def draw(layout, record, name, dummy_fingers):
     stack(top, "Metal1", "TopMetal2", tie)
 
     # channel of VSS, VG and VC tracks under the bias
-    tops = [cas.box[3], resistor.box[3], cas_res.box[3], block.box[3]]
+    tops = [cas.box[3], resistor.box[3], cas_res.box[3], block.box[3], cas_line_y + TAB]
     channel_top = _snap(max(tops) + PART_GAP + TRACK_PITCH * len(CHANNEL))
-    _, cas_gate = rails["CASGATE"]
     _, cas_minus = cas.rails["MINUS"]
-    cas_landing = cap_tab(top, cas_minus, 2.0)
-    vss_x = _snap(outer[0] - PART_GAP - RISER / 2)
+    cas_landing = cap_tab(top, cas_minus, 2.0, end="top")
     risers = {
-        "VSS": [(vss_x, lb[3], RISER), (_centre(cas_landing)[0], cas_landing[3], RISER),
+        "VSS": [(_centre(cas_landing)[0], cas_landing[1], RISER),
                 (_centre(tie)[0], tie[3], TAB)],
         "VG":  [(vg_x, vg_landing[3], RISER)],
-        "VC":  [(_centre(cas_gate)[0], _centre(cas_gate)[1], cas_gate[2] - cas_gate[0])],
+        "VC":  [],
     }
     bias_cell, bias_rails = bias_layout.draw(layout, record.bias, f"{name}_bias")
     bias_box = bias_cell.dbbox()
@@ -453,9 +523,8 @@ def draw(layout, record, name, dummy_fingers):
         x = _centre(pad)[0]
         vertical(top, "TopMetal2", x, _centre(pad)[1], tracks[net], pad[2] - pad[0])
         landings += [pad, square(x, tracks[net], pad[2] - pad[0])]
-    landings.append(cas_gate)
     land(top, landings)
-    wire(top, "TopMetal1", plus[0], plus[1], plus[2], tracks["VC"])
+    wire(top, "TopMetal1", plus[0], cas_line_y, plus[2], tracks["VC"])
 
     # VDD from Ld's LA pad up over the bias, IBIAS straight up
     vdd_y = _snap(bias.box[3] + PART_GAP)

@@ -123,11 +123,12 @@ def model_text(default=None):
         "* Oxide C: area and fringe rules of the kit's Magic tech file, nominal style",
         "* Substrate branch: the outer octagon as a disc on a half-space of resistivity",
         "* rho (ohm m), split between the ports; cox scales every capacitor",
+        "* lead (H) adds the inductance of wiring in series, zero unless a study sets it",
         f"* Series R: stated at {METAL.reference:g} C, first-order coefficient tcr of "
         "TopMetal2",
         "",
         f".subckt inductor2 p m sub w={_number(g.w)} s={_number(g.s)} "
-        f"d={_number(g.d)} nr_r={g.nr_r} cox=1 rho={_number(BULK.resistivity)}",
+        f"d={_number(g.d)} nr_r={g.nr_r} cox=1 rho={_number(BULK.resistivity)} lead=0",
     ]
     for name, value in constants:
         lines.append(f".param {name:<6} = {_number(value)}")
@@ -177,7 +178,7 @@ def model_text(default=None):
         "* the reference of tc1 is pinned here, whatever tnom a deck sets",
         f".model rmetal r tnom={_number(METAL.reference)}",
         "",
-        "l1 p  mid {lval}",
+        "l1 p  mid {lval + lead}",
         "r1 mid m  rmetal r={rval} tc1={tcr}",
         "c1 p  bp  {cval/2}",
         "c2 m  bm  {cval/2}",

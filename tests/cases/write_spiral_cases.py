@@ -22,7 +22,7 @@ def damaged_models():
     without_inductance = "\n".join(line for line in body.splitlines()
                                    if not line.startswith(".param lval"))
     garbled_turns = body.replace(" nr_r=5 ", " nr_r=five ", 1)
-    garbled_resistivity = body.replace(" rho=0.5\n", " rho=half\n", 1)
+    garbled_resistivity = body.replace(" rho=0.5 ", " rho=half ", 1)
     return {
         "inductor2_without_lval.lib":     f"{ORIGIN}\n{without_inductance}\n",
         "inductor2_garbled_turns.lib":    f"{ORIGIN}\n{garbled_turns}",

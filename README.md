@@ -11,9 +11,9 @@ make all
 make test
 ```
 
-Three reports are printed on demand after `make all`: `.venv/bin/python -m areprim.spiral_model --report` gives a spiral's model figures (doc/primitives.rst, section 1), `.venv/bin/python -m areprim.spiral_model.mutual` gives the self-inductance of the LNA core's spirals and the mutual inductance and coupling factor of every pair as areprim/blocks/lna_layout.py places them, and `.venv/bin/python -m areprim.sizing` gives the LNA's hand sizing, the sweep that chooses the centre of its input match, its three operating points and the doubled-Ls and substrate sweeps (doc/sizing.rst). The sizing report runs `signoff sim` at every corner and takes a few minutes.
+Four reports are printed on demand after `make all`: `.venv/bin/python -m areprim.spiral_model --report` gives a spiral's model figures (doc/primitives.rst, section 1), `.venv/bin/python -m areprim.spiral_model.mutual` gives the self-inductance of the LNA core's spirals and the mutual inductance and coupling factor of every pair as areprim/blocks/lna_layout.py places them, `.venv/bin/python -m areprim.sizing` gives the LNA's hand sizing, the sweep that chooses the centre of its input match, its three operating points and the doubled-Ls and substrate sweeps (doc/sizing.rst), and `.venv/bin/python -m areprim.lna_study` gives the studies of the extracted core: its three points beside the schematic's, the substrate, lead and coupling studies, the spirals' distance to their ties and the bench run times (doc/lna.rst). With `--centre` the last runs the candidates for Lg and Ld on the extracted core in place of the studies. The sizing report and the studies run `signoff sim` at every corner and take a few minutes each, the candidates about ten.
 
-Pictures of layouts for the datasheets are drawn with KLayout's renderer and the kit's layer colours by `.venv/bin/python -m areprim.render build/gds/spiral_test.gds spiral_test.png`. The picture is 900 pixels wide on a black background unless `--width` (100 to 4000) is given, `--cell` names the cell when the GDS has more than one top cell, and texts, fill exclusions and PWell.block are hidden. The PNG's text chunks name areprim.render and the cell.
+Pictures of layouts for the datasheets are drawn with KLayout's renderer and the kit's layer colours by `.venv/bin/python -m areprim.render build/gds/spiral_test.gds spiral_test.png`, and `make pictures` writes the core's, doc/lna_core.png. The picture is 900 pixels wide on a black background unless `--width` (100 to 4000) is given, `--cell` names the cell when the GDS has more than one top cell, and texts, fill exclusions and PWell.block are hidden. The PNG's text chunks name areprim.render and the cell.
 
 `make mc` runs every specification row that has mismatch samples at 300 samples in place of the configuration's 40, and prints each row's figure. It takes several minutes and is not part of CI.
 
