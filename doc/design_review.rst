@@ -29,7 +29,7 @@ The table below keeps each finding of the plan's design review with its failing 
      - 66 points at 15, 15, 40 and 40 s per run is about 110 minutes of CI on 2 cores.
      - high
      - Per-run budgets of 4, 3, 8 and 8 s, to be measured on the extracted LNA.
-     - On the extracted core one run at tt, 27 C, 1.2 V took 1.05 s for sp, 0.99 s for noise and 12.0 s for startup (ngspice and post script, one thread, ``python -m areprim.lna_study``, with other runs on the machine), against budgets of 4 s and 3 s for sp and noise. ``signoff run signoff/lna.toml`` takes about 2 minutes on 8 cores with 66 points of sp, noise and startup and 40 mismatch samples of sp (doc/lna.rst, section 8). The compress and twotone benches are not built yet.
+     - On the extracted core one run at tt, 27 C, 1.2 V took 0.49 s for sp, 0.50 s for noise and 3.44 s for startup (ngspice and post script, one thread, ``python -m areprim.lna_study``), against budgets of 4 s and 3 s for sp and noise. ``signoff run signoff/lna.toml`` ran 66 points of sp, noise and startup and 40 mismatch samples of sp in 41 s on 8 cores, and the whole CI job's time stands in doc/lna.rst, section 8. The compress and twotone benches are not built yet.
    * - R4
      - Doubling Ls does not fail S11 when the match is centred at 46 ohm.
      - high
@@ -413,8 +413,8 @@ Release 0.2 drew the core, extracted it with its spirals and ran the rows on the
    * - E7
      - The antenna rule Ant.b failed at every gate of M1 (ratio of TopMetal2 to gate area 982 against 200) and of M2, because Lg and the cascode decoupling reach the gates with no diffusion on their nets.
      - medium
-     - Fixed. Each gate carries the kit's dantenna diode, in the schematic and the layout, with a p+ tie beside M2's within LU.b.
-     - The kit's antenna deck (``run_drc.py --antenna_only``) on lna_core finds no violation. It is not run in CI, because ``signoff`` runs no antenna rules.
+     - Fixed. Each gate carries a protecting junction, an sg13_lv_nmos of 1 um held off with every terminal but the bulk on the gate's net, in the schematic and the layout, with a p+ tie beside M2's within LU.b. The kit's dantenna diode was tried first and passed the deck, but its model's transit time of 0.7 us slowed the start-up bench from 2.5 s to over 100 s per run. A protecting device with its gate on VSS failed Ant.e on VSS's own metal.
+     - The kit's antenna deck (``run_drc.py --antenna_only``) on lna_core finds no violation. It was run once outside CI, because ``signoff`` runs no antenna rules.
    * - E8
      - The input block's cmim was two units side by side and took the room the cascode decoupling needed beside M2's gate (E9).
      - low

@@ -1698,3 +1698,93 @@ rests on the model's rzspec as much as on its sheet resistance. The Metal1
 straps carry no resistance in the extraction, which is done with c only. The
 ports lie inside the ring on Metal1, so a probe or a block above reaches them
 on Metal2.
+
+11 RF device row
+================
+
+11.1 Design
+-----------
+
+``areprim.primitives.rf_row`` draws one multi-finger sg13_lv_nmos for RF use,
+M1 and M2 of the LNA core among them. Its record holds the finger width w, the
+length l, an even finger count and the fingers of the dummy at each end. The
+kit's nmos cell of the main device is abutted by a dummy at each end, which
+shares the end source strip. Every terminal of a dummy lies on the row's
+source net, and the schematic carries the dummies so.
+
+The gates are strapped in poly at both ends of the fingers, each strap with a
+contacted Metal1 bar, and both bars are joined at the row's left end, where
+the gate pad G is stacked up to TopMetal1. Each source strip takes its Via1
+column on the lower 40 % of the finger and a Metal2 strip down to the source
+bus below the row. Each drain strip does the same on the upper 40 % up to the
+drain bus above it, so that source and drain strips never run side by side on
+Metal2.
+
+The table below gives the rails that the row returns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - Rail
+     - Layer
+     - Position
+   * - S
+     - TopMetal1
+     - source bus below the row, a via stack from Metal2 to TopMetal1
+   * - D
+     - TopMetal1
+     - drain bus above the row, as the source bus
+   * - G
+     - TopMetal1
+     - gate pad at the left end, at least 3 um square
+
+11.2 Current
+------------
+
+Each bus is sized for 6 mA on every level within the current densities of the
+kit's process specification, section 2.15. For the M1 record (40 fingers of
+10 um at 0.13 um) the buses are 3 um tall from Metal2 to TopMetal1, with 270
+cuts on each of Via2 to Via4 and 75 TopVia1 cuts, and each Metal2 strip of
+0.21 um carries 0.6 mA against the 0.3 mA of its finger pair.
+``draw`` counts the drawn cuts and refuses a bus or a strip that falls short.
+The row for M1 is 24.98 um by 18.04 um.
+
+11.3 Test cell
+--------------
+
+rf_row_test is the M1 record in a p-tap ring on VSS. It passes drc, lvs and
+pex in ``signoff run signoff/primitives.toml``. Its extracted gate
+capacitance lies 7.4 % above the schematic's at tt, 0.52 V on the gate
+(tests/test_extract.py), the extracted wiring of the gate bars and pad.
+
+12 Replica bias block
+=====================
+
+``areprim.blocks.bias_layout`` draws the cascoded replica bias of
+doc/sizing.rst, section 8, from its record: one kit cell per device of the
+schematic with the same w, l and ng, each rppd segment and each cmim unit.
+Every NMOS device and the 18 rppd segments sit in one p-tap ring on VSS, and
+the four PMOS devices in one filled n-well ring on VDD. The sense and reference
+pair, the turn and sink mirror and the tail mirror are each abutted on their
+shared source strip. Between the rings a channel of Metal3 tracks, one per
+net, is reached by Metal2 risers. The block is 145.4 um by 64.0 um.
+
+The ports are TopMetal1 pads of 3 um square on the block's edges, VDD and
+IBIAS on the top edge and VG, VC and VSS on the bottom edge, and the block
+draws no TopMetal2, so the level above may route over it. The supply lines are
+at least 1 um wide and carry under 0.3 mA. The test cell bias_test is the
+block alone and passes drc, lvs and pex in ``signoff run
+signoff/primitives.toml``.
+
+13 Gate protection
+==================
+
+``areprim.primitives.antenna`` draws the junction that protects a gate whose
+net reaches only metal and poly, as the kit's antenna rule Ant.b asks. It is
+an sg13_lv_nmos of 1 um at 0.13 um whose drain, gate and source lie on the
+protected net and whose bulk is the substrate, so it is held off and adds
+about 1 fF. The kit's antenna deck counts its 0.34 um2 of contacted diffusion
+on each side as a protection diode. A Metal1 landing of 3 um square beside the
+drain takes a via stack to the net. The caller must place a p+ tie within
+20 um of the device for LU.b.

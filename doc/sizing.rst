@@ -18,7 +18,9 @@ from the bias. ``areprim.sizing`` sizes that input from M1's ngspice operating
 point and the spiral model, and runs the schematic's benches for the three
 operating points of the plan.
 
-The record sized here is ``areprim.blocks.lna.TEST_RECORD``.
+The record sized here is ``areprim.blocks.lna.SIZED_RECORD``. The record drawn
+and signed off, ``TEST_RECORD``, re-centres its Lg and Ld on the extracted core
+(doc/lna.rst, section 5).
 
 .. list-table::
    :header-rows: 1

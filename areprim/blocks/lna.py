@@ -195,7 +195,7 @@ SIZED_RECORD = LnaRecord(
 # in one column, which leaves room for the decoupling beside M2's gate.
 TEST_RECORD = replace(
     SIZED_RECORD,
-    gate_spiral = SpiralRecord(w=14.0, s=2.1, d=200.0, turns=4),
+    gate_spiral = SpiralRecord(w=14.0, s=2.1, d=190.0, turns=4),
     load_spiral = SpiralRecord(w=20.0, s=2.1, d=290.0, turns=3),
     input_block = ArrayRecord(w=41.0, l=41.0, columns=1, rows=2),
 )
