@@ -22,6 +22,13 @@ The record sized here is ``areprim.blocks.lna.SIZED_RECORD``. The record drawn
 and signed off, ``TEST_RECORD``, re-centres its Lg and Ld on the extracted core
 (doc/lna.rst, section 5).
 
+The figures of this datasheet were made before the schematic gained the
+dummies of M1's and M2's rows and the gates' protecting junctions of release
+0.2. A rerun of ``python -m areprim.sizing`` (2026-12-24) with them gives S21
+of 17.960, 17.330 and 17.562 dB and NF of 1.752, 1.898 and 1.933 dB at the
+typical, least-gain and most-current points, within 0.03 dB of the figures
+below, and chooses the same centre.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
