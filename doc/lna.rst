@@ -610,6 +610,42 @@ One run at tt, 27 C, 1.2 V on the extracted core took 0.49 s for sp, 0.50 s
 for noise and 3.44 s for startup, ngspice and post script on one thread
 (``python -m areprim.lna_study``). ``signoff run signoff/lna.toml`` ran its
 66 points of sp, noise and startup and 40 mismatch samples of sp in 41 s on
-8 cores.
+8 cores when run on its own, and in 52 s inside the CI job below.
 
-CI_BUDGET_PLACEHOLDER
+A whole ``.ci/run`` on a clean clone of main with an empty HOME took 5 min
+22 s on 8 cores (user 13 min 37 s, sys 1 min 6 s), run on 2026-12-24. The
+stages below are read from the job's log and from the times its build files
+were written; a stage's end is the next stage's start.
+
+.. list-table:: CI on 8 cores, measured
+   :header-rows: 1
+
+   * - Stage
+     - Wall time
+     - Budget of the plan
+   * - virtual environment and package install
+     - 33 s
+     - part of 900 CPU-s for build, checks and pytest
+   * - ``make all``: layouts, netlists, spiral model, extraction of three cells
+     - 10 s
+     - same
+   * - pytest, 1766 passed, 2 expected failures
+     - 186 s
+     - same
+   * - own rule script (12 files) and layout check (32 items)
+     - 17 s
+     - same
+   * - ``signoff run signoff/lna.toml``: DRC, LVS, pex, 66 points of sp,
+       noise and startup, 40 mismatch samples
+     - 52 s
+     - about 1,500 CPU-s for the LNA rows
+   * - ``signoff run signoff/primitives.toml``
+     - 22 s
+     - part of 1,000 CPU-s for mirror, DAC and sensor
+   * - whole job
+     - 322 s
+     - under 15 minutes on 8 cores
+
+The job was not run on 2 cores; the plan's 45 minutes on 2 cores is not
+measured. The faults, crossings, trimmed bench and 300-sample Monte Carlo of
+the plan's budget are not built yet and are not in this time.
