@@ -375,8 +375,12 @@ of Magic's capacitance and the 67.09 fF of Csub.
 1.6 Extracted netlist
 ---------------------
 
-Magic has no inductor, so the project's extraction (``areprim/extract.py``)
-writes each spiral's network itself. The spiral-alone run gives the oxide
+Magic has no inductor, so the project's extraction (the package
+``areprim/extract``) writes each spiral's network itself. Its modules are
+split by concern: SPICE reading and writing, the spirals found and cut out of
+the layout, the Magic runs, the fitting of Magic's elements to the kit's
+models, the pairing of each spiral with its schematic model, and the netlist
+of one cell. The spiral-alone run gives the oxide
 capacitance inside the IND marker, and half of it is written from each port to
 a branch node of its own. From that node the port's Rsub and Csub go to the
 instance's sub net as explicit R and C elements, with the values that the

@@ -182,7 +182,7 @@ def test_extracted_operating_point_matches_the_schematic(built):
                    "by 0.30 %, not the 1 % this case holds; ngspice's fallback start "
                    "after its failed DC solve depends on every capacitor")
 def test_floating_resistor_bodies_left_in_move_the_operating_point(built, monkeypatch):
-    monkeypatch.setattr(extract, "eliminate_floating", lambda elements, keep: elements)
+    monkeypatch.setattr(extract.elements, "eliminate_floating", lambda elements, keep: elements)
     target = extract.extract_cell("prim_composed", built, built / "floating")
     model = built / "inductor2.lib"
     schematic = operating_point(built / "op_schematic_2", built / "netlist" / "prim_composed.spice", model)

@@ -583,7 +583,7 @@ def fake_magic(kind):
 ])
 def test_broken_magic_fails(cases, capsys, monkeypatch, kind, message):
     monkeypatch.setenv("AREPRIM_MAGIC", str(fake_magic(kind)))
-    monkeypatch.setattr(extract, "MAGIC_TIMEOUT", 2)
+    monkeypatch.setattr(extract.magic, "MAGIC_TIMEOUT", 2)
     assert message in fails(cases, "standin_one", capsys)
 
 
@@ -881,7 +881,7 @@ def test_extracted_row_gate_capacitance_matches_the_schematic(row_build):
 
 
 def test_unmerged_fingers_carry_a_third_more_gate_capacitance(row_build, monkeypatch):
-    monkeypatch.setattr(extract, "merge_fingers", lambda elements: elements)
+    monkeypatch.setattr(extract.elements, "merge_fingers", lambda elements: elements)
     target = extract.extract_cell("rf_row_test", row_build, row_build / "unmerged")
     schematic = gate_capacitance(row_build / "ac", row_build / "netlist" / "rf_row_test.spice",
                                  "rf_row_test", "schematic_2")

@@ -95,8 +95,11 @@ def test_check_imports_no_generator():
     done = subprocess.run([sys.executable, "-c", probe], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.split() == ["areprim", "areprim.checks", "areprim.checks.layout",
-                                   "areprim.extract", "areprim.tech"]
+    extraction = ["areprim.extract"] + [f"areprim.extract.{part}" for part in
+                                        ("cell", "elements", "layout", "magic", "spice",
+                                         "spirals")]
+    assert done.stdout.split() == sorted(["areprim", "areprim.checks", "areprim.checks.layout",
+                                          "areprim.tech"] + extraction)
 
 
 # ----------------------------------------------------------------------

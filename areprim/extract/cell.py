@@ -1,0 +1,141 @@
+# ======================================================================
+# cell.py                Extracted netlist of one cell, and its command line
+# ======================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+from areprim import tech
+from areprim.extract import elements, magic
+from areprim.extract.layout import without_spirals
+from areprim.extract.spice import (ORIGIN, SPIRAL_MODEL, ExtractError, element_line,
+                                   format_farad, format_ohm, node_name, read_spice,
+                                   schematic_inductors)
+from areprim.extract.spirals import match_spirals, spiral_branch
+
+# ----------------------------------------------------------------------
+# Extraction
+# ----------------------------------------------------------------------
+
+def extract_cell(cell, build, out):
+    """Write out/CELL.spice from build/gds/CELL.gds and build/netlist/CELL.spice."""
+    gds = build / "gds" / f"{cell}.gds"
+    schematic = build / "netlist" / f"{cell}.spice"
+    target = out / f"{cell}.spice"
+    if target.exists():
+        target.unlink()
+    if not gds.is_file():
+        raise ExtractError(f"layout missing: {gds}")
+    if not schematic.is_file():
+        raise ExtractError(f"schematic missing: {schematic}")
+    subckts = read_spice(schematic.read_text(), str(schematic))
+    if cell not in subckts:
+        raise ExtractError(f"{schematic} has no subcircuit {cell}")
+    ports = subckts[cell].ports
+    inductors = schematic_inductors(subckts, cell)
+
+    work = out.parent / "extract_work" / cell
+    layout, places = without_spirals(gds, cell)
+    pairs = match_spirals(places, inductors, cell)
+    wiring = magic.run_magic(layout, cell, work / "wiring")
+
+    rename = {}
+    for element in wiring.elements:
+        for node in element.nodes:
+            rename.setdefault(node, node_name(node))
+    if len(set(rename.values())) != len(rename):
+        raise ExtractError(f"{cell}: Magic's net names collide once '/' becomes '_'")
+    present = set(rename.values())
+    for place, _ in pairs:
+        for net in place.nets.values():
+            if net not in present:
+                raise ExtractError(f"{cell}: net {net} at spiral {place.cell} "
+                                   f"is missing from Magic's netlist")
+
+    spiral_values = {}
+    for place, _ in pairs:
+        if place.cell not in spiral_values:
+            spiral_values[place.cell] = magic.spiral_capacitance(gds, place.cell,
+                                                                 work / f"spiral_{place.cell}")
+
+    keep = set(ports) | {net for place, _ in pairs for net in place.nets.values()}
+    wiring.elements = elements.merge_fingers(
+        [elements.junctions_estimated(element)
+         for element in elements.eliminate_floating(wiring.elements, keep)])
+    names = {node_name(element.name) for element in wiring.elements}
+    body = [element_line(element, rename) for element in wiring.elements]
+    spiral_lines = []
+    for place, inductor in pairs:
+        name = inductor.name
+        own = {name} | {f"{kind}{name}_{port}" for kind in "CR" for port in ("p", "m", "bp", "bm")}
+        if own & names:
+            raise ExtractError(f"{cell}: instance name {name} is taken in Magic's netlist")
+        if inductor.sub not in present:
+            raise ExtractError(f"{cell}: substrate net {inductor.sub} of {name} "
+                               f"is missing from Magic's netlist")
+        branch = {"p": f"{name}_bp", "m": f"{name}_bm"}
+        if set(branch.values()) & present:
+            raise ExtractError(f"{cell}: node {' or '.join(branch.values())} of {name} "
+                               f"is taken in Magic's netlist")
+        half = spiral_values[place.cell] / 2
+        rsub, csub = spiral_branch(inductor)
+        origin = place.trans.disp
+        params = [(key, value) for key, value in inductor.params if key != "cox"]
+        params.append(("cox", "0"))
+        spiral_lines.append(f"* {place.cell} at {origin.x * layout.dbu:.3f}, "
+                            f"{origin.y * layout.dbu:.3f} um")
+        for port, net in (("p", inductor.p), ("m", inductor.m)):
+            node = branch[port]
+            spiral_lines += [
+                f"C{name}_{port} {net} {node} {format_farad(half)}",
+                f"R{name}_b{port} {node} {inductor.sub} {format_ohm(rsub)}",
+                f"C{name}_b{port} {node} {inductor.sub} {format_farad(csub)}",
+            ]
+        spiral_lines.append(" ".join([name, inductor.p, inductor.m, inductor.sub, SPIRAL_MODEL]
+                                     + [f"{key}={value}" for key, value in params]))
+        present |= set(branch.values())
+
+    missing = [port for port in ports if port not in present]
+    if missing:
+        raise ExtractError(f"{cell}: ports on no extracted net: {', '.join(missing)}")
+
+    lines = [f"* Generated by {ORIGIN}; do not edit",
+             f".subckt {cell} {' '.join(ports)}",
+             "* Wiring and devices, spirals cut out (Magic)"]
+    lines += body
+    if spiral_lines:
+        lines.append("* Spirals: Magic's capacitance halved at the ports, each half in series")
+        lines.append("* with the port's substrate branch (areprim.spiral_model)")
+        lines += spiral_lines
+    lines += [".ends", ""]
+
+    out.mkdir(parents=True, exist_ok=True)
+    partial = target.with_name(target.name + ".partial")
+    partial.write_text("\n".join(lines))
+    partial.replace(target)
+    return target
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m areprim.extract")
+    parser.add_argument("--out", default=Path("build/extracted"), type=Path)
+    parser.add_argument("--build", default=Path("build"), type=Path,
+                        help="folder holding gds/ and netlist/")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+
+    status = 0
+    for cell in args.cells:
+        try:
+            target = extract_cell(cell, args.build, args.out)
+        except (ExtractError, tech.KitError, OSError, RuntimeError) as error:
+            print(f"extract {cell}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        print(f"extracted {target}")
+    return status
