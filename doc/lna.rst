@@ -612,10 +612,10 @@ for noise and 3.44 s for startup, ngspice and post script on one thread
 66 points of sp, noise and startup and 40 mismatch samples of sp in 41 s on
 8 cores when run on its own, and in 52 s inside the CI job below.
 
-A whole ``.ci/run`` on a clean clone of main with an empty HOME took 5 min
-22 s on 8 cores (user 13 min 37 s, sys 1 min 6 s), run on 2026-12-24. The
-stages below are read from the job's log and from the times its build files
-were written; a stage's end is the next stage's start.
+A whole ``.ci/run`` on a clean clone of main at commit 1e8fd7b with an empty
+HOME took 5 min 22 s on 8 cores (user 13 min 37 s, sys 1 min 6 s), run on
+2026-12-24. The stages below are read from the job's log and from the times
+its build files were written. A stage ends where the next one starts.
 
 .. list-table:: CI on 8 cores, measured
    :header-rows: 1
