@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -204,18 +203,14 @@ def timed_run(bench, config, root):
     folder = sizing.run_folder(bench, "tt", 27.0, 1.2, config, root)
     # The rerun needs the kit's start-up file beside the deck, and the post
     # script reads the run's folder and conditions as signoff sets them.
-    from areprim import ngspice, tech
-    (folder / ".spiceinit").write_text(ngspice.start_file().read_text()
-                                       + "\nset num_threads=1\n")
-    environ = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_TEMP="27",
-                   SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt", OMP_NUM_THREADS="1",
-                   PDK_ROOT=str(tech.kit_root().parent), PDK=tech.KIT_NAME)
+    from areprim import ngspice
+    ngspice.prepare_folder(folder)
+    environ = ngspice.run_environment(SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_TEMP="27",
+                                      SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt")
     seconds = 0.0
     for name in ("run.log.cmd", "post.log.cmd"):
         command = folder / name
         if not command.is_file():
-            if name == "post.log.cmd":
-                continue
             raise StudyError(f"no {command}")
         start = time.monotonic()
         run = subprocess.run(["bash", "-e", "-c", command.read_text()], cwd=root,
@@ -360,8 +355,6 @@ def choice_lines(figures, root=Path(".")):
     for label, _, _ in figures:
         share = shares.get(label)
         lines.append(f"  share {label}: " + ("none" if share is None else f"{share:.3f}"))
-    if all(share is None for share in shares.values()):
-        raise StudyError("no candidate holds the gain and meets the rows")
     chosen = max((label for label in shares if shares[label] is not None),
                  key=lambda label: shares[label])
     lines.append(f"  chosen {chosen}")

@@ -45,19 +45,29 @@ def number(text, path):
 # Runs
 # ----------------------------------------------------------------------
 
-def run_deck(deck, name, folder, stem, timeout=120):
-    """Run deck in batch mode in folder; return what ngspice printed.
+def prepare_folder(folder):
+    """Copy the kit's start-up file into folder, with one thread added.
 
-    The kit's start-up file is copied beside the deck with one thread
-    added, so a deck that sets none still runs on one core.
+    A deck run there that sets no thread count still runs on one core.
     """
     init = start_file()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    return folder
+
+
+def run_environment(**extra):
+    """The environment of an ngspice run on the kit, on one thread."""
+    return dict(os.environ, PDK_ROOT=str(tech.kit_root().parent), PDK=tech.KIT_NAME,
+                OMP_NUM_THREADS="1", **extra)
+
+
+def run_deck(deck, name, folder, stem, timeout=120):
+    """Run deck in batch mode in folder; return what ngspice printed."""
+    folder = prepare_folder(folder)
     (folder / f"{stem}.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(tech.kit_root().parent), PDK=tech.KIT_NAME,
-               OMP_NUM_THREADS="1")
+    env = run_environment()
 
     try:
         run = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=env,

@@ -271,3 +271,17 @@ def test_candidate_short_of_the_gain_is_passed_over():
 def test_no_candidate_meeting_s22_fails():
     with pytest.raises(StudyError, match="S22"):
         lna_study.choice_lines([figures("a", -9.0, -19.0, 1.7, 17.0)], ROOT)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_no_candidate_meeting_s22_fails(order):
+    rows = [figures("a", -9.99, -19.0, 1.70, 17.0), figures("b", -10.0, -15.0, 1.80, 17.0)]
+    with pytest.raises(StudyError, match="no candidate meets S22"):
+        lna_study.choice_lines(rows[::order], ROOT)
+
+
+def test_no_candidate_holding_the_gain_fails():
+    from areprim import sizing
+    rows = [figures("a", -12.0, -19.0, 1.70, 16.49), figures("b", -12.0, -15.0, 1.80, 16.4)]
+    with pytest.raises(sizing.SizingError, match="no centre holds S21"):
+        lna_study.choice_lines(rows, ROOT)

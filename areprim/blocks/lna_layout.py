@@ -378,12 +378,14 @@ def draw(layout, record, name, dummy_fingers):
     leads.append(Lead("ld", "m", "TopMetal2", _snap(ld_lb[0] - drain_bus[0]), LINE))
     drain_top = _snap(drain_y + LINE / 2)
 
-    # M1's gate protection left of the ring, its landing under the gate line
-    guard, guard_rails = antenna.draw(layout, f"{name}_protect_gate", mirrored=True)
+    # M1's gate protection left of the ring, turned so that its landing
+    # lies under the gate line
+    guard, guard_rails = antenna.draw(layout, f"{name}_protect_gate")
     _, pad = guard_rails["C"]
     box = guard.dbbox()
-    shift = db.DTrans(_snap(outer[0] - DIODE_GAP - box.right), _snap(gate_y - _centre(pad)[1]))
-    landing = _place(top, guard, shift, guard_rails).rails["C"][1]
+    turn = db.DTrans(db.DTrans.M90, _snap(outer[0] - DIODE_GAP + box.left),
+                     _snap(gate_y - _centre(pad)[1]))
+    landing = _place(top, guard, turn, guard_rails).rails["C"][1]
     stack(top, "Metal1", "TopMetal1", landing)
 
     # Cascode decoupling left of the rows, its top plate strapped to M2's gate

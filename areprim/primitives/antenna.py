@@ -28,11 +28,11 @@ def schematic():
     return mos_row.kit_nmos(WIDTH, LENGTH, 1)
 
 
-def draw(layout, name, mirrored=False):
+def draw(layout, name):
     """The device with its terminals joined; return the cell and its rail.
 
-    The rail C is a Metal1 landing beside the drain, large enough for a via
-    stack. It lies right of the device, or left where mirrored.
+    The rail C is a Metal1 landing right of the drain, large enough for a
+    via stack.
     """
     cell = layout.create_cell(name)
     device = pcells.device(layout, "nmos", w=mos_row.um(WIDTH), l=mos_row.um(LENGTH),
@@ -66,16 +66,4 @@ def draw(layout, name, mirrored=False):
     shapes.box(cell, "Metal1.drawing", drain.left, drain.center().y - bar / 2, x1,
                drain.center().y + bar / 2)
     shapes.box(cell, "Metal1.drawing", *landing)
-    rails = {"C": ("Metal1", landing)}
-    if not mirrored:
-        return cell, rails
-
-    # the same cell turned left to right, in a cell of its own
-    turned = layout.create_cell(f"{name}_mirrored")
-    flip = db.DTrans(db.DTrans.M90)
-    turned.insert(db.DCellInstArray(cell.cell_index(), flip))
-    moved = {}
-    for port, (metal, box) in rails.items():
-        flipped = flip * db.DBox(*box)
-        moved[port] = (metal, (flipped.left, flipped.bottom, flipped.right, flipped.top))
-    return turned, moved
+    return cell, {"C": ("Metal1", landing)}
