@@ -460,3 +460,8 @@ Release 0.2 drew the core, extracted it with its spirals and ran the rows on the
      - low
      - Not fixed. The row is the specification's and stays. The least K (1.9 and more) and the coupling study show the margin.
      - Not covered by an own figure.
+   * - E17
+     - Inductance between VSS and the RF ground adds to Ls at both ports; a bond wire there fails S11 and stability.
+     - high
+     - The datasheet requires VSS on the RF ground with no series inductance (doc/lna.rst, section 2).
+     - Not covered.

@@ -64,7 +64,8 @@ origin is the centre of the top edge of Ls's marker.
    * - VSS
      - TopMetal2
      - Ls's LB pad, x -21.1 to -1.1, y 0 to 20
-     - ground, substrate ties and the RF return of Ls
+     - ground, substrate ties and the RF return of Ls, joined to the RF ground
+       with no series inductance (a probed wafer's ground)
    * - IBIAS
      - TopMetal1
      - above the bias block, x 69.7 to 72.7, y 296.3 to 302.3
@@ -598,10 +599,14 @@ The table gives the worst of the 66 points.
      - 1.00000
      - 1.663
 
-Not studied: the inductance of the cascode decoupling's short path and of the
-ground return, M1's gate resistance (a hand estimate of 2.2 ohm, which the
-kit's model and the extraction both leave out), the supply's impedance, and
-any field solution of the spirals.
+Inductance between VSS and the RF ground adds to Ls and is shared by the input
+and the output, so a bond wire there makes the core miss its S11 and stability
+rows.
+
+Not studied: the inductance of the cascode decoupling's short path, M1's gate
+resistance (a hand estimate of 2.2 ohm, which the kit's model and the
+extraction both leave out), the supply's impedance, and any field solution of
+the spirals.
 
 8 Budgets
 =========
